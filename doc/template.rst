@@ -1,0 +1,173 @@
+The yolk12t template
+====================
+
+Every Yolk cell is drawn on one template: a row of 12 tracks of 0.34 um,
+4.08 um high, on our own site ``yolk12t`` (0.46 x 4.08 um, CLASS CORE,
+SYMMETRY Y). Rows flip about the rails, so a cell shares VGND with the
+row below and VPWR with the row above. Any two cells must abut in any
+flip, which is why every shape keeps half its relaxed spacing from the
+cell edges. All numbers are in um with the origin at the cell's
+lower-left corner, and all of them live in ``yolk/template.py`` or come
+from the relaxed rule table through ``yolk/rules.py``.
+
+Rows and tracks
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - height
+     - 4.08 (12 tracks of 0.34)
+   * - width
+     - a whole number of 0.46 sites
+   * - horizontal tracks (li1, met1)
+     - offset 0.17, pitch 0.34
+   * - vertical tracks (li1, met2)
+     - offset 0.23, pitch 0.46
+   * - usable pin tracks
+     - y 0.51 to 3.57 (tracks 0.17 and 3.91 lie under the rails)
+   * - VGND rail
+     - met1, y -0.24 to 0.24, full width
+   * - VPWR rail
+     - met1, y 3.84 to 4.32, full width
+   * - rail li1
+     - 0.19 wide under each rail, one mcon per site at x = 0.23 + 0.46 k
+   * - areaid.standardc (81/4), prBoundary (235/4)
+     - exactly the cell box
+
+The plan had a 0.17 li1 strip under the rails. That is the kit's li1
+width, below our relaxed 0.19, so the strip is 0.19 wide. The drain
+columns then end 0.285 from the rail line.
+
+Wells, implants and diffusion bands
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - NMOS diffusion
+     - y 0.265 to 1.115 (fingers up to 0.85)
+   * - gate contact band
+     - y 1.115 to 1.775 (0.66)
+   * - PMOS diffusion
+     - y 1.775 to 3.815 (fingers up to 2.04)
+   * - N-well
+     - y 1.575 to 4.27, x -0.19 to width + 0.19
+   * - nsdm, psdm
+     - y 0 to 1.575 and 1.575 to 4.08, x 0 to width
+   * - poly endcap to the top and bottom edges
+     - 0.115 (design review R1)
+   * - diffusion, tap, npc to any edge
+     - at least 0.145
+   * - poly to any edge
+     - at least 0.115
+   * - li1 to any edge, rails aside
+     - at least 0.095
+   * - smallest finger
+     - 0.44 (design review R2)
+
+The N-well edge sits 0.20 below the PMOS band, which is our relaxed
+diffusion enclosure, and 0.46 above the NMOS band. Implants follow the
+well edge and stop at the cell box. The plan let them reach 0.19 past
+the top and bottom edges, but the tap cell's implants differ from the
+logic cells', and across a rail they would cover the flipped row's
+opposite tap (Magic then reads part of an N-tap as a P-tap).
+
+The band sits 0.08 higher than the plan's first numbers (1.035 to
+1.695), inside the freedom that the plan leaves until yolk_clkinv_4 is
+benched. Two things set it:
+
+* The tap cell. Its P-tap must lie in psdm that begins 0.40 above VGND
+  (see below), so it needs 0.40 + 0.145 + 0.81 under the well less
+  0.15, which puts the well edge at 1.505 or higher.
+* The input pin. The li1 pad over the two poly contacts must cross the
+  track at y = 1.53, so the contacts start at 1.345, and the PMOS band
+  0.255 plus a cut above that.
+
+The price is the PMOS to NMOS finger ratio, 2.04 / 0.85 = 2.4 where the
+plan had 2.75. The balanced inverter wants about 2.4 anyway once the ss
+corner is held (doc/cells.rst).
+
+Gate band
+---------
+
+Fingers run straight from the NMOS endcap to the PMOS endcap at the
+contacted gate pitch of 0.47 (0.15 gate, two 0.075 spacings and a 0.17
+licon). In the band, one poly pad over the fingers carries the two poly
+licons of the input, side by side at 0.36 pitch, with npc 0.12 around
+them. The pad's li1 covers the horizontal track at 1.53. A licon of the
+pad is 0.23 from the NMOS band and 0.26 from the PMOS band.
+
+Taps and fill
+-------------
+
+yolk_tap_1 is one site wide. It holds a P-tap (y 0.545 to 1.355) tied to
+VGND and an N-tap (y 2.725 to 3.535) tied to VPWR, each 0.17 x 0.81 with
+two licons and an li1 strap to its rail. Its implants run in four bands
+so that every corner of the cell carries the same implant as the logic
+cells' corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - implant
+     - why
+   * - 0 to 0.40
+     - nsdm
+     - the logic cells' implant along VGND
+   * - 0.40 to 1.975
+     - psdm
+     - around the P-tap, and 0.40 past the well edge so that it shares an edge with the neighbours' psdm
+   * - 1.975 to 3.68
+     - nsdm
+     - around the N-tap, 0.40 from the neighbours' nsdm
+   * - 3.68 to 4.08
+     - psdm
+     - the logic cells' implant along VPWR
+
+With the P-tap's psdm ending on the well edge, a tap and a logic cell met
+only at a corner of the implants, and KLayout's nsdm and psdm width and
+spacing checks failed there (a signoff abutment run on the first
+drawing). yolk_fill_1 holds only rails, well, implants and the body
+labels.
+
+Logic cells up to 60 sites hold no taps. A block places a column of
+yolk_tap_1 with ``tapcell -distance 14``.
+
+Pins and labels
+---------------
+
+Signal pins are li1 shapes with a 67/5 text in the top cell, each over at
+least one crossing of a vertical and a horizontal track in the usable
+band. Rails are labelled on met1 (68/5), VPB on the N-well (64/5) and
+VNB on the P-well label layer (64/59). The tap cell has VPWR and VGND
+only.
+
+Single-cut places
+-----------------
+
+Every poly contact has two licons, every mcon and via stack at least two
+cuts, and every source or drain terminal as many licons as fit along the
+finger. The places that hold one cut are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - place
+     - cells
+     - why
+   * - rail mcon of a one-site cell
+     - yolk_tap_1, yolk_fill_1
+     - one mcon per site, so the rail of a single site holds one. The row's rail is redundant once the cell abuts another.
+   * - terminals of fingers 0.44 to 0.64 wide
+     - none drawn yet
+     - a second licon would widen the contacted pitch from 0.47 to 0.83
+
+A drain or source column may hold fewer licons than fit when its li1
+would come within 0.19 of a rail or of the input pad. The PMOS fingers
+of yolk_clkinv_4 hold five rather than six licons for that reason.

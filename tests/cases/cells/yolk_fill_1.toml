@@ -1,0 +1,3 @@
+# test input: one-site fill
+family = "fill"
+sites = 1

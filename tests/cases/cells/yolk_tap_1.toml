@@ -1,0 +1,3 @@
+# test input: one-site tap
+family = "tap"
+sites = 1

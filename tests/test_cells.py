@@ -1,0 +1,186 @@
+import dataclasses
+import re
+import shutil
+
+import klayout.db as db
+import pytest
+
+from yolk import cells, layers, template
+from yolk.build import build
+from yolk.cells import tap as tap_family
+from yolk.cells.inverter import LayoutError
+from yolk.cellspec import CELLS, CellError, load_cell
+from yolk.rules import rule
+
+CELL_NAMES = ["yolk_clkinv_4", "yolk_tap_1", "yolk_fill_1"]
+
+
+def drawn(name, tmp_path, cell=None):
+    cell = cell or load_cell(name)
+    path = cells.draw(cell, tmp_path / f"{name}.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    assert top.name == name
+    return layout, top
+
+
+def region(layout, top, layer):
+    index = layout.find_layer(*layer)
+    return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+
+
+def texts(layout, top, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return {}
+    return {shape.text.string: shape.text.trans.disp for shape in top.shapes(index).each() if shape.is_text()}
+
+
+@pytest.mark.parametrize("name", CELL_NAMES)
+def test_outline(name, tmp_path):
+    layout, top = drawn(name, tmp_path)
+    width = template.width(load_cell(name).sites)
+    box = db.Box(0, 0, round(width * 1000), round(template.HEIGHT * 1000))
+    for layer in (layers.BOUNDARY, layers.STDCELL):
+        shapes = region(layout, top, layer)
+        assert shapes.count() == 1 and shapes.bbox() == box
+
+
+@pytest.mark.parametrize("name", CELL_NAMES)
+def test_edge_clearances(name, tmp_path):
+    """Half the relaxed spacing to every cell edge, so any two cells abut in any flip."""
+    layout, top = drawn(name, tmp_path)
+    width = round(template.width(load_cell(name).sites) * 1000)
+    height = round(template.HEIGHT * 1000)
+    inner = {
+        layers.DIFF: 145, layers.TAP: 145, layers.POLY: 115, layers.NPC: 145,
+    }
+    for layer, margin in inner.items():
+        allowed = db.Region(db.Box(margin, margin, width - margin, height - margin))
+        assert (region(layout, top, layer) - allowed).is_empty(), layer
+    # li and met1 reach the edges only in the rails
+    rails = db.Region()
+    for y in (0, height):
+        rails.insert(db.Box(0, y - 240, width, y + 240))
+    for layer, margin in ((layers.LI, 95), (layers.MET1, 80)):
+        allowed = db.Region(db.Box(margin, margin, width - margin, height - margin)) + rails
+        assert (region(layout, top, layer) - allowed).is_empty(), layer
+
+
+@pytest.mark.parametrize("name", CELL_NAMES)
+def test_rails(name, tmp_path):
+    layout, top = drawn(name, tmp_path)
+    sites = load_cell(name).sites
+    labels = texts(layout, top, layers.MET1_LABEL)
+    assert set(labels) == {"VPWR", "VGND"}
+    mcons = region(layout, top, layers.MCON)
+    rail_cuts = mcons.interacting(db.Region(db.Box(-1, -240, 10**6, 240)))
+    assert rail_cuts.count() == sites
+
+
+def test_inverter_redundant_contacts(tmp_path):
+    layout, top = drawn("yolk_clkinv_4", tmp_path)
+    licons = region(layout, top, layers.LICON)
+    poly_cuts = licons & region(layout, top, layers.POLY)
+    assert poly_cuts.count() == 2
+    npc = region(layout, top, layers.NPC)
+    assert (poly_cuts - npc).is_empty()
+
+    # every diffusion terminal of 0.65 um or more holds two licons or more
+    diff_cuts = licons & region(layout, top, layers.DIFF)
+    li = region(layout, top, layers.LI)
+    for strip in li.each():
+        inside = diff_cuts.interacting(db.Region(strip))
+        if inside.count():
+            assert inside.count() >= 2
+
+
+def test_inverter_pins_on_tracks(tmp_path):
+    layout, top = drawn("yolk_clkinv_4", tmp_path)
+    li = region(layout, top, layers.LI)
+    labels = texts(layout, top, layers.LI_LABEL)
+    assert set(labels) == {"A", "Y"}
+    width = template.width(load_cell("yolk_clkinv_4").sites)
+    crossings = [(template.track_x(i), y) for i in range(round(width / 0.46)) for y in template.PIN_TRACKS_Y]
+    for name, where in labels.items():
+        pin = li.interacting(db.Region(db.Box(where.x - 1, where.y - 1, where.x + 1, where.y + 1)))
+        assert pin.count() == 1, name
+        hits = [p for p in crossings if pin.interacting(db.Region(db.Box(
+            round(p[0] * 1000) - 1, round(p[1] * 1000) - 1, round(p[0] * 1000) + 1, round(p[1] * 1000) + 1))).count()]
+        assert hits, f"{name} covers no track crossing"
+
+
+def test_tap_taps_and_implants(tmp_path):
+    layout, top = drawn("yolk_tap_1", tmp_path)
+    taps = region(layout, top, layers.TAP)
+    assert taps.count() == 2
+    assert (region(layout, top, layers.LICON) & taps).count() == 4
+    nwell = region(layout, top, layers.NWELL)
+    ntap, ptap = sorted(taps.each(), key=lambda p: -p.bbox().bottom)
+    assert db.Region(ntap).inside(nwell).count() == 1
+    assert db.Region(ptap).outside(nwell).count() == 1
+    assert db.Region(ntap).inside(region(layout, top, layers.NSDM)).count() == 1
+    assert db.Region(ptap).inside(region(layout, top, layers.PSDM)).count() == 1
+    # the logic cells' implant stays along both rails
+    width = round(template.SITE_WIDTH * 1000)
+    assert region(layout, top, layers.NSDM).interacting(db.Region(db.Box(0, 0, width, 1))).count() == 1
+    top_edge = round(template.HEIGHT * 1000)
+    assert region(layout, top, layers.PSDM).interacting(
+        db.Region(db.Box(0, top_edge - 1, width, top_edge))).count() == 1
+
+
+def test_tap_refuses_a_low_well(monkeypatch):
+    ptap_top = tap_family.plan()[2][1]
+    lowest = round(ptap_top + rule("ptap_nwell_space"), 3)
+    monkeypatch.setattr(tap_family, "WELL_EDGE", lowest)
+    tap_family.plan()
+    monkeypatch.setattr(tap_family, "WELL_EDGE", round(lowest - 0.005, 3))
+    with pytest.raises(tap_family.TapLayoutError, match="P-tap"):
+        tap_family.plan()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda c: {"nfet": dataclasses.replace(c.devices["nfet"], fingers=3),
+                "pfet": dataclasses.replace(c.devices["pfet"], fingers=3)}, "1 or 2 fingers"),
+    (lambda c: {"nfet": c.devices["nfet"], "pfet": dataclasses.replace(c.devices["pfet"], fingers=1)},
+     "equal fingers"),
+    (lambda c: {"nfet": dataclasses.replace(c.devices["nfet"], w=template.NFINGER_MAX + 0.005),
+                "pfet": c.devices["pfet"]}, "fit the template"),
+])
+def test_inverter_refuses_what_it_cannot_draw(change, message, tmp_path):
+    cell = load_cell("yolk_clkinv_4")
+    bad = dataclasses.replace(cell, devices=change(cell))
+    with pytest.raises(LayoutError, match=message):
+        cells.draw(bad, tmp_path / "bad.gds")
+    assert not (tmp_path / "bad.gds").exists()
+
+
+def test_inverter_refuses_too_few_sites(tmp_path):
+    cell = load_cell("yolk_clkinv_4")
+    cell = dataclasses.replace(cell, sites=cell.sites - 1)
+    with pytest.raises(LayoutError, match="sites"):
+        cells.draw(cell, tmp_path / "small.gds")
+
+
+def test_bad_description_writes_nothing(tmp_path):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for name in CELL_NAMES:
+        shutil.copy(CELLS / f"{name}.toml", folder)
+    text = re.sub(r"\[nfet\]\nw = [0-9.]+", "[nfet]\nw = 0.40", (folder / "yolk_clkinv_4.toml").read_text())
+    (folder / "yolk_clkinv_4.toml").write_text(text)
+    out, root = tmp_path / "build", tmp_path / "root"
+    with pytest.raises(CellError, match=r"yolk_clkinv_4.toml: nfet.w = 0.4 is under"):
+        build(CELL_NAMES, commit=True, folder=folder, out=out, root=root)
+    assert not out.exists() and not root.exists()
+
+
+def test_build_writes_every_view(tmp_path):
+    out, root = tmp_path / "build", tmp_path / "root"
+    build(CELL_NAMES, commit=True, out=out, root=root)
+    for name in CELL_NAMES:
+        assert (out / "gds" / f"{name}.gds").exists()
+        for view, suffix in (("schematics", "spice"), ("verilog", "v"), ("lef", "lef")):
+            assert (root / view / f"{name}.{suffix}").read_text() == (out / view / f"{name}.{suffix}").read_text()
+    assert (root / "lef" / "yolk12t.lef").exists()

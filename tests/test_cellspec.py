@@ -1,0 +1,170 @@
+from pathlib import Path
+
+import pytest
+
+from yolk.cellspec import CellError, load_cell, number_text
+from yolk.families import FAMILIES, MODELS, family
+
+CASES = Path(__file__).parent / "cases" / "cells"
+INVERTER = (CASES / "yolk_clkinv_4.toml").read_text()
+
+
+def write(folder, text, name="yolk_clkinv_4"):
+    path = folder / f"{name}.toml"
+    path.write_bytes(text.encode() if isinstance(text, str) else text)
+    return path
+
+
+def edited(old, new):
+    assert old in INVERTER
+    return INVERTER.replace(old, new, 1)
+
+
+# good cells
+
+def test_inverter():
+    cell = load_cell("yolk_clkinv_4", CASES)
+    assert cell.name == "yolk_clkinv_4"
+    assert cell.family == "inverter"
+    assert cell.sites == 7
+    assert cell.source == "tests/cases/cells/yolk_clkinv_4.toml"
+    assert set(cell.devices) == {"nfet", "pfet"}
+    nfet, pfet = cell.devices["nfet"], cell.devices["pfet"]
+    assert (nfet.model, nfet.w, nfet.l, nfet.fingers) == ("sky130_fd_pr__nfet_01v8", 0.77, 0.15, 2)
+    assert (pfet.model, pfet.w, pfet.l, pfet.fingers) == ("sky130_fd_pr__pfet_01v8", 2.12, 0.15, 2)
+
+
+@pytest.mark.parametrize("name, kind", [("yolk_tap_1", "tap"), ("yolk_fill_1", "fill")])
+def test_cells_without_devices(name, kind):
+    cell = load_cell(name, CASES)
+    assert (cell.family, cell.sites, cell.devices) == (kind, 1, {})
+
+
+def test_limits_themselves_pass(tmp_path):
+    text = INVERTER.replace("w = 0.77 ", "w = 0.44 ").replace("l = 0.15\nfingers = 2\n\n[pfet]",
+                                                              "l = 0.15\nfingers = 1\n\n[pfet]")
+    write(tmp_path, text)
+    cell = load_cell("yolk_clkinv_4", tmp_path)
+    assert cell.devices["nfet"].w == 0.44
+    assert cell.devices["nfet"].l == 0.15
+    assert cell.devices["nfet"].fingers == 1
+
+
+def test_integer_width_is_a_number(tmp_path):
+    write(tmp_path, edited("w = 2.12", "w = 2"))
+    assert load_cell("yolk_clkinv_4", tmp_path).devices["pfet"].w == 2.0
+
+
+# every way a cell file can be wrong
+
+BAD = [
+    ("unknown family", "family = \"inverter\"", "family = \"nokit\"", "family"),
+    ("family not a string", "family = \"inverter\"", "family = 3", "family"),
+    ("family missing", "family = \"inverter\"\n", "", "family is missing"),
+    ("sites missing", "sites = 7\n", "", "sites is missing"),
+    ("device table missing", "[pfet]\nw = 2.12\nl = 0.15\nfingers = 2\n", "", "pfet is missing"),
+    ("extra top key", "sites = 7\n", "sites = 7\ndrive = 4\n", "drive"),
+    ("extra device key", "fingers = 2\n\n[pfet]", "fingers = 2\nnf = 2\n\n[pfet]", "nfet.nf"),
+    ("width missing", "w = 0.77        # per finger, um\n", "", "nfet.w is missing"),
+    ("length missing", "w = 2.12\nl = 0.15\n", "w = 2.12\n", "pfet.l is missing"),
+    ("fingers missing", "fingers = 2\n\n[pfet]", "\n[pfet]", "nfet.fingers is missing"),
+    ("width a string", "w = 0.77", "w = \"0.77\"", "nfet.w"),
+    ("width a boolean", "w = 2.12", "w = true", "pfet.w"),
+    ("width not finite", "w = 2.12", "w = nan", "pfet.w"),
+    ("length a string", "w = 2.12\nl = 0.15", "w = 2.12\nl = \"0.15\"", "pfet.l"),
+    ("no fingers", "fingers = 2\n\n[pfet]", "fingers = 0\n\n[pfet]", "nfet.fingers"),
+    ("negative fingers", "fingers = 2\n\n[pfet]", "fingers = -1\n\n[pfet]", "nfet.fingers"),
+    ("fractional fingers", "fingers = 2\n\n[pfet]", "fingers = 1.5\n\n[pfet]", "nfet.fingers"),
+    ("fingers as float", "fingers = 2\n\n[pfet]", "fingers = 2.0\n\n[pfet]",
+     "nfet.fingers = 2.0 must be written as an integer"),
+    ("fingers a boolean", "fingers = 2\n\n[pfet]", "fingers = true\n\n[pfet]", "nfet.fingers"),
+    ("finger just under", "w = 0.77", "w = 0.435", "nfet.w = 0.435 is under the smallest finger 0.44 um"),
+    ("narrow pfet finger", "w = 2.12", "w = 0.4", "pfet.w = 0.4 is under the smallest finger 0.44 um"),
+    ("length just under", "w = 2.12\nl = 0.15", "w = 2.12\nl = 0.145", "pfet.l = 0.145 is under"),
+    ("width off grid", "w = 0.77", "w = 0.772", "nfet.w = 0.772 is off the 0.005 um grid"),
+    ("length off grid", "w = 2.12\nl = 0.15", "w = 2.12\nl = 0.151", "pfet.l = 0.151 is off"),
+    ("no sites", "sites = 7", "sites = 0", "sites"),
+    ("fractional sites", "sites = 7", "sites = 6.5", "sites"),
+    ("sites a string", "sites = 7", "sites = \"7\"", "sites"),
+    ("syntax error", "sites = 7", "sites = = 7", "line 3"),
+    ("unclosed table", "[pfet]", "[pfet", "line"),
+]
+
+
+@pytest.mark.parametrize("old, new, key", [case[1:] for case in BAD], ids=[case[0] for case in BAD])
+def test_bad_cell_file(tmp_path, old, new, key):
+    path = write(tmp_path, edited(old, new))
+    with pytest.raises(CellError) as error:
+        load_cell("yolk_clkinv_4", tmp_path)
+    assert str(path) in str(error.value)
+    assert key in str(error.value)
+
+
+def test_device_not_a_table(tmp_path):
+    text = INVERTER.replace("sites = 7\n", "sites = 7\npfet = 3\n")
+    path = write(tmp_path, text[: text.index("[pfet]")])
+    with pytest.raises(CellError, match="pfet must be a table") as error:
+        load_cell("yolk_clkinv_4", tmp_path)
+    assert str(path) in str(error.value)
+
+
+def test_device_table_in_a_tap(tmp_path):
+    path = write(tmp_path, "family = \"tap\"\nsites = 1\n\n[nfet]\nw = 0.5\nl = 0.15\nfingers = 1\n",
+                 "yolk_tap_1")
+    with pytest.raises(CellError, match="nfet is not a key") as error:
+        load_cell("yolk_tap_1", tmp_path)
+    assert str(path) in str(error.value)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(CellError, match="cannot read") as error:
+        load_cell("yolk_clkinv_4", tmp_path)
+    assert str(tmp_path / "yolk_clkinv_4.toml") in str(error.value)
+
+
+def test_garbled_file(tmp_path):
+    write(tmp_path, b"family = \"inverter\"\n\xff\xfe\x00")
+    with pytest.raises(CellError, match="yolk_clkinv_4.toml: is not UTF-8"):
+        load_cell("yolk_clkinv_4", tmp_path)
+
+
+def test_message_names_the_repository_path():
+    with pytest.raises(CellError, match="^tests/cases/cells/yolk_nothing.toml: cannot read"):
+        load_cell("yolk_nothing", CASES)
+
+
+# the family table itself
+
+@pytest.mark.parametrize("name", sorted(FAMILIES))
+def test_family_is_complete(name):
+    kind = FAMILIES[name]
+    assert kind.ports[: len(kind.signals)] == kind.signals
+    assert kind.supplies in (("VPWR", "VGND"), ("VPWR", "VGND", "VPB", "VNB"))
+    assert len(set(kind.ports)) == len(kind.ports)
+    assert set(kind.function) == set(kind.outputs)
+    assert set(kind.roles) <= set(MODELS)
+    for transistor in kind.transistors:
+        assert transistor.gate in kind.ports
+        assert transistor.bulk in ("VPB", "VNB")
+    assert kind.lef_class.startswith("CORE")
+
+
+def test_inverter_family():
+    inverter = family("inverter")
+    assert inverter.ports == ("A", "Y", "VPWR", "VGND", "VPB", "VNB")
+    assert inverter.function == {"Y": "!A"}
+    assert inverter.roles == ("nfet", "pfet")
+    assert [inverter.direction(port) for port in ("A", "Y", "VPWR")] == ["input", "output", "inout"]
+    assert family("tap").ports == ("VPWR", "VGND")
+    assert family("fill").ports == ("VPWR", "VGND", "VPB", "VNB")
+
+
+def test_unknown_family_name():
+    with pytest.raises(KeyError, match="nokit"):
+        family("nokit")
+
+
+@pytest.mark.parametrize("value, text", [(0.77, "0.77"), (2.12, "2.12"), (0.1 + 0.2, "0.3"),
+                                         (1.0, "1"), (0.445, "0.445"), (-0.0, "0")])
+def test_number_text(value, text):
+    assert number_text(value) == text

@@ -1,0 +1,51 @@
+"""Build the library: layouts into build/gds, views into build/, and with --commit into the repository."""
+
+import argparse
+import shutil
+import sys
+
+from yolk import ROOT, cells
+from yolk.cellspec import CELLS, CellError, load_cell
+from yolk.views import write_views
+
+BUILD = ROOT / "build"
+VIEWS = ("schematics", "verilog", "lef")
+
+
+def names(folder=CELLS):
+    found = sorted(path.stem for path in folder.glob("*.toml"))
+    if not found:
+        raise CellError(f"{folder}: no cell description")
+    return found
+
+
+def build(selected, commit=False, folder=CELLS, out=BUILD, root=ROOT):
+    """Every description is read before anything is drawn, so a bad one writes nothing."""
+    specs = [load_cell(name, folder) for name in selected]
+    for cell in specs:
+        cells.draw(cell, out / "gds" / f"{cell.name}.gds")
+    write_views([cell.name for cell in specs], out, folder=folder, gds=out / "gds")
+    if commit:
+        for view in VIEWS:
+            (root / view).mkdir(parents=True, exist_ok=True)
+            for cell in specs:
+                for path in (out / view).glob(f"{cell.name}.*"):
+                    shutil.copyfile(path, root / view / path.name)
+        shutil.copyfile(out / "lef" / "yolk12t.lef", root / "lef" / "yolk12t.lef")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m yolk.build", description=__doc__)
+    parser.add_argument("cells", nargs="*", help="cells to build (default: every cells/*.toml)")
+    parser.add_argument("--commit", action="store_true", help="refresh the committed views too")
+    args = parser.parse_args(argv)
+    try:
+        build(args.cells or names(), args.commit)
+    except (CellError, ValueError, OSError) as error:
+        print(f"yolk.build: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,131 @@
+"""Cell sizes from cells/CELL.toml."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from yolk import ROOT
+from yolk.families import FAMILIES, MODELS
+from yolk.rules import rule
+from yolk.template import GRID
+
+CELLS = ROOT / "cells"
+
+# the 01v8 models' shortest gate
+MIN_LENGTH = 0.15
+
+DEVICE_KEYS = ("w", "l", "fingers")
+
+
+class CellError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    w: float
+    l: float
+    fingers: int
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    family: str
+    sites: int
+    devices: dict[str, Device]
+    # the cell file, relative to the repository where it lies inside it
+    source: str
+
+
+def shown(path):
+    path = Path(path).resolve()
+    try:
+        return path.relative_to(ROOT).as_posix()
+    except ValueError:
+        return str(path)
+
+
+def number_text(value):
+    """A length in um without float noise: 0.77, 2.12, 4."""
+    text = f"{value:.6f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def _whole(where, key, raw):
+    if isinstance(raw, float) and raw.is_integer() and raw >= 1:
+        raise CellError(f"{where}: {key} = {raw!r} must be written as an integer ({int(raw)})")
+    if isinstance(raw, bool) or not isinstance(raw, int) or raw < 1:
+        raise CellError(f"{where}: {key} = {raw!r} is not a positive whole number")
+    return raw
+
+
+def _length(where, key, raw):
+    if isinstance(raw, bool) or not isinstance(raw, (int, float)) or not math.isfinite(raw):
+        raise CellError(f"{where}: {key} = {raw!r} is not a number")
+    value = float(raw)
+    steps = value / GRID
+    if abs(steps - round(steps)) > 1e-6:
+        raise CellError(f"{where}: {key} = {number_text(value)} is off the {GRID} um grid")
+    return round(value, 3)
+
+
+def _keys(where, table, required, prefix=""):
+    missing = [key for key in required if key not in table]
+    if missing:
+        raise CellError(f"{where}: {prefix}{missing[0]} is missing")
+    extra = [key for key in table if key not in required]
+    if extra:
+        raise CellError(f"{where}: {prefix}{extra[0]} is not a key of this cell")
+
+
+def _device(where, role, table):
+    if not isinstance(table, dict):
+        raise CellError(f"{where}: {role} must be a table with {', '.join(DEVICE_KEYS)}")
+    _keys(where, table, DEVICE_KEYS, f"{role}.")
+
+    w = _length(where, f"{role}.w", table["w"])
+    l = _length(where, f"{role}.l", table["l"])
+    fingers = _whole(where, f"{role}.fingers", table["fingers"])
+
+    smallest = rule("fet_width")
+    if w < smallest - 1e-9:
+        raise CellError(f"{where}: {role}.w = {number_text(w)} is under the smallest finger "
+                        f"{number_text(smallest)} um")
+    if l < MIN_LENGTH - 1e-9:
+        raise CellError(f"{where}: {role}.l = {number_text(l)} is under the shortest gate "
+                        f"{number_text(MIN_LENGTH)} um")
+    return Device(MODELS[role], w, l, fingers)
+
+
+def parse(name, text, where):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{where}: {error}") from None
+
+    if "family" not in data:
+        raise CellError(f"{where}: family is missing")
+    family = data["family"]
+    if not isinstance(family, str) or family not in FAMILIES:
+        raise CellError(f"{where}: family = {family!r} is not one of {', '.join(sorted(FAMILIES))}")
+    roles = FAMILIES[family].roles
+    _keys(where, data, ("family", "sites") + roles)
+
+    sites = _whole(where, "sites", data["sites"])
+    devices = {role: _device(where, role, data[role]) for role in roles}
+    return Cell(name, family, sites, devices, where)
+
+
+def load_cell(name, folder=CELLS):
+    path = Path(folder) / f"{name}.toml"
+    where = shown(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CellError(f"{where}: cannot read the cell file ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise CellError(f"{where}: is not UTF-8 text") from None
+    return parse(name, text, where)

@@ -1,0 +1,57 @@
+# Yolk
+
+Yolk is a small SKY130 standard-cell library for clock paths, built for yield.
+Every cell is drawn by our own Python layout code (KLayout's `klayout.db`) on a
+12-track template (`yolk12t`, 0.46 x 4.08 um sites), to a relaxed copy of the
+kit's rules with redundant contacts. Cells are extracted by Magic and measured
+with our own ngspice benches against the specification in
+`signoff/yolk.limits.toml`.
+
+| cell | function | status |
+|---|---|---|
+| yolk_clkinv_4 | Y = !A | drawn, signed-off checks below |
+| yolk_tap_1 | well and substrate taps | drawn |
+| yolk_fill_1 | rails and wells | drawn |
+
+The other cells of the plan (clkinv_2, clkbuf_4, dlygate4, conb_1, clkinv_8,
+clkbuf_16, clkdiv2, clkmux2_gf) are not drawn yet and stand in
+`signoff/pending`.
+
+## Commands
+
+| command | does |
+|---|---|
+| `make` | creates the virtual environment `.venv`, draws the layouts into `build/gds/` and refreshes the committed views (`schematics/`, `lef/`, `verilog/`) |
+| `make check` | runs the tests (`pytest`) and the whole sign-off, `signoff run signoff/yolk.toml`, on layouts and views built into `build/` |
+| `make experiment` | the inverter experiment at schematic level (doc/inverter_experiment.rst) |
+| `make extract` | `signoff extract`, the extracted netlists in `build/extracted/` |
+
+`bash .ci/run` is what CI runs: `make check`, then it prints `signoff/pending`.
+
+## Tools
+
+The project needs these on `PATH`: Python 3.11 or newer (the venv takes numpy,
+scipy, klayout and pytest from PyPI), ngspice 45, Magic, Netgen, KLayout,
+Icarus Verilog, and `signoff`, the project's sign-off command. The kit is read
+from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
+
+## Sign-off
+
+`signoff run signoff/yolk.toml` runs every check (DRC, abutment, LVS,
+extraction, LEF, originality, routed block, logic, Liberty, arcs, the
+specification rows, rebuilt views and planted faults). Its last line decides:
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is an
+open item listed in `signoff/pending`, one row each with its reason.
+`signoff/yolk.limits.toml` is the locked specification and is never edited
+here.
+
+## Layout
+
+| path | holds |
+|---|---|
+| yolk/ | rules, template, PCells, cell generators, views, the inverter experiment |
+| cells/ | one CELL.toml per cell (family, sites, widths, lengths, fingers) |
+| rules/relaxed.toml | the relaxed rule table |
+| benches/ | ngspice decks of the specification rows and of the experiment |
+| doc/ | template, cells, experiment and design review |
+| tests/ | pytest, with inputs in tests/cases |
