@@ -18,7 +18,7 @@ RAIL_HALF = 0.24
 # diffusion bands: the poly endcap must stay 0.115 from the top and bottom edges
 EDGE_POLY = 0.115
 NDIFF_BOTTOM = round(EDGE_POLY + rule("poly_endcap"), 3)
-NDIFF_TOP = 1.055
+NDIFF_TOP = 1.115
 BAND = 0.66
 PDIFF_BOTTOM = round(NDIFF_TOP + BAND, 3)
 PDIFF_TOP = round(HEIGHT - EDGE_POLY - rule("poly_endcap"), 3)

@@ -1,8 +1,9 @@
-"""Inverter family: one nfet and one pfet with shared poly fingers.
+"""Inverter family: one nfet and one pfet on shared poly fingers.
 
-Fingers run through the gate band, where a strap takes them to two poly
-contacts left of the drain column. The output Y is the drain column on a
-vertical track and A is an li pad with a short spine on the first track.
+The fingers cross the gate band, where one poly pad over the fingers holds
+the two contacts of A, so no strap runs along the band. The pad blocks the
+band for li, so Y joins the N and P drain columns in met1 above it, and
+the A pad reaches one track left of the drain for the router's via.
 """
 
 import math
@@ -10,30 +11,49 @@ import math
 from yolk import layers, template
 from yolk.cells.frame import Frame
 from yolk.pcells import FetGeometry
-from yolk.pcells.shapes import Box, PCellError
+from yolk.pcells.shapes import Box
 from yolk.rules import rule
 from yolk.template import HEIGHT, snap
-
-A_TRACKS = (1.19, 1.53)
 
 
 class LayoutError(ValueError):
     pass
 
 
-def _contacts(device, w, l, fingers, bottom, low=None, high=None):
+def _contacts(device, w, l, fingers, bottom, low, high):
     """The most licons per terminal whose li strips stay within low..high."""
     for count in range(FetGeometry(device, w, l, fingers).fit, 0, -1):
         geometry = FetGeometry(device, w, l, fingers, contacts=count)
         strips = [strip.moved(0, bottom) for strip in geometry.li]
-        if low is not None and min(s.bottom for s in strips) < low - 1e-9:
-            continue
-        if high is not None and max(s.top for s in strips) > high + 1e-9:
-            continue
-        if w >= 0.65 and count < 2:
-            break
-        return geometry
-    raise LayoutError(f"{device} w = {w}: no licon count keeps its li within the template")
+        if min(s.bottom for s in strips) >= low - 1e-9 and max(s.top for s in strips) <= high + 1e-9:
+            if w >= 0.65 and count < 2:
+                break
+            return geometry
+    raise LayoutError(f"{device} w = {w}: no licon count keeps its li clear of the rails and the A pad")
+
+
+def _pad_rows():
+    """Bottom of the poly contacts and the li pad rows, with the pad on a horizontal track.
+
+    The pad covers its cuts flush on one side and reaches towards the track on the other.
+    """
+    cut = rule("licon_size")
+    width = rule("li_width")
+    lowest = template.NDIFF_TOP + rule("polycon_diff_space")
+    highest = template.PDIFF_BOTTOM - rule("polycon_pdiff_space") - cut
+    for track in template.PIN_TRACKS_Y:
+        for bottom in (snap(max(lowest, track - width + template.GRID)), snap(min(highest, track - template.GRID))):
+            if not lowest - 1e-9 <= bottom <= highest + 1e-9:
+                continue
+            for li in ((bottom, snap(bottom + width)), (snap(bottom + cut - width), snap(bottom + cut))):
+                if li[0] + template.GRID <= track + 1e-9 and track <= li[1] - template.GRID + 1e-9:
+                    return bottom, li, track
+    raise LayoutError("no horizontal track crosses the gate band's li pad")
+
+
+def _on_track(left, right):
+    index = math.ceil((left - template.TRACK_X0) / template.TRACK_X_PITCH - 1e-9)
+    return template.track_x(max(index, 0)) <= right + 1e-9
 
 
 def draw(cell, out):
@@ -47,48 +67,32 @@ def draw(cell, out):
                           f"{template.PFINGER_MAX} um (pfet) fit the template, not {nfet.w} and {pfet.w}")
 
     frame = Frame(cell.name, cell.sites)
+    cut = rule("licon_size")
     half_li = rule("li_width") / 2
     li_gap = rule("li_space")
-    rail_li = rule("li_width") / 2
-    cut = rule("licon_size")
-
-    # poly contact band
-    pc_bottom = snap((template.NDIFF_TOP + rule("polycon_diff_space")
-                      + template.PDIFF_BOTTOM - rule("polycon_pdiff_space") - cut) / 2)
-    pad_li = Box(0, snap(pc_bottom + cut / 2 - half_li), 0, snap(pc_bottom + cut / 2 + half_li))
+    end = rule("li_licon_enclosure_end")
+    pc_bottom, pad_rows, a_track_y = _pad_rows()
 
     # devices, NMOS at the top of its band and PMOS at the bottom of its own
     n_bottom = snap(template.NDIFF_TOP - nfet.w)
     p_bottom = template.PDIFF_BOTTOM
     n = _contacts("nfet_01v8", nfet.w, nfet.l, nfet.fingers, n_bottom,
-                  low=rail_li + li_gap, high=pad_li.bottom - li_gap)
+                  low=half_li + li_gap, high=pad_rows[0] - li_gap)
     p = _contacts("pfet_01v8", pfet.w, pfet.l, pfet.fingers, p_bottom,
-                  low=pad_li.top + li_gap, high=HEIGHT - rail_li - li_gap)
+                  low=pad_rows[1] + li_gap, high=HEIGHT - half_li - li_gap)
 
-    # x plan, from the drain column leftwards to the poly contacts
-    end = rule("li_licon_enclosure_end")
-    drain_offset = n.contact_x(1) + cut / 2
-    right_cut = lambda centre: snap(centre - half_li - li_gap - end - cut)
-    left_cut = lambda centre: snap(right_cut(centre) - rule("licon_space") - cut)
-    centre = max(template.EDGE_DIFF + drain_offset,
-                 rule("npc_space") / 2 + rule("npc_polycon_enclosure") + (half_li + li_gap + end + cut)
-                 + rule("licon_space") + cut,
-                 rule("poly_space") / 2 + rule("poly_licon_enclosure_end") + (half_li + li_gap + end + cut)
-                 + rule("licon_space") + cut)
-    centre = snap(centre)
-    while not _covers_track(centre - half_li, centre + half_li):
-        centre = snap(centre + template.GRID)
-    origin = snap(centre - drain_offset)
-
-    cuts = [left_cut(centre), right_cut(centre)]
-    a_track = next(template.track_x(i) for i in range(cell.sites)
-                   if template.track_x(i) - half_li >= template.EDGE_LI - 1e-9)
-    spine = Box(snap(a_track - half_li), snap(A_TRACKS[0] - half_li), snap(a_track + half_li),
-                snap(A_TRACKS[1] + half_li))
-    if spine.right + li_gap > origin + n.li[0].left + 1e-9:
-        raise LayoutError(f"{cell.name}: the A spine on track {a_track} crowds the first source column")
-
-    right = max(origin + n.length + template.EDGE_DIFF, origin + n.gates[-1].right + rule("poly_space") / 2)
+    # x plan: the pad centred on the fingers, the drain column on a vertical track
+    gates_centre = (n.gates[0].left + n.gates[-1].right) / 2
+    drain_centre = n.contact_x(1) + cut / 2
+    pitch = rule("licon_space") + cut
+    pad_half = pitch / 2 + cut / 2 + end
+    origin = snap(max(template.EDGE_DIFF, rule("npc_space") / 2 + rule("npc_polycon_enclosure") - end
+                      + pad_half - gates_centre + template.TRACK_X_PITCH))
+    while not _on_track(origin + drain_centre - half_li, origin + drain_centre + half_li):
+        origin = snap(origin + template.GRID)
+    centre = snap(origin + gates_centre)
+    drain = snap(origin + drain_centre)
+    right = max(origin + n.length + template.EDGE_DIFF, centre + pad_half + li_gap / 2)
     if right > frame.width + 1e-9:
         raise LayoutError(f"{cell.name}: the drawing needs {right:.3f} um, {cell.sites} sites give {frame.width}")
 
@@ -104,31 +108,42 @@ def draw(cell, out):
     frame.place("Fet", {"device": "pfet_01v8", "w": pfet.w, "l": pfet.l, "fingers": pfet.fingers,
                         "contacts": p.contacts}, origin, p_bottom)
 
-    # fingers through the band, strap and poly contacts
+    # fingers through the band, joined by the contact pad
     for gate in n.gates:
         frame.box(layers.POLY, Box(origin + gate.left, template.NDIFF_TOP, origin + gate.right, p_bottom))
-    pad = Box(snap(cuts[0] - rule("poly_licon_enclosure_end")), snap(pc_bottom - rule("poly_licon_enclosure")),
-              snap(cuts[1] + cut + rule("poly_licon_enclosure_end")),
-              snap(pc_bottom + cut + rule("poly_licon_enclosure")))
-    frame.box(layers.POLY, pad)
-    frame.box(layers.POLY, Box(pad.left, pc_bottom, snap(origin + n.gates[-1].right), snap(pc_bottom + cut)))
+    cuts = [snap(centre - pitch / 2 - cut / 2), snap(centre + pitch / 2 - cut / 2)]
+    frame.box(layers.POLY, Box(snap(cuts[0] - rule("poly_licon_enclosure_end")),
+                               snap(pc_bottom - rule("poly_licon_enclosure")),
+                               snap(cuts[1] + cut + rule("poly_licon_enclosure_end")),
+                               snap(pc_bottom + cut + rule("poly_licon_enclosure"))))
     for x in cuts:
         frame.box(layers.LICON, Box(x, pc_bottom, snap(x + cut), snap(pc_bottom + cut)))
     enclosure = rule("npc_polycon_enclosure")
     frame.box(layers.NPC, Box(snap(cuts[0] - enclosure), snap(pc_bottom - enclosure),
                               snap(cuts[1] + cut + enclosure), snap(pc_bottom + cut + enclosure)))
 
-    # input A
-    frame.box(layers.LI, Box(snap(cuts[0] - end), pad_li.bottom, snap(cuts[1] + cut + end), pad_li.top))
-    frame.box(layers.LI, spine)
-    frame.label(layers.LI_LABEL, "A", a_track, snap((A_TRACKS[0] + A_TRACKS[1]) / 2))
+    # input A: the li pad, stretched left over the next track for a via clear of Y's met1
+    a_track = template.track_x(round((drain - template.TRACK_X0) / template.TRACK_X_PITCH) - 1)
+    pad = Box(snap(min(cuts[0] - end, a_track - half_li)), pad_rows[0], snap(cuts[1] + cut + end), pad_rows[1])
+    if pad.left < template.EDGE_LI - 1e-9:
+        raise LayoutError(f"{cell.name}: the A pad reaches {pad.left}, too near the left edge")
+    frame.box(layers.LI, pad)
+    frame.label(layers.LI_LABEL, "A", a_track, a_track_y)
 
-    # output Y, the drain columns joined through the band
+    # output Y: drain columns joined in met1 over the pad
     n_drain = n.li[1].moved(origin, n_bottom)
     p_drain = p.li[1].moved(origin, p_bottom)
-    column = Box(n_drain.left, n_drain.bottom, n_drain.right, p_drain.top)
-    frame.box(layers.LI, column)
-    frame.label(layers.LI_LABEL, "Y", centre, snap((column.bottom + column.top) / 2))
+    stack = rule("mcon_size") + rule("mcon_space") / 2
+    low = frame.place("ViaStack", {"bottom": "li", "top": "met1", "rows": 2, "columns": 1},
+                      drain, snap(n_drain.top - stack))
+    high = frame.place("ViaStack", {"bottom": "li", "top": "met1", "rows": 2, "columns": 1},
+                       drain, snap(p_drain.bottom + stack))
+    bar = Box(snap(drain + low.metals["met1"].left), snap(n_drain.top - stack + low.metals["met1"].bottom),
+              snap(drain + high.metals["met1"].right), snap(p_drain.bottom + stack + high.metals["met1"].top))
+    if bar.bottom < template.RAIL_HALF + rule("met1_space") - 1e-9:
+        raise LayoutError(f"{cell.name}: Y's met1 comes within {rule('met1_space')} um of VGND")
+    frame.box(layers.MET1, bar)
+    frame.label(layers.LI_LABEL, "Y", drain, snap(p_drain.center_y + 0.5))
 
     # sources to the rails
     for k in range(0, nfet.fingers + 1, 2):
@@ -138,8 +153,3 @@ def draw(cell, out):
         frame.box(layers.LI, Box(strip.left, strip.bottom, strip.right, HEIGHT))
 
     return frame.write(out)
-
-
-def _covers_track(left, right):
-    index = math.ceil((left - template.TRACK_X0) / template.TRACK_X_PITCH - 1e-9)
-    return template.track_x(max(index, 0)) <= right + 1e-9
