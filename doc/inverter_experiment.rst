@@ -45,7 +45,7 @@ Results
 
 Our figures come from ngspice 45 and the problem's from ngspice 42, so the two
 are compared only. Made by ``python -m yolk.experiment`` at commit
-``COMMIT_PENDING``.
+``fa5b178``.
 
 =========  ============  =========  =======  =========  =======  ===========  =======  ===========  =======  ==============
 sizing     Wn / Wp (um)  fall (ps)  problem  rise (ps)  problem  rise / fall  problem  charge (fC)  problem  ramp only (fC)

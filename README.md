@@ -9,9 +9,9 @@ with our own ngspice benches against the specification in
 
 | cell | function | status |
 |---|---|---|
-| yolk_clkinv_4 | Y = !A | drawn, signed-off checks below |
-| yolk_tap_1 | well and substrate taps | drawn |
-| yolk_fill_1 | rails and wells | drawn |
+| yolk_clkinv_4 | Y = !A | drawn; DRC, abutment, LVS, extraction, LEF and originality clean; rise delay mark open |
+| yolk_tap_1 | well and substrate taps | drawn; the drawn checks clean |
+| yolk_fill_1 | rails and wells | drawn; the drawn checks clean |
 
 The other cells of the plan (clkinv_2, clkbuf_4, dlygate4, conb_1, clkinv_8,
 clkbuf_16, clkdiv2, clkmux2_gf) are not drawn yet and stand in
@@ -39,7 +39,8 @@ from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 
 `signoff run signoff/yolk.toml` runs every check (DRC, abutment, LVS,
 extraction, LEF, originality, routed block, logic, Liberty, arcs, the
-specification rows, rebuilt views and planted faults). Its last line decides:
+specification rows, rebuilt views and planted faults) and takes about a
+minute on two cores. Its last line decides:
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is an
 open item listed in `signoff/pending`, one row each with its reason.
 `signoff/yolk.limits.toml` is the locked specification and is never edited
