@@ -39,8 +39,7 @@ from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 
 `signoff run signoff/yolk.toml` runs every check (DRC, abutment, LVS,
 extraction, LEF, originality, routed block, logic, Liberty, arcs, the
-specification rows, rebuilt views and planted faults) and takes about a
-minute on two cores. Its last line decides:
+specification rows, rebuilt views and planted faults). Its last line decides:
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is an
 open item listed in `signoff/pending`, one row each with its reason.
 `signoff/yolk.limits.toml` is the locked specification and is never edited
