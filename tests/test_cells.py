@@ -53,8 +53,10 @@ def test_edge_clearances(name, tmp_path):
     layout, top = drawn(name, tmp_path)
     width = round(template.width(load_cell(name).sites) * 1000)
     height = round(template.HEIGHT * 1000)
+    um = lambda value: round(value * 1000)
     inner = {
-        layers.DIFF: 145, layers.TAP: 145, layers.POLY: 115, layers.NPC: 145,
+        layers.DIFF: um(template.EDGE_DIFF), layers.TAP: um(template.EDGE_DIFF),
+        layers.POLY: um(rule("poly_space") / 2), layers.NPC: um(rule("npc_space") / 2),
     }
     for layer, margin in inner.items():
         allowed = db.Region(db.Box(margin, margin, width - margin, height - margin))
@@ -63,7 +65,7 @@ def test_edge_clearances(name, tmp_path):
     rails = db.Region()
     for y in (0, height):
         rails.insert(db.Box(0, y - 240, width, y + 240))
-    for layer, margin in ((layers.LI, 95), (layers.MET1, 80)):
+    for layer, margin in ((layers.LI, um(template.EDGE_LI)), (layers.MET1, um(template.EDGE_MET1))):
         allowed = db.Region(db.Box(margin, margin, width - margin, height - margin)) + rails
         assert (region(layout, top, layer) - allowed).is_empty(), layer
 
@@ -184,3 +186,13 @@ def test_build_writes_every_view(tmp_path):
         for view, suffix in (("schematics", "spice"), ("verilog", "v"), ("lef", "lef")):
             assert (root / view / f"{name}.{suffix}").read_text() == (out / view / f"{name}.{suffix}").read_text()
     assert (root / "lef" / "yolk12t.lef").exists()
+
+
+def test_inverter_single_finger(tmp_path):
+    cell = load_cell("yolk_clkinv_4")
+    single = dataclasses.replace(cell, name="single", devices={
+        role: dataclasses.replace(device, fingers=1) for role, device in cell.devices.items()})
+    layout, top = drawn("single", tmp_path, single)
+    gates = region(layout, top, layers.POLY) & region(layout, top, layers.DIFF)
+    assert gates.count() == 2
+    assert (region(layout, top, layers.LICON) & region(layout, top, layers.POLY)).count() == 2

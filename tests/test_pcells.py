@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from yolk import layers
+from yolk import layers, template
 from yolk.pcells import FetGeometry, PCellError, TapGeometry, ViaStackGeometry, place
 
 
@@ -38,7 +38,7 @@ def test_fet_cuts_as_many_as_fit(w, fingers, per_terminal):
 def test_fet_contacted_pitch():
     geometry = FetGeometry("pfet_01v8", 2.1, 0.15, 3)
     lefts = [gate.left for gate in geometry.gates]
-    assert [round(b - a, 3) for a, b in zip(lefts, lefts[1:])] == [0.47, 0.47]
+    assert [round(b - a, 3) for a, b in zip(lefts, lefts[1:])] == [template.GATE_PITCH] * 2 == [0.47, 0.47]
     assert geometry.end == 0.325
     assert geometry.length == round(2 * 0.325 + 3 * 0.15 + 2 * 0.32, 3)
 

@@ -17,12 +17,6 @@ MET1 = (68, 20)
 MET1_LABEL = (68, 5)
 VIA = (68, 44)
 MET2 = (69, 20)
-MET2_LABEL = (69, 5)
 STDCELL = (81, 4)
 BOUNDARY = (235, 4)
-
-CUT_BETWEEN = {
-    ("li", "met1"): MCON,
-    ("met1", "met2"): VIA,
-}
 METAL = {"li": LI, "met1": MET1, "met2": MET2}

@@ -15,7 +15,8 @@ PIN_TRACKS_Y = tuple(round(TRACK_Y0 + TRACK_Y_PITCH * i, 3) for i in range(1, 11
 # met1 rails, full width, shared with the flipped rows
 RAIL_HALF = 0.24
 
-# diffusion bands: the poly endcap must stay 0.115 from the top and bottom edges
+# diffusion bands, with the gate contact band between them; the poly endcap
+# must stay 0.115 from the top and bottom edges
 EDGE_POLY = 0.115
 NDIFF_BOTTOM = round(EDGE_POLY + rule("poly_endcap"), 3)
 NDIFF_TOP = 1.115
@@ -30,10 +31,6 @@ WELL_EDGE = round(PDIFF_BOTTOM - rule("nwell_pdiff_enclosure"), 3)
 WELL_OVERHANG = 0.19
 WELL_TOP = HEIGHT + WELL_OVERHANG
 
-# gate contact band between the diffusions
-BAND_BOTTOM = NDIFF_TOP
-BAND_TOP = PDIFF_BOTTOM
-
 # every shape keeps half its spacing from each cell edge
 EDGE_DIFF = rule("diff_space") / 2
 EDGE_LI = rule("li_space") / 2
@@ -41,8 +38,6 @@ EDGE_MET1 = rule("met1_space") / 2
 
 # contacted gate pitch
 GATE_PITCH = round(0.15 + 2 * rule("licon_gate_space") + rule("licon_size"), 3)
-
-MAX_TAPLESS_SITES = 60
 
 
 def width(sites):
