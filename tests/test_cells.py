@@ -196,3 +196,26 @@ def test_inverter_single_finger(tmp_path):
     gates = region(layout, top, layers.POLY) & region(layout, top, layers.DIFF)
     assert gates.count() == 2
     assert (region(layout, top, layers.LICON) & region(layout, top, layers.POLY)).count() == 2
+
+
+def test_inverter_input_has_a_via_site(tmp_path):
+    """A router's mcon on a track of A, with its met1, keeps the met1 spacing to Y's joint."""
+    layout, top = drawn("yolk_clkinv_4", tmp_path)
+    where = texts(layout, top, layers.LI_LABEL)["A"]
+    pin = region(layout, top, layers.LI).interacting(db.Region(db.Box(where.x - 1, where.y - 1, where.x + 1, where.y + 1)))
+    met1 = region(layout, top, layers.MET1)
+    half = round((rule("mcon_size") / 2 + rule("met1_mcon_enclosure")) * 1000)
+    cut = round(rule("mcon_size") / 2 * 1000)
+    space = round(rule("met1_space") * 1000)
+    box = pin.bbox()
+    y = (box.bottom + box.top) // 2
+    sites = []
+    for i in range(load_cell("yolk_clkinv_4").sites):
+        x = round(template.track_x(i) * 1000)
+        mcon = db.Region(db.Box(x - cut, y - cut, x + cut, y + cut))
+        if not (mcon - pin).is_empty():
+            continue
+        landing = db.Region(db.Box(x - half, y - half, x + half, y + half))
+        if (landing.sized(space - 1) & met1).is_empty():
+            sites.append(x)
+    assert sites

@@ -3,14 +3,14 @@
 The fingers cross the gate band, where one poly pad over the fingers holds
 the two contacts of A, so no strap runs along the band. The pad blocks the
 band for li, so Y joins the N and P drain columns in met1 above it, and
-the A pad reaches one track left of the drain for the router's via.
+the A pad reaches the nearest track where a router's via clears that met1.
 """
 
 import math
 
 from yolk import layers, template
 from yolk.cells.frame import Frame
-from yolk.pcells import FetGeometry
+from yolk.pcells import FetGeometry, ViaStackGeometry
 from yolk.pcells.shapes import Box
 from yolk.rules import rule
 from yolk.template import HEIGHT, snap
@@ -54,6 +54,27 @@ def _pad_rows():
 def _on_track(left, right):
     index = math.ceil((left - template.TRACK_X0) / template.TRACK_X_PITCH - 1e-9)
     return template.track_x(max(index, 0)) <= right + 1e-9
+
+
+def _access_track(pad, drain, width):
+    """The vertical track nearest the pad where a via's met1 keeps its spacing from Y's met1 joint."""
+    joint = ViaStackGeometry("li", "met1", 2, 1).metals["met1"].width / 2
+    landing = rule("mcon_size") / 2 + rule("met1_mcon_enclosure")
+    clear = joint + rule("met1_space") + landing
+    half_li = rule("li_width") / 2
+    best = None
+    for index in range(round(width / template.TRACK_X_PITCH)):
+        x = template.track_x(index)
+        if abs(x - drain) < clear - 1e-9:
+            continue
+        if x - half_li < template.EDGE_LI - 1e-9 or x + half_li > width - template.EDGE_LI + 1e-9:
+            continue
+        if x - landing < template.EDGE_MET1 - 1e-9 or x + landing > width - template.EDGE_MET1 + 1e-9:
+            continue
+        stretch = max(0.0, pad.left - (x - half_li), (x + half_li) - pad.right)
+        if best is None or stretch < best[0] - 1e-9:
+            best = (stretch, x)
+    return None if best is None else best[1]
 
 
 def draw(cell, out):
@@ -122,11 +143,12 @@ def draw(cell, out):
     frame.box(layers.NPC, Box(snap(cuts[0] - enclosure), snap(pc_bottom - enclosure),
                               snap(cuts[1] + cut + enclosure), snap(pc_bottom + cut + enclosure)))
 
-    # input A: the li pad, stretched left over the next track for a via clear of Y's met1
-    a_track = template.track_x(round((drain - template.TRACK_X0) / template.TRACK_X_PITCH) - 1)
-    pad = Box(snap(min(cuts[0] - end, a_track - half_li)), pad_rows[0], snap(cuts[1] + cut + end), pad_rows[1])
-    if pad.left < template.EDGE_LI - 1e-9:
-        raise LayoutError(f"{cell.name}: the A pad reaches {pad.left}, too near the left edge")
+    # input A: the li pad, stretched to the nearest track where a router's via clears Y's met1
+    base = Box(snap(cuts[0] - end), pad_rows[0], snap(cuts[1] + cut + end), pad_rows[1])
+    a_track = _access_track(base, drain, frame.width)
+    if a_track is None:
+        raise LayoutError(f"{cell.name}: no track reaches the A pad clear of Y's met1")
+    pad = base.union(Box(snap(a_track - half_li), base.bottom, snap(a_track + half_li), base.top))
     frame.box(layers.LI, pad)
     frame.label(layers.LI_LABEL, "A", a_track, a_track_y)
 

@@ -155,12 +155,31 @@ def _labels(drawing, family):
     return found
 
 
-def _pin(name, direction, use, rects, layer_name, abutment=False):
+def _joined(drawing, metal, start):
+    """The li1 and met1 polygons joined to the start polygons through mcons."""
+    cuts = drawing.region(layers.MCON)
+    found = {"li1": list(start), "met1": []}
+    grown = True
+    while grown:
+        grown = False
+        for lower, upper in (("li1", "met1"), ("met1", "li1")):
+            joints = cuts.interacting(db.Region(found[lower]))
+            for polygon in metal[upper]:
+                if polygon not in found[upper] and not joints.interacting(db.Region(polygon)).is_empty():
+                    found[upper].append(polygon)
+                    grown = True
+    return found
+
+
+def _pin(drawing, name, direction, use, shapes, abutment=False):
     lines = [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
     if abutment:
         lines.append("    SHAPE ABUTMENT ;")
-    lines += ["    PORT", f"      LAYER {layer_name} ;"]
-    lines += [f"        {rect}" for rect in rects]
+    lines += ["    PORT"]
+    for layer_name, polygons in shapes.items():
+        if polygons:
+            lines += [f"      LAYER {layer_name} ;"]
+            lines += [f"        {rect}" for rect in drawing.rects(polygons, layer_name)]
     lines += ["    END", f"  END {name}"]
     return lines
 
@@ -183,26 +202,28 @@ def text(cell, path):
         layer_name, points = labels[port]
         if port == "VPB":
             _under(drawing, port, points, list(nwell.each()), "nwell")
-            shapes = list(nwell.each())
+            shapes = {"nwell": list(nwell.each())}
         elif port == "VNB":
             if nwell.is_empty() or nwell.bbox().bottom <= box.bottom:
                 raise LefError(f"{drawing.where}: VNB is the cell below the nwell's lower edge, "
                                f"and the cell has no such part")
             pwell = db.Polygon(db.Box(box.left, box.bottom, box.right, nwell.bbox().bottom))
-            shapes = _under(drawing, port, points, [pwell], "pwell")
+            shapes = {"pwell": _under(drawing, port, points, [pwell], "pwell")}
         else:
-            shapes = _under(drawing, port, points, metal[layer_name], layer_name)
-            for other, polygon in owners:
-                if polygon in shapes:
-                    raise LefError(f"{drawing.where}: ports {other} and {port} are labelled "
-                                   f"on one {layer_name} shape")
-            owners += [(port, polygon) for polygon in shapes]
-            taken[layer_name] += shapes
+            labelled = _under(drawing, port, points, metal[layer_name], layer_name)
+            # a signal pin takes every li1 and met1 piece of its net, so that none is left as OBS
+            shapes = _joined(drawing, metal, labelled) if layer_name == "li1" else {layer_name: labelled}
+            for shape_layer, polygons in shapes.items():
+                for other, other_layer, polygon in owners:
+                    if other_layer == shape_layer and polygon in polygons:
+                        raise LefError(f"{drawing.where}: ports {other} and {port} are labelled "
+                                       f"on one {shape_layer} shape or on shapes joined by mcons")
+                owners += [(port, shape_layer, polygon) for polygon in polygons]
+                taken[shape_layer] += polygons
 
         direction = family.direction(port).upper()
         use = SUPPLIES[port].upper() if port in SUPPLIES else "SIGNAL"
-        pins += _pin(port, direction, use, drawing.rects(shapes, layer_name), layer_name,
-                     abutment=port in ("VPWR", "VGND"))
+        pins += _pin(drawing, port, direction, use, shapes, abutment=port in ("VPWR", "VGND"))
 
     obstructions = []
     for layer_name, polygons in metal.items():
