@@ -516,3 +516,36 @@ def test_commit_leaves_nothing_on_failure(tmp_path):
     with pytest.raises(OSError):
         commit({tmp_path / "first.v": "one\n", tmp_path / "blocker" / "second.v": "two\n"})
     assert listing(tmp_path) == ["blocker"]
+
+
+def joined_inverter():
+    """Y in two li1 pieces joined through mcons by a met1 strip."""
+    shapes, labels = inverter()
+    shapes[layers.LI] += [(1.0, 3.7, 1.2, 3.75)]
+    shapes[layers.LI] = [box for box in shapes[layers.LI] if box != (1.0, 0.4, 1.2, 3.6)]
+    shapes[layers.LI] += [(1.0, 0.4, 1.2, 1.2), (1.0, 2.2, 1.2, 3.6)]
+    shapes[layers.MCON] = [(1.015, 0.9, 1.185, 1.07), (1.015, 2.3, 1.185, 2.47)]
+    shapes[layers.MET1].append((0.97, 0.85, 1.23, 2.52))
+    return shapes, moved(labels, "Y", 1.1, 3.0)
+
+
+def test_lef_pin_takes_pieces_joined_by_mcons(tmp_path):
+    path = draw(tmp_path / "yolk_clkinv_4.gds", "yolk_clkinv_4", *joined_inverter())
+    text = lef.text(cell(), path)
+    pin = text[text.index("  PIN Y"):text.index("  END Y")]
+    assert "RECT 1.000 0.400 1.200 1.200 ;" in pin and "RECT 1.000 2.200 1.200 3.600 ;" in pin
+    assert "LAYER met1 ;\n        RECT 0.970 0.850 1.230 2.520 ;" in pin
+    obstruction = text[text.index("  OBS"):]
+    assert "0.970 0.850" not in obstruction and "1.000 0.400" not in obstruction
+    # the unjoined li1 piece stays an obstruction
+    assert "RECT 1.000 3.700 1.200 3.750 ;" in obstruction
+
+
+def test_lef_two_ports_joined_by_mcons(tmp_path):
+    shapes, labels = joined_inverter()
+    shapes[layers.MCON].append((0.6, 1.36, 0.77, 1.53))
+    shapes[layers.MET1] = [box for box in shapes[layers.MET1] if box != (0.97, 0.85, 1.23, 2.52)]
+    shapes[layers.MET1].append((0.55, 0.85, 1.23, 2.52))
+    path = draw(tmp_path / "yolk_clkinv_4.gds", "yolk_clkinv_4", shapes, labels)
+    with pytest.raises(lef.LefError, match="ports A and Y are labelled on one li1 shape or on shapes joined by mcons"):
+        lef.text(cell(), path)
