@@ -102,13 +102,14 @@ def draw(cell, out):
     p = _contacts("pfet_01v8", pfet.w, pfet.l, pfet.fingers, p_bottom,
                   low=pad_rows[1] + li_gap, high=HEIGHT - half_li - li_gap)
 
-    # x plan: the pad centred on the fingers, the drain column on a vertical track
+    # x plan: diffusion and npc off the left edge, the pad centred on the fingers,
+    # the drain column over a vertical track
     gates_centre = (n.gates[0].left + n.gates[-1].right) / 2
     drain_centre = n.contact_x(1) + cut / 2
     pitch = rule("licon_space") + cut
     pad_half = pitch / 2 + cut / 2 + end
-    origin = snap(max(template.EDGE_DIFF, rule("npc_space") / 2 + rule("npc_polycon_enclosure") - end
-                      + pad_half - gates_centre + template.TRACK_X_PITCH))
+    npc_half = pitch / 2 + cut / 2 + rule("npc_polycon_enclosure")
+    origin = snap(max(template.EDGE_DIFF, rule("npc_space") / 2 + npc_half - gates_centre))
     while not _on_track(origin + drain_centre - half_li, origin + drain_centre + half_li):
         origin = snap(origin + template.GRID)
     centre = snap(origin + gates_centre)
@@ -165,7 +166,7 @@ def draw(cell, out):
     if bar.bottom < template.RAIL_HALF + rule("met1_space") - 1e-9:
         raise LayoutError(f"{cell.name}: Y's met1 comes within {rule('met1_space')} um of VGND")
     frame.box(layers.MET1, bar)
-    frame.label(layers.LI_LABEL, "Y", drain, snap(p_drain.center_y + 0.5))
+    frame.label(layers.LI_LABEL, "Y", drain, snap(p_drain.center_y))
 
     # sources to the rails
     for k in range(0, nfet.fingers + 1, 2):
