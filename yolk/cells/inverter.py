@@ -157,12 +157,11 @@ def draw(cell, out):
     n_drain = n.li[1].moved(origin, n_bottom)
     p_drain = p.li[1].moved(origin, p_bottom)
     stack = rule("mcon_size") + rule("mcon_space") / 2
-    low = frame.place("ViaStack", {"bottom": "li", "top": "met1", "rows": 2, "columns": 1},
-                      drain, snap(n_drain.top - stack))
-    high = frame.place("ViaStack", {"bottom": "li", "top": "met1", "rows": 2, "columns": 1},
-                       drain, snap(p_drain.bottom + stack))
-    bar = Box(snap(drain + low.metals["met1"].left), snap(n_drain.top - stack + low.metals["met1"].bottom),
-              snap(drain + high.metals["met1"].right), snap(p_drain.bottom + stack + high.metals["met1"].top))
+    ends = []
+    for y in (snap(n_drain.top - stack), snap(p_drain.bottom + stack)):
+        joint = frame.place("ViaStack", {"bottom": "li", "top": "met1", "rows": 2, "columns": 1}, drain, y)
+        ends.append(joint.metals["met1"].moved(drain, y))
+    bar = ends[0].union(ends[1])
     if bar.bottom < template.RAIL_HALF + rule("met1_space") - 1e-9:
         raise LayoutError(f"{cell.name}: Y's met1 comes within {rule('met1_space')} um of VGND")
     frame.box(layers.MET1, bar)
