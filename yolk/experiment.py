@@ -4,33 +4,18 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from yolk import ROOT
+from yolk.spice import SpiceError as ExperimentError
+from yolk.spice import FIGURE_LINE, log_errors, read_number, run_deck
 
 EXPERIMENT_DECK = ROOT / "benches" / "inverter_experiment.sp"
 SIZING_DECK = ROOT / "benches" / "clkinv_4_sizing.sp"
 RUNS = ROOT / "build" / "experiment"
-
-# same start-up settings as the kit's spinit, one thread per run
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-ERROR_LINE = re.compile(
-    r"^\s*(error|fatal)\b|failed!|simulation\(s\) aborted|timestep too small|no such vector|"
-    r"not available or has zero length|unable to open|undefined parameter",
-    re.IGNORECASE,
-)
-
-
-class ExperimentError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -53,19 +38,6 @@ EXPERIMENT_FIGURES = ("fall_ps", "rise_ps", "ratio", "charge_fc", "ramp_charge_f
 
 # ngspice output
 
-def log_errors(text):
-    return [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-
-
-def read_number(name, raw):
-    if not NUMBER.fullmatch(raw):
-        raise ExperimentError(f"ngspice printed {name} = {raw!r}, which is not a number")
-    value = float(raw)
-    if not math.isfinite(value):
-        raise ExperimentError(f"ngspice printed {name} = {raw!r}")
-    return value
-
-
 def parse_figures(text, names=EXPERIMENT_FIGURES):
     """The figures of one run, each printed exactly once and greater than zero."""
     if errors := log_errors(text):
@@ -83,31 +55,6 @@ def parse_figures(text, names=EXPERIMENT_FIGURES):
     if bad := [name for name in names if values[name] <= 0]:
         raise ExperimentError(f"ngspice gave {', '.join(f'{name} = {values[name]:g}' for name in bad)}, not above zero")
     return values
-
-
-# running ngspice
-
-def ngspice():
-    found = shutil.which("ngspice")
-    if not found:
-        raise ExperimentError("ngspice is not on PATH")
-    return found
-
-
-def run_deck(text, folder, name):
-    """Run one deck in its own folder and return what ngspice printed."""
-    program = ngspice()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(text)
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    done = subprocess.run([program, "-b", f"{name}.sp"], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / f"{name}.out").write_text(done.stdout)
-    if done.returncode != 0:
-        tail = " | ".join(done.stdout.strip().splitlines()[-3:])
-        raise ExperimentError(f"ngspice stopped with exit code {done.returncode} on {folder / name}.sp: {tail}")
-    return done.stdout
 
 
 def substitute(text, pattern, replacement, what):
