@@ -5,8 +5,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from yolk import layers
+from yolk import cells, layers
 from yolk.cellspec import CellError, load_cell
+from yolk.rules import rule
 from yolk.views import commit, lef, schematic, verilog, write_lef, write_views
 from yolk.views.verilog import VerilogError, expression
 
@@ -37,6 +38,11 @@ def inverter():
         (2.0, 0.4, 2.2, 1.0),         # inner node
     ]
     shapes[layers.MET1].append((2.5, 1.0, 2.8, 2.0))
+
+    # one gate of 0.15 x 0.6 on A, Y's licon on the 0.65 x 0.6 diffusion right of it
+    shapes[layers.DIFF] = [(0.5, 0.4, 1.5, 1.0)]
+    shapes[layers.POLY] = [(0.7, 0.25, 0.85, 1.6), (0.58, 1.29, 0.87, 1.6)]
+    shapes[layers.LICON] = [(0.62, 1.36, 0.79, 1.53), (1.015, 0.6, 1.185, 0.77)]
     labels += [
         (layers.LI_LABEL, "A", 0.23, 1.19),
         (layers.LI_LABEL, "Y", 1.1, 1.87),
@@ -234,6 +240,7 @@ MACRO yolk_clkinv_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.090000 ;
     PORT
       LAYER li1 ;
         RECT 0.145 0.510 0.315 1.360 ;
@@ -243,6 +250,7 @@ MACRO yolk_clkinv_4
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.390000 ;
     PORT
       LAYER li1 ;
         RECT 1.000 0.400 1.200 3.600 ;
@@ -312,6 +320,7 @@ def test_lef_without_signals(gds, name, kind, pins):
     assert "  SIZE 0.460 BY 4.080 ;\n" in text
     assert [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")] == pins
     assert "    LAYER li1 ;\n      RECT 0.000 -0.085 0.460 0.085 ;\n" in text
+    assert "ANTENNA" not in text
 
 
 def test_site_lef():
@@ -549,3 +558,150 @@ def test_lef_two_ports_joined_by_mcons(tmp_path):
     path = draw(tmp_path / "yolk_clkinv_4.gds", "yolk_clkinv_4", shapes, labels)
     with pytest.raises(lef.LefError, match="ports A and Y are labelled on one li1 shape or on shapes joined by mcons"):
         lef.text(cell(), path)
+
+
+# antenna areas
+
+def pin_text(text, name):
+    return text[text.index(f"  PIN {name}\n"):text.index(f"  END {name}\n")]
+
+
+def antenna(text, name):
+    return [line.strip() for line in pin_text(text, name).splitlines() if "ANTENNA" in line]
+
+
+def test_clkinv_4_antenna_by_hand(tmp_path):
+    """Both figures of the real cell, worked by hand from its sizes and the Fet PCell.
+
+    A drives 2 fingers x (0.80 + 1.90) x 0.15 = 0.81 um2 of gate.
+    Y contacts the inner shared drain of each device, which is
+    2 x 0.075 + 0.17 = 0.32 wide, so 0.32 x (0.80 + 1.90) = 0.864 um2 of diffusion.
+    The end terminals are sources and belong to the rails.
+    """
+    spec = load_cell("yolk_clkinv_4")
+    sizes = [(device.w, device.l, device.fingers) for device in (spec.devices["nfet"], spec.devices["pfet"])]
+    assert sizes == [(0.80, 0.15, 2), (1.90, 0.15, 2)]
+    assert (rule("licon_gate_space"), rule("licon_size")) == (0.075, 0.17)
+
+    path = cells.draw(spec, tmp_path / "yolk_clkinv_4.gds")
+    text = lef.text(spec, path)
+    assert antenna(text, "A") == ["ANTENNAGATEAREA 0.810000 ;"]
+    assert antenna(text, "Y") == ["ANTENNADIFFAREA 0.864000 ;"]
+    for supply in ("VPWR", "VGND", "VPB", "VNB"):
+        assert antenna(text, supply) == []
+
+
+def test_antenna_neighbour_gate(tmp_path):
+    """A second gate (0.2 x 0.6) on its own net, on the same diffusion as A's gate.
+
+    Y's piece now runs to the neighbour, 0.75 x 0.6, and the piece beyond it
+    (0.6 x 0.6) belongs to another net.
+    """
+    shapes, labels = inverter()
+    shapes[layers.DIFF] = [(0.5, 0.4, 2.4, 1.0)]
+    shapes[layers.POLY] += [(1.6, 0.25, 1.8, 1.6), (1.55, 1.29, 1.85, 1.6)]
+    shapes[layers.LI] += [(1.55, 1.36, 1.85, 1.53)]
+    shapes[layers.LICON] += [(1.62, 1.36, 1.79, 1.53), (2.015, 0.6, 2.185, 0.77)]
+    text = lef.text(cell(), draw(tmp_path / "yolk_clkinv_4.gds", "yolk_clkinv_4", shapes, labels))
+    assert antenna(text, "A") == ["ANTENNAGATEAREA 0.090000 ;"]
+    assert antenna(text, "Y") == ["ANTENNADIFFAREA 0.450000 ;"]
+
+    # the same gate joined to A through met1 counts
+    shapes[layers.MCON] = [(0.16, 1.36, 0.30, 1.52), (1.62, 1.36, 1.78, 1.52)]
+    shapes[layers.MET1].append((0.14, 1.30, 1.82, 1.58))
+    text = lef.text(cell(), draw(tmp_path / "joined.gds", "yolk_clkinv_4", shapes, labels))
+    assert antenna(text, "A") == ["ANTENNAGATEAREA 0.210000 ;"]
+    assert antenna(text, "Y") == ["ANTENNADIFFAREA 0.450000 ;"]
+
+
+def test_antenna_output_driving_a_gate(tmp_path):
+    """Y also drives a 0.2 x 0.6 gate, so it carries both figures in the kit's order."""
+    shapes, labels = inverter()
+    shapes[layers.DIFF].append((1.7, 2.0, 2.4, 2.6))
+    shapes[layers.POLY] += [(2.0, 1.85, 2.2, 3.1), (1.02, 2.9, 2.2, 3.1)]
+    shapes[layers.LICON].append((1.015, 2.92, 1.185, 3.09))
+    text = lef.text(cell(), draw(tmp_path / "yolk_clkinv_4.gds", "yolk_clkinv_4", shapes, labels))
+    assert antenna(text, "Y") == ["ANTENNAGATEAREA 0.120000 ;", "ANTENNADIFFAREA 0.390000 ;"]
+
+
+def test_antenna_net_through_poly(tmp_path):
+    """Y reaches its only diffusion (0.25 x 0.6) through field poly and a second li1 piece."""
+    shapes, labels = inverter()
+    shapes[layers.LICON].remove((1.015, 0.6, 1.185, 0.77))
+    shapes[layers.POLY].append((1.02, 2.9, 2.6, 3.1))
+    shapes[layers.LI].append((2.3, 0.45, 2.45, 3.1))
+    shapes[layers.DIFF].append((2.25, 0.4, 2.5, 1.0))
+    shapes[layers.LICON] += [(1.015, 2.92, 1.185, 3.09), (2.4, 2.92, 2.57, 3.09), (2.29, 0.6, 2.46, 0.77)]
+    text = lef.text(cell(), draw(tmp_path / "yolk_clkinv_4.gds", "yolk_clkinv_4", shapes, labels))
+    assert antenna(text, "Y") == ["ANTENNADIFFAREA 0.150000 ;"]
+
+
+def test_antenna_gate_just_inside_diffusion(tmp_path):
+    shapes, labels = inverter()
+    shapes[layers.POLY][0] = (0.7, 0.999, 0.85, 1.6)
+    text = lef.text(cell(), draw(tmp_path / "yolk_clkinv_4.gds", "yolk_clkinv_4", shapes, labels))
+    assert antenna(text, "A") == ["ANTENNAGATEAREA 0.000150 ;"]
+
+
+def broken_antenna(change):
+    shapes, labels = inverter()
+    if change == "pad joins no poly":
+        shapes[layers.LICON].remove((0.62, 1.36, 0.79, 1.53))
+    elif change == "poly ends at the diffusion":
+        shapes[layers.POLY][0] = (0.7, 1.0, 0.85, 1.6)
+    elif change == "no diffusion drawn":
+        del shapes[layers.DIFF]
+    elif change == "output joins no diffusion":
+        shapes[layers.LICON].remove((1.015, 0.6, 1.185, 0.77))
+    elif change == "output licon on a gate":
+        # the licon lands on poly, so it contacts the gate and not the diffusion below
+        shapes[layers.POLY].append((0.98, 0.45, 1.22, 0.9))
+    return shapes, labels
+
+
+ANTENNA_ERRORS = {
+    "pad joins no poly": "input pin A drives no gate",
+    "poly ends at the diffusion": "input pin A drives no gate",
+    "no diffusion drawn": "input pin A drives no gate",
+    "output joins no diffusion": "output pin Y reaches no diffusion",
+    "output licon on a gate": "output pin Y reaches no diffusion",
+}
+
+
+@pytest.mark.parametrize("change", ANTENNA_ERRORS)
+def test_antenna_error(tmp_path, change):
+    path = draw(tmp_path / "yolk_clkinv_4.gds", "yolk_clkinv_4", *broken_antenna(change))
+    with pytest.raises(lef.LefError) as error:
+        lef.text(cell(), path)
+    assert str(error.value).startswith("yolk_clkinv_4: ")
+    assert ANTENNA_ERRORS[change] in str(error.value)
+
+
+def test_antenna_truncated_layout(tmp_path):
+    path = draw(tmp_path / "yolk_clkinv_4.gds", "yolk_clkinv_4", *inverter())
+    path.write_bytes(path.read_bytes()[:path.stat().st_size // 2])
+    with pytest.raises(lef.LefError, match="^yolk_clkinv_4: .*cannot read the layout"):
+        lef.text(cell(), path)
+
+
+@pytest.mark.parametrize("area, dbu, micro", [
+    (1, 0.001, 1),
+    (810000, 0.001, 810000),
+    (3, 0.0005, 0),
+    (4, 0.0005, 1),
+    (7, 0.0005, 1),
+    (8, 0.0005, 2),
+])
+def test_antenna_rounding(area, dbu, micro):
+    assert lef.micro_um2(area, dbu, "test") == micro
+
+
+def test_antenna_odd_database_unit():
+    with pytest.raises(lef.LefError, match="test: the database unit 0.0003 um does not divide 1 um"):
+        lef.micro_um2(1, 0.0003, "test")
+
+
+@pytest.mark.parametrize("micro, text", [(0, "0.000000"), (1, "0.000001"), (810000, "0.810000"),
+                                         (12345678, "12.345678")])
+def test_area_text(micro, text):
+    assert lef.area_text(micro) == text

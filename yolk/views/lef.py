@@ -171,8 +171,76 @@ def _joined(drawing, metal, start):
     return found
 
 
-def _pin(drawing, name, direction, use, shapes, abutment=False):
-    lines = [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+class _Antenna:
+    """Gate and diffusion areas of a net, traced from its li1 through mcons and licons."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.li = drawing.region(layers.LI)
+        self.met1 = drawing.region(layers.MET1)
+        self.mcon = drawing.region(layers.MCON)
+        self.poly = drawing.region(layers.POLY)
+        self.diff = drawing.region(layers.DIFF)
+        # source and drain pieces, the diffusion split by the gates
+        self.pieces = self.diff - self.poly
+        licon = drawing.region(layers.LICON)
+        # a licon on poly contacts the poly, never the diffusion below it
+        self.poly_cuts = licon.overlapping(self.poly)
+        self.diff_cuts = licon.not_overlapping(self.poly).overlapping(self.pieces)
+
+    def areas(self, start):
+        """Gate and diffusion area in um2 of the net that holds the li1 polygons start."""
+        li = db.Region(start)
+        li.merge()
+        while True:
+            met1 = self.met1.overlapping(self.mcon.overlapping(li))
+            poly = self.poly.overlapping(self.poly_cuts.overlapping(li))
+            pieces = self.pieces.overlapping(self.diff_cuts.overlapping(li))
+            cuts = (self.mcon.overlapping(met1) + self.poly_cuts.overlapping(poly)
+                    + self.diff_cuts.overlapping(pieces))
+            grown = (li + self.li.overlapping(cuts)).merged()
+            if grown.count() == li.count():
+                break
+            li = grown
+        where, dbu = self.drawing.where, self.drawing.dbu
+        return micro_um2((poly & self.diff).area(), dbu, where), micro_um2(pieces.area(), dbu, where)
+
+
+def micro_um2(area, dbu, where):
+    """An area in database units squared, in units of 1e-6 um2, rounded down.
+
+    Rounding down keeps every figure at or under the drawn area, which is the
+    safe side for the gate ratio and for the diffusion's credit alike.
+    """
+    steps = round(1 / dbu)
+    if abs(steps * dbu - 1) > 1e-9:
+        raise LefError(f"{where}: the database unit {dbu} um does not divide 1 um")
+    return area * 10**6 // steps**2
+
+
+def area_text(micro):
+    """An area in units of 1e-6 um2, printed in um2 with six decimals."""
+    return f"{micro // 10**6}.{micro % 10**6:06d}"
+
+
+def _antenna_lines(drawing, antenna, port, direction, li):
+    gate, diffusion = antenna.areas(li)
+    if direction == "input" and gate == 0:
+        raise LefError(f"{drawing.where}: input pin {port} drives no gate "
+                       f"(its net joins no poly over diffusion)")
+    if direction == "output" and diffusion == 0:
+        raise LefError(f"{drawing.where}: output pin {port} reaches no diffusion "
+                       f"(no licon of its net lands on a source or drain)")
+    lines = []
+    if gate:
+        lines.append(f"    ANTENNAGATEAREA {area_text(gate)} ;")
+    if diffusion:
+        lines.append(f"    ANTENNADIFFAREA {area_text(diffusion)} ;")
+    return lines
+
+
+def _pin(drawing, name, direction, use, shapes, abutment=False, antenna=()):
+    lines = [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", *antenna]
     if abutment:
         lines.append("    SHAPE ABUTMENT ;")
     lines += ["    PORT"]
@@ -197,6 +265,7 @@ def text(cell, path):
     taken = {name: [] for name in metal}
     owners = []
     pins = []
+    antenna = _Antenna(drawing) if family.signals else None
 
     for port in family.ports:
         layer_name, points = labels[port]
@@ -221,9 +290,13 @@ def text(cell, path):
                 owners += [(port, shape_layer, polygon) for polygon in polygons]
                 taken[shape_layer] += polygons
 
-        direction = family.direction(port).upper()
+        direction = family.direction(port)
+        areas = []
+        if port in family.signals:
+            areas = _antenna_lines(drawing, antenna, port, direction, shapes.get("li1", []))
         use = SUPPLIES[port].upper() if port in SUPPLIES else "SIGNAL"
-        pins += _pin(drawing, port, direction, use, shapes, abutment=port in ("VPWR", "VGND"))
+        pins += _pin(drawing, port, direction.upper(), use, shapes,
+                     abutment=port in ("VPWR", "VGND"), antenna=areas)
 
     obstructions = []
     for layer_name, polygons in metal.items():
