@@ -189,7 +189,7 @@ class _Antenna:
         self.diff_cuts = licon.not_overlapping(self.poly).overlapping(self.pieces)
 
     def areas(self, start):
-        """Gate and diffusion area in um2 of the net that holds the li1 polygons start."""
+        """Gate and diffusion area, in 1e-6 um2, of the net that holds the li1 polygons start."""
         li = db.Region(start)
         li.merge()
         while True:
