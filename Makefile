@@ -8,10 +8,14 @@ CONFIG := signoff/yolk.toml
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv layout views experiment extract test signoff check clean
+.PHONY: all venv layout views experiment extract lib test signoff check clean
 
+# committed views in dependency order: layout, extraction, Liberty, then Verilog from the Liberty
 all: venv
 	$(PY) -m yolk.build --commit
+	$(SIGNOFF) extract $(CONFIG)
+	$(PY) -m yolk.characterise --commit
+	$(PY) -m yolk.build --verilog --commit
 
 venv: $(VENV)/.installed
 
@@ -20,9 +24,9 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -e .
 	touch $@
 
-# layouts and views into build/ only, so that signoff's rebuilt check can compare
+# into build/ only, so that signoff's rebuilt check can compare
 layout: venv
-	$(PY) -m yolk.build
+	$(PY) -m yolk.build --verilog
 
 experiment: venv
 	$(PY) -m yolk.experiment
@@ -30,10 +34,13 @@ experiment: venv
 extract: layout
 	$(SIGNOFF) extract $(CONFIG)
 
+lib: extract
+	$(PY) -m yolk.characterise
+
 test: venv
 	$(PY) -m pytest -q
 
-signoff: layout
+signoff: layout lib
 	$(SIGNOFF) run $(CONFIG)
 
 check: test signoff

@@ -7,6 +7,7 @@ import sys
 from yolk import ROOT, cells
 from yolk.cellspec import CELLS, CellError, load_cell
 from yolk.views import write_views
+from yolk.views.verilog import LIBERTY, VerilogError
 
 BUILD = ROOT / "build"
 VIEWS = ("schematics", "verilog", "lef")
@@ -19,14 +20,14 @@ def names(folder=CELLS):
     return found
 
 
-def build(selected, commit=False, folder=CELLS, out=BUILD, root=ROOT):
+def build(selected, commit=False, folder=CELLS, out=BUILD, root=ROOT, liberty=None):
     """Every description is read before anything is drawn, so a bad one writes nothing."""
     specs = [load_cell(name, folder) for name in selected]
     for cell in specs:
         cells.draw(cell, out / "gds" / f"{cell.name}.gds")
-    write_views([cell.name for cell in specs], out, folder=folder, gds=out / "gds")
+    write_views([cell.name for cell in specs], out, folder=folder, gds=out / "gds", liberty=liberty)
     if commit:
-        for view in VIEWS:
+        for view in VIEWS if liberty else tuple(view for view in VIEWS if view != "verilog"):
             (root / view).mkdir(parents=True, exist_ok=True)
             for cell in specs:
                 for path in (out / view).glob(f"{cell.name}.*"):
@@ -38,10 +39,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yolk.build", description=__doc__)
     parser.add_argument("cells", nargs="*", help="cells to build (default: every cells/*.toml)")
     parser.add_argument("--commit", action="store_true", help="refresh the committed views too")
+    parser.add_argument("--verilog", action="store_true",
+                        help=f"write the Verilog too, with specify delays from {LIBERTY.relative_to(ROOT)}")
     args = parser.parse_args(argv)
     try:
-        build(args.cells or names(), args.commit)
-    except (CellError, ValueError, OSError) as error:
+        build(args.cells or names(), args.commit, liberty=LIBERTY if args.verilog else None)
+    except (CellError, VerilogError, ValueError, OSError) as error:
         print(f"yolk.build: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,6 +1,7 @@
 """Cell sizes from cells/CELL.toml."""
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -46,6 +47,12 @@ def shown(path):
         return path.relative_to(ROOT).as_posix()
     except ValueError:
         return str(path)
+
+
+def drive(name):
+    """Drive strength from the name's last number (clkinv_4: 4); 1 where there is none."""
+    match = re.search(r"_(\d+)$", name)
+    return int(match[1]) if match else 1
 
 
 def number_text(value):

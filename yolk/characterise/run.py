@@ -1,7 +1,6 @@
 """Characterise the built cells on their extracted netlists, one Liberty file per corner."""
 
 import os
-import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,7 +10,7 @@ import numpy as np
 from yolk import ROOT, template
 from yolk.characterise import decks, grid, logic, tables
 from yolk.characterise.decks import CORNERS, Point
-from yolk.cellspec import shown
+from yolk.cellspec import drive, shown
 from yolk.families import FAMILIES
 from yolk.spice import MODELS, SpiceError, run_deck
 
@@ -27,12 +26,6 @@ SETTLE_DEFAULT = 6.0
 
 class CharacteriseError(RuntimeError):
     pass
-
-
-def drive(name):
-    """Drive strength from the name's last number (clkinv_4: 4); 1 where there is none."""
-    match = re.search(r"_(\d+)$", name)
-    return int(match[1]) if match else 1
 
 
 def netlist_of(name, folder=EXTRACTED):

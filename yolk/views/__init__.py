@@ -49,13 +49,19 @@ def write_lef(cells, out, folder=CELLS, gds=lef.GDS):
     commit(_lef_files(_specs(cells, folder), out, gds))
 
 
-def write_views(cells, out, folder=CELLS, gds=lef.GDS):
-    """Write the schematic, Verilog and LEF of each cell, and the site LEF."""
+def write_views(cells, out, folder=CELLS, gds=lef.GDS, liberty=None):
+    """Write the schematic and LEF of each cell and the site LEF, and with a tt Liberty the Verilog too.
+
+    The Verilog waits for the Liberty because its specify delays come from
+    there, and the Liberty from the extracted layout.
+    """
     out = Path(out)
     specs = _specs(cells, folder)
     files = {}
+    library = verilog.read_library(liberty) if liberty else None
     for cell in specs:
         files[out / "schematics" / f"{cell.name}.spice"] = schematic.text(cell)
-        files[out / "verilog" / f"{cell.name}.v"] = verilog.text(cell)
+        if liberty:
+            files[out / "verilog" / f"{cell.name}.v"] = verilog.text(cell, library, liberty)
     files.update(_lef_files(specs, out, gds))
     commit(files)
