@@ -66,6 +66,72 @@ def test_missing_pdk_fails(monkeypatch, tmp_path):
         Kit.installed().value(TABLE["nwell_width"])
 
 
+# rules that neither deck holds as drawn (design review S1 and T4)
+
+PERIPHERY = "SkyWater SKY130 PDK documentation, Periphery rules"
+
+
+def test_periphery_entries_state_the_document():
+    """The kit values as the periphery rule table states them, and each of ours kit + margin."""
+    stated = {name: (rule.kit, rule.kit_value) for name, rule in TABLE.items() if rule.source == "periphery"}
+    assert stated == {"polycon_psdm_space": ("licon.9", 0.11), "psdm_pdiff_enclosure": ("psdm.5a", 0.125)}
+    for name in stated:
+        rule = TABLE[name]
+        assert rule.document == PERIPHERY
+        assert Fraction(repr(rule.value)) == Fraction(repr(rule.kit_value)) + Fraction(repr(rule.margin))
+
+
+def test_periphery_pair_adds_up_to_magic(installed):
+    magic = installed.value(TABLE["polycon_pdiff_space"])
+    assert magic == Fraction("0.235")
+    pair = [installed.check(TABLE[name], TABLE) for name in ("polycon_psdm_space", "psdm_pdiff_enclosure")]
+    assert sum(pair) == magic
+
+
+def test_periphery_wrong_pair_fails(installed):
+    wrong = rules.load(CASES / "periphery_wrong_pair.toml")
+    magic = installed.value(TABLE["polycon_pdiff_space"])
+    assert sum(Fraction(repr(rule.kit_value)) for rule in wrong.values()) > magic
+    for rule in wrong.values():
+        with pytest.raises(KitError, match=r"add up to 0\.255, but Magic holds 0\.235"):
+            installed.check(rule, wrong)
+
+
+def test_periphery_value_off_its_margin_fails(installed):
+    rule = changed(TABLE, "polycon_psdm_space", value=0.14)
+    with pytest.raises(KitError, match="plus the margin"):
+        installed.check(rule, TABLE)
+
+
+@pytest.mark.parametrize("kit_value", [0.105, 0.115])
+def test_periphery_one_value_off_fails(installed, kit_value):
+    table = dict(TABLE)
+    table["polycon_psdm_space"] = changed(TABLE, "polycon_psdm_space", kit_value=kit_value,
+                                          value=round(kit_value + 0.02, 3))
+    for name in ("polycon_psdm_space", "psdm_pdiff_enclosure"):
+        with pytest.raises(KitError, match="but Magic holds 0.235"):
+            installed.check(table[name], table)
+
+
+def test_periphery_partner_missing_fails(installed):
+    table = {name: rule for name, rule in TABLE.items() if name != "psdm_pdiff_enclosure"}
+    with pytest.raises(KitError, match="needs psdm.5a, which no entry"):
+        installed.value(table["polycon_psdm_space"], table)
+
+
+def test_periphery_partner_without_kit_value_fails(installed):
+    table = dict(TABLE)
+    table["psdm_pdiff_enclosure"] = changed(TABLE, "psdm_pdiff_enclosure", source="magic", kit_value=None)
+    with pytest.raises(KitError, match="states no kit_value"):
+        installed.value(table["polycon_psdm_space"], table)
+
+
+def test_periphery_form_magic_does_not_hold_fails(installed):
+    rule = changed(TABLE, "polycon_psdm_space", form="licon.9 + nokit.5a")
+    with pytest.raises(KitError, match="holds no rule"):
+        installed.value(rule, TABLE)
+
+
 # reading the fake kit
 
 @pytest.mark.parametrize("tech", ["fake.tech", "centimicron.tech"])
@@ -201,6 +267,8 @@ def test_missing_deck_fails(tmp_path, fake_table):
     ("missing_key.toml", "missing margin"),
     ("non_number.toml", "value must be a number"),
     ("unknown_kind.toml", "kind 'overlap' is not one of"),
+    ("periphery_no_kit_value.toml", "a periphery rule needs kit_value"),
+    ("kit_value_on_magic.toml", "kit_value belongs to a periphery rule only"),
 ])
 def test_garbled_table_fails(case, problem):
     with pytest.raises(rules.RuleError, match=problem):

@@ -436,6 +436,9 @@ class Kit:
             raise KitError(f"{self.tech_path}: contact forms refer to each other ({chain})")
         area = rule.kind == "area"
 
+        if rule.source == "periphery":
+            return self._stated(rule, table)
+
         if rule.form is not None:
             return self._solve(rule, table, resolving + (rule.name,))
 
@@ -483,6 +486,45 @@ class Kit:
             styles = ", ".join(layer.style for layer in values.values())
             raise KitError(f"{tech.path}: {what}: {wanted!r} grows by different amounts in {styles}")
         return next(iter(values))
+
+    def _stated(self, rule, table):
+        """A periphery rule's stated kit value, once the stated values in its form add up to Magic's line."""
+        tech_path = self.tech_path
+        what = f"{rule.kit} ({rule.name})"
+        if rule.form is None or rule.kit_value is None:
+            raise KitError(f"{tech_path}: {what}: a periphery rule needs its kit_value and a form "
+                           "that Magic holds")
+        terms = _linear(rule.form, f"{tech_path}: {what}")
+        if not terms.get(_key(rule.kit)):
+            raise KitError(f"{tech_path}: {what}: form {rule.form!r} does not hold {rule.kit}")
+
+        tech = self.tech(rule.form)
+        key = _key(rule.form)
+        candidates = [line for line in tech.rules if line.name == key]
+        total = _pick(candidates, rule, rule.form, tech.path,
+                      lambda line: tech.value(line, rule.form, rule.kind == "area"))
+
+        stated = Fraction(0)
+        for identifier, coefficient in terms.items():
+            givers = [entry for entry in table.values() if _manual_name(entry) == identifier]
+            if identifier == _key(rule.kit):
+                givers = [rule]
+            if not givers:
+                raise KitError(f"{tech_path}: {what}: form {rule.form!r} needs {identifier}, "
+                               "which no entry of the table gives")
+            values = set()
+            for entry in givers:
+                if entry.kit_value is None:
+                    raise KitError(f"{tech_path}: {what}: [{entry.name}] gives {identifier} "
+                                   "but states no kit_value")
+                values.add(_exact(entry.kit_value))
+            if len(values) > 1:
+                raise KitError(f"{tech_path}: {what}: entries giving {identifier} disagree")
+            stated += coefficient * next(iter(values))
+        if stated != total:
+            raise KitError(f"{tech_path}: {what}: the stated kit values of {rule.form} add up to "
+                           f"{float(stated):g}, but Magic holds {float(total):g}")
+        return _exact(rule.kit_value)
 
     def _solve(self, rule, table, resolving):
         """Solve Magic's contact form for the entry's own base rule, other terms from the table."""

@@ -9,9 +9,10 @@ from yolk import ROOT
 TABLE = ROOT / "rules" / "relaxed.toml"
 
 KINDS = {"width", "spacing", "enclosure", "extension", "cut", "area"}
-SOURCES = {"magic", "magic-cif", "klayout"}
+SOURCES = {"magic", "magic-cif", "klayout", "periphery"}
 REQUIRED = {"kit", "layers", "kind", "margin", "value"}
-OPTIONAL = {"line", "form", "source"}
+OPTIONAL = {"line", "form", "source", "document", "kit_value"}
+STATED = {"document", "kit_value"}
 
 
 class RuleError(ValueError):
@@ -29,6 +30,8 @@ class Rule:
     line: str | None = None
     form: str | None = None
     source: str = "magic"
+    document: str | None = None
+    kit_value: float | None = None
 
 
 def _number(where, key, raw):
@@ -56,7 +59,7 @@ def parse(text, origin="rules table"):
         unknown = entry.keys() - REQUIRED - OPTIONAL
         if unknown:
             raise RuleError(f"{where}: unknown key {', '.join(sorted(unknown))}")
-        for key in ("kit", "layers", "kind", "line", "form", "source"):
+        for key in ("kit", "layers", "kind", "line", "form", "source", "document"):
             if key in entry and not (isinstance(entry[key], str) and entry[key].strip()):
                 raise RuleError(f"{where}: {key} must be a non-empty string")
         if entry["kind"] not in KINDS:
@@ -64,6 +67,19 @@ def parse(text, origin="rules table"):
         source = entry.get("source", "magic")
         if source not in SOURCES:
             raise RuleError(f"{where}: source {source!r} is not one of {sorted(SOURCES)}")
+
+        # A rule that no deck holds as drawn states its kit value and the document it comes from.
+        if source == "periphery":
+            missing = (STATED | {"form"}) - entry.keys()
+            if missing:
+                raise RuleError(f"{where}: a periphery rule needs {', '.join(sorted(missing))}")
+        elif STATED & entry.keys():
+            raise RuleError(f"{where}: {', '.join(sorted(STATED & entry.keys()))} belongs to a periphery rule only")
+        kit_value = None
+        if "kit_value" in entry:
+            kit_value = _number(where, "kit_value", entry["kit_value"])
+            if kit_value <= 0:
+                raise RuleError(f"{where}: kit_value {kit_value} is not positive")
 
         margin = _number(where, "margin", entry["margin"])
         value = _number(where, "value", entry["value"])
@@ -75,7 +91,7 @@ def parse(text, origin="rules table"):
             raise RuleError(f"{where}: a cut size is exact, so its margin must be 0")
 
         table[name] = Rule(name, entry["kit"], entry["layers"], entry["kind"], margin, value,
-                           entry.get("line"), entry.get("form"), source)
+                           entry.get("line"), entry.get("form"), source, entry.get("document"), kit_value)
     return table
 
 
