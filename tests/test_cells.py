@@ -7,6 +7,7 @@ import pytest
 
 from yolk import cells, layers, template
 from yolk.build import build
+from yolk.cells import inverter
 from yolk.cells import tap as tap_family
 from yolk.cells.inverter import LayoutError
 from yolk.cellspec import CELLS, CellError, load_cell
@@ -130,6 +131,67 @@ def test_tap_taps_and_implants(tmp_path):
     top_edge = round(template.HEIGHT * 1000)
     assert region(layout, top, layers.PSDM).interacting(
         db.Region(db.Box(0, top_edge - 1, width, top_edge))).count() == 1
+
+
+def test_tap_bands_follow_the_implant_edge():
+    p_band, n_band = tap_family.plan()[:2]
+    assert p_band[1] == n_band[0] == round(template.IMPLANT_EDGE + rule("nsdm_space"), 3)
+
+
+def implants(name, tmp_path, mirrored, shift):
+    layout, top = drawn(name, tmp_path)
+    width = round(template.width(load_cell(name).sites) * 1000)
+    move = db.Trans(db.Trans.M90, width + shift, 0) if mirrored else db.Trans(shift, 0)
+    return [region(layout, top, layer).transformed(move) for layer in (layers.NSDM, layers.PSDM)], width
+
+
+@pytest.mark.parametrize("left, right", [("yolk_tap_1", "yolk_clkinv_4"), ("yolk_clkinv_4", "yolk_tap_1"),
+                                         ("yolk_tap_1", "yolk_fill_1"), ("yolk_fill_1", "yolk_tap_1")])
+@pytest.mark.parametrize("flip_left, flip_right", [(False, False), (True, False), (False, True), (True, True)])
+def test_tap_implants_beside_a_cell(left, right, flip_left, flip_right, tmp_path):
+    """Design review T1: nsdm spacing and psdm width hold where the tap meets a cell, in every mirror order."""
+    (nsdm, psdm), width = implants(left, tmp_path, flip_left, 0)
+    (other_nsdm, other_psdm), _ = implants(right, tmp_path, flip_right, width)
+    nsdm, psdm = (nsdm + other_nsdm).merged(), (psdm + other_psdm).merged()
+    assert nsdm.space_check(round(rule("nsdm_space") * 1000)).is_empty()
+    assert psdm.width_check(round(rule("psdm_width") * 1000)).is_empty()
+    assert (nsdm & psdm).is_empty()
+
+
+def test_inverter_poly_contacts_clear_psdm(tmp_path):
+    layout, top = drawn("yolk_clkinv_4", tmp_path)
+    limit = round(rule("polycon_psdm_space") * 1000)
+    poly_cuts = region(layout, top, layers.LICON).interacting(region(layout, top, layers.POLY))
+    psdm = region(layout, top, layers.PSDM)
+    assert poly_cuts.count() == 2
+    assert (poly_cuts & psdm).is_empty()
+    assert poly_cuts.separation_check(psdm, limit).is_empty()
+    pdiff = region(layout, top, layers.DIFF) & region(layout, top, layers.NWELL)
+    margin = round(rule("psdm_pdiff_enclosure") * 1000)
+    assert (pdiff.sized(margin) - psdm).is_empty()
+    # a neighbour's psdm comes no nearer than the cell's sides
+    width = round(template.width(load_cell("yolk_clkinv_4").sites) * 1000)
+    for cut in poly_cuts.each():
+        assert cut.bbox().left >= limit and cut.bbox().right <= width - limit
+
+
+@pytest.mark.parametrize("tracks, rows", [
+    ((1.19, 1.53), (1.325, 1.535)), ((1.53, 1.19), (1.325, 1.535)), ((1.19,), (1.185, 1.495)),
+])
+def test_inverter_pad_reaches_the_nearest_track(monkeypatch, tracks, rows):
+    monkeypatch.setattr(template, "PIN_TRACKS_Y", tracks)
+    bottom, pad, track = inverter._pad_rows()
+    assert bottom == template.POLYCON_LOW
+    assert pad == rows and pad[0] < track < pad[1]
+    assert pad[1] - pad[0] >= rule("li_width") - 1e-9
+
+
+def test_inverter_refuses_a_closed_contact_window(monkeypatch):
+    monkeypatch.setattr(template, "POLYCON_HIGH", template.POLYCON_LOW)
+    inverter._pad_rows()
+    monkeypatch.setattr(template, "POLYCON_HIGH", round(template.POLYCON_LOW - template.GRID, 3))
+    with pytest.raises(LayoutError, match="no poly contact fits"):
+        inverter._pad_rows()
 
 
 def test_tap_refuses_a_low_well(monkeypatch):

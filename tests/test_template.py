@@ -5,6 +5,19 @@ from yolk.rules import rule
 def test_gate_band_holds_a_poly_contact():
     needed = rule("polycon_diff_space") + rule("licon_size") + rule("polycon_pdiff_space")
     assert template.PDIFF_BOTTOM - template.NDIFF_TOP >= needed - 1e-9
+    needed = (rule("polycon_diff_space") + rule("licon_size") + rule("polycon_psdm_space")
+              + rule("psdm_pdiff_enclosure"))
+    assert template.PDIFF_BOTTOM - template.NDIFF_TOP >= needed - 1e-9
+
+
+def test_implant_edge_between_poly_contacts_and_pmos():
+    """Design review S1: licon.9 above every poly contact, psdm.5a below the PMOS band."""
+    top = template.POLYCON_HIGH + rule("licon_size")
+    assert template.IMPLANT_EDGE - top >= rule("polycon_psdm_space") - 1e-9
+    assert template.PDIFF_BOTTOM - template.IMPLANT_EDGE >= rule("psdm_pdiff_enclosure") - 1e-9
+    assert template.POLYCON_LOW - template.NDIFF_TOP >= rule("polycon_diff_space") - 1e-9
+    assert round(template.POLYCON_HIGH - template.POLYCON_LOW, 3) == template.GRID
+    assert template.IMPLANT_EDGE != template.WELL_EDGE
 
 
 def test_well_edge_between_the_diffusions():

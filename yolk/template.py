@@ -26,10 +26,18 @@ PDIFF_TOP = round(HEIGHT - EDGE_POLY - rule("poly_endcap"), 3)
 NFINGER_MAX = round(NDIFF_TOP - NDIFF_BOTTOM, 3)
 PFINGER_MAX = round(PDIFF_TOP - PDIFF_BOTTOM, 3)
 
-# N-well and implant edge, as low as the PMOS enclosure allows to leave the tap room
+# N-well, as low as the PMOS enclosure allows to leave the tap room
 WELL_EDGE = round(PDIFF_BOTTOM - rule("nwell_pdiff_enclosure"), 3)
 WELL_OVERHANG = 0.19
 WELL_TOP = HEIGHT + WELL_OVERHANG
+
+# nsdm below, psdm above, as high as psdm.5a allows
+IMPLANT_EDGE = round(PDIFF_BOTTOM - rule("psdm_pdiff_enclosure"), 3)
+
+# bottom of the poly contacts: clear of the NMOS band (licon.14) and of psdm
+# (licon.9); the window is one grid step wide
+POLYCON_LOW = round(NDIFF_TOP + rule("polycon_diff_space"), 3)
+POLYCON_HIGH = round(IMPLANT_EDGE - rule("polycon_psdm_space") - rule("licon_size"), 3)
 
 # every shape keeps half its spacing from each cell edge
 EDGE_DIFF = rule("diff_space") / 2

@@ -53,7 +53,7 @@ class Frame:
             self.label(layers.MET1_LABEL, name, self.width / 2, y)
 
     # N-well over the upper half, implants by halves inside the cell box
-    def wells(self, implant_edge=template.WELL_EDGE, swapped=False):
+    def wells(self, implant_edge=template.IMPLANT_EDGE, swapped=False):
         self.box(layers.NWELL, Box(-template.WELL_OVERHANG, template.WELL_EDGE,
                                    self.width + template.WELL_OVERHANG, template.WELL_TOP))
         lower, upper = (layers.PSDM, layers.NSDM) if swapped else (layers.NSDM, layers.PSDM)

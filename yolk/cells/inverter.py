@@ -33,22 +33,21 @@ def _contacts(device, w, l, fingers, bottom, low, high):
 
 
 def _pad_rows():
-    """Bottom of the poly contacts and the li pad rows, with the pad on a horizontal track.
+    """Bottom of the poly contacts, the li pad rows and the horizontal track that the pad covers.
 
-    The pad covers its cuts flush on one side and reaches towards the track on the other.
+    The contacts sit as low as licon.14 allows, which leaves the most room to psdm.
+    The pad covers the cuts and stretches to the nearest track.
     """
     cut = rule("licon_size")
-    width = rule("li_width")
-    lowest = template.NDIFF_TOP + rule("polycon_diff_space")
-    highest = template.PDIFF_BOTTOM - rule("polycon_pdiff_space") - cut
-    for track in template.PIN_TRACKS_Y:
-        for bottom in (snap(max(lowest, track - width + template.GRID)), snap(min(highest, track - template.GRID))):
-            if not lowest - 1e-9 <= bottom <= highest + 1e-9:
-                continue
-            for li in ((bottom, snap(bottom + width)), (snap(bottom + cut - width), snap(bottom + cut))):
-                if li[0] + template.GRID <= track + 1e-9 and track <= li[1] - template.GRID + 1e-9:
-                    return bottom, li, track
-    raise LayoutError("no horizontal track crosses the gate band's li pad")
+    bottom = template.POLYCON_LOW
+    if bottom > template.POLYCON_HIGH + 1e-9:
+        raise LayoutError(f"no poly contact fits the gate band: licon.14 puts it at {bottom} or higher, "
+                          f"licon.9 at {template.POLYCON_HIGH} or lower")
+    top = snap(bottom + cut)
+    track = min(template.PIN_TRACKS_Y, key=lambda y: abs(y - (bottom + top) / 2))
+    low = min(bottom, snap(track - template.GRID))
+    high = max(top, snap(track + template.GRID), snap(low + rule("li_width")))
+    return bottom, (low, high), track
 
 
 def _on_track(left, right):

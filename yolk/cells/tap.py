@@ -9,7 +9,7 @@ from yolk import layers, template
 from yolk.cells.frame import Frame
 from yolk.pcells.shapes import Box
 from yolk.rules import rule
-from yolk.template import HEIGHT, WELL_EDGE, snap
+from yolk.template import HEIGHT, IMPLANT_EDGE, WELL_EDGE, snap
 
 CONTACTS = 2
 
@@ -24,7 +24,9 @@ def plan():
     around = rule("implant_tap_enclosure")
     height = snap(CONTACTS * rule("licon_size") + (CONTACTS - 1) * rule("licon_space")
                   + 2 * rule("tap_licon_enclosure_end"))
-    p_band = (strip, snap(WELL_EDGE + rule("nsdm_space")))
+    # The P-tap's psdm runs one nsdm spacing past the logic cells' implant edge, so
+    # the N-tap's nsdm keeps that spacing from a neighbour's nsdm in either order.
+    p_band = (strip, snap(IMPLANT_EDGE + rule("nsdm_space")))
     n_band = (p_band[1], snap(HEIGHT - rule("psdm_width")))
 
     ptap = (snap(p_band[0] + around), snap(p_band[0] + around + height))
