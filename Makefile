@@ -8,7 +8,7 @@ CONFIG := signoff/yolk.toml
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv layout views experiment extract test signoff check clean
+.PHONY: all venv layout views experiment extract test drawn signoff check clean
 
 all: venv
 	$(PY) -m yolk.build --commit
@@ -33,10 +33,14 @@ extract: layout
 test: venv
 	$(PY) -m pytest -q
 
+# licon.9 on the drawn psdm, which neither of the kit's decks checks
+drawn: layout
+	$(PY) -m yolk.checks.licon9 build/gds
+
 signoff: layout
 	$(SIGNOFF) run $(CONFIG)
 
-check: test signoff
+check: test drawn signoff
 
 clean:
 	rm -rf build
