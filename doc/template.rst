@@ -58,7 +58,9 @@ Wells, implants and diffusion bands
    * - N-well
      - y 1.575 to 4.27, x -0.19 to width + 0.19
    * - nsdm, psdm
-     - y 0 to 1.575 and 1.575 to 4.08, x 0 to width
+     - y 0 to 1.63 and 1.63 to 4.08, x 0 to width
+   * - poly licons
+     - y 1.325 to 1.495
    * - poly endcap to the top and bottom edges
      - 0.115 (design review R1)
    * - diffusion, tap, npc to any edge
@@ -71,11 +73,27 @@ Wells, implants and diffusion bands
      - 0.44 (design review R2)
 
 The N-well edge sits 0.20 below the PMOS band, which is our relaxed
-diffusion enclosure, and 0.46 above the NMOS band. Implants follow the
-well edge and stop at the cell box. The plan let them reach 0.19 past
-the top and bottom edges, but the tap cell's implants differ from the
-logic cells', and across a rail they would cover the flipped row's
-opposite tap (Magic then reads part of an N-tap as a P-tap).
+diffusion enclosure, and 0.46 above the NMOS band. The nsdm and psdm
+implants meet at an edge of their own (``IMPLANT_EDGE``), 0.145 below
+the PMOS band, and stop at the cell box. That is the psdm enclosure of
+P-diffusion, 0.125 (SkyWater SKY130 PDK documentation, Periphery rules,
+psdm.5a), plus our 0.02. The plan let the implants reach 0.19 past the
+top and bottom edges, but the tap cell's implants differ from the logic
+cells', and across a rail they would cover the flipped row's opposite
+tap (Magic then reads part of an N-tap as a P-tap).
+
+The implant edge is kept apart from the well edge because of licon.9,
+which asks for 0.11 between a poly licon and psdm (Periphery rules,
+licon.9), 0.13 with our margin. The first cells had their implant edge
+on the well edge at 1.575 and their poly licons up to 1.515, a gap of
+0.06 (design review S1). Neither of the kit's decks reports this. Magic
+holds only its combined 0.235 from a poly contact to P-diffusion
+(licon.9 + psdm.5a), and the KLayout deck holds no licon.9. ``make
+check`` therefore runs our own drawn-layer check, ``python -m
+yolk.checks.licon9 build/gds``, which measures every poly licon (licon
+over poly and off diffusion) to psdm in every built cell and fails below
+0.13. It also fails on a missing or empty folder and on a GDS that it
+cannot read.
 
 The band sits 0.08 higher than the plan's first numbers (1.035 to
 1.695), inside the freedom that the plan leaves until yolk_clkinv_4 is
@@ -84,9 +102,10 @@ benched. Two things set it:
 * The tap cell. Its P-tap must lie in psdm that begins 0.40 above VGND
   (see below), so it needs 0.40 + 0.145 + 0.81 under the well less
   0.15, which puts the well edge at 1.505 or higher.
-* The input pin. The li1 pad over the two poly contacts must cross the
-  track at y = 1.53, so the contacts start at 1.345, and the PMOS band
-  0.255 plus a cut above that.
+* The poly contacts. They need 0.21 above the NMOS band (licon.14),
+  then the 0.17 cut, 0.13 to psdm (licon.9) and 0.145 from psdm to the
+  PMOS band (psdm.5a), 0.655 in all. The li1 pad over them must also
+  cross the track at y = 1.53.
 
 The price is the PMOS to NMOS finger ratio, 2.04 / 0.85 = 2.4 where the
 plan had 2.75. The balanced inverter wants about 2.4 anyway once the ss
@@ -99,8 +118,29 @@ Fingers run straight from the NMOS endcap to the PMOS endcap at the
 contacted gate pitch of 0.47 (0.15 gate, two 0.075 spacings and a 0.17
 licon). In the band, one poly pad over the fingers carries the two poly
 licons of the input, side by side at 0.36 pitch, with npc 0.12 around
-them. The pad's li1 covers the horizontal track at 1.53. A licon of the
-pad is 0.23 from the NMOS band and 0.26 from the PMOS band.
+them.
+
+The 0.66 band holds the 0.655 that a poly contact needs, so the
+contacts have a window of one 0.005 grid step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - limit
+     - rule
+     - licon bottom
+   * - lowest
+     - 0.21 above the NMOS band at 1.115 (licon.14)
+     - 1.325
+   * - highest
+     - 0.13 below the implant edge at 1.63 (licon.9)
+     - 1.33
+
+The contacts sit at the lowest row, 1.325 to 1.495, which leaves 0.135
+to psdm. The pad's li1 covers the cuts and stretches up to the
+horizontal track at 1.53, so it spans 1.325 to 1.535. Each step that
+the PMOS band moves up would widen the window by one grid step and
+narrow the widest PMOS finger by as much.
 
 Taps and fill
 -------------
@@ -120,21 +160,24 @@ cells' corners:
    * - 0 to 0.40
      - nsdm
      - the logic cells' implant along VGND
-   * - 0.40 to 1.975
+   * - 0.40 to 2.03
      - psdm
-     - around the P-tap, and 0.40 past the well edge so that it shares an edge with the neighbours' psdm
-   * - 1.975 to 3.68
+     - around the P-tap, and 0.40 past the implant edge so that it shares an edge with the neighbours' psdm
+   * - 2.03 to 3.68
      - nsdm
      - around the N-tap, 0.40 from the neighbours' nsdm
    * - 3.68 to 4.08
      - psdm
      - the logic cells' implant along VPWR
 
-With the P-tap's psdm ending on the well edge, a tap and a logic cell met
-only at a corner of the implants, and KLayout's nsdm and psdm width and
-spacing checks failed there (a signoff abutment run on the first
-drawing). yolk_fill_1 holds only rails, well, implants and the body
-labels.
+The band boundary at 2.03 is computed from the implant edge, not from
+the well edge. With the P-tap's psdm ending on the implant edge, a tap
+and a logic cell met only at a corner of the implants, and KLayout's
+nsdm and psdm width and spacing checks failed there (a signoff abutment
+run on the first drawing). Left at 1.975 beside a cell whose implant
+edge is 1.63, the tap leaves nsdm 0.345 apart and a psdm neck of 0.345,
+under the kit's 0.38 (design review T1). yolk_fill_1 holds only rails,
+well, implants and the body labels.
 
 Logic cells up to 60 sites hold no taps. A block places a column of
 yolk_tap_1 with ``tapcell -distance 14``.

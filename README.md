@@ -22,7 +22,7 @@ clkbuf_16, clkdiv2, clkmux2_gf) are not drawn yet and stand in
 | command | does |
 |---|---|
 | `make` | creates the virtual environment `.venv`, draws the layouts into `build/gds/` and refreshes the committed views (`schematics/`, `lef/`, `verilog/`) |
-| `make check` | runs the tests (`pytest`) and the whole sign-off, `signoff run signoff/yolk.toml`, on layouts and views built into `build/` |
+| `make check` | runs the tests (`pytest`), our licon.9 check on the drawn layers (`python -m yolk.checks.licon9 build/gds`) and the whole sign-off, `signoff run signoff/yolk.toml`, on layouts and views built into `build/` |
 | `make experiment` | the inverter experiment at schematic level (doc/inverter_experiment.rst) |
 | `make extract` | `signoff extract`, the extracted netlists in `build/extracted/` |
 
