@@ -8,7 +8,7 @@ CONFIG := signoff/yolk.toml
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv layout views experiment extract lib test signoff check clean
+.PHONY: all venv layout views experiment extract lib test drawn signoff check clean
 
 # committed views in dependency order: layout, extraction, Liberty, then Verilog from the Liberty
 all: venv
@@ -40,10 +40,14 @@ lib: extract
 test: venv
 	$(PY) -m pytest -q
 
+# licon.9 on the drawn psdm, which neither of the kit's decks checks
+drawn: layout
+	$(PY) -m yolk.checks.licon9 build/gds
+
 signoff: layout lib
 	$(SIGNOFF) run $(CONFIG)
 
-check: test signoff
+check: test drawn signoff
 
 clean:
 	rm -rf build
