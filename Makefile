@@ -5,15 +5,17 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/yolk.toml
+# the drawn cells; the others of the locked list are open items
+CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv layout views experiment extract lib test drawn signoff check clean
+.PHONY: all venv layout experiment extract lib test drawn signoff check clean
 
 # committed views in dependency order: layout, extraction, Liberty, then Verilog from the Liberty
 all: venv
 	$(PY) -m yolk.build --commit
-	$(SIGNOFF) extract $(CONFIG)
+	$(SIGNOFF) extract $(CONFIG) $(CELLS)
 	$(PY) -m yolk.characterise --commit
 	$(PY) -m yolk.build --verilog --commit
 
@@ -32,7 +34,7 @@ experiment: venv
 	$(PY) -m yolk.experiment
 
 extract: layout
-	$(SIGNOFF) extract $(CONFIG)
+	$(SIGNOFF) extract $(CONFIG) $(CELLS)
 
 lib: extract
 	$(PY) -m yolk.characterise
