@@ -45,7 +45,7 @@ the plan that will cover it.
      - medium
      - A balanced cell cannot show a swapped edge in a check of bench delays against Liberty.
      - Edge measurements are checked on the unbalanced 1 / 1 inverter (rise / fall 2.37).
-     - tests/test_experiment.py (the 1 / 1 sizing, whose swap would read 0.42). The bench-against-Liberty check comes with the characteriser (build step 2).
+     - tests/test_experiment.py (the 1 / 1 sizing, whose swap would read 0.42). The characteriser's edge measurement on the same 1 / 1 inverter, and bench delays against the Liberty, in tests/test_characterise.py.
    * - R7
      - medium
      - The rule-table test failed on Magic's contact forms, on rules Magic does not hold and on the SONOS line of licon.11.
@@ -60,7 +60,7 @@ the plan that will cover it.
      - high
      - Characterising the sequential cells one deck per bisection step takes hours.
      - 3 x 3 constraint tables, bisection inside one ngspice process, decks of at most about 300 transistors.
-     - Build steps 2 and 6 (no characteriser yet).
+     - The characteriser splits every table into decks of at most 300 transistors and runs them in one pool (doc/characterisation.rst). Constraint tables come with the sequential cells (build step 6).
    * - R10
      - high
      - A tapless clkmux2_gf wider than about 64 sites leaves diffusion beyond Magic's latch-up reach.
@@ -71,6 +71,79 @@ the plan that will cover it.
      - A population method spends the sizing loop's evaluations on its first generation.
      - Schematic optimum first, then a bounded Nelder-Mead on extracted netlists, at most 20 evaluations per free width and 80 per cell.
      - Build step 5 (no loop yet).
+
+Second review
+-------------
+
+A second reading of the plan and the specification (filed as an issue,
+cases 1 to 4 below as S1 to S4) and the first landing's own figures
+(S5, S6) brought six more cases. One more reviewer then read the changed
+plan and ran small cases on copies of the built cells (T1 to T5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - S1 (case 1)
+     - high
+     - A poly licon of the gate band stood 0.06 under drawn psdm (licon top 1.515, psdm from 1.575) against licon.9's 0.11. Magic only checks 0.235 to the P-diffusion and the KLayout deck has no licon.9, so every cell passed sign-off with it.
+     - The implant edge is its own template constant, 1.63, apart from the N-well edge (1.575). The poly licons sit at 1.325 to 1.495, so the gap is 0.135 against our 0.13, and psdm still encloses the PMOS diffusion by 0.145. licon.9 and psdm.5a are in the rule table from the periphery rules.
+     - ``python -m yolk.checks.licon9 build/gds`` in ``make check`` (least gap 0.135 on yolk_clkinv_4). tests/test_licon9.py (a gap 1 nm under 0.13 fails, 0.13 passes, missing or garbled GDS fails). tests/test_template.py test_implant_edge_between_poly_contacts_and_pmos.
+   * - S2 (case 2)
+     - high
+     - The LEF had no ANTENNAGATEAREA or ANTENNADIFFAREA, so OpenROAD's antenna checker skipped every pin, and a gate on 100 um of met1 would have read clean.
+     - The LEF writer traces each signal pin's net down to poly and diffusion, writes both areas, and stops on a signal pin that has none.
+     - tests/test_views.py test_clkinv_4_antenna_by_hand (A 0.81 um2, Y 0.864 um2 by hand), test_antenna_neighbour_gate, test_antenna_error. The block's antenna report is read once the block exists (plan:block:antennas in signoff/pending).
+   * - S3 (case 3)
+     - high
+     - A handover mux without reset can power up with the stopped clock's enable set, and then X never carries the running clock.
+     - RESET_B, active low and asynchronous, clears all four handover flops. Power-up row from each handover state with the other clock stopped low and high.
+     - Not built yet. powerup_clkmux2_gf is a locked row, open in signoff/pending until yolk_clkmux2_gf is drawn.
+   * - S4 (case 4)
+     - medium
+     - One balance ratio on CLK0 alone says nothing of the CLK1 path, which enters the output stack at another input.
+     - The mux's balance bench runs both paths (S = 0 and S = 1) and prints ratio for each, and signoff judges every value printed.
+     - Not built yet. balance_clkmux2_gf is open in signoff/pending.
+   * - S5
+     - medium
+     - signoff's spec area rows measure the bounding box of every layer (3.8304 um2 for yolk_tap_1) while its lvs figure is the cell box (1.8768 um2).
+     - A [[goal]] on each lvs area figure with the area row's bound. The spec rows that still miss are 'tool:' rows.
+     - signoff goals (yolk_clkinv_4, yolk_tap_1 and yolk_fill_1 pass). area_tap_1 and area_fill_1 are 'tool:' rows in signoff/pending.
+   * - S6
+     - medium
+     - yolk_clkinv_4 holds its nominal balance but only 20 of 30 mismatch samples at tt (ratio 1.01 to 1.17).
+     - Stretch rows of 30 mismatch samples at tt for the six combinational clock cells, printed every run.
+     - mismatch_clkinv_4 (stretch) in every signoff run: 1.0148 to 1.1664, 10 of 30 outside. The sizing loop, which takes the spread into its cost, is not built yet.
+   * - T1
+     - medium
+     - With the implant edge at 1.63, a tap cell whose N-tap band still began at 1.975 left nsdm 0.345 apart and a psdm neck of 0.345 beside a logic cell.
+     - The tap's bands follow the implant edge. Its N-tap nsdm starts 0.40 above it, at 2.03.
+     - signoff abutment (clean, every pair and flip). tests/test_cells.py test_tap_bands_follow_the_implant_edge and test_tap_implants_beside_a_cell.
+   * - T2
+     - high
+     - Four resettable flops at the kit's density with gating and a tap column need about 97 sites, over the mux's 88.
+     - The 88-site bound stays. The mux is drawn as densely as we can, and if it misses, its row stays open with three recorded attempts.
+     - Not built yet (area_clkmux2_gf open in signoff/pending).
+   * - T3
+     - medium
+     - A power-up or antenna row in the project's configuration needed a pending row that the locked list lacked.
+     - powerup_clkmux2_gf and plan:block:antennas are locked pending rows.
+     - signoff lock (passes with both rows in signoff/pending).
+   * - T4
+     - low
+     - A test that only checks licon.9 + psdm.5a at least 0.235 passes a mistyped 0.03 + 0.225.
+     - Each entry states its kit value. The test checks value = kit value + margin and that the kit values sum to exactly Magic's 0.235.
+     - tests/test_rules.py with tests/cases/rules/periphery_wrong_pair.toml, which fails.
+   * - T5
+     - low
+     - With sigma 0.029 at tt, even a tt ratio of 1.04 passes all 30 samples only about half the time, and the loop's cost never sees mismatch.
+     - The loop's cost penalises a tt ratio whose two-sigma band leaves the window.
+     - Not built yet (plan:loop:sizing).
 
 Found while drawing
 -------------------
