@@ -21,10 +21,11 @@ clkbuf_16, clkdiv2, clkmux2_gf) are not drawn yet and stand in
 
 | command | does |
 |---|---|
-| `make` | creates the virtual environment `.venv`, draws the layouts into `build/gds/` and refreshes the committed views (`schematics/`, `lef/`, `verilog/`) |
-| `make check` | runs the tests (`pytest`), our licon.9 check on the drawn layers (`python -m yolk.checks.licon9 build/gds`) and the whole sign-off, `signoff run signoff/yolk.toml`, on layouts and views built into `build/` |
+| `make` | creates the virtual environment `.venv`, draws the layouts into `build/gds/`, extracts them, characterises them and refreshes the committed views (`schematics/`, `lef/`, `lib/`, then `verilog/` from the tt Liberty) |
+| `make check` | runs the tests (`pytest`), our licon.9 check on the drawn layers (`python -m yolk.checks.licon9 build/gds`) and the whole sign-off, `signoff run signoff/yolk.toml`, on layouts, Liberty and views built into `build/` |
 | `make experiment` | the inverter experiment at schematic level (doc/inverter_experiment.rst) |
-| `make extract` | `signoff extract`, the extracted netlists in `build/extracted/` |
+| `make extract` | `signoff extract` of the drawn cells, the extracted netlists in `build/extracted/` |
+| `make lib` | `python -m yolk.characterise`, the Liberty of every drawn cell at tt and ss in `build/lib/` (doc/characterisation.rst) |
 
 `bash .ci/run` is what CI runs: `make check`, then it prints `signoff/pending`.
 
