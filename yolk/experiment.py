@@ -11,7 +11,7 @@ from pathlib import Path
 
 from yolk import ROOT
 from yolk.spice import SpiceError as ExperimentError
-from yolk.spice import FIGURE_LINE, log_errors, read_number, run_deck
+from yolk.spice import FIGURE_LINE, figures, log_errors, read_number, run_deck
 
 EXPERIMENT_DECK = ROOT / "benches" / "inverter_experiment.sp"
 SIZING_DECK = ROOT / "benches" / "clkinv_4_sizing.sp"
@@ -40,18 +40,7 @@ EXPERIMENT_FIGURES = ("fall_ps", "rise_ps", "ratio", "charge_fc", "ramp_charge_f
 
 def parse_figures(text, names=EXPERIMENT_FIGURES):
     """The figures of one run, each printed exactly once and greater than zero."""
-    if errors := log_errors(text):
-        raise ExperimentError(f"ngspice reported {len(errors)} errors, first: {errors[0]}")
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.fullmatch(line)
-        if not match or match[1] not in names:
-            continue
-        if match[1] in values:
-            raise ExperimentError(f"ngspice printed {match[1]} twice")
-        values[match[1]] = read_number(match[1], match[2])
-    if missing := [name for name in names if name not in values]:
-        raise ExperimentError(f"ngspice output lacks {', '.join(missing)}")
+    values = figures(text, names)
     if bad := [name for name in names if values[name] <= 0]:
         raise ExperimentError(f"ngspice gave {', '.join(f'{name} = {values[name]:g}' for name in bad)}, not above zero")
     return values

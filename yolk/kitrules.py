@@ -487,6 +487,18 @@ class Kit:
             raise KitError(f"{tech.path}: {what}: {wanted!r} grows by different amounts in {styles}")
         return next(iter(values))
 
+    def _form(self, rule):
+        """The terms of the entry's form, which must hold its own rule, and Magic's value of the form."""
+        what = f"{rule.kit} ({rule.name})"
+        terms = _linear(rule.form, f"{self.tech_path}: {what}")
+        if not terms.get(_key(rule.kit)):
+            raise KitError(f"{self.tech_path}: {what}: form {rule.form!r} does not hold {rule.kit}")
+        tech = self.tech(rule.form)
+        candidates = [line for line in tech.rules if line.name == _key(rule.form)]
+        total = _pick(candidates, rule, rule.form, tech.path,
+                      lambda line: tech.value(line, rule.form, rule.kind == "area"))
+        return terms, total
+
     def _stated(self, rule, table):
         """A periphery rule's stated kit value, once the stated values in its form add up to Magic's line."""
         tech_path = self.tech_path
@@ -494,15 +506,7 @@ class Kit:
         if rule.form is None or rule.kit_value is None:
             raise KitError(f"{tech_path}: {what}: a periphery rule needs its kit_value and a form "
                            "that Magic holds")
-        terms = _linear(rule.form, f"{tech_path}: {what}")
-        if not terms.get(_key(rule.kit)):
-            raise KitError(f"{tech_path}: {what}: form {rule.form!r} does not hold {rule.kit}")
-
-        tech = self.tech(rule.form)
-        key = _key(rule.form)
-        candidates = [line for line in tech.rules if line.name == key]
-        total = _pick(candidates, rule, rule.form, tech.path,
-                      lambda line: tech.value(line, rule.form, rule.kind == "area"))
+        terms, total = self._form(rule)
 
         stated = Fraction(0)
         for identifier, coefficient in terms.items():
@@ -533,16 +537,8 @@ class Kit:
         if rule.source != "magic":
             raise KitError(f"{tech_path}: {what}: a contact form is Magic's, "
                            f"but the entry's source is {rule.source}")
-        terms = _linear(rule.form, f"{tech_path}: {what}")
-        own = terms.get(_key(rule.kit))
-        if not own:
-            raise KitError(f"{tech_path}: {what}: form {rule.form!r} does not hold {rule.kit}")
-
-        tech = self.tech(rule.form)
-        key = _key(rule.form)
-        candidates = [line for line in tech.rules if line.name == key]
-        total = _pick(candidates, rule, rule.form, tech.path,
-                      lambda line: tech.value(line, rule.form, rule.kind == "area"))
+        terms, total = self._form(rule)
+        own = terms[_key(rule.kit)]
 
         rest = Fraction(0)
         for identifier, coefficient in terms.items():

@@ -62,7 +62,8 @@ def figures(text, names, after=None):
             raise SpiceError(f"ngspice printed {match[1]} twice")
         values[match[1]] = read_number(match[1], match[2])
     if missing := [name for name in names if name not in values]:
-        raise SpiceError(f"ngspice output lacks {len(missing)} figures, first {missing[0]}")
+        shown = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
+        raise SpiceError(f"ngspice output lacks {shown}")
     return values
 
 

@@ -81,6 +81,15 @@ def max_ramp():
     return SLEW_LAST / SLEW_SHARE
 
 
+def _supply(port, k):
+    """Node of a supply port of instance k; VPWR and VPB get their own sources to measure."""
+    if port in ("VPWR", "VPB"):
+        return f"{port.lower()}{k}"
+    if port in ("VGND", "VNB"):
+        return "0"
+    raise DeckError(f"no supply rule for port {port}")
+
+
 def _ports(family, point, k):
     """Node of each port of instance k."""
     nodes = []
@@ -94,13 +103,19 @@ def _ports(family, point, k):
             nodes.append(f"out{k}")
         elif port in family.outputs:
             nodes.append(f"other{k}_{port.lower()}")
-        elif port in ("VPWR", "VPB"):
-            nodes.append(f"{port.lower()}{k}")
-        elif port in ("VGND", "VNB"):
-            nodes.append("0")
         else:
-            raise DeckError(f"no supply rule for port {port}")
+            nodes.append(_supply(port, k))
     return nodes
+
+
+def _header(title, models, netlist, corner):
+    return [
+        f"* {title}",
+        f'.lib "{models}" {corner.process}',
+        f'.include "{netlist}"',
+        f".temp {corner.temp:g}",
+        OPTIONS,
+    ]
 
 
 def _edges(point, vdd, times):
@@ -118,15 +133,7 @@ def output_edges(arc):
 
 def timing_deck(cell, family, netlist, corner, points, settle, models, title):
     times = timeline(settle)
-    lines = [
-        f"* {title}",
-        f'.lib "{models}" {corner.process}',
-        f'.include "{netlist}"',
-        f".temp {corner.temp:g}",
-        OPTIONS,
-        f"vhi hi 0 {corner.vdd:g}",
-        "vlo lo 0 0",
-    ]
+    lines = _header(title, models, netlist, corner) + [f"vhi hi 0 {corner.vdd:g}", "vlo lo 0 0"]
     lightest = min(point.load for point in points)
     for k, point in enumerate(points):
         lines += [
@@ -214,13 +221,7 @@ def read_timing(text, names, points, corner, times):
 
 
 def leakage_deck(cell, family, netlist, corner, states, models, title):
-    lines = [
-        f"* {title}",
-        f'.lib "{models}" {corner.process}',
-        f'.include "{netlist}"',
-        f".temp {corner.temp:g}",
-        OPTIONS,
-    ]
+    lines = _header(title, models, netlist, corner)
     names = []
     for k, levels in enumerate(states):
         nodes = []
@@ -230,12 +231,8 @@ def leakage_deck(cell, family, netlist, corner, states, models, title):
                 lines.append(f"vin{k}_{port.lower()} in{k}_{port.lower()} 0 {corner.vdd * levels[port]:g}")
             elif port in family.outputs:
                 nodes.append(f"out{k}_{port.lower()}")
-            elif port in ("VPWR", "VPB"):
-                nodes.append(f"{port.lower()}{k}")
-            elif port in ("VGND", "VNB"):
-                nodes.append("0")
             else:
-                raise DeckError(f"no supply rule for port {port}")
+                nodes.append(_supply(port, k))
         lines += [f"vvpwr{k} vpwr{k} 0 {corner.vdd:g}", f"vvpb{k} vpb{k} 0 {corner.vdd:g}",
                   f"x{k} {' '.join(nodes)} {cell}"]
         names.append(f"leak{k}")
