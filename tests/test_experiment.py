@@ -255,3 +255,73 @@ def test_runner_without_ngspice_fails_with_a_message(tmp_path, monkeypatch, caps
     assert experiment.main(["--out", str(tmp_path)]) == 1
     assert "ngspice is not on PATH" in capsys.readouterr().err
     assert not (tmp_path / "inverter_experiment.txt").exists()
+
+
+# the yolk_clkinv_2 balance sweep
+
+def test_balance_output():
+    points = experiment.parse_sweep(case("balance_good.out"), experiment.BALANCE_FIGURES)
+    assert sorted(points) == [(0.8, 1.92, 100)]
+    figures = points[(0.8, 1.92, 100)]
+    assert figures["rise_ps_110"] / figures["fall_ps_110"] == pytest.approx(0.9272, abs=1e-4)
+    experiment.check_complete(points, [0.8], [1.92], (100,))
+
+
+def test_clkinv_4_output_lacks_the_balance_loads():
+    with pytest.raises(ExperimentError, match="lacks fall_ps_005"):
+        experiment.parse_sweep(case("sweep_good.out"), experiment.BALANCE_FIGURES)
+
+
+def test_balance_deck_for_one_finger_at_the_slow_corner():
+    text = experiment.BALANCE_DECK.read_text()
+    deck = experiment.sweep_deck(text, experiment.BALANCE_CORNERS[1], 1, [0.8], [1.92, 1.94], (1, 2))
+    assert "sky130.lib.spice ss\n" in deck
+    assert "wpf=1.9 vdd=1.6\n" in deck
+    assert "foreach wp 1.920 1.940\n" in deck
+    assert "foreach t 100\n" in deck
+    assert deck.count(" inv1\n") == 1 and deck.count(" inv2\n") == 0
+
+
+def test_balance_deck_refuses_three_fingers():
+    with pytest.raises(ExperimentError, match="1 or 2 fingers, not 3"):
+        experiment.sweep_deck(experiment.BALANCE_DECK.read_text(), experiment.BALANCE_CORNERS[0], 3, [0.8], [1.9],
+                              (1, 2))
+
+
+@pytest.mark.parametrize("wn, wp, fails", [
+    (0.85, 2.04, False),
+    (0.855, 2.04, True),
+    (0.85, 2.045, True),
+])
+def test_template_limits_just_past_each(wn, wp, fails):
+    if fails:
+        with pytest.raises(ExperimentError, match="over the template"):
+            experiment.check_template([wn], [wp])
+    else:
+        experiment.check_template([wn], [wp])
+
+
+def balance(tt25, ss100):
+    def stages(fall, rise):
+        return {f"{kind}_{stage}": value for stage in experiment.BALANCE_STAGES
+                for kind, value in (("fall_ps", fall), ("rise_ps", rise))}
+    return experiment.Balance(1, 0.8, 1.92, {25: stages(*tt25), 100: stages(*ss100)})
+
+
+@pytest.mark.parametrize("tt25, ss100, fails", [
+    ((50.0, 54.95), (60.0, 60.0), False),
+    ((50.0, 55.05), (60.0, 60.0), True),
+    ((50.0, 50.0), (60.0, 54.06), False),
+    ((50.0, 50.0), (60.0, 53.94), True),
+])
+def test_balance_just_past_each_limit(tt25, ss100, fails):
+    assert (balance(tt25, ss100).margin("1") < 0) == fails
+
+
+def test_balance_takes_the_worse_corner_in_both_orders():
+    low_at_ss = balance((50.0, 53.0), (60.0, 55.2))
+    high_at_tt = balance((50.0, 54.6), (60.0, 57.0))
+    assert low_at_ss.margin("1") == pytest.approx(55.2 / 60 - 0.9)
+    assert high_at_tt.margin("1") == pytest.approx(1.1 - 54.6 / 50)
+    assert sorted([low_at_ss, high_at_tt], key=experiment.Balance.rank, reverse=True) == [low_at_ss, high_at_tt]
+    assert sorted([high_at_tt, low_at_ss], key=experiment.Balance.rank, reverse=True) == [low_at_ss, high_at_tt]

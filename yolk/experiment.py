@@ -1,4 +1,4 @@
-"""Inverter experiment and the yolk_clkinv_4 sizing sweep, run with ngspice at schematic level."""
+"""Inverter experiment and the sizing sweeps of yolk_clkinv_4 and yolk_clkinv_2, run with ngspice at schematic level."""
 
 import argparse
 import math
@@ -12,9 +12,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from yolk import ROOT
+from yolk.template import NFINGER_MAX, PFINGER_MAX
 
 EXPERIMENT_DECK = ROOT / "benches" / "inverter_experiment.sp"
 SIZING_DECK = ROOT / "benches" / "clkinv_4_sizing.sp"
+BALANCE_DECK = ROOT / "benches" / "clkinv_2_sizing.sp"
 RUNS = ROOT / "build" / "experiment"
 
 # same start-up settings as the kit's spinit, one thread per run
@@ -220,11 +222,11 @@ def band_shift(wn, wp):
     return min(max(0, low), high) / 1000
 
 
-def sweep_deck(text, corner, fingers, wn_list, wp_list):
+def sweep_deck(text, corner, fingers, wn_list, wp_list, drawn=(2, 3)):
     for width in (*wn_list, *wp_list):
         finger(width)
-    if fingers not in (2, 3):
-        raise ExperimentError(f"the sweep draws 2 or 3 fingers, not {fingers}")
+    if fingers not in drawn:
+        raise ExperimentError(f"the sweep draws {' or '.join(map(str, drawn))} fingers, not {fingers}")
     words = lambda values: " ".join(f"{value:.3f}" for value in values)
     text = substitute(text, r"^(\.lib \S+sky130\.lib\.spice) \w+$", rf"\1 {corner.section}", "the model section")
     text = substitute(text, r"^(\.param wnf=\S+ wpf=\S+) vdd=\S+$", rf"\1 vdd={corner.vdd:g}", "the supply")
@@ -234,7 +236,7 @@ def sweep_deck(text, corner, fingers, wn_list, wp_list):
     return substitute(text, r"^(\s*foreach t) .*$", rf"\1 {' '.join(map(str, corner.temps))}", "the temperatures")
 
 
-def parse_sweep(text):
+def parse_sweep(text, names=SWEEP_FIGURES):
     """{(wn, wp, temp): figures} of one sweep run. Each point starts with its wnf, wpf and temp lines."""
     if errors := log_errors(text):
         raise ExperimentError(f"ngspice reported {len(errors)} errors, first: {errors[0]}")
@@ -246,12 +248,12 @@ def parse_sweep(text):
         name, raw = match[1], match[2]
         if name in ("wnf", "wpf", "temp"):
             if figures is not None:
-                close_point(points, key, figures)
+                close_point(points, key, figures, names)
                 key, figures = {}, None
             key[name] = read_number(name, raw)
             if len(key) == 3:
                 figures = {}
-        elif name in SWEEP_FIGURES:
+        elif name in names:
             if figures is None:
                 raise ExperimentError(f"ngspice printed {name} outside a sweep point")
             if name in figures:
@@ -260,15 +262,15 @@ def parse_sweep(text):
     if key and figures is None:
         raise ExperimentError("the sweep output ends inside a point's header")
     if figures is not None:
-        close_point(points, key, figures)
+        close_point(points, key, figures, names)
     return points
 
 
-def close_point(points, key, figures):
+def close_point(points, key, figures, names):
     where = (key["wnf"], key["wpf"], key["temp"])
-    if missing := [name for name in SWEEP_FIGURES if name not in figures]:
+    if missing := [name for name in names if name not in figures]:
         raise ExperimentError(f"sweep point {where} lacks {', '.join(missing)}")
-    if bad := [name for name in SWEEP_FIGURES if figures[name] <= 0]:
+    if bad := [name for name in names if figures[name] <= 0]:
         raise ExperimentError(f"sweep point {where} has {', '.join(bad)} not above zero")
     if where in points:
         raise ExperimentError(f"sweep point {where} printed twice")
@@ -348,19 +350,19 @@ def grid(start, stop, step):
     return [value / 1000 for value in range(first, last + 1, pitch)]
 
 
-def sweep(folder, fingers, wn_list, wp_list, processes):
-    """Run the sweep at both corners, split by NMOS width over the processes, and return the candidates."""
-    text = SIZING_DECK.read_text()
+def run_sweep(folder, text, corners, fingers, wn_list, wp_list, processes, names, drawn):
+    """Run a sweep deck at each corner, split by NMOS width over the processes: {(wn, wp, temp): figures}."""
     jobs = []
-    chunk = max(1, math.ceil(len(wn_list) / max(1, processes // len(CORNERS))))
-    for corner in CORNERS:
+    chunk = max(1, math.ceil(len(wn_list) / max(1, processes // len(corners))))
+    for corner in corners:
         for start in range(0, len(wn_list), chunk):
             part = wn_list[start:start + chunk]
             jobs.append((corner, part, f"f{fingers}_{corner.name}_wn{part[0]:.3f}"))
 
     def run(job):
         corner, part, name = job
-        points = parse_sweep(run_deck(sweep_deck(text, corner, fingers, part, wp_list), folder, name))
+        deck = sweep_deck(text, corner, fingers, part, wp_list, drawn)
+        points = parse_sweep(run_deck(deck, folder, name), names)
         check_complete(points, part, wp_list, corner.temps)
         return points
 
@@ -368,6 +370,13 @@ def sweep(folder, fingers, wn_list, wp_list, processes):
     with ThreadPoolExecutor(max_workers=processes) as pool:
         for points in pool.map(run, jobs):
             merged.update({(round(wn, 3), round(wp, 3), round(temp)): figures for (wn, wp, temp), figures in points.items()})
+    return merged
+
+
+def sweep(folder, fingers, wn_list, wp_list, processes):
+    """Run the sweep at both corners and return the candidates."""
+    merged = run_sweep(folder, SIZING_DECK.read_text(), CORNERS, fingers, wn_list, wp_list, processes,
+                       SWEEP_FIGURES, (2, 3))
     return [Candidate(fingers, wn, wp, band_shift(wn, wp),
                       {temp: merged[(wn, wp, temp)] for corner in CORNERS for temp in corner.temps})
             for wn in wn_list for wp in wp_list]
@@ -399,9 +408,79 @@ def sweep_table(candidates):
     return rst_table(header, rows)
 
 
+# yolk_clkinv_2 balance sweep, with the wiring shares of the sizing sweep
+
+STATED_LOAD = "10"
+BALANCE_LOADS = ("05", STATED_LOAD, "20")
+BALANCE_STAGES = tuple(share + load for share in SHARES for load in BALANCE_LOADS)
+BALANCE_FIGURES = tuple(f"{kind}_{stage}" for stage in BALANCE_STAGES for kind in ("fall_ps", "rise_ps"))
+BALANCE_CORNERS = (Corner("tt", "tt", 1.8, (25,)), Corner("ss", "ss", 1.6, (100,)))
+
+
+@dataclass
+class Balance:
+    fingers: int
+    wn: float
+    wp: float
+    figures: dict  # temperature -> sweep figures
+
+    def at(self, temp, figure, stage):
+        return self.figures[temp][f"{figure}_{stage}"]
+
+    def ratio(self, temp, stage):
+        return self.at(temp, "rise_ps", stage) / self.at(temp, "fall_ps", stage)
+
+    def margin(self, share, loads=(STATED_LOAD,)):
+        """Worst margin of rise / fall to 0.9 and to 1.1 at tt 25 C and ss 100 C over the loads given."""
+        ratios = [self.ratio(corner.temps[0], share + load) for corner in BALANCE_CORNERS for load in loads]
+        return worst([ratio - BALANCE[0] for ratio in ratios] + [BALANCE[1] - ratio for ratio in ratios])
+
+    def rank(self):
+        return (self.margin("1"), self.margin("1", BALANCE_LOADS))
+
+
+def check_template(wn_list, wp_list):
+    for kind, widths, largest in (("NMOS", wn_list, NFINGER_MAX), ("PMOS", wp_list, PFINGER_MAX)):
+        for width in widths:
+            if finger(width) > round(largest * 1000):
+                raise ExperimentError(f"{kind} finger {width} is over the template's {largest}")
+
+
+def balance_sweep(folder, fingers, wn_list, wp_list, processes):
+    check_template(wn_list, wp_list)
+    merged = run_sweep(folder, BALANCE_DECK.read_text(), BALANCE_CORNERS, fingers, wn_list, wp_list, processes,
+                       BALANCE_FIGURES, (1, 2))
+    return [Balance(fingers, wn, wp,
+                    {temp: merged[(wn, wp, temp)] for corner in BALANCE_CORNERS for temp in corner.temps})
+            for wn in wn_list for wp in wp_list]
+
+
+def balance_table(candidates):
+    header = ("fingers", "Wn / Wp per finger", "wiring", "fall", "rise", "ratio tt / ss", "margin",
+              "5 and 20 fF")
+    rows = []
+    for candidate in candidates:
+        for share, fraction in SHARES.items():
+            stage = share + STATED_LOAD
+            stretch = [candidate.ratio(corner.temps[0], share + load)
+                       for corner in BALANCE_CORNERS for load in BALANCE_LOADS if load != STATED_LOAD]
+            first = share == next(iter(SHARES))
+            rows.append((
+                candidate.fingers if first else "",
+                f"{candidate.wn:.3f} / {candidate.wp:.3f}" if first else "",
+                f"{fraction:g}",
+                f"{candidate.at(25, 'fall_ps', stage):.2f}",
+                f"{candidate.at(25, 'rise_ps', stage):.2f}",
+                f"{candidate.ratio(25, stage):.4f} / {candidate.ratio(100, stage):.4f}",
+                f"{candidate.margin(share):+.4f}",
+                f"{min(stretch):.3f} to {max(stretch):.3f}",
+            ))
+    return rst_table(header, rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yolk.experiment", description=__doc__)
-    parser.add_argument("--out", type=Path, help="run folder (build/experiment/inverter or build/experiment/clkinv_4)")
+    parser.add_argument("--out", type=Path, help="run folder (build/experiment/inverter, clkinv_4 or clkinv_2)")
     commands = parser.add_subparsers(dest="command")
     sizing = commands.add_parser("sizing", help="sweep the finger widths of yolk_clkinv_4")
     sizing.add_argument("--fingers", type=int, default=2)
@@ -409,9 +488,23 @@ def main(argv=None):
     sizing.add_argument("--wp", type=float, nargs=3, required=True, metavar=("FROM", "TO", "STEP"))
     sizing.add_argument("--best", type=int, default=8, help="candidates in the table")
     sizing.add_argument("--processes", type=int, default=os.cpu_count() or 1)
+    balance = commands.add_parser("balance", help="sweep the finger widths of yolk_clkinv_2 for balance")
+    balance.add_argument("--fingers", type=int, default=1)
+    balance.add_argument("--wn", type=float, nargs=3, required=True, metavar=("FROM", "TO", "STEP"))
+    balance.add_argument("--wp", type=float, nargs=3, required=True, metavar=("FROM", "TO", "STEP"))
+    balance.add_argument("--best", type=int, default=8, help="candidates in the table")
+    balance.add_argument("--processes", type=int, default=2)
     arguments = parser.parse_args(argv)
     try:
-        if arguments.command == "sizing":
+        if arguments.command == "balance":
+            folder = arguments.out or RUNS / "clkinv_2"
+            wn_list, wp_list = grid(*arguments.wn), grid(*arguments.wp)
+            candidates = balance_sweep(folder, arguments.fingers, wn_list, wp_list, arguments.processes)
+            best = sorted(candidates, key=Balance.rank, reverse=True)[:arguments.best]
+            table = balance_table(best)
+            (folder / f"balance_f{arguments.fingers}.txt").write_text(
+                f"generated by python -m yolk.experiment {' '.join(argv or sys.argv[1:])}\n\n" + table)
+        elif arguments.command == "sizing":
             folder = arguments.out or RUNS / "clkinv_4"
             wn_list, wp_list = grid(*arguments.wn), grid(*arguments.wp)
             candidates = sweep(folder, arguments.fingers, wn_list, wp_list, arguments.processes)
