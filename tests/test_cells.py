@@ -12,7 +12,8 @@ from yolk.cells.inverter import LayoutError
 from yolk.cellspec import CELLS, CellError, load_cell
 from yolk.rules import rule
 
-CELL_NAMES = ["yolk_clkinv_4", "yolk_tap_1", "yolk_fill_1"]
+CELL_NAMES = ["yolk_clkinv_2", "yolk_clkinv_4", "yolk_tap_1", "yolk_fill_1"]
+INVERTERS = ["yolk_clkinv_2", "yolk_clkinv_4"]
 
 
 def drawn(name, tmp_path, cell=None):
@@ -81,8 +82,9 @@ def test_rails(name, tmp_path):
     assert rail_cuts.count() == sites
 
 
-def test_inverter_redundant_contacts(tmp_path):
-    layout, top = drawn("yolk_clkinv_4", tmp_path)
+@pytest.mark.parametrize("name", INVERTERS)
+def test_inverter_redundant_contacts(name, tmp_path):
+    layout, top = drawn(name, tmp_path)
     licons = region(layout, top, layers.LICON)
     poly_cuts = licons & region(layout, top, layers.POLY)
     assert poly_cuts.count() == 2
@@ -98,12 +100,13 @@ def test_inverter_redundant_contacts(tmp_path):
             assert inside.count() >= 2
 
 
-def test_inverter_pins_on_tracks(tmp_path):
-    layout, top = drawn("yolk_clkinv_4", tmp_path)
+@pytest.mark.parametrize("name", INVERTERS)
+def test_inverter_pins_on_tracks(name, tmp_path):
+    layout, top = drawn(name, tmp_path)
     li = region(layout, top, layers.LI)
     labels = texts(layout, top, layers.LI_LABEL)
     assert set(labels) == {"A", "Y"}
-    width = template.width(load_cell("yolk_clkinv_4").sites)
+    width = template.width(load_cell(name).sites)
     crossings = [(template.track_x(i), y) for i in range(round(width / 0.46)) for y in template.PIN_TRACKS_Y]
     for name, where in labels.items():
         pin = li.interacting(db.Region(db.Box(where.x - 1, where.y - 1, where.x + 1, where.y + 1)))
@@ -158,8 +161,9 @@ def test_inverter_refuses_what_it_cannot_draw(change, message, tmp_path):
     assert not (tmp_path / "bad.gds").exists()
 
 
-def test_inverter_refuses_too_few_sites(tmp_path):
-    cell = load_cell("yolk_clkinv_4")
+@pytest.mark.parametrize("name", INVERTERS)
+def test_inverter_refuses_too_few_sites(name, tmp_path):
+    cell = load_cell(name)
     cell = dataclasses.replace(cell, sites=cell.sites - 1)
     with pytest.raises(LayoutError, match="sites"):
         cells.draw(cell, tmp_path / "small.gds")
@@ -198,9 +202,10 @@ def test_inverter_single_finger(tmp_path):
     assert (region(layout, top, layers.LICON) & region(layout, top, layers.POLY)).count() == 2
 
 
-def test_inverter_input_has_a_via_site(tmp_path):
+@pytest.mark.parametrize("name", INVERTERS)
+def test_inverter_input_has_a_via_site(name, tmp_path):
     """A router's mcon on a track of A, with its met1, keeps the met1 spacing to Y's joint."""
-    layout, top = drawn("yolk_clkinv_4", tmp_path)
+    layout, top = drawn(name, tmp_path)
     where = texts(layout, top, layers.LI_LABEL)["A"]
     pin = region(layout, top, layers.LI).interacting(db.Region(db.Box(where.x - 1, where.y - 1, where.x + 1, where.y + 1)))
     met1 = region(layout, top, layers.MET1)
@@ -210,7 +215,7 @@ def test_inverter_input_has_a_via_site(tmp_path):
     box = pin.bbox()
     y = (box.bottom + box.top) // 2
     sites = []
-    for i in range(load_cell("yolk_clkinv_4").sites):
+    for i in range(load_cell(name).sites):
         x = round(template.track_x(i) * 1000)
         mcon = db.Region(db.Box(x - cut, y - cut, x + cut, y + cut))
         if not (mcon - pin).is_empty():
