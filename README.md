@@ -9,11 +9,12 @@ with our own ngspice benches against the specification in
 
 | cell | function | status |
 |---|---|---|
+| yolk_clkinv_2 | Y = !A | drawn; DRC, abutment, LVS, extraction, LEF and originality clean; balance met at tt and ss |
 | yolk_clkinv_4 | Y = !A | drawn; DRC, abutment, LVS, extraction, LEF and originality clean; rise delay mark open |
 | yolk_tap_1 | well and substrate taps | drawn; the drawn checks clean |
 | yolk_fill_1 | rails and wells | drawn; the drawn checks clean |
 
-The other cells of the plan (clkinv_2, clkbuf_4, dlygate4, conb_1, clkinv_8,
+The other cells of the plan (clkbuf_4, dlygate4, conb_1, clkinv_8,
 clkbuf_16, clkdiv2, clkmux2_gf) are not drawn yet and stand in
 `signoff/pending`.
 
