@@ -5,14 +5,16 @@ import shutil
 import klayout.db as db
 import pytest
 
-from yolk import cells, layers, template
+from yolk import ROOT, cells, layers, template
 from yolk.build import build
 from yolk.cells import tap as tap_family
 from yolk.cells.inverter import LayoutError
 from yolk.cellspec import CELLS, CellError, load_cell
 from yolk.rules import rule
+from yolk.views.verilog import VerilogError
 
 CELL_NAMES = ["yolk_clkinv_4", "yolk_tap_1", "yolk_fill_1"]
+LIBERTY = ROOT / "lib" / "yolk_tt_025C_1v80.lib"
 
 
 def drawn(name, tmp_path, cell=None):
@@ -180,12 +182,29 @@ def test_bad_description_writes_nothing(tmp_path):
 
 def test_build_writes_every_view(tmp_path):
     out, root = tmp_path / "build", tmp_path / "root"
-    build(CELL_NAMES, commit=True, out=out, root=root)
+    build(CELL_NAMES, commit=True, out=out, root=root, liberty=LIBERTY)
     for name in CELL_NAMES:
         assert (out / "gds" / f"{name}.gds").exists()
         for view, suffix in (("schematics", "spice"), ("verilog", "v"), ("lef", "lef")):
             assert (root / view / f"{name}.{suffix}").read_text() == (out / view / f"{name}.{suffix}").read_text()
     assert (root / "lef" / "yolk12t.lef").exists()
+    assert "(A => Y) = (" in (root / "verilog" / "yolk_clkinv_4.v").read_text()
+
+
+def test_build_without_liberty_writes_no_verilog(tmp_path):
+    out, root = tmp_path / "build", tmp_path / "root"
+    build(CELL_NAMES, commit=True, out=out, root=root)
+    for name in CELL_NAMES:
+        assert (root / "schematics" / f"{name}.spice").exists()
+        assert (root / "lef" / f"{name}.lef").exists()
+    assert not (out / "verilog").exists() and not (root / "verilog").exists()
+
+
+def test_build_with_missing_liberty_writes_nothing(tmp_path):
+    out, root = tmp_path / "build", tmp_path / "root"
+    with pytest.raises(VerilogError, match="cannot read the Liberty"):
+        build(CELL_NAMES, commit=True, out=out, root=root, liberty=tmp_path / "none.lib")
+    assert not (out / "schematics").exists() and not root.exists()
 
 
 def test_inverter_single_finger(tmp_path):
