@@ -1,0 +1,72 @@
+from pathlib import Path
+
+import pytest
+
+from yolk import ROOT
+from yolk.cellspec import shown
+from yolk.characterise import decks, logic, reader
+from yolk.characterise.decks import Corner, Point
+from yolk.characterise.run import SETTLE
+from yolk.experiment import SIZINGS
+from yolk.families import FAMILIES
+from yolk.spice import MODELS, figures, run_deck
+
+pytestmark = pytest.mark.ngspice
+
+CASES = Path(__file__).parent / "cases" / "characterise"
+LIBERTY = ROOT / "lib" / "yolk_tt_025C_1v80.lib"
+EXTRACTED = ROOT / "build" / "extracted" / "yolk_clkinv_4.spice"
+
+# a 50 ps 0 % to 100 % edge of the benches is 30 ps from 20 % to 80 %
+BENCH_SLEW = 0.03
+BENCH_LOAD = 0.02
+
+
+def extracted():
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{shown(EXTRACTED)} is missing: run `make layout` and `signoff extract signoff/yolk.toml` first")
+    return EXTRACTED
+
+
+def bench(name, temp, netlist):
+    """A bench of benches/ with the models, the netlist and the temperature after its title line."""
+    title, *rest = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    return "\n".join([title, f'.lib "{MODELS}" tt', f'.include "{netlist}"', f".temp {temp}", *rest]) + "\n"
+
+
+def clkinv_4_tables():
+    library = reader.parse(LIBERTY.read_text())
+    return library, reader.arc_tables(library, "yolk_clkinv_4", "Y", "A")
+
+
+def test_edges_on_the_unbalanced_inverter(tmp_path):
+    """The timing deck on the 1 / 1 inverter against the experiment's Example 1 (rise / fall 2.37)."""
+    family = FAMILIES["inverter"]
+    [arc] = logic.arcs(family.inputs, family.function)
+    corner = Corner("tt", "tt", 1.8, 27)
+    points = [Point(arc, BENCH_SLEW, BENCH_LOAD, (0, 0))]
+    deck, names, times = decks.timing_deck("inverter_1_1", family, CASES / "inverter_1_1.spice", corner, points,
+                                           SETTLE["inverter"], MODELS, "1 / 1 inverter, edge check of the timing deck")
+    [edges] = decks.read_timing(run_deck(deck, tmp_path, "edges"), names, points, corner, times)
+
+    fall, rise, ratio, _ = SIZINGS[0].published
+    assert edges["rise"].delay * 1000 == pytest.approx(rise, rel=0.05)
+    assert edges["fall"].delay * 1000 == pytest.approx(fall, rel=0.05)
+    assert edges["rise"].delay / edges["fall"].delay == pytest.approx(ratio, rel=0.05)
+
+
+def test_bench_delay_against_the_liberty(tmp_path):
+    output = run_deck(bench("balance_clkinv_4", 25, extracted()), tmp_path, "balance")
+    measured = figures(output, ["rise_ps", "fall_ps"])
+    _, tables = clkinv_4_tables()
+    assert measured["rise_ps"] == pytest.approx(tables["cell_rise"].at(BENCH_SLEW, BENCH_LOAD) * 1000, rel=0.05)
+    assert measured["fall_ps"] == pytest.approx(tables["cell_fall"].at(BENCH_SLEW, BENCH_LOAD) * 1000, rel=0.05)
+
+
+def test_input_charge_against_the_liberty(tmp_path):
+    output = run_deck(bench("marks_clkinv_4", 27, extracted()), tmp_path, "marks")
+    charge = figures(output, ["charge_fc"])["charge_fc"]
+    library, _ = clkinv_4_tables()
+    capacitance = float(library.one("cell", "yolk_clkinv_4").one("pin", "A").attributes["rise_capacitance"])
+    # pF x V is pC
+    assert charge == pytest.approx(capacitance * 1.8 * 1000, rel=0.25)
