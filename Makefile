@@ -39,7 +39,8 @@ extract: layout
 lib: extract
 	$(PY) -m yolk.characterise
 
-test: venv
+# the second checks read the extracted netlists
+test: extract
 	$(PY) -m pytest -q
 
 # licon.9 on the drawn psdm, which neither of the kit's decks checks

@@ -87,7 +87,7 @@ yolk_clkinv_4, 1 where there is none). The last load is the output's
 ``max_capacitance``. Every deck also measures the geometric midpoint of
 each interval. A midpoint is kept in the table where straight
 interpolation between its neighbours misses it by more than 2 % (with a
-floor of 2 ps) in any delay or transition table of the cell, up to three
+floor of 4 ps) in any delay or transition table of the cell, up to three
 per axis, the sharpest first. For yolk_clkinv_4 at tt this added three
 transitions below 50 ps and at the heavy end, and two loads, so its tables
 are 10 x 9.

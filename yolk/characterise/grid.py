@@ -11,7 +11,7 @@ POINTS = 7
 # a midpoint is kept where straight interpolation misses it by more than this share
 BEND = 0.02
 # absolute floor of the share, in ns, so that 0.1 ps on a 2 ps delay is no bend
-BEND_FLOOR = 0.002
+BEND_FLOOR = 0.004
 # midpoints kept per axis at most
 ADDED = 3
 
