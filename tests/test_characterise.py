@@ -167,7 +167,7 @@ def bent(miss, axis=0):
 
 @pytest.mark.parametrize("axis", [0, 1])
 def test_bend_threshold(axis):
-    # share = miss / (2 + miss + 0.002): 0.0410 gives 0.020068, 0.0408 gives 0.019973
+    # share = miss / (2 + miss + 0.004): 0.0410 gives 0.020049, 0.0408 gives 0.019953
     assert grid.kept([1.0, 2.0, 3.0], bent(0.0410, axis), axis) == [0, 1, 2]
     assert grid.kept([1.0, 2.0, 3.0], bent(0.0408, axis), axis) == [0, 2]
     assert grid.kept([1.0, 2.0, 3.0], bent(-0.0410, axis), axis) == [0, 1, 2]
@@ -442,7 +442,7 @@ def test_read_timing_by_hand():
 
 
 @pytest.mark.parametrize("name, error, message", [
-    ("timing_missing.out", SpiceError, "lacks 1 figures, first p0e1_qin0"),
+    ("timing_missing.out", SpiceError, "lacks p0e1_qin0"),
     ("timing_garbled.out", SpiceError, "p0e0_upper = '1.45000e-1O', which is not a number"),
     ("timing_twice.out", SpiceError, "printed p1e0_delay twice"),
     ("timing_error.out", SpiceError, "ngspice reported 3 errors, first: Error: measure  p1e0_delay"),
@@ -507,7 +507,7 @@ def test_leakage_limit():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("leak1 = 1.300000e-09\n", "", "lacks 1 figures, first leak1"),
+    ("leak1 = 1.300000e-09\n", "", "lacks leak1"),
     ("leak1 = 1.300000e-09", "leak1 = 1.3e-O9", "not a number"),
     ("leak1 = 1.300000e-09", "leak1 = 1.300000e-09\nleak1 = 1.300000e-09", "twice"),
     ("leak1 = 1.300000e-09", "Error: no such vector leak1", "errors"),
