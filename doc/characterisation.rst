@@ -102,4 +102,121 @@ the tt Liberty at the grid point nearest 50 ps of input transition and
 Results
 -------
 
-.. This section is filled in from the runs named in it.
+The Liberty files in ``lib/`` were written by ``make`` at commit 43bfb3e.
+At the Verilog's grid point (input transition 53 ps), read from the
+tables at 30 ps of input transition (the benches' 50 ps edge) and the
+balance rows' loads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - load
+     - rise / fall delay (ps)
+     - rise / fall transition (ps)
+     - A capacitance (fF)
+     - leakage, mean of states (nW)
+   * - yolk_clkinv_2
+     - tt
+     - 10 fF
+     - 51.2 / 47.8
+     - 51.7 / 40.7
+     - 3.92
+     - 0.33
+   * - yolk_clkinv_2
+     - ss
+     - 10 fF
+     - 63.7 / 68.7
+     - 66.6 / 62.9
+     - 3.86
+     - 1.56
+   * - yolk_clkinv_4
+     - tt
+     - 20 fF
+     - 49.2 / 45.6
+     - 49.0 / 38.2
+     - 7.44
+     - 0.66
+   * - yolk_clkinv_4
+     - ss
+     - 20 fF
+     - 60.9 / 65.0
+     - 62.8 / 58.6
+     - 7.33
+     - 3.09
+
+The fall_power entries are slightly negative (about -4 to -8 fJ for
+yolk_clkinv_4 at tt). On the falling output the input's rising edge
+couples back through the gate into VPWR, and the rising output pays that
+charge again, so only the sum of the two is a physical energy. signoff's
+arcs check compares exactly that sum.
+
+signoff's liberty, logic and arcs checks pass for both inverters at both
+corners (``signoff run signoff/yolk.toml --only arcs -v`` at 7b1c98d).
+At the points that it draws, its own ngspice runs agree with the tables
+within 0.5 % for delay and transition, and within 0.2 % for capacitance,
+energy and leakage. yolk_tap_1 and yolk_fill_1 carry area and pg_pins
+only. They have no logic to simulate, and their benches
+(``benches/rails_tap_1.sp``, ``benches/rails_fill_1.sp``) hold the
+standing current between the rails under 1 pA at both corners in their
+place. The tap's bench also prints the capacitance between the rails,
+0.4649 fF at tt (``signoff sim signoff/yolk.toml rails_tap_1 --corner tt``
+at d719de9), which is the one capacitor of its extraction (Cw0).
+
+Second checks
+~~~~~~~~~~~~~
+
+Every figure that signoff simulates again needs no check of ours. The
+bench figures and our edge measurement are each compared once with an
+independent figure in ``tests/test_characterise.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - ours
+     - against
+     - within
+   * - timing deck on the unbalanced 1 / 1 inverter, tt 27 C, 30 ps, 20 fF
+     - rise 132.13 ps, fall 55.71 ps
+     - the inverter sizing problem, Example 1: 132.2 / 55.82 ps
+     - 5 % (a swapped edge is off by 2.4)
+   * - benches/balance_clkinv_4.sp on the extraction, tt 25 C, 20 fF
+     - rise 49.19 ps, fall 45.61 ps
+     - the tt Liberty at 30 ps and 20 fF: 49.17 / 45.57 ps
+     - 5 %
+   * - benches/marks_clkinv_4.sp input charge, 27 C
+     - 13.39 fC
+     - Liberty rise_capacitance x 1.8 V: 13.38 fC
+     - 25 %
+
+Run time
+~~~~~~~~
+
+ngspice seconds per cell and corner, summed over the cell's decks, from
+``build/characterise/seconds.txt`` of ``make`` at 43bfb3e on 8 cores,
+where the decks ran 8 at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt (s)
+     - ss (s)
+     - decks per corner
+   * - yolk_clkinv_2
+     - 31.3
+     - 31.0
+     - 2 timing, 1 leakage
+   * - yolk_clkinv_4
+     - 37.0
+     - 36.1
+     - 3 timing, 1 leakage
+   * - yolk_tap_1, yolk_fill_1
+     - 0
+     - 0
+     - none
+
+Both inverters together take 2.3 minutes of one core, inside the plan's
+budget of 2 minutes of one core per combinational cell and two corners.

@@ -9,10 +9,10 @@ with our own ngspice benches against the specification in
 
 | cell | function | status |
 |---|---|---|
-| yolk_clkinv_2 | Y = !A | drawn; DRC, abutment, LVS, extraction, LEF and originality clean; balance met at tt and ss |
-| yolk_clkinv_4 | Y = !A | drawn; DRC, abutment, LVS, extraction, LEF and originality clean; rise delay mark open |
-| yolk_tap_1 | well and substrate taps | drawn; the drawn checks clean |
-| yolk_fill_1 | rails and wells | drawn; the drawn checks clean |
+| yolk_clkinv_2 | Y = !A | drawn and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; balance met at tt and ss |
+| yolk_clkinv_4 | Y = !A | drawn and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; rise delay mark open |
+| yolk_tap_1 | well and substrate taps | drawn; the drawn checks and its rail bench clean; area and pg_pins in Liberty |
+| yolk_fill_1 | rails and wells | drawn; the drawn checks and its rail bench clean; area and pg_pins in Liberty |
 
 The other cells of the plan (clkbuf_4, dlygate4, conb_1, clkinv_8,
 clkbuf_16, clkdiv2, clkmux2_gf) are not drawn yet and stand in
@@ -51,9 +51,10 @@ here.
 
 | path | holds |
 |---|---|
-| yolk/ | rules, template, PCells, cell generators, views, the inverter experiment |
+| yolk/ | rules, template, PCells, cell generators, views, the characteriser, our licon.9 check, the inverter experiment |
 | cells/ | one CELL.toml per cell (family, sites, widths, lengths, fingers) |
 | rules/relaxed.toml | the relaxed rule table |
+| schematics/, lef/, lib/, verilog/ | committed views, each generated, with its generator named in its first line |
 | benches/ | ngspice decks of the specification rows and of the experiment |
-| doc/ | template, cells, experiment and design review |
+| doc/ | template, cells, characterisation, experiment and design review |
 | tests/ | pytest, with inputs in tests/cases |
