@@ -40,7 +40,7 @@ def _split(points, per_deck):
 
 
 def plan(cell, corner, netlist):
-    """The decks of one cell at one corner: [(kind, name, text, parse)]."""
+    """Family, arcs, input states, points, fine axes and decks [(kind, name, text, parse)] of one cell at one corner."""
     family = FAMILIES[cell.family]
     arcs = logic.arcs(family.inputs, family.function)
     jobs = []
