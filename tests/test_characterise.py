@@ -404,7 +404,7 @@ def read(text):
 
 
 def test_read_timing_by_hand():
-    """Figures of timing_good.out worked by hand.
+    """Figures of timing_good.out, calculated from the numbers in the case.
 
     Input edges start at 0.1 ns (rising) and 5.6 ns (falling), and each
     window is 5.5 ns. The inverter's output falls after the first edge.

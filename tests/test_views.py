@@ -699,7 +699,7 @@ def antenna(text, name):
 
 
 def test_clkinv_4_antenna_by_hand(tmp_path):
-    """Both figures of the real cell, worked by hand from its sizes and the Fet PCell.
+    """Both figures of the real cell, calculated from its sizes and the Fet PCell.
 
     A drives 2 fingers x (0.80 + 1.90) x 0.15 = 0.81 um2 of gate.
     Y contacts the inner shared drain of each device, which is
