@@ -103,7 +103,9 @@ def experiment(folder):
 
 # yolk_clkinv_4 sizing sweep
 
-# present template: finger limits, and the band moves as a whole in steps of 0.005
+# Finger limits of the band before it was frozen (NMOS 0.265 to 1.035, PMOS 1.695 to
+# 3.815). The clkinv_4 sweep reports the shift of that band that a sizing needed, so
+# its recorded runs read the same; the clkinv_2 sweep takes the template's limits.
 NMOS_FINGER_MAX = 0.77
 PMOS_FINGER_MAX = 2.12
 FINGER_MIN = 0.44
