@@ -23,7 +23,7 @@ def library_name(corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yolk.characterise", description=__doc__)
     parser.add_argument("cells", nargs="*", help="cells (default: every cells/*.toml)")
-    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores)")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
     parser.add_argument("--commit", action="store_true", help="copy the Liberty files into lib/ too")
     args = parser.parse_args(argv)
     try:

@@ -119,7 +119,7 @@ def characterise_all(cells, corners=CORNERS, jobs=None, extracted=EXTRACTED, run
     """
     netlists = {cell.name: netlist_of(cell.name, extracted) if FAMILIES[cell.family].transistors else None
                 for cell in cells}
-    workers = max(1, jobs or os.cpu_count() or 1)
+    workers = max(1, jobs or len(os.sched_getaffinity(0)))
     planned = {(cell.name, corner.name): plan(cell, corner, netlists[cell.name]) for corner in corners for cell in cells}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {key: [pool.submit(_work, cell, corner, Path(runs) / cell.name / corner.name, job)
