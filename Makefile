@@ -10,7 +10,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv layout experiment extract lib test drawn signoff check clean
+.PHONY: all venv layout experiment extract lib test drawn block signoff check clean
 
 # committed views in dependency order: layout, extraction, Liberty, then Verilog from the Liberty
 all: venv
@@ -47,10 +47,36 @@ test: extract
 drawn: layout
 	$(PY) -m yolk.checks.licon9 build/gds
 
+# routed block: ORFS stage by stage, so that a failure names its stage
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK := build/block
+BLOCK_RESULTS := $(BLOCK)/results/yolk12t/yolk_clock_block/base
+BLOCK_REPORTS := $(BLOCK)/reports/yolk12t/yolk_clock_block/base
+BLOCK_LOGS := $(BLOCK)/logs/yolk12t/yolk_clock_block/base
+# do- targets run a stage without remaking the ones before it
+BLOCK_STAGES := synth do-floorplan do-place do-cts do-route do-finish do-gds
+BLOCK_FLOW = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK)
+
+block: layout
+	rm -rf $(BLOCK)
+	$(PY) -m yolk.block lef $(BLOCK)/yolk12t_merged.lef
+	@start=$$(date +%s); \
+	for stage in $(BLOCK_STAGES); do \
+		echo "block: $${stage#do-}"; \
+		if ! $(BLOCK_FLOW) $$stage > $(BLOCK)/$$stage.log 2>&1; then \
+			tail -n 30 $(BLOCK)/$$stage.log >&2; \
+			echo "block: the ORFS stage '$${stage#do-}' failed, see $(BLOCK)/$$stage.log" >&2; \
+			exit 1; \
+		fi; \
+	done; \
+	echo "block: flow took $$(( $$(date +%s) - start )) s"
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/
+	$(PY) -m yolk.block antennas $(BLOCK_REPORTS)/drt_antennas.log $(BLOCK_LOGS)/5_2_route.log
+
 signoff: layout lib
 	$(SIGNOFF) run $(CONFIG)
 
-check: test drawn signoff
+check: test drawn block signoff
 
 clean:
 	rm -rf build

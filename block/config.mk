@@ -1,0 +1,34 @@
+# ORFS design configuration of the yolk12t clock block, run by `make block`
+
+BLOCK_DIR := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
+export YOLK_ROOT := $(abspath $(BLOCK_DIR)/..)
+
+export DESIGN_NAME = yolk_clock_block
+export PLATFORM = yolk12t
+export PLATFORM_DIR = $(BLOCK_DIR)/platform/yolk12t
+
+# structural netlist of our cells, so synthesis is skipped
+export SYNTH_NETLIST_FILES = $(BLOCK_DIR)/yolk_clock_block.v
+export VERILOG_FILES = $(BLOCK_DIR)/yolk_clock_block.v
+export SDC_FILE = $(BLOCK_DIR)/yolk_clock_block.sdc
+export POST_SYNTH_TCL = $(BLOCK_DIR)/dont_touch.tcl
+export PRE_RESIZE_TCL = $(BLOCK_DIR)/no_buffer.tcl
+export PRE_CTS_TCL = $(BLOCK_DIR)/no_buffer.tcl
+
+# The core starts 10 sites and one row in from the die corner, so the li1 and met1
+# tracks, which count from the die origin, fall on the cells' own pin grid.
+export DIE_AREA = 0 0 40.94 40.80
+export CORE_AREA = 4.60 4.08 36.34 36.72
+
+# Every port is a clock output: a port buffer would be a kit cell, and the library has no buffer yet.
+export DONT_BUFFER_PORTS = 1
+# Timing-driven placement sizes with buffers, which the library does not hold yet.
+export GPL_TIMING_DRIVEN = 0
+export SKIP_CTS_REPAIR_TIMING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_LAST_GASP = 1
+# Timing repair at the floorplan needs a buffer cell, so the floorplan only removes buffers (none here).
+export REMOVE_ABC_BUFFERS = 1
+
+export OR_SEED = 42
+export NUM_CORES ?= 2

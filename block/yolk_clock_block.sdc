@@ -1,0 +1,10 @@
+# 2 ns clock (500 MHz) on the block's clock input
+current_design yolk_clock_block
+
+create_clock -name clk -period 2.0 [get_ports clk]
+set_input_transition 0.05 [get_ports clk]
+
+# each output drives 5 fF and is timed as data leaving the block
+set clock_outputs [get_ports {clk_0 clk_1 clk_2 clk_3}]
+set_load 0.005 $clock_outputs
+set_output_delay 0.4 -clock clk $clock_outputs

@@ -1,0 +1,29 @@
+// yolk_clock_block: the input clock through a two-level clkinv_4 tree into four clkinv_2 leaves.
+// Every instance is dont_touch (dont_touch.tcl) and reaches an output, so the flow keeps it.
+module yolk_clock_block (
+    clk,
+    clk_0,
+    clk_1,
+    clk_2,
+    clk_3
+);
+    input clk;
+    output clk_0;
+    output clk_1;
+    output clk_2;
+    output clk_3;
+
+    wire clk_root;
+    wire clk_west;
+    wire clk_east;
+
+    yolk_clkinv_4 root (.A(clk), .Y(clk_root));
+
+    yolk_clkinv_4 branch_west (.A(clk_root), .Y(clk_west));
+    yolk_clkinv_4 branch_east (.A(clk_root), .Y(clk_east));
+
+    yolk_clkinv_2 leaf_0 (.A(clk_west), .Y(clk_0));
+    yolk_clkinv_2 leaf_1 (.A(clk_west), .Y(clk_1));
+    yolk_clkinv_2 leaf_2 (.A(clk_east), .Y(clk_2));
+    yolk_clkinv_2 leaf_3 (.A(clk_east), .Y(clk_3));
+endmodule

@@ -1,0 +1,210 @@
+import pytest
+
+from yolk import ROOT
+from yolk.block import BlockError, check_antennas, merge_lef, read_antennas
+
+ROW = "plan:block:antennas"
+OTHER_ROW = "plan:loop:sizing                  the sizing loop is not built yet"
+
+
+def net_entry(net, pins):
+    """One net of a check_antennas report, as OpenROAD writes it, each pin violated on met1's side area."""
+    lines = [f"Net: {net}"]
+    for pin in pins:
+        lines += [f"  Pin:   {pin} (yolk_clkinv_2)",
+                  "    Layer: li1",
+                  "      Partial area ratio:    0.03",
+                  "      Required ratio:    0.00 (Gate area) ",
+                  "      Cumulative area ratio:    0.03",
+                  "      Required ratio:    0.00 (Cumulative area) ",
+                  "",
+                  "    Layer: met1",
+                  "      Partial area ratio:    512.40",
+                  "      Required ratio:    400.00 (Side area) (VIOLATED)",
+                  "      Cumulative area ratio:    530.10",
+                  "      Required ratio:    0.00 (Cumulative side area) ",
+                  ""]
+    return lines + [""]
+
+
+def write_run(folder, nets, pending_rows=(OTHER_ROW,), log_counts=None):
+    """A report, a route log and a pending list; nets maps each violated net to its pins."""
+    report = folder / "drt_antennas.log"
+    lines = []
+    for net, pins in nets.items():
+        lines += net_entry(net, pins)
+    report.write_text("\n".join(lines) + ("\n" if lines else ""))
+
+    net_count = len(nets)
+    pin_count = sum(len(pins) for pins in nets.values())
+    if log_counts is not None:
+        net_count, pin_count = log_counts
+    log = folder / "5_2_route.log"
+    log.write_text("[INFO DRT-0180] Post processing.\n"
+                   f"[INFO ANT-0002] Found {net_count} net violations.\n"
+                   f"[INFO ANT-0001] Found {pin_count} pin violations.\n")
+
+    pending = folder / "pending"
+    pending.write_text("".join(row + "\n" for row in pending_rows))
+    return report, log, pending
+
+
+def three_nets():
+    return {"clk": ["root/A"], "clk_root": ["branch_west/A", "branch_east/A"], "clk_west": ["leaf_0/A"]}
+
+
+def antenna_row(count):
+    return f"{ROW}                  {count} antenna violations on the block's clock nets"
+
+
+# clean report
+
+def test_clean_report_passes(tmp_path):
+    lines, passed = check_antennas(*write_run(tmp_path, {}))
+    assert passed
+    assert lines[-1] == "antennas: PASS"
+
+
+def test_clean_report_with_the_row_still_pending_fails(tmp_path):
+    lines, passed = check_antennas(*write_run(tmp_path, {}, pending_rows=(antenna_row(0),)))
+    assert not passed
+    assert "must leave" in lines[-1]
+
+
+# violations against the pending row
+
+def test_violations_read_from_the_report(tmp_path):
+    report, log, _ = write_run(tmp_path, three_nets())
+    count, violations = read_antennas(report, log)
+    assert count == 3
+    assert len(violations) == 4
+    first = violations[0]
+    assert (first.net, first.pin, first.layer, first.kind) == ("clk", "root/A", "met1", "Side area")
+    assert first.ratio == pytest.approx(512.40)
+    assert first.required == pytest.approx(400.0)
+
+
+def test_violations_without_the_row_fail(tmp_path):
+    lines, passed = check_antennas(*write_run(tmp_path, three_nets()))
+    assert not passed
+    assert "3 antenna violations and no row" in lines[-1]
+    assert any("net clk_root, pin branch_east/A, met1" in line for line in lines)
+
+
+def test_violations_with_the_row_naming_their_count_pass(tmp_path):
+    lines, passed = check_antennas(*write_run(tmp_path, three_nets(), pending_rows=(OTHER_ROW, antenna_row(3))))
+    assert passed
+    assert lines[-1].startswith("antennas: OPEN, 3 antenna violations")
+
+
+@pytest.mark.parametrize("listed", [2, 4])
+def test_violations_with_another_count_in_the_row_fail(tmp_path, listed):
+    lines, passed = check_antennas(*write_run(tmp_path, three_nets(), pending_rows=(antenna_row(listed),)))
+    assert not passed
+    assert f"3 antenna violations, while {ROW} lists {listed}" in lines[-1]
+
+
+def test_one_violation_in_the_singular(tmp_path):
+    row = f"{ROW}  1 antenna violation on clk"
+    _, passed = check_antennas(*write_run(tmp_path, {"clk": ["root/A"]}, pending_rows=(row,)))
+    assert passed
+
+
+def test_row_without_a_count_fails(tmp_path):
+    row = f"{ROW}  the antenna report is not read yet"
+    with pytest.raises(BlockError, match="names no single count"):
+        check_antennas(*write_run(tmp_path, three_nets(), pending_rows=(row,)))
+
+
+def test_two_antenna_rows_fail(tmp_path):
+    with pytest.raises(BlockError, match="2 rows"):
+        check_antennas(*write_run(tmp_path, three_nets(), pending_rows=(antenna_row(3), antenna_row(3))))
+
+
+# missing or garbled input
+
+def test_missing_report_fails(tmp_path):
+    report, log, pending = write_run(tmp_path, {})
+    report.unlink()
+    with pytest.raises(BlockError, match="no antenna report"):
+        check_antennas(report, log, pending)
+
+
+def test_missing_log_fails(tmp_path):
+    report, log, pending = write_run(tmp_path, {})
+    log.unlink()
+    with pytest.raises(BlockError, match="no route log"):
+        check_antennas(report, log, pending)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    report, log, pending = write_run(tmp_path, {})
+    pending.unlink()
+    with pytest.raises(BlockError, match="no pending list"):
+        check_antennas(report, log, pending)
+
+
+def test_log_without_a_summary_fails(tmp_path):
+    report, log, pending = write_run(tmp_path, {})
+    log.write_text("[INFO DRT-0180] Post processing.\n")
+    with pytest.raises(BlockError, match="no check_antennas summary"):
+        check_antennas(report, log, pending)
+
+
+def test_garbled_report_line_fails(tmp_path):
+    report, log, pending = write_run(tmp_path, three_nets(), pending_rows=(antenna_row(3),))
+    report.write_text(report.read_text().replace("Partial area ratio:    512.40", "Partial area ratio: n/a", 1))
+    with pytest.raises(BlockError, match="cannot read the line"):
+        check_antennas(report, log, pending)
+
+
+def test_violation_outside_a_net_fails(tmp_path):
+    report, log, pending = write_run(tmp_path, three_nets(), pending_rows=(antenna_row(3),))
+    report.write_text("\n".join(report.read_text().splitlines()[1:]) + "\n")
+    with pytest.raises(BlockError, match="outside a net"):
+        check_antennas(report, log, pending)
+
+
+@pytest.mark.parametrize("log_counts", [(0, 0), (2, 4), (3, 3)])
+def test_report_and_log_that_disagree_fail(tmp_path, log_counts):
+    with pytest.raises(BlockError, match="lists 3 violated nets and 4 pins"):
+        check_antennas(*write_run(tmp_path, three_nets(), pending_rows=(antenna_row(3),), log_counts=log_counts))
+
+
+def test_clean_log_beside_a_report_with_violations_fails(tmp_path):
+    with pytest.raises(BlockError, match="while"):
+        check_antennas(*write_run(tmp_path, {"clk": ["root/A"]}, log_counts=(0, 0)))
+
+
+# merged LEF
+
+def test_merged_lef_has_the_site_ahead_of_every_cell(tmp_path):
+    out = tmp_path / "merged.lef"
+    cells = merge_lef(ROOT / "lef", out)
+    text = out.read_text()
+    assert text.startswith("# generated by yolk.block")
+    assert text.count("END LIBRARY") == 1
+    assert text.count("VERSION") == 1
+    site = text.index("SITE yolk12t")
+    assert all(site < text.index(f"MACRO {path.stem}") for path in cells)
+    assert {path.stem for path in cells} >= {"yolk_clkinv_2", "yolk_clkinv_4", "yolk_tap_1", "yolk_fill_1"}
+
+
+def test_merged_lef_without_the_site_fails(tmp_path):
+    (tmp_path / "yolk_clkinv_2.lef").write_text((ROOT / "lef" / "yolk_clkinv_2.lef").read_text())
+    with pytest.raises(BlockError, match="no site LEF"):
+        merge_lef(tmp_path, tmp_path / "out" / "merged.lef")
+
+
+def test_merged_lef_of_a_cell_without_end_library_fails(tmp_path):
+    (tmp_path / "yolk12t.lef").write_text((ROOT / "lef" / "yolk12t.lef").read_text())
+    cut = (ROOT / "lef" / "yolk_clkinv_2.lef").read_text().replace("END LIBRARY", "")
+    (tmp_path / "yolk_clkinv_2.lef").write_text(cut)
+    with pytest.raises(BlockError, match="no END LIBRARY"):
+        merge_lef(tmp_path, tmp_path / "out" / "merged.lef")
+
+
+def test_merged_lef_without_cells_fails(tmp_path):
+    (tmp_path / "yolk12t.lef").write_text((ROOT / "lef" / "yolk12t.lef").read_text())
+    with pytest.raises(BlockError, match="no cell LEF"):
+        merge_lef(tmp_path, tmp_path / "out" / "merged.lef")
