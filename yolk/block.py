@@ -93,8 +93,8 @@ class Violation:
     required: float
 
     def __str__(self):
-        return (f"net {self.net}, pin {self.pin}, {self.layer}: {self.kind} ratio {self.ratio:g} "
-                f"over the required {self.required:g}")
+        return (f"net {self.net}, pin {self.pin}, {self.layer}: {self.kind.lower()} ratio {self.ratio:g}, "
+                f"limit {self.required:g}")
 
 
 def read_report(path):
