@@ -1,0 +1,239 @@
+Routed block
+============
+
+The routed block, ``yolk_clock_block``, is a small clock tree built only
+from Yolk cells and placed and routed by OpenROAD through
+OpenROAD-flow-scripts (ORFS) on the ``yolk12t`` site. It exists to show that
+the cells, their LEF and the site work in a real flow, and signoff's routed
+check runs DRC and LVS on its GDS.
+
+The input clock drives one ``yolk_clkinv_4``, which drives two more
+``yolk_clkinv_4``, and each of those drives two ``yolk_clkinv_2``, one per
+output. Every output therefore carries the inverted clock, three stages
+after the input. ``yolk_tap_1`` enters through ``tapcell`` and
+``yolk_fill_1`` through filler insertion, so every row cell drawn so far is
+used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - clk
+     - input
+     - block clock, 2 ns period in the SDC
+   * - clk_0, clk_1
+     - output
+     - inverted clock through ``branch_west``
+   * - clk_2, clk_3
+     - output
+     - inverted clock through ``branch_east``
+
+The netlist (``block/yolk_clock_block.v``) is structural Verilog and goes in
+as ``SYNTH_NETLIST_FILES``, so Yosys only copies it. The SDC
+(``block/yolk_clock_block.sdc``) sets the 2 ns clock, a 50 ps input
+transition, 5 fF on each output and an output delay of 0.4 ns.
+
+Running the flow
+----------------
+
+``make block`` writes the merged LEF, then runs ORFS one stage at a time::
+
+   make -C $FLOW_HOME DESIGN_CONFIG=$PWD/block/config.mk WORK_HOME=$PWD/build/block STAGE
+
+for the stages ``synth`` and ``do-floorplan`` through ``do-finish`` and
+``do-gds``. The ``do-`` targets run a stage without remaking the earlier
+ones. This matters because ORFS copies the netlist with its own time stamp,
+which leaves the synthesis result older than its inputs, so a plain
+``make cts`` would run the whole flow again. Each stage's output goes to
+``build/block/STAGE.log``, and a failing stage stops the target with its
+name and the log's last lines. The final database and GDS are copied to
+``build/block/6_final.odb`` and ``build/block/6_final.gds``, where
+signoff's ``[routed]`` entry reads them. The target ends with the antenna
+check below. ``make check`` runs it before the sign-off.
+
+The platform
+------------
+
+``block/platform/yolk12t`` is selected by ``PLATFORM_DIR``. It reads the
+kit's technology LEF, RC, KLayout and fill files in place, under
+``$FLOW_HOME/platforms/sky130hd``. Nothing of the kit is copied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - holds
+   * - config.mk
+     - the kit's ``sky130_fd_sc_hd.tlef`` as ``TECH_LEF``,
+       ``build/block/yolk12t_merged.lef`` as ``SC_LEF``,
+       ``lib/yolk_tt_025C_1v80.lib`` and ``build/gds/*.gds``,
+       ``PLACE_SITE = yolk12t``, ``yolk_tap_1`` and ``yolk_fill_1``
+   * - make_tracks.tcl
+     - li1 and met1 at x 0.23 / 0.46 and y 0.17 / 0.34, met2 to met5 as
+       the kit
+   * - global_connect.tcl
+     - VPWR and VPB to VDD, VGND and VNB to VSS
+   * - pdn.tcl
+     - met1 followpins 0.48 wide on the rails, met4 and met5 straps as the
+       kit (1.6 wide, pitch 27.14 and 27.2), met5 as the supply pins
+   * - tapcell.tcl
+     - ``tapcell -distance 14`` with ``yolk_tap_1``
+   * - setRC.tcl
+     - sources the kit's ``setRC.tcl``, because several steps read this file
+       from ``PLATFORM_DIR`` directly
+
+``SC_LEF`` must define the site before any cell, so ``python -m yolk.block
+lef`` writes one file with ``SITE yolk12t`` from ``lef/yolk12t.lef`` first
+and then every cell LEF in ``lef/``. There is no tie cell yet
+(``yolk_conb_1`` is not drawn). The tie variables are left unset and
+``repair_tie_fanout`` is skipped, because the kit's ``conb_1`` would
+otherwise be placed. There is no antenna diode either, so both antenna
+repairs are off.
+
+The core starts 10 sites and one row in from the die corner. The li1 and
+met1 tracks count from the die origin, so this keeps them on the cells' own
+pin grid. The core is as small as the kit's strap pitch allows: at 27.14 um
+per pair, a narrower core would lose the VSS strap on met4.
+
+What the flow may not change
+----------------------------
+
+The block exists to exercise our cells, so no step may resize, buffer or
+remove them. A hook after synthesis (``block/dont_touch.tcl``) connects the
+supplies and then marks every instance and every signal net ``dont_touch``.
+The supplies come first because ``global_connect`` skips an instance once it
+is ``dont_touch``. VDD and VSS stay free, because ``pdngen`` must add pins to
+them.
+
+The library holds no buffer until ``yolk_clkbuf_4`` is drawn, and several
+ORFS steps stop without one (RSZ-0022, RSZ-0110). These settings hold until
+then:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - effect
+   * - ``REMOVE_ABC_BUFFERS = 1``
+     - the floorplan removes buffers (there are none) instead of running
+       ``repair_timing``
+   * - ``GPL_TIMING_DRIVEN = 0``
+     - global placement without timing-driven resizing
+   * - ``DONT_BUFFER_PORTS = 1``
+     - no port buffers
+   * - ``block/no_buffer.tcl`` before resize and CTS
+     - ``repair_design`` and ``clock_tree_synthesis`` are reported in the
+       stage log and left out. The block's own inverter tree is its clock
+       tree, and nothing is left for either step to change
+   * - ``SKIP_CTS_REPAIR_TIMING``, ``SKIP_INCREMENTAL_REPAIR``,
+       ``SKIP_LAST_GASP``
+     - no timing repair after CTS or global routing
+
+``OR_SEED`` is 42, and two runs placed every instance at the same
+position.
+
+Results
+-------
+
+All figures below come from ``make block`` at commit a6f5d48, read from the
+flow's ``6_report.json``, ``6_finish.rpt``, ``5_2_route.log`` and
+``6_final.def`` under ``build/block``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - die
+     - 40.94 x 40.80 um (1670.35 um\ :sup:`2`)
+   * - core
+     - 31.74 x 32.64 um, 8 rows of 69 sites (1035.99 um\ :sup:`2`)
+   * - utilisation
+     - 6.2 % (63.81 um\ :sup:`2` of logic and tap cells over the core)
+   * - signal wiring
+     - 54 um (met1 8 um, met2 44 um, met3 1 um), 21 vias
+   * - flow time
+     - 25 s from ``synth`` to ``gds``, ``NUM_CORES = 2``
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - instances
+   * - yolk_clkinv_4
+     - 3 (root, branch_west, branch_east)
+   * - yolk_clkinv_2
+     - 4 (leaf_0 to leaf_3)
+   * - yolk_tap_1
+     - 10
+   * - yolk_fill_1
+     - 518
+
+Taps. ``tapcell -distance 14`` places tap columns at x = 18.40 um and
+x = 32.20 um, 13.80 um and 27.60 um into the core. The bottom and top rows
+hold both columns, and the six rows between them hold one each, in
+turn (18.40 in rows 2, 4 and 6, counting the bottom row as 0, and 32.20 in
+rows 1, 3 and 5), like the kit's checkerboard. The seven logic cells sit
+in the two bottom rows between x = 16.56 and 23.46 um, near the pins on
+the lower die edge.
+
+Detailed routing. The router reported 2 violations after its first
+iteration, 1 after the second and third, and 0 after the fourth. The final
+DRC report (``5_route_drc.rpt``) is empty.
+
+Antennas. The flow's ``check_antennas`` after detailed routing found 0 net
+and 0 pin violations, and its report file (``drt_antennas.log``) is empty.
+No violation is listed, so ``plan:block:antennas`` has left
+``signoff/pending``.
+
+Timing at tt. The flow times with our tt Liberty,
+``lib/yolk_tt_025C_1v80.lib``, and the parasitics that OpenRCX extracts
+from the routed block with the kit's rules (``rcx_patterns.rules``). The
+tree's paths are reported as clock-to-output paths against the output
+delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - path
+     - arrival after the clock edge
+     - slack
+   * - max
+     - clk falling to clk_2 rising (root, branch_east, leaf_2)
+     - 0.12 ns
+     - 0.48 ns
+   * - min
+     - clk rising to clk_0 falling (root, branch_west, leaf_0)
+     - 0.11 ns
+     - 0.51 ns
+
+The worst negative slack and the total negative slack are 0, and no slew,
+capacitance or fanout limit is broken. The flow's report rounds to 10 ps.
+A picture of the routed block, rendered by the flow, is at
+``build/block/reports/yolk12t/yolk_clock_block/base/final_all.webp.png``.
+
+Sign-off. ``signoff run signoff/yolk.toml --only routed`` at a6f5d48 finds
+``uses/`` passed for ``yolk_clkinv_2``, ``yolk_clkinv_4``, ``yolk_tap_1``
+and ``yolk_fill_1``, LVS matched (14 devices), and no violation in Magic's
+or KLayout's DRC. The cells that are not drawn yet are open items.
+
+The antenna check
+-----------------
+
+signoff does not judge antennas, so ``python -m yolk.block antennas REPORT
+LOG`` reads the flow's report and the route log. The report file lists
+each violated net, pin and layer, and it is empty when nothing is
+violated. The counts therefore come from the same check's summary in the
+log (ANT-0002 for nets, ANT-0001 for pins) and must agree with the nets and
+pins that the file lists. A missing file, a line the script cannot read or
+counts that disagree fail the check. With violations, the check passes as
+open only while ``signoff/pending`` holds the row ``plan:block:antennas``
+naming exactly the count of violated nets, for example::
+
+   plan:block:antennas    3 antenna violations on the clock nets (no diode cell yet)
+
+A clean report with that row still in place fails, so the row is dropped
+as soon as the block is clean. ``tests/test_block.py`` covers each case.

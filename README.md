@@ -9,10 +9,10 @@ with our own ngspice benches against the specification in
 
 | cell | function | status |
 |---|---|---|
-| yolk_clkinv_2 | Y = !A | drawn and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; balance met at tt and ss |
-| yolk_clkinv_4 | Y = !A | drawn and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; rise delay mark open |
-| yolk_tap_1 | well and substrate taps | drawn; the drawn checks and its rail bench clean; area and pg_pins in Liberty |
-| yolk_fill_1 | rails and wells | drawn; the drawn checks and its rail bench clean; area and pg_pins in Liberty |
+| yolk_clkinv_2 | Y = !A | drawn and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; balance met at tt and ss; in the routed block |
+| yolk_clkinv_4 | Y = !A | drawn and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; rise delay mark open; in the routed block |
+| yolk_tap_1 | well and substrate taps | drawn; the drawn checks and its rail bench clean; area and pg_pins in Liberty; in the routed block |
+| yolk_fill_1 | rails and wells | drawn; the drawn checks and its rail bench clean; area and pg_pins in Liberty; in the routed block |
 
 The other cells of the plan (clkbuf_4, dlygate4, conb_1, clkinv_8,
 clkbuf_16, clkdiv2, clkmux2_gf) are not drawn yet and stand in
@@ -23,7 +23,8 @@ clkbuf_16, clkdiv2, clkmux2_gf) are not drawn yet and stand in
 | command | does |
 |---|---|
 | `make` | creates the virtual environment `.venv`, draws the layouts into `build/gds/`, extracts them, characterises them and refreshes the committed views (`schematics/`, `lef/`, `lib/`, then `verilog/` from the tt Liberty) |
-| `make check` | runs the tests (`pytest`), our licon.9 check on the drawn layers (`python -m yolk.checks.licon9 build/gds`) and the whole sign-off, `signoff run signoff/yolk.toml`, on layouts, Liberty and views built into `build/` |
+| `make check` | runs the tests (`pytest`), our licon.9 check on the drawn layers (`python -m yolk.checks.licon9 build/gds`), the routed block (`make block`) and the whole sign-off, `signoff run signoff/yolk.toml`, on layouts, Liberty and views built into `build/` |
+| `make block` | places and routes the clock block of `block/` with OpenROAD-flow-scripts on our `yolk12t` platform into `build/block/`, then reads its antenna report (doc/block.rst) |
 | `make experiment` | the inverter experiment at schematic level (doc/inverter_experiment.rst) |
 | `make extract` | `signoff extract` of the drawn cells, the extracted netlists in `build/extracted/` |
 | `make lib` | `python -m yolk.characterise`, the Liberty of every drawn cell at tt and ss in `build/lib/` (doc/characterisation.rst) |
@@ -34,8 +35,9 @@ clkbuf_16, clkdiv2, clkmux2_gf) are not drawn yet and stand in
 
 The project needs these on `PATH`: Python 3.11 or newer (the venv takes numpy,
 scipy, klayout and pytest from PyPI), ngspice 45, Magic, Netgen, KLayout,
-Icarus Verilog, and `signoff`, the project's sign-off command. The kit is read
-from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
+Icarus Verilog, Yosys, OpenROAD, OpenROAD-flow-scripts (read from `$FLOW_HOME`,
+default `/opt/orfs/flow`), and `signoff`, the project's sign-off command. The
+kit is read from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 
 ## Sign-off
 
@@ -51,10 +53,11 @@ here.
 
 | path | holds |
 |---|---|
-| yolk/ | rules, template, PCells, cell generators, views, the characteriser, our licon.9 check, the inverter experiment |
+| yolk/ | rules, template, PCells, cell generators, views, the characteriser, our licon.9 check, the block's merged LEF and antenna check, the inverter experiment |
+| block/ | the routed clock block: netlist, SDC, ORFS design configuration and hooks, and the `yolk12t` platform in block/platform/yolk12t |
 | cells/ | one CELL.toml per cell (family, sites, widths, lengths, fingers) |
 | rules/relaxed.toml | the relaxed rule table |
 | schematics/, lef/, lib/, verilog/ | committed views, each generated, with its generator named in its first line |
 | benches/ | ngspice decks of the specification rows and of the experiment |
-| doc/ | template, cells, characterisation, experiment and design review |
+| doc/ | template, cells, characterisation, routed block, experiment and design review |
 | tests/ | pytest, with inputs in tests/cases |
