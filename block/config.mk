@@ -16,19 +16,19 @@ export PRE_RESIZE_TCL = $(BLOCK_DIR)/no_buffer.tcl
 export PRE_CTS_TCL = $(BLOCK_DIR)/no_buffer.tcl
 
 # The core starts 10 sites and one row in from the die corner, so the li1 and met1
-# tracks, which count from the die origin, fall on the cells' own pin grid.
+# tracks, which count from the die origin, fall on the cells' own pin grid. It
+# holds one VDD and one VSS strap on met4 and on met5 at the kit's pitch.
 export DIE_AREA = 0 0 40.94 40.80
 export CORE_AREA = 4.60 4.08 36.34 36.72
 
-# Every port is a clock output: a port buffer would be a kit cell, and the library has no buffer yet.
+# The library holds no buffer until yolk_clkbuf_4 is drawn, and port buffering,
+# timing-driven placement and the timing repairs all need one.
 export DONT_BUFFER_PORTS = 1
-# Timing-driven placement sizes with buffers, which the library does not hold yet.
 export GPL_TIMING_DRIVEN = 0
+export REMOVE_ABC_BUFFERS = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_LAST_GASP = 1
-# Timing repair at the floorplan needs a buffer cell, so the floorplan only removes buffers (none here).
-export REMOVE_ABC_BUFFERS = 1
 
 export OR_SEED = 42
 export NUM_CORES ?= 2

@@ -94,8 +94,9 @@ repairs are off.
 
 The core starts 10 sites and one row in from the die corner. The li1 and
 met1 tracks count from the die origin, so this keeps them on the cells' own
-pin grid. The core is as small as the kit's strap pitch allows: at 27.14 um
-per pair, a narrower core would lose the VSS strap on met4.
+pin grid. The core holds one VDD and one VSS strap on met4 and on met5 at
+the kit's pitch (27.14 and 27.2 um per pair). A core under about 29 um
+would lose the VSS strap.
 
 What the flow may not change
 ----------------------------
