@@ -98,7 +98,7 @@ plan and ran small cases on copies of the built cells (T1 to T5).
      - high
      - The LEF had no ANTENNAGATEAREA or ANTENNADIFFAREA, so OpenROAD's antenna checker skipped every pin, and a gate on 100 um of met1 would have read clean.
      - The LEF writer traces each signal pin's net down to poly and diffusion, writes both areas, and stops on a signal pin that has none.
-     - tests/test_views.py test_clkinv_4_antenna_by_hand (A 0.81 um2, Y 0.864 um2 by hand), test_antenna_neighbour_gate, test_antenna_error. The routed block's check_antennas report is read by python -m yolk.block antennas at the end of make block (tests/test_block.py), and it found no violation at a6f5d48 (doc/block.rst), so plan:block:antennas has left signoff/pending.
+     - tests/test_views.py test_clkinv_4_antenna_by_hand (A 0.81 um2, Y 0.864 um2, as hand calculations), test_antenna_neighbour_gate, test_antenna_error. The routed block's check_antennas report is read by python -m yolk.block antennas at the end of make block (tests/test_block.py), and it found no violation at a6f5d48 (doc/block.rst), so plan:block:antennas has left signoff/pending.
    * - S3 (case 3)
      - high
      - A handover mux without reset can power up with the stopped clock's enable set, and then X never carries the running clock.
