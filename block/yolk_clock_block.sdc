@@ -8,3 +8,9 @@ set_input_transition 0.05 [get_ports clk]
 set clock_outputs [get_ports {clk_0 clk_1 clk_2 clk_3}]
 set_load 0.005 $clock_outputs
 set_output_delay 0.4 -clock clk $clock_outputs
+
+# The inverter tree is the clock tree and CTS is left out, so the clock is
+# propagated from the start. STA checks no slew on an ideal clock network, and
+# with no pin checked its slew-limit query returned an unset value, which
+# failed ORFS's stage report in some runs.
+set_propagated_clock [all_clocks]

@@ -33,7 +33,13 @@ used.
 The netlist (``block/yolk_clock_block.v``) is structural Verilog and goes in
 as ``SYNTH_NETLIST_FILES``, so Yosys only copies it. The SDC
 (``block/yolk_clock_block.sdc``) sets the 2 ns clock, a 50 ps input
-transition, 5 fF on each output and an output delay of 0.4 ns.
+transition, 5 fF on each output and an output delay of 0.4 ns. It also
+propagates the clock from the start, because the inverter tree is the clock
+tree and CTS is left out. With an ideal clock, STA checked no pin's slew at
+all, its slew-limit query returned an unset value, and ORFS's stage report
+failed in some runs (2 of 6 runs of ``make block`` on 2 cores, with a
+"domain error" in ``report_metrics``). With the clock propagated, the limit
+reads 1.5 ns in every run (6 of 6).
 
 Running the flow
 ----------------
@@ -138,7 +144,9 @@ position.
 Results
 -------
 
-All figures below come from ``make block`` at commit a6f5d48, read from the
+All figures below come from ``make block`` at commit a6f5d48, and ``make
+block`` with the propagated clock (commit 5f0c0b7 and later) gives the same
+placement, routing and timing. They are read from the
 flow's ``6_report.json``, ``6_finish.rpt``, ``5_2_route.log`` and
 ``6_final.def`` under ``build/block``.
 

@@ -688,6 +688,8 @@ def test_liberty_reads_back():
     assert output.attributes["function"] == "!A"
     assert float(output.attributes["max_capacitance"]) == 0.08
     assert output.one("timing").attributes["timing_sense"] == "negative_unate"
+    # every pin holds the last input transition as its limit, so that STA has one to check
+    assert float(pin["max_transition"]) == float(output.attributes["max_transition"]) == grid.SLEW_LAST
 
     timing = found[0].timings[0]
     arcs = reader.arc_tables(top, "yolk_clkinv_4", "Y", "A")

@@ -1,5 +1,6 @@
 """Liberty text of one corner from the characterised cells."""
 
+from yolk.characterise.grid import SLEW_LAST
 from yolk.characterise.tables import EDGES
 from yolk.families import FAMILIES
 
@@ -94,6 +95,7 @@ def _cell(cell, figures):
             raise LibertyError(f"{cell.name}: input {pin} has no measured capacitance")
         rise, fall = figures.capacitance[pin]["rise"], figures.capacitance[pin]["fall"]
         lines += [f"    pin ({pin}) {{", "      direction : input ;",
+                  f"      max_transition : {SLEW_LAST:.6f} ;",
                   f"      capacitance : {(rise + fall) / 2:.6f} ;",
                   f"      rise_capacitance : {rise:.6f} ;",
                   f"      fall_capacitance : {fall:.6f} ;",
@@ -103,7 +105,8 @@ def _cell(cell, figures):
                   f'      function : "{family.function[output]}" ;', *_related(family)]
         timings = [timing for timing in figures.timings if timing.output == output]
         if timings:
-            lines.append(f"      max_capacitance : {figures.max_capacitance:.6f} ;")
+            lines += [f"      max_capacitance : {figures.max_capacitance:.6f} ;",
+                      f"      max_transition : {SLEW_LAST:.6f} ;"]
         for timing in timings:
             lines += ["      timing () {", f'        related_pin : "{timing.pin}" ;',
                       f"        timing_sense : {timing.sense} ;", "        timing_type : combinational ;"]
@@ -150,7 +153,7 @@ def text(corner, cells, figures):
         "  }",
         f"  default_operating_conditions : {corner.library} ;",
         THRESHOLDS.replace("    ", "  "),
-        "  default_max_transition : 1.5 ;",
+        f"  default_max_transition : {SLEW_LAST:g} ;",
         "  default_input_pin_cap : 0.0 ;",
         "  default_output_pin_cap : 0.0 ;",
         "  default_inout_pin_cap : 0.0 ;",
