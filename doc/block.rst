@@ -145,7 +145,7 @@ Results
 -------
 
 All figures below come from ``make block`` at commit a6f5d48, and ``make
-block`` with the propagated clock (commit 5f0c0b7 and later) gives the same
+block`` with the propagated clock (commit 87d7bf5) gives the same
 placement, routing and timing. They are read from the
 flow's ``6_report.json``, ``6_finish.rpt``, ``5_2_route.log`` and
 ``6_final.def`` under ``build/block``.
