@@ -122,9 +122,9 @@ def characterise_all(cells, corners=CORNERS, jobs=None, extracted=EXTRACTED, run
     workers = max(1, jobs or len(os.sched_getaffinity(0)))
     planned = {(cell.name, corner.name): plan(cell, corner, netlists[cell.name]) for corner in corners for cell in cells}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {key: [pool.submit(_work, cell, corner, Path(runs) / cell.name / corner.name, job)
-                         for job in planned[key][-1]]
-                   for corner in corners for cell in cells for key in [(cell.name, corner.name)]}
+        futures = {(cell.name, corner.name): [pool.submit(_work, cell, corner, Path(runs) / cell.name / corner.name, job)
+                                              for job in planned[(cell.name, corner.name)][-1]]
+                   for corner in corners for cell in cells}
         found = {}
         try:
             for corner in corners:

@@ -103,12 +103,12 @@ def timings(arcs, arrays):
 
 def capacitance(arcs, arrays, vdd, fine_slews):
     """{pin: {"rise": pF, "fall": pF}} from the input charge at the lightest load, largest over arcs."""
-    column = int(np.argmin([abs(slew - CAPACITANCE_SLEW) for slew in fine_slews]))
+    row = int(np.argmin([abs(slew - CAPACITANCE_SLEW) for slew in fine_slews]))
     found = {}
     for arc in arcs:
         # the input rises at the first edge of every instance
         for input_edge, output_edge in zip(EDGES, output_edges(arc)):
-            charge = arrays[(arc.key, output_edge)]["charge"][column, 0]
+            charge = arrays[(arc.key, output_edge)]["charge"][row, 0]
             if input_edge == "rise" and charge <= 0 or input_edge == "fall" and charge >= 0:
                 raise TableError(f"{arc.key}: the input takes {charge:.4g} pC on its {input_edge} edge")
             farads = abs(charge) / vdd
