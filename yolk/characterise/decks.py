@@ -77,6 +77,12 @@ def timeline(settle):
     return START, second, second + longest + settle
 
 
+def windows(times):
+    """(start, end) of the window after each input edge, in ns."""
+    first, second, stop = times
+    return (first, second), (second, stop)
+
+
 def max_ramp():
     return SLEW_LAST / SLEW_SHARE
 
@@ -149,12 +155,12 @@ def timing_deck(cell, family, netlist, corner, points, settle, models, title):
     lines += [".control", f"tran 1p {times[2]:.6g}n 0 10p"]
     names = []
     for k, point in enumerate(points):
-        for e, (start, end) in enumerate(((times[0], times[1]), (times[1], times[2]))):
-            edge = "RISE" if output_edges(point.arc)[e] == "rise" else "FALL"
+        for e, (start, end) in enumerate(windows(times)):
+            edge = output_edges(point.arc)[e]
             stem = f"p{k}e{e}"
             for name, share in THRESHOLDS.items():
                 lines.append(f"meas tran {stem}_{name} when v(out{k})={share * corner.vdd:.6g} "
-                             f"{edge.lower()}=1 td={start:.6g}n")
+                             f"{edge}=1 td={start:.6g}n")
             for source in (f"vvpwr{k}", f"vvpb{k}", f"vin{k}"):
                 lines.append(f"meas tran {stem}_q{source[1:]} integ i({source}) from={start:.6g}n to={end:.6g}n")
             for source in (f"vvpwr{k}", f"vvpb{k}"):
@@ -188,7 +194,7 @@ def read_timing(text, names, points, corner, times):
     found = []
     for k, point in enumerate(points):
         edges = {}
-        for e, (start, end) in enumerate(((times[0], times[1]), (times[1], times[2]))):
+        for e, (start, end) in enumerate(windows(times)):
             stem = f"p{k}e{e}"
             edge = output_edges(point.arc)[e]
             where = (f"{point.arc.key} at slew {point.slew:.4g} ns, load {point.load * 1000:.4g} fF, "
