@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from yolk.cellspec import CellError, load_cell, number_text
-from yolk.families import FAMILIES, MODELS, family
+from yolk.families import FAMILIES, MODELS, family, model
 
 CASES = Path(__file__).parent / "cases" / "cells"
 INVERTER = (CASES / "yolk_clkinv_4.toml").read_text()
@@ -142,9 +142,10 @@ def test_family_is_complete(name):
     assert kind.supplies in (("VPWR", "VGND"), ("VPWR", "VGND", "VPB", "VNB"))
     assert len(set(kind.ports)) == len(kind.ports)
     assert set(kind.function) == set(kind.outputs)
-    assert set(kind.roles) <= set(MODELS)
+    assert {model(role) for role in kind.roles} <= set(MODELS.values())
+    inner = {transistor.drain for transistor in kind.transistors} - set(kind.ports)
     for transistor in kind.transistors:
-        assert transistor.gate in kind.ports
+        assert transistor.gate in kind.ports or transistor.gate in inner
         assert transistor.bulk in ("VPB", "VNB")
     assert kind.lef_class.startswith("CORE")
 
@@ -159,6 +160,22 @@ def test_inverter_family():
     assert family("fill").ports == ("VPWR", "VGND", "VPB", "VNB")
 
 
+def test_buffer_family():
+    buffer = family("buffer")
+    assert buffer.ports == ("A", "X", "VPWR", "VGND", "VPB", "VNB")
+    assert buffer.function == {"X": "A"}
+    assert buffer.tables == ("stage1", "stage2")
+    assert buffer.stages == ("stage1", "stage2")
+
+
+def test_tie_family():
+    tie = family("tie")
+    assert tie.ports == ("HI", "LO", "VPWR", "VGND", "VPB", "VNB")
+    assert tie.function == {"HI": "1", "LO": "0"}
+    for transistor in tie.transistors:
+        assert transistor.gate not in tie.supplies
+
+
 def test_unknown_family_name():
     with pytest.raises(KeyError, match="nokit"):
         family("nokit")
@@ -168,3 +185,62 @@ def test_unknown_family_name():
                                          (1.0, "1"), (0.445, "0.445"), (-0.0, "0")])
 def test_number_text(value, text):
     assert number_text(value) == text
+
+
+# staged families
+
+BUFFER = (CASES / "yolk_clkbuf_4.toml").read_text()
+
+
+def test_buffer():
+    cell = load_cell("yolk_clkbuf_4", CASES)
+    assert cell.family == "buffer"
+    assert set(cell.devices) == {"stage1.nfet", "stage1.pfet", "stage2.nfet", "stage2.pfet"}
+    last = cell.devices["stage2.pfet"]
+    assert (last.model, last.w, last.l, last.fingers) == ("sky130_fd_pr__pfet_01v8", 1.9, 0.15, 2)
+    assert cell.devices["stage1.nfet"].model == "sky130_fd_pr__nfet_01v8"
+
+
+def test_tie():
+    cell = load_cell("yolk_conb_1", CASES)
+    assert (cell.family, cell.sites, set(cell.devices)) == ("tie", 3, {"nfet", "pfet"})
+
+
+BAD_BUFFER = [
+    ("stage missing", "[stage2.nfet]\nw = 0.8\nl = 0.15\nfingers = 2\n\n[stage2.pfet]\nw = 1.9\nl = 0.15\nfingers = 2\n",
+     "", "stage2 is missing"),
+    ("stage device missing", "[stage1.pfet]\nw = 1.0\nl = 0.15\nfingers = 1\n", "", "stage1.pfet is missing"),
+    ("stage not a table", "sites = 6\n", "sites = 6\nstage3 = 1\n", "stage3 is not a key"),
+    ("stage a number", "[stage1.nfet]\nw = 0.44\nl = 0.15\nfingers = 1\n\n[stage1.pfet]\nw = 1.0\nl = 0.15\nfingers = 1\n",
+     "stage1 = 2\n", "stage1 must be a table"),
+    ("width just under", "w = 0.44", "w = 0.435", "stage1.nfet.w = 0.435 is under the smallest finger 0.44 um"),
+    ("extra stage key", "[stage1.nfet]\n", "[stage1.nmos]\nw = 1\n\n[stage1.nfet]\n", "stage1.nmos is not a key"),
+    ("unknown family", "family = \"buffer\"", "family = \"nokit\"", "family = 'nokit' is not one of"),
+    ("flat device table", "[stage1.nfet]", "[nfet]\nw = 1\n\n[stage1.nfet]", "nfet is not a key"),
+]
+
+
+@pytest.mark.parametrize("old, new, key", [case[1:] for case in BAD_BUFFER], ids=[case[0] for case in BAD_BUFFER])
+def test_bad_buffer_file(tmp_path, old, new, key):
+    assert old in BUFFER
+    path = write(tmp_path, BUFFER.replace(old, new, 1), "yolk_clkbuf_4")
+    with pytest.raises(CellError) as error:
+        load_cell("yolk_clkbuf_4", tmp_path)
+    assert str(path) in str(error.value)
+    assert key in str(error.value)
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("w = 0.44", "w = 0.435", "nfet.w = 0.435 is under the smallest finger 0.44 um"),
+    ("[pfet]\nw = 0.44\nl = 0.15\nfingers = 1\n", "", "pfet is missing"),
+    ("family = \"tie\"", "family = \"nokit\"", "family = 'nokit' is not one of"),
+    ("[nfet]", "[stage1.nfet]\nw = 1\n\n[nfet]", "stage1 is not a key"),
+])
+def test_bad_tie_file(tmp_path, old, new, key):
+    text = (CASES / "yolk_conb_1.toml").read_text()
+    assert old in text
+    path = write(tmp_path, text.replace(old, new, 1), "yolk_conb_1")
+    with pytest.raises(CellError) as error:
+        load_cell("yolk_conb_1", tmp_path)
+    assert str(path) in str(error.value)
+    assert key in str(error.value)

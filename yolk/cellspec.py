@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from yolk import ROOT
-from yolk.families import FAMILIES, MODELS
+from yolk.families import FAMILIES, model
 from yolk.rules import rule
 from yolk.template import GRID
 
@@ -104,7 +104,7 @@ def _device(where, role, table):
     if l < MIN_LENGTH - 1e-9:
         raise CellError(f"{where}: {role}.l = {number_text(l)} is under the shortest gate "
                         f"{number_text(MIN_LENGTH)} um")
-    return Device(MODELS[role], w, l, fingers)
+    return Device(model(role), w, l, fingers)
 
 
 def parse(name, text, where):
@@ -118,11 +118,21 @@ def parse(name, text, where):
     family = data["family"]
     if not isinstance(family, str) or family not in FAMILIES:
         raise CellError(f"{where}: family = {family!r} is not one of {', '.join(sorted(FAMILIES))}")
-    roles = FAMILIES[family].roles
-    _keys(where, data, ("family", "sites") + roles)
+    kind = FAMILIES[family]
+    _keys(where, data, ("family", "sites") + kind.tables)
 
     sites = _whole(where, "sites", data["sites"])
-    devices = {role: _device(where, role, data[role]) for role in roles}
+    devices = {}
+    for table in kind.tables:
+        if table in kind.roles:
+            devices[table] = _device(where, table, data[table])
+            continue
+        members = tuple(role.split(".", 1)[1] for role in kind.roles if role.split(".")[0] == table)
+        if not isinstance(data[table], dict):
+            raise CellError(f"{where}: {table} must be a table with {', '.join(members)}")
+        _keys(where, data[table], members, f"{table}.")
+        for member in members:
+            devices[f"{table}.{member}"] = _device(where, f"{table}.{member}", data[table][member])
     return Cell(name, family, sites, devices, where)
 
 

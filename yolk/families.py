@@ -5,11 +5,16 @@ from dataclasses import dataclass
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
-# model of each device role that a cell file can size
+# model of each device role that a cell file can size; a staged family names
+# its roles STAGE.nfet and STAGE.pfet
 MODELS = {
     "nfet": NFET,
     "pfet": PFET,
 }
+
+
+def model(role):
+    return MODELS[role.rsplit(".", 1)[-1]]
 
 # supply ports, with their use in LEF and Liberty
 SUPPLIES = {
@@ -54,6 +59,15 @@ class Family:
     def roles(self):
         return tuple(dict.fromkeys(t.role for t in self.transistors))
 
+    @property
+    def tables(self):
+        """The cell file's tables: a device role, or a stage that holds nfet and pfet."""
+        return tuple(dict.fromkeys(role.split(".")[0] for role in self.roles))
+
+    @property
+    def stages(self):
+        return tuple(table for table in self.tables if table.startswith("stage"))
+
     def direction(self, port):
         if port in self.inputs:
             return "input"
@@ -76,6 +90,33 @@ FAMILIES = {
             transistors=(
                 Transistor("XN", "nfet", "Y", "A", "VGND", "VNB"),
                 Transistor("XP", "pfet", "Y", "A", "VPWR", "VPB"),
+            ),
+            lef_class="CORE",
+        ),
+        Family(
+            name="buffer",
+            inputs=("A",),
+            outputs=("X",),
+            supplies=ROW_SUPPLIES,
+            function={"X": "A"},
+            transistors=(
+                Transistor("XN1", "stage1.nfet", "S1", "A", "VGND", "VNB"),
+                Transistor("XP1", "stage1.pfet", "S1", "A", "VPWR", "VPB"),
+                Transistor("XN2", "stage2.nfet", "X", "S1", "VGND", "VNB"),
+                Transistor("XP2", "stage2.pfet", "X", "S1", "VPWR", "VPB"),
+            ),
+            lef_class="CORE",
+        ),
+        # HI and LO hold each other's gate, so no gate meets a rail
+        Family(
+            name="tie",
+            inputs=(),
+            outputs=("HI", "LO"),
+            supplies=ROW_SUPPLIES,
+            function={"HI": "1", "LO": "0"},
+            transistors=(
+                Transistor("XP", "pfet", "HI", "LO", "VPWR", "VPB"),
+                Transistor("XN", "nfet", "LO", "HI", "VGND", "VNB"),
             ),
             lef_class="CORE",
         ),
