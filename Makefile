@@ -10,7 +10,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv layout experiment extract lib test drawn block signoff check clean
+.PHONY: all venv layout experiment extract kit-extract compare lib test drawn block signoff check clean
 
 # committed views in dependency order: layout, extraction, Liberty, then Verilog from the Liberty
 all: venv
@@ -36,11 +36,19 @@ experiment: venv
 extract: layout
 	$(SIGNOFF) extract $(CONFIG) $(CELLS)
 
+# both cells of every pair of yolk.compare, the kit's too, on the same extraction
+kit-extract: layout
+	cells=$$($(PY) -m yolk.compare --cells) && $(SIGNOFF) extract $(CONFIG) $$cells
+
+# about 40 s on 2 cores with the two clkinv pairs, so it stays out of check
+compare: kit-extract
+	$(PY) -m yolk.compare
+
 lib: extract
 	$(PY) -m yolk.characterise
 
-# the second checks read the extracted netlists
-test: extract
+# the second checks read the extracted netlists, the kit's too
+test: extract kit-extract
 	$(PY) -m pytest -q
 
 # licon.9 on the drawn psdm, which neither of the kit's decks checks

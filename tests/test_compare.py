@@ -1,0 +1,364 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from yolk import ROOT, compare, template
+from yolk.cellspec import shown
+from yolk.characterise import decks, reader
+from yolk.characterise.decks import Corner
+from yolk.compare import CompareError, Entry, Measured
+from yolk.experiment import SIZINGS
+from yolk.families import FAMILIES
+
+CASES = Path(__file__).parent / "cases" / "compare"
+CELL_CASES = Path(__file__).parent / "cases" / "cells"
+EXTRACTED = ROOT / "build" / "extracted"
+OUR_LIBERTY = ROOT / "lib" / "yolk_tt_025C_1v80.lib"
+KIT_LIBERTY = compare.KIT_LEF.parent.parent / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+TT = Corner("tt", "tt", 1.8, 25)
+SS = Corner("ss", "ss", 1.6, 100)
+INVERTER = FAMILIES["inverter"]
+TIE = FAMILIES["tie"]
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def replaced(text, old, new):
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+# kit area from the LEF
+
+def test_kit_area():
+    assert compare.kit_area("testkit__inv_2", CASES / "kit.lef") == pytest.approx(1.38 * 2.72)
+    assert compare.kit_area("testkit__inv_20", CASES / "kit.lef") == pytest.approx(9.66 * 2.72)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("testkit__nosize_1", "0 SIZE lines"),
+    ("testkit__twice_1", "2 SIZE lines"),
+    ("testkit__garbled_1", "cannot read SIZE"),
+    ("testkit__inv", "no MACRO of that name"),
+    ("nokit", "no MACRO of that name"),
+])
+def test_kit_area_refuses(name, message):
+    with pytest.raises(CompareError, match=message):
+        compare.kit_area(name, CASES / "kit.lef")
+
+
+def test_kit_area_without_the_lef(tmp_path):
+    with pytest.raises(CompareError, match="cannot read the kit's LEF"):
+        compare.kit_area("testkit__inv_2", tmp_path / "sky130_fd_sc_hd.lef")
+
+
+# stated loads
+
+@pytest.mark.parametrize("cell, load", [("yolk_inv_2", 0.01), ("yolk_inv_4", 0.02)])
+def test_stated_load(cell, load):
+    assert compare.stated_load(cell, CASES / "limits.toml") == pytest.approx(load)
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("yolk_inv_8", "0 rows named balance_inv_8"),
+    ("yolk_twice", "2 rows named balance_twice"),
+    ("yolk_two_loads", "2 stated loads"),
+    ("yolk_garbled", "cannot read the stated load '20 fF'"),
+])
+def test_stated_load_refuses(cell, message):
+    with pytest.raises(CompareError, match=message):
+        compare.stated_load(cell, CASES / "limits.toml")
+
+
+def test_stated_loads_of_the_locked_rows():
+    assert compare.stated_load("yolk_clkinv_2") == pytest.approx(0.01)
+    assert compare.stated_load("yolk_clkinv_4") == pytest.approx(0.02)
+
+
+# pair list
+
+def test_pairs():
+    pairs = compare.entries()
+    assert [(ours.name, kit.name) for ours, kit in pairs] == list(compare.PAIRS)
+    ours, kit = dict((ours.name, (ours, kit)) for ours, kit in pairs)["yolk_clkinv_4"]
+    assert ours.load == kit.load == pytest.approx(compare.stated_load("yolk_clkinv_4"))
+    assert ours.family is kit.family is INVERTER
+    assert ours.area / (template.SITE_WIDTH * template.HEIGHT) == pytest.approx(round(ours.area / (0.46 * 4.08)))
+    assert compare.cell_names(pairs) == [name for pair in compare.PAIRS for name in pair]
+
+
+def test_pairs_of_cells_being_built():
+    """A buffer gets its row's load, a tie none."""
+    buffer, tie = compare.entries([("yolk_clkbuf_4", "sky130_fd_sc_hd__clkbuf_4"),
+                                   ("yolk_conb_1", "sky130_fd_sc_hd__conb_1")], CELL_CASES)
+    assert buffer[0].load == buffer[1].load == pytest.approx(0.02)
+    assert tie[0].load is None and tie[1].load is None
+
+
+@pytest.mark.parametrize("pairs, message", [
+    ([("yolk_clkinv_4", "nokit")], "nokit: no MACRO of that name"),
+    ([("yolk_clkinv_3", "sky130_fd_sc_hd__clkinv_4")], "yolk_clkinv_3 is none of our cells"),
+    ([("sky130_fd_sc_hd__clkinv_4", "yolk_clkinv_4")], "sky130_fd_sc_hd__clkinv_4 is none of our cells"),
+    ([("yolk_clkinv_4", "sky130_fd_sc_hd__clkinv_4"), ("yolk_clkinv_4", "sky130_fd_sc_hd__clkinv_2")],
+     "yolk_clkinv_4 stands in the pair list more than once"),
+    ([], "the pair list is empty"),
+])
+def test_pairs_refuse(pairs, message):
+    with pytest.raises(CompareError, match=message):
+        compare.entries(pairs)
+
+
+def test_pairs_without_the_kit_lef(tmp_path):
+    with pytest.raises(CompareError, match="cannot read the kit's LEF"):
+        compare.entries(lef=tmp_path / "sky130_fd_sc_hd.lef")
+
+
+# netlists and decks
+
+def test_pins_in_the_kits_order():
+    pins = compare.pins("testkit__inv_2", INVERTER, case("kit_order.spice"), "kit_order.spice")
+    assert pins.ports == ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+    assert compare.transistors(case("kit_order.spice")) == 2
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("testkit__inv_2", case("wrong_ports.spice"), "ports B VGND VNB VPB VPWR Y in .* are not those"),
+    ("testkit__inv_4", case("kit_order.spice"), "0 subcircuits of that name"),
+    ("testkit__inv_2", case("kit_order.spice") * 2, "2 subcircuits of that name"),
+])
+def test_pins_refuse(name, text, message):
+    with pytest.raises(CompareError, match=message):
+        compare.pins(name, INVERTER, text, "case")
+
+
+def test_missing_netlist(tmp_path):
+    entry = Entry("testkit__inv_2", INVERTER, 3.75, 0.02)
+    with pytest.raises(CompareError, match=r"no extracted netlist .* \(run signoff extract first\)"):
+        compare.bench(entry, tmp_path / "testkit__inv_2.spice", TT)
+
+
+def kit_bench(corner=TT, load=0.02):
+    return compare.bench(Entry("testkit__inv_2", INVERTER, 3.75, load), CASES / "kit_order.spice", corner)
+
+
+def test_bench_decks():
+    plan = kit_bench(SS, 0.01)
+    timing = plan.decks["timing"].splitlines()
+    assert timing[0] == "* testkit__inv_2 beside the kit at ss, timing at 10 fF, generated by yolk.compare"
+    assert ".temp 100" in timing
+    assert "x0 in0 0 0 vpb0 vpwr0 out0 testkit__inv_2" in timing
+    # a 50 ps edge from 0 % to 100 %, rising first
+    assert "vin0 in0 0 pwl(0 0 0.1n 0 0.15n 1.6 5.6n 1.6 5.65n 0)" in timing
+    assert "cl0 out0 0 0.01p" in timing
+    leakage = plan.decks["leakage"].splitlines()
+    assert leakage[0] == "* testkit__inv_2 beside the kit at ss, leakage, generated by yolk.compare"
+    assert "x1 in1_a 0 0 vpb1 vpwr1 out1_y testkit__inv_2" in leakage
+    assert plan.transistors == 2
+
+
+# reading the decks' output
+
+def test_read():
+    """Figures of the good cases, worked from the numbers they hold.
+
+    Edges start at 0.1 ns (input rising) and 5.6 ns, ramps take 0.05 ns and
+    each window is 5.5 ns. The inverter's output falls in the first window.
+    """
+    measured = kit_bench().read({"timing": case("timing_good.out"), "leakage": case("leakage_good.out")})
+    assert measured.fall == pytest.approx((0.1705933 - 0.125) * 1e3)
+    assert measured.rise == pytest.approx((5.674246 - 5.625) * 1e3)
+    assert measured.charge_rise == pytest.approx(13.3913)
+    assert measured.charge_fall == pytest.approx(-13.3827)
+
+    # supply charge less standing current x 5.5 ns, times 1.8 V, less 20 fF x 1.8 V squared on the rising output
+    window = 5.5e-9
+    falling = (-3.377047e-15 - 7.18577e-10 * window) + (4.36431e-16 - 6.15824e-12 * window)
+    rising = (4.79974e-14 - 3.91972e-12 * window) + (-4.142148e-16 - 4.08353e-17 * window)
+    energy = 1.8 * (falling + rising) - 20e-15 * 1.8 ** 2
+    assert measured.energy == pytest.approx(energy * 1e15, rel=1e-6)
+    assert measured.energy == pytest.approx(15.549, abs=0.001)
+    assert measured.leakage == pytest.approx((0.007055428 + 1.304523) / 2)
+
+
+@pytest.mark.parametrize("timing, leakage, message", [
+    ("timing_missing.out", "leakage_good.out", "testkit__inv_2 at tt: ngspice output lacks p0e1_qin0"),
+    ("timing_garbled.out", "leakage_good.out", "p0e0_delay = '1.7O5933e-10', which is not a number"),
+    ("timing_error.out", "leakage_good.out", "ngspice reported 3 errors, first: Error: measure  p0e1_delay"),
+    ("timing_good.out", "timing_good.out", "lacks leak0, leak1"),
+])
+def test_read_refuses(timing, leakage, message):
+    with pytest.raises(CompareError, match=message):
+        kit_bench().read({"timing": case(timing), "leakage": case(leakage)})
+
+
+@pytest.mark.parametrize("kind, message", [("timing", "marker 'yolk-figures' 0 times"), ("leakage", "lacks leak0")])
+def test_read_without_an_output(kind, message):
+    outputs = {"timing": case("timing_good.out"), "leakage": case("leakage_good.out")}
+    del outputs[kind]
+    with pytest.raises(CompareError, match=message):
+        kit_bench().read(outputs)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("p0e0_qin0 = -1.33913e-14", "p0e0_qin0 = 1.33913e-14", "input charge on the rising edge comes out at -13.39"),
+    ("p0e1_qin0 = 1.338270e-14", "p0e1_qin0 = -1.338270e-14", "input charge on the falling edge comes out at -13.38"),
+    ("p0e1_delay = 5.674246e-09", "p0e1_delay = 5.620000e-09", "rise delay comes out at -5"),
+    ("p0e0_delay = 1.705933e-10", "p0e0_delay = 1.250000e-10", "fall delay comes out at 0"),
+    ("p0e1_qvpwr0 = -4.79974e-14", "p0e1_qvpwr0 = -3.60000e-14", "switching energy comes out at -6.046"),
+])
+def test_read_refuses_a_figure_out_of_sign(old, new, message):
+    timing = replaced(case("timing_good.out"), old, new)
+    with pytest.raises(CompareError, match=message):
+        kit_bench().read({"timing": timing, "leakage": case("leakage_good.out")})
+
+
+def tie_bench(transistors):
+    return compare.Bench("testkit__tie_1", TT, transistors, {}, ["leak0"])
+
+
+def test_read_a_tie_of_resistors():
+    measured = tie_bench(0).read({"leakage": case("leakage_tie.out")})
+    assert measured == Measured(None, None, None, None, None, 0.0)
+
+
+def test_read_refuses_zero_leakage_from_transistors():
+    with pytest.raises(CompareError, match="leakage of 2 transistors comes out at 0 nW"):
+        tie_bench(2).read({"leakage": case("leakage_tie.out")})
+
+
+# table and summary
+
+OURS = Entry("yolk_inv_2", INVERTER, 5.6304, 0.01)
+KIT = Entry("testkit__inv_2", INVERTER, 3.7536, 0.01)
+TIE_ENTRIES = (Entry("yolk_tie_1", TIE, 1.8768, None), Entry("testkit__tie_1", TIE, 3.7536, None))
+
+
+def made_up():
+    return {
+        ("yolk_inv_2", "tt"): Measured(51.0, 47.0, 7.05, -7.04, 10.4, 0.33),
+        ("yolk_inv_2", "ss"): Measured(63.75, 70.5, 6.18, -6.17, 9.0, 1.56),
+        ("testkit__inv_2", "tt"): Measured(40.0, 50.0, 9.92, -9.9, 12.7, 0.0122),
+        ("testkit__inv_2", "ss"): Measured(60.0, 55.0, 8.65, -8.6, 10.8, 0.0106),
+        ("yolk_tie_1", "tt"): Measured(None, None, None, None, None, 0.0213),
+        ("yolk_tie_1", "ss"): Measured(None, None, None, None, None, 0.5),
+        ("testkit__tie_1", "tt"): Measured(None, None, None, None, None, 0.0),
+        ("testkit__tie_1", "ss"): Measured(None, None, None, None, None, 0.0),
+    }
+
+
+def rows(text):
+    """The table's rows, each a list of its cells' text."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            found.append([line[7:]])
+        elif line.startswith("     - "):
+            found[-1].append(line[7:])
+    return found
+
+
+def test_table():
+    text = compare.table([(OURS, KIT), TIE_ENTRIES], made_up())
+    assert text.splitlines()[0].startswith(".. generated by yolk.compare")
+    header, *body = rows(text)
+    assert header == compare.HEADER
+    assert body[0] == ["yolk_inv_2", "tt", "10", "51.0", "47.0", "7.05", "10.4", "0.33", "5.63"]
+    # the ss rows carry ss over tt of each edge, where the two edges move apart
+    assert body[1][3:5] == ["63.8 (1.25 x tt)", "70.5 (1.50 x tt)"]
+    assert body[3][3:5] == ["60.0 (1.50 x tt)", "55.0 (1.10 x tt)"]
+    assert body[4] == ["yolk_tie_1", "tt"] + ["n/a, no input"] * 5 + ["0.0213", "1.88"]
+    assert body[6][7] == "0, no transistor"
+    assert len(body) == 8
+
+
+def test_summary():
+    text = compare.summary([(OURS, KIT), TIE_ENTRIES], made_up())
+    assert "yolk_inv_2 beside testkit__inv_2, 10 fF load" in text
+    # mean of rise and fall: (63.75 + 70.5) / (51 + 47) and (60 + 55) / (40 + 50)
+    assert "yolk_inv_2 ss / tt delay: 1.370 (rise 1.250, fall 1.500)" in text
+    assert "testkit__inv_2 ss / tt delay: 1.278 (rise 1.500, fall 1.100)" in text
+    assert "yolk_tie_1 beside testkit__tie_1, no input" in text
+    assert "yolk_tie_1 ss / tt" not in text
+
+
+# second checks on ngspice
+
+def netlist(name):
+    path = EXTRACTED / f"{name}.spice"
+    if not path.is_file():
+        pytest.fail(f"{shown(path)} is missing: run `make kit-extract` first")
+    return path
+
+
+def run_pair_cell(name, tmp_path, corner=TT):
+    entry = {entry.name: entry for pair in compare.entries() for entry in pair}[name]
+    return entry, compare.run(compare.bench(entry, netlist(name), corner), tmp_path)
+
+
+def cell_group(path, cell):
+    """One cell's group of a Liberty file as a library of its own, because the kit's files are large."""
+    text = Path(path).read_text()
+    start = re.search(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text)
+    assert start, f"{cell} is not in {path}"
+    depth = 0
+    for end in range(start.end() - 1, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0:
+            break
+    return reader.parse("library (cut) {\n" + text[start.start():end + 1] + "\n}\n")
+
+
+def liberty_point(library, cell, slew, load):
+    """Delays in ps, rise plus fall energy in fJ and pin capacitances in fF at one point."""
+    group = library.one("cell", cell)
+    tables = reader.arc_tables(library, cell, "Y", "A")
+    [power] = [found for found in group.one("pin", "Y").all("internal_power")
+               if found.attributes.get("related_pin") == "A"]
+    energy = sum(reader.table(child, child.kind).at(slew, load) for child in power.groups
+                 if child.kind in ("rise_power", "fall_power"))
+    pin = group.one("pin", "A").attributes
+    return {"rise": tables["cell_rise"].at(slew, load) * 1e3, "fall": tables["cell_fall"].at(slew, load) * 1e3,
+            "energy": energy * 1e3, "rise_capacitance": float(pin["rise_capacitance"]) * 1e3,
+            "fall_capacitance": float(pin["fall_capacitance"]) * 1e3, "leakage": group.attributes.get("cell_leakage_power")}
+
+
+@pytest.mark.ngspice
+def test_clkinv_4_against_our_liberty(tmp_path):
+    entry, measured = run_pair_cell("yolk_clkinv_4", tmp_path)
+    library = reader.parse(OUR_LIBERTY.read_text())
+    expected = liberty_point(library, "yolk_clkinv_4", compare.EDGE * decks.SLEW_SHARE, entry.load)
+    assert measured.rise == pytest.approx(expected["rise"], rel=0.05)
+    assert measured.fall == pytest.approx(expected["fall"], rel=0.05)
+    assert measured.energy == pytest.approx(expected["energy"], rel=0.10)
+    assert measured.charge_rise == pytest.approx(expected["rise_capacitance"] * TT.vdd, rel=0.10)
+    assert -measured.charge_fall == pytest.approx(expected["fall_capacitance"] * TT.vdd, rel=0.10)
+    assert measured.leakage == pytest.approx(float(expected["leakage"]), rel=0.05)
+
+
+@pytest.mark.ngspice
+def test_kit_clkinv_4_against_the_kits_liberty(tmp_path):
+    entry, measured = run_pair_cell("sky130_fd_sc_hd__clkinv_4", tmp_path)
+    library = cell_group(KIT_LIBERTY, entry.name)
+    expected = liberty_point(library, entry.name, compare.EDGE * decks.SLEW_SHARE, entry.load)
+    assert measured.rise == pytest.approx(expected["rise"], rel=0.10)
+    assert measured.fall == pytest.approx(expected["fall"], rel=0.10)
+    assert measured.energy == pytest.approx(expected["energy"], rel=0.10)
+    assert measured.charge_rise == pytest.approx(expected["rise_capacitance"] * TT.vdd, rel=0.10)
+
+
+@pytest.mark.ngspice
+def test_edges_on_the_unbalanced_inverter(tmp_path):
+    """The bench on the experiment's 1 / 1 inverter, where rise / fall is 2.37, at its 27 C."""
+    entry = Entry("inverter_1_1", INVERTER, 1.0, 0.02)
+    plan = compare.bench(entry, Path(__file__).parent / "cases" / "characterise" / "inverter_1_1.spice",
+                         Corner("tt", "tt", 1.8, 27))
+    measured = compare.run(plan, tmp_path)
+    fall, rise, ratio, charge = SIZINGS[0].published
+    assert measured.rise == pytest.approx(rise, rel=0.05)
+    assert measured.fall == pytest.approx(fall, rel=0.05)
+    assert measured.rise / measured.fall == pytest.approx(ratio, rel=0.05)
+    assert measured.charge_rise == pytest.approx(charge, rel=0.05)

@@ -27,6 +27,7 @@ clkbuf_16, clkdiv2, clkmux2_gf) are not drawn yet and stand in
 | `make block` | places and routes the clock block of `block/` with OpenROAD-flow-scripts on our `yolk12t` platform into `build/block/`, then reads its antenna report (doc/block.rst) |
 | `make experiment` | the inverter experiment at schematic level (doc/inverter_experiment.rst) |
 | `make extract` | `signoff extract` of the drawn cells, the extracted netlists in `build/extracted/` |
+| `make compare` | extracts both cells of every pair of `yolk/compare.py` (ours and the kit's cell of the same name) and runs `python -m yolk.compare`, the table in `build/compare/kit.rst` (doc/cells.rst) |
 | `make lib` | `python -m yolk.characterise`, the Liberty of every drawn cell at tt and ss in `build/lib/` (doc/characterisation.rst) |
 
 `bash .ci/run` is what CI runs: `make check`, then it prints `signoff/pending`.
@@ -53,7 +54,7 @@ here.
 
 | path | holds |
 |---|---|
-| yolk/ | rules, template, PCells, cell generators, views, the characteriser, our licon.9 check, the block's merged LEF and antenna check, the inverter experiment |
+| yolk/ | rules, template, PCells, cell generators, views, the characteriser, our licon.9 check, the block's merged LEF and antenna check, the inverter experiment, the comparison with the kit's cells |
 | block/ | the routed clock block: netlist, SDC, ORFS design configuration and hooks, and the `yolk12t` platform in block/platform/yolk12t |
 | cells/ | one CELL.toml per cell (family, sites, widths, lengths, fingers) |
 | rules/relaxed.toml | the relaxed rule table |
