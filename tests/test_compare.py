@@ -160,6 +160,14 @@ def test_bench_decks():
     assert plan.transistors == 2
 
 
+def test_bench_includes_the_whole_path(monkeypatch):
+    """Each deck runs in its own folder, where a relative include would miss."""
+    monkeypatch.chdir(CASES)
+    plan = compare.bench(Entry("testkit__inv_2", INVERTER, 3.75, 0.02), "kit_order.spice", TT)
+    for text in plan.decks.values():
+        assert f'.include "{CASES.resolve() / "kit_order.spice"}"' in text.splitlines()
+
+
 # reading the decks' output
 
 def test_read():
