@@ -40,7 +40,7 @@ extract: layout
 kit-extract: layout
 	cells=$$($(PY) -m yolk.compare --cells) && $(SIGNOFF) extract $(CONFIG) $$cells
 
-# about 40 s on 2 cores with the two clkinv pairs, so it stays out of check
+# 45 s on 2 cores for the two clkinv pairs and about 20 s more per further pair, so it stays out of check
 compare: kit-extract
 	$(PY) -m yolk.compare
 
