@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -489,21 +490,28 @@ def test_read_timing_empty():
         read("")
 
 
+# the inverter's Y at the level of each state, at tt
+LEVELS = [("out0_y", 1.8), ("out1_y", 0.0)]
+
+
+def leakage(text, levels=LEVELS):
+    return decks.read_leakage(text, ["leak0", "leak1"], levels, TT.vdd)
+
+
 def test_read_leakage():
-    assert decks.read_leakage(case("leakage_good.out"), ["leak0", "leak1"]) == pytest.approx([0.007, 1.3])
+    assert leakage(case("leakage_good.out")) == pytest.approx([0.007, 1.3])
 
 
 def test_read_leakage_refuses_negative():
     with pytest.raises(DeckError, match="leak1: the supplies take 1.3e-09 W back"):
-        decks.read_leakage(case("leakage_negative.out"), ["leak0", "leak1"])
+        leakage(case("leakage_negative.out"))
 
 
 def test_leakage_limit():
     text = case("leakage_good.out")
-    assert decks.read_leakage(replaced(text, "leak1 = 1.300000e-09", "leak1 = 0.000000e+00"),
-                              ["leak0", "leak1"]) == [pytest.approx(0.007), 0.0]
+    assert leakage(replaced(text, "leak1 = 1.300000e-09", "leak1 = 0.000000e+00")) == [pytest.approx(0.007), 0.0]
     with pytest.raises(DeckError):
-        decks.read_leakage(replaced(text, "leak1 = 1.300000e-09", "leak1 = -1.000000e-21"), ["leak0", "leak1"])
+        leakage(replaced(text, "leak1 = 1.300000e-09", "leak1 = -1.000000e-21"))
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -512,21 +520,86 @@ def test_leakage_limit():
     ("leak1 = 1.300000e-09", "leak1 = 1.300000e-09\nleak1 = 1.300000e-09", "twice"),
     ("leak1 = 1.300000e-09", "Error: no such vector leak1", "errors"),
     ("leak1 = 1.300000e-09", "leak1 = nan", "not a number"),
+    ("out1_y = 2.417205e-09\n", "", "lacks out1_y"),
+    ("out1_y = 2.417205e-09", "out1_y = 2.4e-O9", "not a number"),
 ])
 def test_read_leakage_bad_output(old, new, message):
     with pytest.raises(SpiceError, match=message):
-        decks.read_leakage(replaced(case("leakage_good.out"), old, new), ["leak0", "leak1"])
+        leakage(replaced(case("leakage_good.out"), old, new))
+
+
+# 2 % of 1.8 V from each rail, 0.036 V
+@pytest.mark.parametrize("node, volts, holds", [
+    ("out1_y", "3.599900e-02", True), ("out1_y", "3.600100e-02", False), ("out1_y", "-3.600100e-02", False),
+    ("out0_y", "1.764010e+00", True), ("out0_y", "1.763990e+00", False), ("out0_y", "1.836010e+00", False),
+])
+def test_leakage_output_levels(node, volts, holds):
+    old = {"out0_y": "out0_y = 1.800000e+00", "out1_y": "out1_y = 2.417205e-09"}[node]
+    text = replaced(case("leakage_good.out"), old, f"{node} = {volts}")
+    if holds:
+        assert leakage(text) == pytest.approx([0.007, 1.3])
+    else:
+        with pytest.raises(DeckError, match=f"{node}: the output stands at .* V, where its function puts it"):
+            leakage(text)
 
 
 def test_leakage_deck_text():
-    text, names = decks.leakage_deck("yolk_clkinv_4", INVERTER, "cell.spice", SS, logic.states(("A",)),
-                                     "models.lib", "title line")
+    text, names, levels = decks.leakage_deck("yolk_clkinv_4", INVERTER, "cell.spice", SS, logic.states(("A",)),
+                                             "models.lib", "title line")
     lines = text.splitlines()
     assert lines[:4] == ["* title line", '.lib "models.lib" ss', '.include "cell.spice"', ".temp 100"]
     assert "vin0_a in0_a 0 0" in lines and "vin1_a in1_a 0 1.6" in lines
     assert "x1 in1_a out1_y vpwr1 0 vpb1 0 yolk_clkinv_4" in lines
     assert "let leak1 = -1.6 * (i(vvpwr1) + i(vvpb1))" in lines
+    assert "print leak0 leak1 out0_y out1_y" in lines
     assert names == ["leak0", "leak1"]
+    assert levels == [("out0_y", 1.6), ("out1_y", 0.0)]
+
+
+# a cell without inputs: the tie, in its one state
+
+TIE = FAMILIES["tie"]
+
+
+def test_tie_leakage_deck_text():
+    text, names, levels = decks.leakage_deck("yolk_conb_1", TIE, "cell.spice", SS, logic.states(()),
+                                             "models.lib", "title line")
+    lines = text.splitlines()
+    assert not [line for line in lines if line.startswith("vin")]
+    assert "x0 out0_hi out0_lo vpwr0 0 vpb0 0 yolk_conb_1" in lines
+    assert "print leak0 out0_hi out0_lo" in lines
+    assert names == ["leak0"]
+    assert levels == [("out0_hi", 1.6), ("out0_lo", 0.0)]
+
+
+def test_tie_leakage():
+    levels = [("out0_hi", 1.8), ("out0_lo", 0.0)]
+    assert decks.read_leakage(case("leakage_tie.out"), ["leak0"], levels, TT.vdd) == pytest.approx([3.590878e-08])
+
+
+def test_tie_leakage_in_the_second_state():
+    levels = [("out0_hi", 1.8), ("out0_lo", 0.0)]
+    with pytest.raises(DeckError, match="out0_hi: the output stands at 0.0002 V, where its function puts it at 1.8 V"):
+        decks.read_leakage(case("leakage_tie_stuck.out"), ["leak0"], levels, TT.vdd)
+
+
+def test_plan_of_a_tie(tmp_path):
+    netlist = tmp_path / "yolk_conb_1.spice"
+    netlist.write_text("X0 VPWR LO HI VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15\n"
+                       "X1 LO HI VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n")
+    cell = load_cell("yolk_conb_1", CELL_CASES)
+    family, arcs, states, points, fine_slews, fine_loads, jobs = run.plan(cell, TT, netlist)
+    assert (arcs, states, points) == ([], [{}], [])
+    assert [job[0] for job in jobs] == ["leakage"]
+
+
+def test_plan_refuses_an_input_in_a_constant(tmp_path, monkeypatch):
+    netlist = tmp_path / "yolk_conb_1.spice"
+    netlist.write_text("X1 LO HI VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n")
+    monkeypatch.setitem(FAMILIES, "tie", dataclasses.replace(TIE, function={"HI": "1", "LO": "!HI"}))
+    with pytest.raises(run.CharacteriseError, match="yolk_conb_1: output LO of a cell without inputs: "
+                                                    "'!HI' names HI, which is not an input"):
+        run.plan(load_cell("yolk_conb_1", CELL_CASES), TT, netlist)
 
 
 # run: deck planning
@@ -715,3 +788,61 @@ def test_liberty_input_without_capacitance():
     found[0].capacitance = {}
     with pytest.raises(LibertyError, match="yolk_clkinv_4: input A has no measured capacitance"):
         liberty.text(TT, cells(), found)
+
+
+# Liberty of a cell without inputs
+
+def tie_figures():
+    tie = CellFigures("yolk_conb_1", 5.6304)
+    tie.leakage = [("", 3.6e-08)]
+    return tie
+
+
+def test_liberty_of_a_tie():
+    text = liberty.text(TT, [*cells(), load_cell("yolk_conb_1", CELL_CASES)], [*figures(), tie_figures()])
+    tie = reader.parse(text).one("cell", "yolk_conb_1")
+    assert float(tie.attributes["area"]) == 5.6304
+    assert float(tie.attributes["cell_leakage_power"]) == pytest.approx(3.6e-08)
+    [state] = tie.all("leakage_power")
+    assert float(state.attributes["value"]) == pytest.approx(3.6e-08)
+    assert "when" not in state.attributes
+    assert [pin.names[0] for pin in tie.all("pin")] == ["HI", "LO"]
+    for name, function in (("HI", "1"), ("LO", "0")):
+        pin = tie.one("pin", name)
+        assert pin.attributes["direction"] == "output"
+        assert pin.attributes["function"] == function
+        assert pin.attributes["related_power_pin"] == "VPWR" and pin.attributes["related_ground_pin"] == "VGND"
+        assert "max_capacitance" not in pin.attributes
+        assert pin.all("timing") == [] and pin.all("internal_power") == []
+    # the library's templates come from the inverter alone
+    assert "yolk_delay_3x3" in text and text.count("lu_table_template") == 1
+
+
+def test_liberty_tie_with_an_arc():
+    tie = tie_figures()
+    tie.timings = [Timing("A", "HI", "positive_unate")]
+    with pytest.raises(LibertyError, match="yolk_conb_1: output HI has 1 timing arcs and the cell 0 inputs"):
+        liberty.text(TT, [load_cell("yolk_conb_1", CELL_CASES)], [tie])
+
+
+def test_liberty_inverter_without_an_arc():
+    found = figures()
+    found[0].timings = []
+    with pytest.raises(LibertyError, match="yolk_clkinv_4: output Y has 0 timing arcs and the cell 1 inputs"):
+        liberty.text(TT, cells(), found)
+
+
+@pytest.mark.parametrize("states", [[], [("", 1e-08), ("", 2e-08)]], ids=["none", "two"])
+def test_liberty_tie_leakage_states(states):
+    tie = tie_figures()
+    tie.leakage = states
+    with pytest.raises(LibertyError, match=f"yolk_conb_1: {len(states)} leakage states, where 0 inputs give 1"):
+        liberty.text(TT, [load_cell("yolk_conb_1", CELL_CASES)], [tie])
+
+
+def test_liberty_inverter_with_one_leakage_state():
+    found = figures()
+    found[0].leakage = found[0].leakage[:1]
+    with pytest.raises(LibertyError, match="yolk_clkinv_4: 1 leakage states, where 1 inputs give 2"):
+        liberty.text(TT, cells(), found)
+

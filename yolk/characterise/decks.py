@@ -10,6 +10,7 @@ import re
 from dataclasses import dataclass
 
 from yolk.characterise.grid import SLEW_LAST
+from yolk.characterise.logic import evaluate
 from yolk.spice import figures
 
 # start of the first input edge, in ns
@@ -227,16 +228,18 @@ def read_timing(text, names, points, corner, times):
 
 
 def leakage_deck(cell, family, netlist, corner, states, models, title):
+    """The deck, the names of its leakage figures, and each output node with the level its function gives."""
     lines = _header(title, models, netlist, corner)
-    names = []
-    for k, levels in enumerate(states):
+    names, levels = [], []
+    for k, state in enumerate(states):
         nodes = []
         for port in family.ports:
             if port in family.inputs:
                 nodes.append(f"in{k}_{port.lower()}")
-                lines.append(f"vin{k}_{port.lower()} in{k}_{port.lower()} 0 {corner.vdd * levels[port]:g}")
+                lines.append(f"vin{k}_{port.lower()} in{k}_{port.lower()} 0 {corner.vdd * state[port]:g}")
             elif port in family.outputs:
                 nodes.append(f"out{k}_{port.lower()}")
+                levels.append((f"out{k}_{port.lower()}", corner.vdd * evaluate(family.function[port], state)))
             else:
                 nodes.append(_supply(port, k))
         lines += [f"vvpwr{k} vpwr{k} 0 {corner.vdd:g}", f"vvpb{k} vpb{k} 0 {corner.vdd:g}",
@@ -245,13 +248,24 @@ def leakage_deck(cell, family, netlist, corner, states, models, title):
     lines += [".control", "op"]
     for k in range(len(states)):
         lines.append(f"let leak{k} = -{corner.vdd:g} * (i(vvpwr{k}) + i(vvpb{k}))")
-    lines += [f"print {' '.join(names)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n", names
+    printed = names + [node for node, _ in levels]
+    for start in range(0, len(printed), 16):
+        lines.append("print " + " ".join(printed[start:start + 16]))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names, levels
 
 
-def read_leakage(text, names):
-    """Leakage power of each state, in nW."""
-    values = figures(text, names)
+def read_leakage(text, names, levels, vdd):
+    """Leakage power of each state, in nW, once every output stands where its function puts it.
+
+    A cell that can hold a second state, such as the cross-coupled tie, would
+    otherwise give the leakage of whichever state the operating point found.
+    """
+    values = figures(text, names + [node for node, _ in levels])
+    for node, target in levels:
+        if abs(values[node] - target) > SETTLED * vdd:
+            raise DeckError(f"{node}: the output stands at {values[node]:.4g} V, where its function "
+                            f"puts it at {target:g} V")
     power = []
     for name in names:
         watts = values[name]

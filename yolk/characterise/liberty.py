@@ -80,6 +80,9 @@ def _related(family):
 def _cell(cell, figures):
     family = FAMILIES[cell.family]
     lines = [f"  cell ({cell.name}) {{", f"    area : {figures.area:.6f} ;"]
+    if family.transistors and len(figures.leakage) != 2 ** len(family.inputs):
+        raise LibertyError(f"{cell.name}: {len(figures.leakage)} leakage states, where "
+                           f"{len(family.inputs)} inputs give {2 ** len(family.inputs)}")
     if family.transistors:
         lines.append(f"    cell_leakage_power : {figures.cell_leakage:.6g} ;")
         for when, power in figures.leakage:
@@ -104,6 +107,9 @@ def _cell(cell, figures):
         lines += [f"    pin ({output}) {{", "      direction : output ;",
                   f'      function : "{family.function[output]}" ;', *_related(family)]
         timings = [timing for timing in figures.timings if timing.output == output]
+        if bool(timings) != bool(family.inputs):
+            raise LibertyError(f"{cell.name}: output {output} has {len(timings)} timing arcs "
+                               f"and the cell {len(family.inputs)} inputs")
         if timings:
             lines += [f"      max_capacitance : {figures.max_capacitance:.6f} ;",
                       f"      max_transition : {SLEW_LAST:.6f} ;"]
