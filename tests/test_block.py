@@ -187,7 +187,7 @@ def test_merged_lef_has_the_site_ahead_of_every_cell(tmp_path):
     assert text.count("VERSION") == 1
     site = text.index("SITE yolk12t")
     assert all(site < text.index(f"MACRO {path.stem}") for path in cells)
-    assert {path.stem for path in cells} >= {"yolk_clkinv_2", "yolk_clkinv_4", "yolk_tap_1", "yolk_fill_1"}
+    assert {path.stem for path in cells} >= {"yolk_clkinv_2", "yolk_clkinv_4", "yolk_conb_1", "yolk_tap_1", "yolk_fill_1"}
 
 
 def test_merged_lef_without_the_site_fails(tmp_path):

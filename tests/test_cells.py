@@ -9,12 +9,14 @@ from yolk import ROOT, cells, layers, template
 from yolk.build import build
 from yolk.cells import inverter
 from yolk.cells import tap as tap_family
+from yolk.cells import tie
 from yolk.cells.inverter import LayoutError
 from yolk.cellspec import CELLS, CellError, load_cell
+from yolk.families import FAMILIES
 from yolk.rules import rule
 from yolk.views.verilog import VerilogError
 
-CELL_NAMES = ["yolk_clkinv_2", "yolk_clkinv_4", "yolk_tap_1", "yolk_fill_1"]
+CELL_NAMES = ["yolk_clkinv_2", "yolk_clkinv_4", "yolk_conb_1", "yolk_tap_1", "yolk_fill_1"]
 INVERTERS = ["yolk_clkinv_2", "yolk_clkinv_4"]
 LIBERTY = ROOT / "lib" / "yolk_tt_025C_1v80.lib"
 
@@ -305,3 +307,144 @@ def test_inverter_input_has_a_via_site(name, tmp_path):
         if (landing.sized(space - 1) & met1).is_empty():
             sites.append(x)
     assert sites
+
+
+# the tie
+
+def pin_shapes(layout, top, name):
+    where = texts(layout, top, layers.LI_LABEL)[name]
+    return region(layout, top, layers.LI).interacting(db.Region(db.Box(where.x - 1, where.y - 1, where.x + 1, where.y + 1)))
+
+
+def test_tie_cross_connections(tmp_path):
+    """HI joins the pfet drain to the nfet gate and LO the nfet drain to the pfet gate, in separate li1."""
+    layout, top = drawn("yolk_conb_1", tmp_path)
+    poly, diff = region(layout, top, layers.POLY), region(layout, top, layers.DIFF)
+    nwell = region(layout, top, layers.NWELL)
+    licons = region(layout, top, layers.LICON)
+    gates = poly & diff
+    poly_cuts = licons.interacting(poly)
+    pieces = diff - poly
+    hi, lo = pin_shapes(layout, top, "HI"), pin_shapes(layout, top, "LO")
+    assert hi.count() == lo.count() == 1 and (hi & lo).is_empty()
+    for pin, drain_well, gate_well in ((hi, True, False), (lo, False, True)):
+        [gate_cut] = poly_cuts.interacting(pin).each()
+        driven = poly.interacting(db.Region(gate_cut)) & gates
+        assert driven.count() == 1
+        assert driven.inside(nwell).is_empty() != gate_well
+        drains = pieces.interacting(licons.not_interacting(poly).interacting(pin))
+        assert drains.count() == 1
+        assert drains.inside(nwell).is_empty() != drain_well
+    # no poly licon on a rail's li1
+    rails = region(layout, top, layers.LI) - hi - lo
+    assert poly_cuts.interacting(rails).is_empty()
+
+
+def test_tie_contacts(tmp_path):
+    layout, top = drawn("yolk_conb_1", tmp_path)
+    licons = region(layout, top, layers.LICON)
+    poly = region(layout, top, layers.POLY)
+    poly_cuts = licons.interacting(poly)
+    # one cut per gate, because two pads of two cuts do not fit three sites
+    assert poly_cuts.count() == 2
+    assert (poly_cuts - region(layout, top, layers.NPC)).is_empty()
+    for cut in poly_cuts.each():
+        assert (cut.bbox().bottom, cut.bbox().top) == (round(template.POLYCON_LOW * 1000),
+                                                       round((template.POLYCON_LOW + rule("licon_size")) * 1000))
+    diff_cuts = licons - poly_cuts
+    for strip in region(layout, top, layers.LI).each():
+        inside = diff_cuts.interacting(db.Region(strip))
+        assert inside.count() in (0, 2, 4)
+    assert (diff_cuts & region(layout, top, layers.DIFF)).count() == 8
+
+
+@pytest.mark.parametrize("name", ["HI", "LO"])
+def test_tie_pins_have_via_sites(name, tmp_path):
+    """A router's mcon on a vertical track lies inside the pin, its met1 clear of the rails."""
+    layout, top = drawn("yolk_conb_1", tmp_path)
+    pin = pin_shapes(layout, top, name)
+    met1 = region(layout, top, layers.MET1)
+    cut = round(rule("mcon_size") / 2 * 1000)
+    half = round((rule("mcon_size") / 2 + rule("met1_mcon_enclosure_end")) * 1000)
+    space = round(rule("met1_space") * 1000)
+    sites = []
+    for i in range(load_cell("yolk_conb_1").sites):
+        for y in template.PIN_TRACKS_Y:
+            x, y = round(template.track_x(i) * 1000), round(y * 1000)
+            if not (db.Region(db.Box(x - cut, y - cut, x + cut, y + cut)) - pin).is_empty():
+                continue
+            if (db.Region(db.Box(x - half, y - half, x + half, y + half)).sized(space - 1) & met1).is_empty():
+                sites.append((x, y))
+    assert sites
+
+
+def test_tie_has_no_gate_on_a_rail():
+    family = FAMILIES["tie"]
+    rails = {"VPWR", "VGND", "VPB", "VNB"}
+    assert {transistor.gate for transistor in family.transistors} == {"HI", "LO"}
+    assert not {transistor.gate for transistor in family.transistors} & rails
+    lines = (ROOT / "schematics" / "yolk_conb_1.spice").read_text().splitlines()
+    devices = [line.split() for line in lines if line.startswith("X")]
+    assert len(devices) == 2
+    for name, drain, gate, source, bulk, *_ in devices:
+        assert gate in ("HI", "LO") and gate != drain
+        assert source in rails
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda c: {"nfet": dataclasses.replace(c.devices["nfet"], fingers=2), "pfet": c.devices["pfet"]},
+     "one finger per device"),
+    (lambda c: {"nfet": c.devices["nfet"], "pfet": dataclasses.replace(c.devices["pfet"], w=1.675)},
+     "1.67 um at most"),
+    (lambda c: {"nfet": dataclasses.replace(c.devices["nfet"], l=0.3), "pfet": c.devices["pfet"]},
+     "the nfet gate ends at"),
+])
+def test_tie_refuses_what_it_cannot_draw(change, message, tmp_path):
+    cell = load_cell("yolk_conb_1")
+    bad = dataclasses.replace(cell, devices=change(cell))
+    with pytest.raises(LayoutError, match=message):
+        cells.draw(bad, tmp_path / "bad.gds")
+    assert not (tmp_path / "bad.gds").exists()
+
+
+def test_tie_widest_pfet(tmp_path):
+    cell = load_cell("yolk_conb_1")
+    wide = dataclasses.replace(cell, devices={"nfet": cell.devices["nfet"],
+                                              "pfet": dataclasses.replace(cell.devices["pfet"], w=1.67)})
+    layout, top = drawn("yolk_conb_1", tmp_path, wide)
+    assert region(layout, top, layers.DIFF).bbox().top == round(template.PDIFF_TOP * 1000)
+
+
+def test_tie_refuses_too_few_sites(tmp_path):
+    cell = dataclasses.replace(load_cell("yolk_conb_1"), sites=2)
+    with pytest.raises(LayoutError, match="the two poly contacts need"):
+        cells.draw(cell, tmp_path / "small.gds")
+
+
+def test_tie_contact_plan():
+    hi_cut, lo_cut, p_pad, n_limit, hi_track, lo_track = tie.plan(template.width(3))
+    assert (hi_cut, lo_cut, p_pad, n_limit) == (0.405, 0.945, (0.875, 1.185), 0.645)
+    assert (hi_track, lo_track) == (0.23, 1.15)
+
+
+TIE_CASES = [
+    ("pfet missing", "[pfet]\nw = 0.65\nl = 0.15\nfingers = 1\n", "", "yolk_conb_1.toml: pfet is missing"),
+    ("nfet under 0.44", "[nfet]\nw = 0.65", "[nfet]\nw = 0.435",
+     "yolk_conb_1.toml: nfet.w = 0.435 is under the smallest finger 0.44 um"),
+    ("unknown family", "family = \"tie\"", "family = \"nokit\"", "yolk_conb_1.toml: family = 'nokit' is not one of"),
+]
+
+
+@pytest.mark.parametrize("old, new, message", [case[1:] for case in TIE_CASES], ids=[case[0] for case in TIE_CASES])
+def test_bad_tie_description_writes_nothing(old, new, message, tmp_path):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for name in CELL_NAMES:
+        shutil.copy(CELLS / f"{name}.toml", folder)
+    text = (folder / "yolk_conb_1.toml").read_text()
+    assert old in text
+    (folder / "yolk_conb_1.toml").write_text(text.replace(old, new, 1))
+    out, root = tmp_path / "build", tmp_path / "root"
+    with pytest.raises(CellError, match=re.escape(message)):
+        build(CELL_NAMES, commit=True, folder=folder, out=out, root=root)
+    assert not out.exists() and not root.exists()

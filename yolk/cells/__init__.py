@@ -1,9 +1,10 @@
 """Cell generators, one per family."""
 
-from yolk.cells import fill, inverter, tap
+from yolk.cells import fill, inverter, tap, tie
 
 GENERATORS = {
     "inverter": inverter.draw,
+    "tie": tie.draw,
     "tap": tap.draw,
     "fill": fill.draw,
 }
