@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from yolk import ROOT
 from yolk.cellspec import load_cell
 from yolk.characterise import decks, grid, liberty, logic, reader, run, tables
 from yolk.characterise.decks import Corner, DeckError, Edge, Point
@@ -846,3 +847,14 @@ def test_liberty_inverter_with_one_leakage_state():
     with pytest.raises(LibertyError, match="yolk_clkinv_4: 1 leakage states, where 1 inputs give 2"):
         liberty.text(TT, cells(), found)
 
+
+@pytest.mark.parametrize("corner", [TT, SS], ids=["tt", "ss"])
+def test_committed_tie_leakage(corner):
+    """The tie's one state leaves no voltage across any channel or junction of the models.
+
+    Its leakage is then only what the operating point leaves over, under the
+    supply times ngspice's default current tolerance (1 pA).
+    """
+    library = reader.parse((ROOT / "lib" / f"yolk_{corner.library}.lib").read_text())
+    [state] = library.one("cell", "yolk_conb_1").all("leakage_power")
+    assert 0 <= float(state.attributes["value"]) < corner.vdd * 1e-12 * 1e9
