@@ -50,9 +50,18 @@ over the swing, per input edge, at the lightest load and the input
 transition nearest 50 ps. Since the window runs until the cell has settled,
 the rise and fall values come out nearly equal. Leakage is a DC operating
 point in every input state, and the cell's figure is the mean of the
-states. A deck fails, and writes nothing, when ngspice reports an error,
+states. In each state every output must stand within 2 % of the supply
+of the level that its function gives, because a cell with a second
+stable state (yolk_conb_1) could otherwise report the leakage of the
+wrong one. A deck fails, and writes nothing, when ngspice reports an error,
 a figure is missing or unreadable, an output has not settled to within 2 %
 of its rail when the next edge starts, or a slew comes out at zero or less.
+
+A cell without inputs has one state, a leakage deck and no timing deck.
+Each of its outputs must be a constant ("1" or "0"), and its Liberty pins
+carry the function and no timing. The writer stops on an output whose
+arcs do not match the cell's inputs and on a leakage count other than
+one per input state.
 
 Where a cell has other inputs, each side state that lets the output follow
 the input is measured, and each table holds the slowest side state at each
@@ -163,6 +172,23 @@ standing current between the rails under 1 pA at both corners in their
 place. The tap's bench also prints the capacitance between the rails,
 0.4649 fF at tt (``signoff sim signoff/yolk.toml rails_tap_1 --corner tt``
 at d719de9), which is the one capacitor of its extraction (Cw0).
+
+yolk_conb_1 entered both Liberty files at commit 95fd5e5, written by
+``python -m yolk.characterise --commit --jobs 2`` on that tree, which
+left the other cells' entries unchanged. Its one leakage deck per corner took 5.0 s at
+tt and 4.7 s at ss (``build/characterise/seconds.txt`` of that run, two
+decks at a time). It carries pins HI and LO with functions "1"
+and "0", no arcs, and a leakage of 3.59e-8 nW at tt and 2.08e-8 nW at
+ss. In its one state no channel or junction of the models has a voltage
+across it, and the kit's models carry no gate current (igcmod = 0), so
+both figures are what the operating point leaves over, 1e-17 to 2e-17 A,
+far under ngspice's default current tolerance of 1 pA. signoff's logic
+and liberty checks pass for it at both corners. Its arcs check has no
+arc of the tie to simulate and compares no leakage either, so
+``tests/test_characterise.py`` holds the committed figure between 0 and
+the supply times 1 pA. Note that a residue that came out negative would
+stop the characteriser, which refuses a state whose supplies take power
+back.
 
 Second checks
 ~~~~~~~~~~~~~

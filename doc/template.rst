@@ -194,9 +194,9 @@ only.
 Single-cut places
 -----------------
 
-Every poly contact has two licons, every mcon and via stack at least two
-cuts, and every source or drain terminal as many licons as fit along the
-finger. The places that hold one cut are:
+Every poly contact has two licons where it fits, every mcon and via
+stack at least two cuts, and every source or drain terminal as many
+licons as fit along the finger. The places that hold one cut are:
 
 .. list-table::
    :header-rows: 1
@@ -207,6 +207,9 @@ finger. The places that hold one cut are:
    * - rail mcon of a one-site cell
      - yolk_tap_1, yolk_fill_1
      - one mcon per site, so the rail of a single site holds one. The row's rail is redundant once the cell abuts another.
+   * - poly contacts of the tie
+     - yolk_conb_1
+     - each gate has its own pad in the one licon row of the band, and a pad of two cuts beside one of one needs 1.44 um of poly with the spacing and the edge margins, more than three sites hold
    * - terminals of fingers 0.44 to 0.64 wide
      - none drawn yet
      - a second licon would widen the contacted pitch from 0.47 to 0.83
