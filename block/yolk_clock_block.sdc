@@ -9,6 +9,9 @@ set clock_outputs [get_ports {clk_0 clk_1 clk_2 clk_3}]
 set_load 0.005 $clock_outputs
 set_output_delay 0.4 -clock clk $clock_outputs
 
+# constant outputs of the tie cell
+set_load 0.005 [get_ports {tie_hi tie_lo}]
+
 # The inverter tree is the clock tree and CTS is left out, so the clock is
 # propagated from the start. STA checks no slew on an ideal clock network, and
 # with no pin checked its slew-limit query returned an unset value, which

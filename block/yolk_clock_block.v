@@ -1,17 +1,22 @@
-// yolk_clock_block: the input clock through a two-level clkinv_4 tree into four clkinv_2 leaves.
+// yolk_clock_block: the input clock through a two-level clkinv_4 tree into four clkinv_2 leaves,
+// and a conb_1 tie on two constant outputs.
 // Every instance is dont_touch (dont_touch.tcl) and reaches an output, so the flow keeps it.
 module yolk_clock_block (
     clk,
     clk_0,
     clk_1,
     clk_2,
-    clk_3
+    clk_3,
+    tie_hi,
+    tie_lo
 );
     input clk;
     output clk_0;
     output clk_1;
     output clk_2;
     output clk_3;
+    output tie_hi;
+    output tie_lo;
 
     wire clk_root;
     wire clk_west;
@@ -26,4 +31,6 @@ module yolk_clock_block (
     yolk_clkinv_2 leaf_1 (.A(clk_west), .Y(clk_1));
     yolk_clkinv_2 leaf_2 (.A(clk_east), .Y(clk_2));
     yolk_clkinv_2 leaf_3 (.A(clk_east), .Y(clk_3));
+
+    yolk_conb_1 tie (.HI(tie_hi), .LO(tie_lo));
 endmodule

@@ -12,7 +12,7 @@ The input clock drives one ``yolk_clkinv_4``, which drives two more
 output. Every output therefore carries the inverted clock, three stages
 after the input. ``yolk_tap_1`` enters through ``tapcell`` and
 ``yolk_fill_1`` through filler insertion, so every row cell drawn so far is
-used.
+used. One ``yolk_conb_1`` drives the two constant outputs.
 
 .. list-table::
    :header-rows: 1
@@ -29,6 +29,9 @@ used.
    * - clk_2, clk_3
      - output
      - inverted clock through ``branch_east``
+   * - tie_hi, tie_lo
+     - output
+     - constant 1 and 0 from the tie cell's HI and LO
 
 The netlist (``block/yolk_clock_block.v``) is structural Verilog and goes in
 as ``SYNTH_NETLIST_FILES``, so Yosys only copies it. The SDC
@@ -92,11 +95,11 @@ kit's technology LEF, RC, KLayout and fill files in place, under
 
 ``SC_LEF`` must define the site before any cell, so ``python -m yolk.block
 lef`` writes one file with ``SITE yolk12t`` from ``lef/yolk12t.lef`` first
-and then every cell LEF in ``lef/``. There is no tie cell yet
-(``yolk_conb_1`` is not drawn). The tie variables are left unset and
-``repair_tie_fanout`` is skipped, because the kit's ``conb_1`` would
-otherwise be placed. There is no antenna diode either, so both antenna
-repairs are off.
+and then every cell LEF in ``lef/``. The tie variables name
+``yolk_conb_1`` (HI and LO), but ``repair_tie_fanout`` is skipped, because
+it would replace the block's one dont_touch tie by one tie per load, and
+each tie pin drives a single output anyway. There is no antenna diode, so
+both antenna repairs are off.
 
 The core starts 10 sites and one row in from the die corner. The li1 and
 met1 tracks count from the die origin, so this keeps them on the cells' own

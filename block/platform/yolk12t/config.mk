@@ -20,8 +20,10 @@ export TAP_CELL_NAME = yolk_tap_1
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 export FILL_CELLS ?= yolk_fill_1
 
-# There is no tie cell yet (yolk_conb_1 is not drawn), so no tie variables are set and
-# repair_tie_fanout is skipped. Setting the kit's conb_1 here would place a kit cell.
+export TIEHI_CELL_AND_PORT = yolk_conb_1 HI
+export TIELO_CELL_AND_PORT = yolk_conb_1 LO
+# The block's one tie instance is dont_touch and drives one output per pin, so
+# repair_tie_fanout, which would replace it by one tie per load, is skipped.
 export SKIP_REPAIR_TIE_FANOUT = 1
 
 # floorplan
