@@ -7,9 +7,9 @@ import pytest
 
 from yolk import ROOT, cells, layers, template
 from yolk.build import build
-from yolk.cells import inverter
+from yolk.cells import stages
 from yolk.cells import tap as tap_family
-from yolk.cells.inverter import LayoutError
+from yolk.cells.stages import LayoutError
 from yolk.cellspec import CELLS, CellError, load_cell
 from yolk.rules import rule
 from yolk.views.verilog import VerilogError
@@ -185,7 +185,7 @@ def test_inverter_poly_contacts_clear_psdm(tmp_path):
 ])
 def test_inverter_pad_reaches_the_nearest_track(monkeypatch, tracks, rows):
     monkeypatch.setattr(template, "PIN_TRACKS_Y", tracks)
-    bottom, pad, track = inverter._pad_rows()
+    bottom, pad, track = stages.pad_rows()
     assert bottom == template.POLYCON_LOW
     assert pad == rows and pad[0] < track < pad[1]
     assert pad[1] - pad[0] >= rule("li_width") - 1e-9
@@ -193,10 +193,10 @@ def test_inverter_pad_reaches_the_nearest_track(monkeypatch, tracks, rows):
 
 def test_inverter_refuses_a_closed_contact_window(monkeypatch):
     monkeypatch.setattr(template, "POLYCON_HIGH", template.POLYCON_LOW)
-    inverter._pad_rows()
+    stages.pad_rows()
     monkeypatch.setattr(template, "POLYCON_HIGH", round(template.POLYCON_LOW - template.GRID, 3))
     with pytest.raises(LayoutError, match="no poly contact fits"):
-        inverter._pad_rows()
+        stages.pad_rows()
 
 
 def test_tap_refuses_a_low_well(monkeypatch):

@@ -1,9 +1,10 @@
 """Cell generators, one per family."""
 
-from yolk.cells import fill, inverter, tap
+from yolk.cells import buffer, fill, inverter, tap
 
 GENERATORS = {
     "inverter": inverter.draw,
+    "buffer": buffer.draw,
     "tap": tap.draw,
     "fill": fill.draw,
 }
