@@ -325,3 +325,62 @@ def test_balance_takes_the_worse_corner_in_both_orders():
     assert high_at_tt.margin("1") == pytest.approx(1.1 - 54.6 / 50)
     assert sorted([low_at_ss, high_at_tt], key=experiment.Balance.rank, reverse=True) == [low_at_ss, high_at_tt]
     assert sorted([high_at_tt, low_at_ss], key=experiment.Balance.rank, reverse=True) == [low_at_ss, high_at_tt]
+
+
+# the yolk_clkbuf_4 balance sweep
+
+def test_buffer_output():
+    points = experiment.parse_buffer(case("buffer_good.out"))
+    assert sorted(points) == [(0.7, 1.8, 1.9), (0.7, 1.85, 1.9)]
+    rise, fall = points[(0.7, 1.85, 1.9)]["20"]
+    assert rise / fall == pytest.approx(0.9900, abs=1e-4)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("95.764 96.7293", "95.764 9x.7293"), "not a number"),
+    (lambda text: text.replace(" 125.055 123.499", ""), "has 7 numbers, not 9"),
+    (lambda text: text.replace("point 0.700 1.850", "point 0.700 1.800"), "printed twice"),
+    (lambda text: text.replace("97.8592", "0"), "not above zero"),
+    (lambda text: text + "Error: no such vector rise_20\n", "errors"),
+])
+def test_buffer_bad_output_raises(change, message):
+    with pytest.raises(ExperimentError, match=message):
+        experiment.parse_buffer(change(case("buffer_good.out")))
+
+
+def test_buffer_deck_at_the_slow_corner():
+    deck = experiment.buffer_deck(experiment.BUFFER_DECK.read_text(), experiment.BUFFER_CORNERS[1],
+                                  [0.44, 0.7], [1.85], [1.9])
+    assert "sky130.lib.spice ss\n" in deck
+    assert "wp2=1.9 vdd=1.6\n" in deck
+    assert "option temp = 100\n" in deck
+    assert "foreach n1 0.440 0.700\n" in deck and "foreach p1 1.850\n" in deck and "foreach p2 1.900\n" in deck
+
+
+def test_buffer_deck_refuses_a_narrow_finger():
+    with pytest.raises(ExperimentError, match="under 0.44"):
+        experiment.buffer_deck(experiment.BUFFER_DECK.read_text(), experiment.BUFFER_CORNERS[0], [0.43], [1.0], [1.9])
+
+
+def buffer(tt, ss):
+    return experiment.Buffer(0.7, 1.85, 1.9, {"tt": {load: tt for load in experiment.BUFFER_LOADS},
+                                               "ss": {load: ss for load in experiment.BUFFER_LOADS}})
+
+
+@pytest.mark.parametrize("tt, ss, fails", [
+    ((54.95, 50.0), (60.0, 60.0), False),
+    ((55.05, 50.0), (60.0, 60.0), True),
+    ((50.0, 50.0), (54.06, 60.0), False),
+    ((50.0, 50.0), (53.94, 60.0), True),
+])
+def test_buffer_balance_just_past_each_limit(tt, ss, fails):
+    assert (buffer(tt, ss).margin() < 0) == fails
+
+
+def test_buffer_takes_the_worse_corner_in_both_orders():
+    low_at_ss = buffer((53.0, 50.0), (55.2, 60.0))
+    high_at_tt = buffer((54.6, 50.0), (57.0, 60.0))
+    assert low_at_ss.margin() == pytest.approx(55.2 / 60 - 0.9)
+    assert high_at_tt.margin() == pytest.approx(1.1 - 54.6 / 50)
+    assert sorted([low_at_ss, high_at_tt], key=experiment.Buffer.rank, reverse=True) == [low_at_ss, high_at_tt]
+    assert sorted([high_at_tt, low_at_ss], key=experiment.Buffer.rank, reverse=True) == [low_at_ss, high_at_tt]

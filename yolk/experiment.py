@@ -1,4 +1,4 @@
-"""Inverter experiment and the sizing sweeps of yolk_clkinv_4 and yolk_clkinv_2, run with ngspice at schematic level."""
+"""Inverter experiment and the sizing sweeps of yolk_clkinv_4, yolk_clkinv_2 and yolk_clkbuf_4, run with ngspice at schematic level."""
 
 import argparse
 import math
@@ -17,6 +17,7 @@ from yolk.template import NFINGER_MAX, PFINGER_MAX
 EXPERIMENT_DECK = ROOT / "benches" / "inverter_experiment.sp"
 SIZING_DECK = ROOT / "benches" / "clkinv_4_sizing.sp"
 BALANCE_DECK = ROOT / "benches" / "clkinv_2_sizing.sp"
+BUFFER_DECK = ROOT / "benches" / "clkbuf_4_sizing.sp"
 RUNS = ROOT / "build" / "experiment"
 
 
@@ -416,9 +417,107 @@ def balance_table(candidates):
     return rst_table(header, rows)
 
 
+# yolk_clkbuf_4 balance sweep: the first stage and the second stage's pfet
+
+BUFFER_LOADS = ("10", "20", "40")
+BUFFER_STATED = "20"
+BUFFER_CORNERS = BALANCE_CORNERS
+
+
+def buffer_deck(text, corner, wn1_list, wp1_list, wp2_list):
+    for width in (*wn1_list, *wp1_list, *wp2_list):
+        finger(width)
+    words = lambda values: " ".join(f"{value:.3f}" for value in values)
+    text = substitute(text, r"^(\.lib \S+sky130\.lib\.spice) \w+$", rf"\1 {corner.section}", "the model section")
+    text = substitute(text, r"^(\.param wn1=.*) vdd=\S+$", rf"\1 vdd={corner.vdd:g}", "the supply")
+    text = substitute(text, r"^(\s*option temp =) .*$", rf"\1 {corner.temps[0]}", "the temperature")
+    text = substitute(text, r"^(\s*foreach n1) .*$", rf"\1 {words(wn1_list)}", "the stage 1 NMOS widths")
+    text = substitute(text, r"^(\s*foreach p1) .*$", rf"\1 {words(wp1_list)}", "the stage 1 PMOS widths")
+    return substitute(text, r"^(\s*foreach p2) .*$", rf"\1 {words(wp2_list)}", "the stage 2 PMOS widths")
+
+
+def parse_buffer(text):
+    """{(wn1, wp1, wp2): {load: (rise ps, fall ps)}} from the point lines of one run."""
+    if errors := log_errors(text):
+        raise ExperimentError(f"ngspice reported {len(errors)} errors, first: {errors[0]}")
+    points = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "point":
+            continue
+        if len(words) != 4 + 2 * len(BUFFER_LOADS):
+            raise ExperimentError(f"the point line {line.strip()!r} has {len(words) - 1} numbers, "
+                                  f"not {3 + 2 * len(BUFFER_LOADS)}")
+        values = [read_number("point", word) for word in words[1:]]
+        key = tuple(round(value, 3) for value in values[:3])
+        if key in points:
+            raise ExperimentError(f"sweep point {key} printed twice")
+        delays = values[3:]
+        if min(delays) <= 0:
+            raise ExperimentError(f"sweep point {key} has a delay not above zero")
+        points[key] = {load: (delays[2 * k], delays[2 * k + 1]) for k, load in enumerate(BUFFER_LOADS)}
+    return points
+
+
+@dataclass
+class Buffer:
+    wn1: float
+    wp1: float
+    wp2: float
+    delays: dict  # corner name -> {load: (rise ps, fall ps)}
+
+    def ratio(self, corner, load=BUFFER_STATED):
+        rise, fall = self.delays[corner][load]
+        return rise / fall
+
+    def margin(self, loads=(BUFFER_STATED,)):
+        """Worst margin of rise / fall to 0.9 and to 1.1 at tt and ss over the loads given."""
+        ratios = [self.ratio(corner.name, load) for corner in BUFFER_CORNERS for load in loads]
+        return worst([ratio - BALANCE[0] for ratio in ratios] + [BALANCE[1] - ratio for ratio in ratios])
+
+    def rank(self):
+        return (self.margin(), self.margin(BUFFER_LOADS))
+
+
+def buffer_sweep(folder, wn1_list, wp1_list, wp2_list, processes):
+    check_template(wn1_list, wp1_list)
+    check_template([], wp2_list)
+    wanted = {(wn1, wp1, wp2) for wn1 in wn1_list for wp1 in wp1_list for wp2 in wp2_list}
+
+    def run(corner):
+        deck = buffer_deck(BUFFER_DECK.read_text(), corner, wn1_list, wp1_list, wp2_list)
+        points = parse_buffer(run_deck(deck, folder, f"clkbuf_4_{corner.name}"))
+        if missing := sorted(wanted - set(points)):
+            raise ExperimentError(f"the {corner.name} sweep lacks {len(missing)} points, first {missing[0]}")
+        return corner.name, points
+
+    with ThreadPoolExecutor(max_workers=max(1, min(processes, len(BUFFER_CORNERS)))) as pool:
+        found = dict(pool.map(run, BUFFER_CORNERS))
+    return [Buffer(*key, {name: points[key] for name, points in found.items()}) for key in sorted(wanted)]
+
+
+def buffer_table(candidates):
+    header = ("Wn1 / Wp1", "Wp2", "A gate (um2)", "tt rise / fall", "ratio tt / ss", "margin", "10 and 40 fF")
+    rows = []
+    for candidate in candidates:
+        rise, fall = candidate.delays["tt"][BUFFER_STATED]
+        stretch = [candidate.ratio(corner.name, load) for corner in BUFFER_CORNERS
+                   for load in BUFFER_LOADS if load != BUFFER_STATED]
+        rows.append((
+            f"{candidate.wn1:.2f} / {candidate.wp1:.2f}",
+            f"{candidate.wp2:.2f}",
+            f"{0.15 * (candidate.wn1 + candidate.wp1):.3f}",
+            f"{rise:.1f} / {fall:.1f}",
+            f"{candidate.ratio('tt'):.3f} / {candidate.ratio('ss'):.3f}",
+            f"{candidate.margin():+.3f}",
+            f"{min(stretch):.3f} to {max(stretch):.3f}",
+        ))
+    return rst_table(header, rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yolk.experiment", description=__doc__)
-    parser.add_argument("--out", type=Path, help="run folder (build/experiment/inverter, clkinv_4 or clkinv_2)")
+    parser.add_argument("--out", type=Path, help="run folder (build/experiment/inverter, clkinv_4, clkinv_2 or clkbuf_4)")
     commands = parser.add_subparsers(dest="command")
     sizing = commands.add_parser("sizing", help="sweep the finger widths of yolk_clkinv_4")
     sizing.add_argument("--fingers", type=int, default=2)
@@ -432,9 +531,21 @@ def main(argv=None):
     balance.add_argument("--wp", type=float, nargs=3, required=True, metavar=("FROM", "TO", "STEP"))
     balance.add_argument("--best", type=int, default=8, help="candidates in the table")
     balance.add_argument("--processes", type=int, default=2)
+    buffer = commands.add_parser("buffer", help="sweep the stage widths of yolk_clkbuf_4 for balance")
+    buffer.add_argument("--wn1", type=float, nargs="+", required=True, help="stage 1 NMOS widths")
+    buffer.add_argument("--wp1", type=float, nargs="+", required=True, help="stage 1 PMOS widths")
+    buffer.add_argument("--wp2", type=float, nargs="+", default=[1.9], help="stage 2 PMOS widths per finger")
+    buffer.add_argument("--best", type=int, default=8, help="candidates in the table")
+    buffer.add_argument("--processes", type=int, default=2)
     arguments = parser.parse_args(argv)
     try:
-        if arguments.command == "balance":
+        if arguments.command == "buffer":
+            folder = arguments.out or RUNS / "clkbuf_4"
+            candidates = buffer_sweep(folder, arguments.wn1, arguments.wp1, arguments.wp2, arguments.processes)
+            table = buffer_table(sorted(candidates, key=Buffer.rank, reverse=True)[:arguments.best])
+            (folder / "buffer.txt").write_text(
+                f"generated by python -m yolk.experiment {' '.join(argv or sys.argv[1:])}\n\n" + table)
+        elif arguments.command == "balance":
             folder = arguments.out or RUNS / "clkinv_2"
             wn_list, wp_list = grid(*arguments.wn), grid(*arguments.wp)
             candidates = balance_sweep(folder, arguments.fingers, wn_list, wp_list, arguments.processes)
