@@ -10,12 +10,16 @@ from yolk.build import build
 from yolk.cells import stages
 from yolk.cells import tap as tap_family
 from yolk.cells.stages import LayoutError
-from yolk.cellspec import CELLS, CellError, load_cell
+from yolk.cellspec import CELLS, CellError, Device, load_cell
+from yolk.families import FAMILIES, NFET, PFET
+from yolk.views import lef
 from yolk.rules import rule
 from yolk.views.verilog import VerilogError
 
-CELL_NAMES = ["yolk_clkinv_2", "yolk_clkinv_4", "yolk_tap_1", "yolk_fill_1"]
+CELL_NAMES = ["yolk_clkinv_2", "yolk_clkinv_4", "yolk_clkbuf_4", "yolk_tap_1", "yolk_fill_1"]
 INVERTERS = ["yolk_clkinv_2", "yolk_clkinv_4"]
+# drawn by yolk.cells.stages
+STAGED = INVERTERS + ["yolk_clkbuf_4"]
 LIBERTY = ROOT / "lib" / "yolk_tt_025C_1v80.lib"
 
 
@@ -85,12 +89,16 @@ def test_rails(name, tmp_path):
     assert rail_cuts.count() == sites
 
 
-@pytest.mark.parametrize("name", INVERTERS)
-def test_inverter_redundant_contacts(name, tmp_path):
+def stage_count(name):
+    return max(1, len(FAMILIES[load_cell(name).family].stages))
+
+
+@pytest.mark.parametrize("name", STAGED)
+def test_stage_redundant_contacts(name, tmp_path):
     layout, top = drawn(name, tmp_path)
     licons = region(layout, top, layers.LICON)
     poly_cuts = licons & region(layout, top, layers.POLY)
-    assert poly_cuts.count() == 2
+    assert poly_cuts.count() == 2 * stage_count(name)
     npc = region(layout, top, layers.NPC)
     assert (poly_cuts - npc).is_empty()
 
@@ -103,12 +111,12 @@ def test_inverter_redundant_contacts(name, tmp_path):
             assert inside.count() >= 2
 
 
-@pytest.mark.parametrize("name", INVERTERS)
-def test_inverter_pins_on_tracks(name, tmp_path):
+@pytest.mark.parametrize("name", STAGED)
+def test_stage_pins_on_tracks(name, tmp_path):
     layout, top = drawn(name, tmp_path)
     li = region(layout, top, layers.LI)
     labels = texts(layout, top, layers.LI_LABEL)
-    assert set(labels) == {"A", "Y"}
+    assert set(labels) == set(FAMILIES[load_cell(name).family].signals)
     width = template.width(load_cell(name).sites)
     crossings = [(template.track_x(i), y) for i in range(round(width / 0.46)) for y in template.PIN_TRACKS_Y]
     for name, where in labels.items():
@@ -163,19 +171,20 @@ def test_tap_implants_beside_a_cell(left, right, flip_left, flip_right, tmp_path
     assert (nsdm & psdm).is_empty()
 
 
-def test_inverter_poly_contacts_clear_psdm(tmp_path):
-    layout, top = drawn("yolk_clkinv_4", tmp_path)
+@pytest.mark.parametrize("name", ["yolk_clkinv_4", "yolk_clkbuf_4"])
+def test_stage_poly_contacts_clear_psdm(name, tmp_path):
+    layout, top = drawn(name, tmp_path)
     limit = round(rule("polycon_psdm_space") * 1000)
     poly_cuts = region(layout, top, layers.LICON).interacting(region(layout, top, layers.POLY))
     psdm = region(layout, top, layers.PSDM)
-    assert poly_cuts.count() == 2
+    assert poly_cuts.count() == 2 * stage_count(name)
     assert (poly_cuts & psdm).is_empty()
     assert poly_cuts.separation_check(psdm, limit).is_empty()
     pdiff = region(layout, top, layers.DIFF) & region(layout, top, layers.NWELL)
     margin = round(rule("psdm_pdiff_enclosure") * 1000)
     assert (pdiff.sized(margin) - psdm).is_empty()
     # a neighbour's psdm comes no nearer than the cell's sides
-    width = round(template.width(load_cell("yolk_clkinv_4").sites) * 1000)
+    width = round(template.width(load_cell(name).sites) * 1000)
     for cut in poly_cuts.each():
         assert cut.bbox().left >= limit and cut.bbox().right <= width - limit
 
@@ -283,8 +292,8 @@ def test_inverter_single_finger(tmp_path):
     assert (region(layout, top, layers.LICON) & region(layout, top, layers.POLY)).count() == 2
 
 
-@pytest.mark.parametrize("name", INVERTERS)
-def test_inverter_input_has_a_via_site(name, tmp_path):
+@pytest.mark.parametrize("name", STAGED)
+def test_stage_input_has_a_via_site(name, tmp_path):
     """A router's mcon on a track of A, with its met1, keeps the met1 spacing to Y's joint."""
     layout, top = drawn(name, tmp_path)
     where = texts(layout, top, layers.LI_LABEL)["A"]
@@ -305,3 +314,137 @@ def test_inverter_input_has_a_via_site(name, tmp_path):
         if (landing.sized(space - 1) & met1).is_empty():
             sites.append(x)
     assert sites
+
+
+# the stage drawing: spacings, landings and the buffer's own errors
+
+@pytest.mark.parametrize("name", STAGED)
+def test_stage_spacings(name, tmp_path):
+    layout, top = drawn(name, tmp_path)
+    um = lambda value: round(value * 1000)
+    for layer, space in ((layers.DIFF, "diff_space"), (layers.POLY, "poly_space"), (layers.NPC, "npc_space"),
+                         (layers.LI, "li_space"), (layers.MET1, "met1_space")):
+        assert region(layout, top, layer).space_check(um(rule(space))).is_empty(), space
+
+
+def test_buffer_landing(tmp_path):
+    """Stage 1's met1 lands on stage 2's pad with two mcons, and X's met1 keeps its spacing."""
+    layout, top = drawn("yolk_clkbuf_4", tmp_path)
+    rails = db.Region()
+    for y in (0, round(template.HEIGHT * 1000)):
+        rails.insert(db.Box(-10**5, y - 240, 10**5, y + 240))
+    met1 = region(layout, top, layers.MET1) - rails
+    assert met1.count() == 2
+    x_label = texts(layout, top, layers.LI_LABEL)["X"]
+    output = met1.interacting(region(layout, top, layers.LI).interacting(
+        db.Region(db.Box(x_label.x - 1, x_label.y - 1, x_label.x + 1, x_label.y + 1))))
+    inner = met1 - output
+    assert output.count() == 1 and inner.count() == 1
+    assert inner.separation_check(output, round(rule("met1_space") * 1000)).is_empty()
+
+    # two mcons in the pad rows, on the li of stage 2's pad
+    rows = stages.pad_rows()[1]
+    band = db.Region(db.Box(0, round(rows[0] * 1000), 10**5, round(rows[1] * 1000)))
+    landing = region(layout, top, layers.MCON) & band
+    assert landing.count() == 2
+    pad = region(layout, top, layers.LI).interacting(landing)
+    assert pad.count() == 1
+    assert (pad & region(layout, top, layers.LICON) & region(layout, top, layers.POLY)).count() == 2
+
+
+def test_clkbuf_4_antenna_by_hand(tmp_path):
+    """A drives one finger of 0.70 and one of 1.85, so (0.70 + 1.85) x 0.15 = 0.3825 um2 of gate.
+
+    X holds the shared drains of stage 2, 0.32 x (0.80 + 1.90) = 0.864 um2, as in yolk_clkinv_4.
+    S1 is no pin and carries no figure.
+    """
+    spec = load_cell("yolk_clkbuf_4")
+    sizes = [(device.w, device.fingers) for device in spec.devices.values()]
+    assert sizes == [(0.70, 1), (1.85, 1), (0.80, 2), (1.90, 2)]
+    text = lef.text(spec, cells.draw(spec, tmp_path / "yolk_clkbuf_4.gds"))
+    pins = {pin: re.findall(r"ANTENNA\w+ [0-9.]+", body) for pin, body in
+            re.findall(r"  PIN (\w+)\n(.*?)  END \1", text, re.DOTALL)}
+    assert pins["A"] == ["ANTENNAGATEAREA 0.382500"]
+    assert pins["X"] == ["ANTENNADIFFAREA 0.864000"]
+    assert set(pins) == {"A", "X", "VPWR", "VGND", "VPB", "VNB"}
+
+
+def test_chain_of_four_with_a_long_inner_pair(tmp_path):
+    """Four stages with L 0.15, 0.7, 0.7, 0.15: every pad, landing and spacing, and the gate pitch."""
+    cell = load_cell("yolk_clkbuf_4")
+    short = {"nfet": Device(NFET, 0.44, 0.15, 1), "pfet": Device(PFET, 1.0, 0.15, 1)}
+    long = {"nfet": Device(NFET, 0.44, 0.7, 1), "pfet": Device(PFET, 1.0, 0.7, 1)}
+    chain = [stages.Stage(f"stage{k + 1}", sizes["nfet"], sizes["pfet"])
+             for k, sizes in enumerate((short, long, long, short))]
+    wide = dataclasses.replace(cell, name="chain", sites=14)
+    path = stages.draw(wide, chain, "A", "X", tmp_path / "chain.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    um = lambda value: round(value * 1000)
+    gates = region(layout, top, layers.POLY) & region(layout, top, layers.DIFF)
+    assert sorted(round(box.bbox().width()) for box in gates.each()) == [150] * 4 + [700] * 4
+    assert (region(layout, top, layers.LICON) & region(layout, top, layers.POLY)).count() == 8
+    rows = stages.pad_rows()[1]
+    band = db.Region(db.Box(0, um(rows[0]), 10**5, um(rows[1])))
+    assert (region(layout, top, layers.MCON) & band).count() == 6
+    for layer, space in ((layers.DIFF, "diff_space"), (layers.POLY, "poly_space"), (layers.NPC, "npc_space"),
+                         (layers.LI, "li_space"), (layers.MET1, "met1_space")):
+        assert region(layout, top, layer).space_check(um(rule(space))).is_empty(), space
+
+
+def restaged(cell, **changes):
+    """The cell with some devices changed, given as role = {field: value}."""
+    devices = dict(cell.devices)
+    for role, fields in changes.items():
+        devices[role.replace("_", ".")] = dataclasses.replace(devices[role.replace("_", ".")], **fields)
+    return dataclasses.replace(cell, devices=devices)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"stage1_pfet": {"l": 0.18}}, "stage1 shares its poly, so its nfet and pfet need equal fingers and l"),
+    ({"stage2_nfet": {"l": 0.18}}, "stage2 shares its poly"),
+    ({"stage2_nfet": {"fingers": 3}, "stage2_pfet": {"fingers": 3}}, "stage2 is drawn with 1 or 2 fingers, not 3"),
+    ({"stage1_nfet": {"w": template.NFINGER_MAX + 0.005}}, "stage1 needs fingers of at most"),
+    ({"stage2_pfet": {"w": template.PFINGER_MAX + 0.005}}, "stage2 needs fingers of at most"),
+])
+def test_buffer_refuses_what_it_cannot_draw(changes, message, tmp_path):
+    bad = restaged(load_cell("yolk_clkbuf_4"), **changes)
+    with pytest.raises(LayoutError, match=f"^yolk_clkbuf_4: {message}"):
+        cells.draw(bad, tmp_path / "bad.gds")
+    assert not (tmp_path / "bad.gds").exists()
+
+
+def test_buffer_widest_fingers_still_draw(tmp_path):
+    cell = restaged(load_cell("yolk_clkbuf_4"), stage1_nfet={"w": template.NFINGER_MAX},
+                    stage2_pfet={"w": template.PFINGER_MAX})
+    drawn("yolk_clkbuf_4", tmp_path, cell)
+
+
+def test_buffer_refuses_too_few_sites(tmp_path):
+    cell = load_cell("yolk_clkbuf_4")
+    drawn("yolk_clkbuf_4", tmp_path, cell)
+    small = dataclasses.replace(cell, sites=cell.sites - 1)
+    with pytest.raises(LayoutError, match=r"^yolk_clkbuf_4: stage2 finds no place within 5 sites"):
+        cells.draw(small, tmp_path / "small.gds")
+    assert not (tmp_path / "small.gds").exists()
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text[:text.index("[stage2.nfet]")], r"yolk_clkbuf_4.toml: stage2 is missing"),
+    (lambda text: text[:text.index("[stage2.pfet]")], r"yolk_clkbuf_4.toml: stage2.pfet is missing"),
+    (lambda text: re.sub(r"\[stage1\.nfet\]\nw = [0-9.]+", "[stage1.nfet]\nw = 0.43", text),
+     r"yolk_clkbuf_4.toml: stage1.nfet.w = 0.43 is under the smallest finger"),
+    (lambda text: text.replace('family = "buffer"', 'family = "bufer"'),
+     r"yolk_clkbuf_4.toml: family = 'bufer' is not one of"),
+])
+def test_bad_buffer_description_writes_nothing(edit, message, tmp_path):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for name in CELL_NAMES:
+        shutil.copy(CELLS / f"{name}.toml", folder)
+    (folder / "yolk_clkbuf_4.toml").write_text(edit((folder / "yolk_clkbuf_4.toml").read_text()))
+    out, root = tmp_path / "build", tmp_path / "root"
+    with pytest.raises(CellError, match=message):
+        build(CELL_NAMES, commit=True, folder=folder, out=out, root=root)
+    assert not out.exists() and not root.exists()

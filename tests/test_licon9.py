@@ -9,7 +9,7 @@ from yolk.rules import rule
 
 LIMIT = rule("polycon_psdm_space")
 CUT = 170
-CELL_NAMES = ["yolk_clkinv_4", "yolk_tap_1", "yolk_fill_1"]
+CELL_NAMES = ["yolk_clkinv_4", "yolk_clkbuf_4", "yolk_tap_1", "yolk_fill_1"]
 
 
 def nm(value):
@@ -179,3 +179,4 @@ def test_built_cells_pass(tmp_path):
     lines, found = check_folder(out / "gds")
     assert not found
     assert "yolk_clkinv_4: 2 poly licons, least gap to psdm 0.1350 um" in lines
+    assert "yolk_clkbuf_4: 4 poly licons, least gap to psdm 0.1350 um" in lines
