@@ -407,6 +407,7 @@ def restaged(cell, **changes):
     ({"stage2_nfet": {"fingers": 3}, "stage2_pfet": {"fingers": 3}}, "stage2 is drawn with 1 or 2 fingers, not 3"),
     ({"stage1_nfet": {"w": template.NFINGER_MAX + 0.005}}, "stage1 needs fingers of at most"),
     ({"stage2_pfet": {"w": template.PFINGER_MAX + 0.005}}, "stage2 needs fingers of at most"),
+    ({"stage1_nfet": {"w": 0.65}}, "stage1's nfet_01v8 w = 0.65: no licon count keeps its li clear"),
 ])
 def test_buffer_refuses_what_it_cannot_draw(changes, message, tmp_path):
     bad = restaged(load_cell("yolk_clkbuf_4"), **changes)
@@ -415,10 +416,13 @@ def test_buffer_refuses_what_it_cannot_draw(changes, message, tmp_path):
     assert not (tmp_path / "bad.gds").exists()
 
 
-def test_buffer_widest_fingers_still_draw(tmp_path):
-    cell = restaged(load_cell("yolk_clkbuf_4"), stage1_nfet={"w": template.NFINGER_MAX},
-                    stage2_pfet={"w": template.PFINGER_MAX})
-    drawn("yolk_clkbuf_4", tmp_path, cell)
+@pytest.mark.parametrize("changes", [
+    {"stage1_nfet": {"w": template.NFINGER_MAX}, "stage2_pfet": {"w": template.PFINGER_MAX}},
+    {"stage1_nfet": {"w": 0.64}},
+    {"stage1_nfet": {"w": 0.69}},
+])
+def test_buffer_fingers_just_inside_draw(changes, tmp_path):
+    drawn("yolk_clkbuf_4", tmp_path, restaged(load_cell("yolk_clkbuf_4"), **changes))
 
 
 def test_buffer_refuses_too_few_sites(tmp_path):

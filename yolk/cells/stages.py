@@ -185,7 +185,7 @@ def _check(cell, stage):
                           f"{template.PFINGER_MAX} um (pfet) to fit the template, not {nfet.w} and {pfet.w}")
 
 
-def _fits(placed, before, last, pad, width):
+def _fits(placed, before, last, pad):
     """Whether a stage at its origin keeps its spacings to the stage before it and to the left edge."""
     if before is None:
         diff_low, npc_low, poly_low, li_low = (template.EDGE_DIFF, rule("npc_space") / 2,
@@ -220,10 +220,13 @@ def _place(cell, stages, pad, width):
     placed = []
     for index, stage in enumerate(stages):
         n_bottom = snap(template.NDIFF_TOP - stage.nfet.w)
-        n = contacts("nfet_01v8", stage.nfet.w, stage.nfet.l, stage.nfet.fingers, n_bottom,
-                     low=half_li + li_gap, high=pad.rows[0] - li_gap)
-        p = contacts("pfet_01v8", stage.pfet.w, stage.pfet.l, stage.pfet.fingers, template.PDIFF_BOTTOM,
-                     low=pad.rows[1] + li_gap, high=HEIGHT - half_li - li_gap)
+        try:
+            n = contacts("nfet_01v8", stage.nfet.w, stage.nfet.l, stage.nfet.fingers, n_bottom,
+                         low=half_li + li_gap, high=pad.rows[0] - li_gap)
+            p = contacts("pfet_01v8", stage.pfet.w, stage.pfet.l, stage.pfet.fingers, template.PDIFF_BOTTOM,
+                         low=pad.rows[1] + li_gap, high=HEIGHT - half_li - li_gap)
+        except LayoutError as error:
+            raise LayoutError(f"{cell.name}: {stage.name}'s {error}") from None
         current = _Placed(stage, n, p, n_bottom)
         before = placed[-1] if placed else None
         last = index == len(stages) - 1
@@ -233,7 +236,7 @@ def _place(cell, stages, pad, width):
         if last and before is None:
             low = max(low, rule("npc_space") / 2 + pad.npc_half - (n.gates[0].left + n.gates[-1].right) / 2)
         current.origin = snap(low)
-        while not _fits(current, before, last, pad, width):
+        while not _fits(current, before, last, pad):
             current.origin = snap(current.origin + template.GRID)
             if current.origin + n.length > width:
                 raise LayoutError(f"{cell.name}: {stage.name} finds no place within {cell.sites} sites "
@@ -298,15 +301,20 @@ def draw(cell, stages, input_port, output_port, out):
         # output: drain columns joined in met1 over the pad
         n_drain = n.li[1].moved(origin, stage.n_bottom)
         p_drain = p.li[1].moved(origin, p_bottom)
+        # A short NMOS drain column, one licon on a finger under 0.65, would put the joint's
+        # met1 within met1 spacing of VGND, so the joint rises above the column's top.
         stack = rule("mcon_size") + rule("mcon_space") / 2
+        joint = ViaStackGeometry("li", "met1", 2, 1)
+        clear = snap_up(template.RAIL_HALF + rule("met1_space") - joint.metals["met1"].bottom)
+        n_joint = max(snap(n_drain.top - stack), clear)
+        if n_joint + joint.metals["li"].top > pad.rows[0] - li_gap + EPSILON:
+            raise LayoutError(f"{cell.name}: {stage.stage.name}'s output joint fits neither under its pad "
+                              f"nor {rule('met1_space')} um clear of VGND")
         ends = []
-        for y in (snap(n_drain.top - stack), snap(p_drain.bottom + stack)):
-            joint = frame.place("ViaStack", {"bottom": "li", "top": "met1", "rows": 2, "columns": 1}, stage.drain, y)
+        for y in (n_joint, snap(p_drain.bottom + stack)):
+            frame.place("ViaStack", {"bottom": "li", "top": "met1", "rows": 2, "columns": 1}, stage.drain, y)
             ends.append(joint.metals["met1"].moved(stage.drain, y))
         bar = ends[0].union(ends[1])
-        if bar.bottom < template.RAIL_HALF + rule("met1_space") - EPSILON:
-            raise LayoutError(f"{cell.name}: the met1 of {stage.stage.name}'s output comes within "
-                              f"{rule('met1_space')} um of VGND")
         frame.box(layers.MET1, bar)
         metal.append(bar)
 
