@@ -118,7 +118,9 @@ Fingers run straight from the NMOS endcap to the PMOS endcap at the
 contacted gate pitch of 0.47 (0.15 gate, two 0.075 spacings and a 0.17
 licon). In the band, one poly pad over the fingers carries the two poly
 licons of the input, side by side at 0.36 pitch, with npc 0.12 around
-them.
+them. A cell of several stages (yolk_clkbuf_4) has one such pad per
+stage, all in the same row, and each stage's input reaches its pad
+through two mcons in that row (doc/cells.rst).
 
 The 0.66 band holds the 0.655 that a poly contact needs, so the
 contacts have a window of one 0.005 grid step:
