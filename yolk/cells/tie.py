@@ -14,7 +14,8 @@ import math
 
 from yolk import layers, template
 from yolk.cells.frame import Frame
-from yolk.cells.inverter import LayoutError, _contacts, _pad_rows
+from yolk.cells import stages
+from yolk.cells.stages import LayoutError
 from yolk.pcells import FetGeometry
 from yolk.pcells.shapes import Box
 from yolk.rules import rule
@@ -72,13 +73,13 @@ def draw(cell, out):
     end = rule("li_licon_enclosure_end")
     poly_end = rule("poly_licon_enclosure_end")
     poly_width = rule("poly_width")
-    pc_bottom, pad_rows, _ = _pad_rows()
+    pc_bottom, pad_rows, _ = stages.pad_rows()
     pc_top = snap(pc_bottom + cut)
     hi_cut, lo_cut, p_pad, n_limit, hi_track, lo_track = plan(frame.width)
 
     # NMOS as high as its li allows under HI's pad, PMOS above the pfet's poly jog
     n_bottom = _nmos_bottom(nfet.w, nfet.l, snap(pad_rows[0] - li_gap))
-    n = _contacts("nfet_01v8", nfet.w, nfet.l, 1, n_bottom, low=half_li + li_gap, high=pad_rows[0] - li_gap)
+    n = stages.contacts("nfet_01v8", nfet.w, nfet.l, 1, n_bottom, low=half_li + li_gap, high=pad_rows[0] - li_gap)
     pad_top = snap(pc_top + poly_end)
     jog = (snap(pad_top + rule("poly_space")), snap(pad_top + rule("poly_space") + poly_width))
     p_bottom = snap(jog[1] + max(rule("poly_endcap"), rule("poly_diff_space")))
@@ -86,7 +87,7 @@ def draw(cell, out):
         raise LayoutError(f"{cell.name}: the pfet starts at y = {p_bottom} over the poly jog, so its finger "
                           f"can be {round(template.PDIFF_TOP - p_bottom, 3)} um at most, not {pfet.w}")
     lo_top = max(snap(pc_top + end), snap(template.PIN_TRACKS_Y[3] + rule("mcon_size") / 2))
-    p = _contacts("pfet_01v8", pfet.w, pfet.l, 1, p_bottom, low=lo_top + li_gap, high=HEIGHT - half_li - li_gap)
+    p = stages.contacts("pfet_01v8", pfet.w, pfet.l, 1, p_bottom, low=lo_top + li_gap, high=HEIGHT - half_li - li_gap)
 
     # both devices at the left edge, so the nfet gate sits under HI's contact
     origin = template.EDGE_DIFF
