@@ -225,12 +225,18 @@ def test_read_refuses_a_figure_out_of_sign(old, new, message):
 
 
 def tie_bench(transistors):
-    return compare.Bench("testkit__tie_1", TT, transistors, {}, ["leak0"])
+    return compare.Bench("testkit__tie_1", TT, transistors, {}, ["leak0"], [("out0_hi", 1.8), ("out0_lo", 0.0)])
 
 
 def test_read_a_tie_of_resistors():
     measured = tie_bench(0).read({"leakage": case("leakage_tie.out")})
     assert measured == Measured(None, None, None, None, None, 0.0)
+
+
+def test_read_refuses_an_output_off_its_level():
+    leakage = replaced(case("leakage_tie.out"), "out0_hi = 1.800000e+00", "out0_hi = 1.700000e+00")
+    with pytest.raises(CompareError, match="out0_hi: the output stands at 1.7 V, where its function puts it at 1.8 V"):
+        tie_bench(0).read({"leakage": leakage})
 
 
 def test_read_refuses_zero_leakage_from_transistors():
