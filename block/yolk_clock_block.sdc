@@ -12,7 +12,7 @@ set_output_delay 0.4 -clock clk $clock_outputs
 # constant outputs of the tie cell
 set_load 0.005 [get_ports {tie_hi tie_lo}]
 
-# The inverter tree is the clock tree and CTS is left out, so the clock is
+# The buffer and inverter tree is the clock tree and CTS is left out, so the clock is
 # propagated from the start. STA checks no slew on an ideal clock network, and
 # with no pin checked its slew-limit query returned an unset value, which
 # failed ORFS's stage report in some runs.

@@ -7,10 +7,11 @@ OpenROAD-flow-scripts (ORFS) on the ``yolk12t`` site. It exists to show that
 the cells, their LEF and the site work in a real flow, and signoff's routed
 check runs DRC and LVS on its GDS.
 
-The input clock drives one ``yolk_clkinv_4``, which drives two more
+The input clock enters through one ``yolk_clkbuf_4`` (``input_buffer``),
+which drives one ``yolk_clkinv_4``. That drives two more
 ``yolk_clkinv_4``, and each of those drives two ``yolk_clkinv_2``, one per
-output. Every output therefore carries the inverted clock, three stages
-after the input. ``yolk_tap_1`` enters through ``tapcell`` and
+output. Every output therefore carries the inverted clock, three inverting
+stages after the buffer. ``yolk_tap_1`` enters through ``tapcell`` and
 ``yolk_fill_1`` through filler insertion, so every row cell drawn so far is
 used. One ``yolk_conb_1`` drives the two constant outputs.
 
@@ -37,7 +38,7 @@ The netlist (``block/yolk_clock_block.v``) is structural Verilog and goes in
 as ``SYNTH_NETLIST_FILES``, so Yosys only copies it. The SDC
 (``block/yolk_clock_block.sdc``) sets the 2 ns clock, a 50 ps input
 transition, 5 fF on each output and an output delay of 0.4 ns. It also
-propagates the clock from the start, because the inverter tree is the clock
+propagates the clock from the start, because the buffer and inverter tree is the clock
 tree and CTS is left out. With an ideal clock, STA checked no pin's slew at
 all, its slew-limit query returned an unset value, and ORFS's stage report
 failed in some runs (2 of 6 runs of ``make block`` on 2 cores, with a
@@ -117,9 +118,12 @@ The supplies come first because ``global_connect`` skips an instance once it
 is ``dont_touch``. VDD and VSS stay free, because ``pdngen`` must add pins to
 them.
 
-The library holds no buffer until ``yolk_clkbuf_4`` is drawn, and several
-ORFS steps stop without one (RSZ-0022, RSZ-0110). These settings hold until
-then:
+The library's only buffer is ``yolk_clkbuf_4``, and OpenROAD's resizer
+leaves every cell whose name matches CLKBUF out of its buffer list, so
+several ORFS steps stop as if there were none (RSZ-0022). A copy of the tt
+Liberty and the merged LEF with the cell renamed ``yolk_buf_4`` gave one
+buffer in ``report_buffers``, and the original gave RSZ-0022. A data
+buffer is no part of this clock library, so these settings stay:
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +139,8 @@ then:
      - no port buffers
    * - ``block/no_buffer.tcl`` before resize and CTS
      - ``repair_design`` and ``clock_tree_synthesis`` are reported in the
-       stage log and left out. The block's own inverter tree is its clock
-       tree, and nothing is left for either step to change
+       stage log and left out. The block's own buffer and inverter tree is
+       its clock tree, and nothing is left for either step to change
    * - ``SKIP_CTS_REPAIR_TIMING``, ``SKIP_INCREMENTAL_REPAIR``,
        ``SKIP_LAST_GASP``
      - no timing repair after CTS or global routing
