@@ -145,16 +145,14 @@ buffer is no part of this clock library, so these settings stay:
        ``SKIP_LAST_GASP``
      - no timing repair after CTS or global routing
 
-``OR_SEED`` is 42, and two runs placed every instance at the same
+``OR_SEED`` is 42, and two runs of ``make block`` at 68b0cca placed every instance at the same
 position.
 
 Results
 -------
 
-All figures below come from ``make block`` at commit a6f5d48, and ``make
-block`` with the propagated clock (commit 87d7bf5) gives the same
-placement, routing and timing. They are read from the
-flow's ``6_report.json``, ``6_finish.rpt``, ``5_2_route.log`` and
+All figures below come from ``make block`` at commit 68b0cca, read from
+the flow's ``6_report.json``, ``6_finish.rpt``, ``5_2_route.log`` and
 ``6_final.def`` under ``build/block``.
 
 .. list-table::
@@ -167,37 +165,40 @@ flow's ``6_report.json``, ``6_finish.rpt``, ``5_2_route.log`` and
    * - core
      - 31.74 x 32.64 um, 8 rows of 69 sites (1035.99 um\ :sup:`2`)
    * - utilisation
-     - 6.2 % (63.81 um\ :sup:`2` of logic and tap cells over the core)
+     - 7.8 % (80.70 um\ :sup:`2` of logic and tap cells over the core)
    * - signal wiring
-     - 54 um (met1 8 um, met2 44 um, met3 1 um), 21 vias
+     - 89 um (met1 26 um, met2 56 um, met3 6 um), 33 vias
    * - flow time
-     - 25 s from ``synth`` to ``gds``, ``NUM_CORES = 2``
+     - 24 s from ``synth`` to ``gds``, ``NUM_CORES = 2``
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - instances
+   * - yolk_clkbuf_4
+     - 1 (input_buffer)
    * - yolk_clkinv_4
      - 3 (root, branch_west, branch_east)
    * - yolk_clkinv_2
      - 4 (leaf_0 to leaf_3)
+   * - yolk_conb_1
+     - 1 (tie)
    * - yolk_tap_1
      - 10
    * - yolk_fill_1
-     - 518
+     - 509
 
 Taps. ``tapcell -distance 14`` places tap columns at x = 18.40 um and
 x = 32.20 um, 13.80 um and 27.60 um into the core. The bottom and top rows
 hold both columns, and the six rows between them hold one each, in
 turn (18.40 in rows 2, 4 and 6, counting the bottom row as 0, and 32.20 in
-rows 1, 3 and 5), like the kit's checkerboard. The seven logic cells sit
-in the two bottom rows between x = 16.56 and 23.46 um, near the pins on
-the lower die edge.
+rows 1, 3 and 5), like the kit's checkerboard. The nine logic cells sit in
+rows 4, 6 and 7 between x = 6.44 and 26.22 um.
 
-Detailed routing. The router reported 2 violations after its first
-iteration, 1 after the second and third, and 0 after the fourth. The final
-DRC report (``5_route_drc.rpt``) is empty.
+Detailed routing. The router reported 5 violations after its first
+iteration, then 1, 3 and 0 after the fourth. The final DRC report
+(``5_route_drc.rpt``) is empty.
 
 Antennas. The flow's ``check_antennas`` after detailed routing found 0 net
 and 0 pin violations, and its report file (``drt_antennas.log``) is empty.
@@ -218,23 +219,25 @@ delay.
      - arrival after the clock edge
      - slack
    * - max
-     - clk falling to clk_2 rising (root, branch_east, leaf_2)
-     - 0.12 ns
-     - 0.48 ns
+     - clk falling to clk_1 rising (input_buffer, root, branch_west, leaf_1)
+     - 0.20 ns
+     - 0.40 ns
    * - min
-     - clk rising to clk_0 falling (root, branch_west, leaf_0)
-     - 0.11 ns
-     - 0.51 ns
+     - clk rising to clk_2 falling (input_buffer, root, branch_east, leaf_2)
+     - 0.19 ns
+     - 0.59 ns
 
-The worst negative slack and the total negative slack are 0, and no slew,
-capacitance or fanout limit is broken. The flow's report rounds to 10 ps.
-A picture of the routed block, rendered by the flow, is at
+The buffer takes 0.09 ns of each path. The worst negative slack and the
+total negative slack are 0, and no slew, capacitance or fanout limit is
+broken. The flow's report rounds to 10 ps. A picture of the routed block,
+rendered by the flow, is at
 ``build/block/reports/yolk12t/yolk_clock_block/base/final_all.webp.png``.
 
-Sign-off. ``signoff run signoff/yolk.toml --only routed`` at a6f5d48 finds
-``uses/`` passed for ``yolk_clkinv_2``, ``yolk_clkinv_4``, ``yolk_tap_1``
-and ``yolk_fill_1``, LVS matched (14 devices), and no violation in Magic's
-or KLayout's DRC. The cells that are not drawn yet are open items.
+Sign-off. ``signoff run signoff/yolk.toml`` at 68b0cca finds ``uses/``
+passed for ``yolk_clkbuf_4``, ``yolk_clkinv_2``, ``yolk_clkinv_4``,
+``yolk_conb_1``, ``yolk_tap_1`` and ``yolk_fill_1``, LVS matched (20
+devices), and no violation in Magic's or KLayout's DRC. The cells that are
+not drawn yet are open items.
 
 The antenna check
 -----------------
