@@ -161,12 +161,16 @@ def band_shift(wn, wp):
     return min(max(0, low), high) / 1000
 
 
+def words(values):
+    """Widths as a foreach list."""
+    return " ".join(f"{value:.3f}" for value in values)
+
+
 def sweep_deck(text, corner, fingers, wn_list, wp_list, drawn=(2, 3)):
     for width in (*wn_list, *wp_list):
         finger(width)
     if fingers not in drawn:
         raise ExperimentError(f"the sweep draws {' or '.join(map(str, drawn))} fingers, not {fingers}")
-    words = lambda values: " ".join(f"{value:.3f}" for value in values)
     text = substitute(text, r"^(\.lib \S+sky130\.lib\.spice) \w+$", rf"\1 {corner.section}", "the model section")
     text = substitute(text, r"^(\.param wnf=\S+ wpf=\S+) vdd=\S+$", rf"\1 vdd={corner.vdd:g}", "the supply")
     text = substitute(text, r"^(xcell .*) inv\d$", rf"\1 inv{fingers}", "the cell")
@@ -427,7 +431,6 @@ BUFFER_CORNERS = BALANCE_CORNERS
 def buffer_deck(text, corner, wn1_list, wp1_list, wp2_list):
     for width in (*wn1_list, *wp1_list, *wp2_list):
         finger(width)
-    words = lambda values: " ".join(f"{value:.3f}" for value in values)
     text = substitute(text, r"^(\.lib \S+sky130\.lib\.spice) \w+$", rf"\1 {corner.section}", "the model section")
     text = substitute(text, r"^(\.param wn1=.*) vdd=\S+$", rf"\1 vdd={corner.vdd:g}", "the supply")
     text = substitute(text, r"^(\s*option temp =) .*$", rf"\1 {corner.temps[0]}", "the temperature")
