@@ -133,7 +133,39 @@ def parse(name, text, where):
         _keys(where, data[table], members, f"{table}.")
         for member in members:
             devices[f"{table}.{member}"] = _device(where, f"{table}.{member}", data[table][member])
+    _long_stages(where, kind, devices)
+    _shared(where, kind, devices)
     return Cell(name, family, sites, devices, where)
+
+
+def _long_stages(where, kind, devices):
+    """Every device of the long stages has one gate length inside the family's range."""
+    if not kind.long_stages:
+        return
+    low, high = kind.long_length
+    roles = [role for stage in kind.long_stages for role in kind.roles if role.split(".")[0] == stage]
+    for role in roles:
+        l = devices[role].l
+        if not low - 1e-9 <= l <= high + 1e-9:
+            raise CellError(f"{where}: {role}.l = {number_text(l)} is outside the long gate length "
+                            f"{number_text(low)} to {number_text(high)} um")
+    first = roles[0]
+    for role in roles[1:]:
+        if abs(devices[role].l - devices[first].l) > 1e-9:
+            raise CellError(f"{where}: {role}.l = {number_text(devices[role].l)} differs from {first}.l = "
+                            f"{number_text(devices[first].l)}, and {' and '.join(kind.long_stages)} share one "
+                            f"gate length")
+
+
+def _shared(where, kind, devices):
+    """Stages drawn on one diffusion have equal widths, nfet with nfet and pfet with pfet."""
+    for first, second in kind.shared:
+        for member in ("nfet", "pfet"):
+            one, other = devices[f"{first}.{member}"], devices[f"{second}.{member}"]
+            if abs(one.w - other.w) > 1e-9:
+                raise CellError(f"{where}: {second}.{member}.w = {number_text(other.w)} differs from "
+                                f"{first}.{member}.w = {number_text(one.w)}, and {first} and {second} share "
+                                f"a diffusion")
 
 
 def load_cell(name, folder=CELLS):

@@ -46,6 +46,11 @@ class Family:
     function: dict[str, str]
     transistors: tuple[Transistor, ...]
     lef_class: str
+    # stages that share one gate length, and its least and greatest value in um
+    long_stages: tuple[str, ...] = ()
+    long_length: tuple[float, float] | None = None
+    # stage pairs drawn on one diffusion, which share a source and so need equal widths
+    shared: tuple[tuple[str, str], ...] = ()
 
     @property
     def ports(self):
@@ -106,6 +111,29 @@ FAMILIES = {
                 Transistor("XP2", "stage2.pfet", "X", "S1", "VPWR", "VPB"),
             ),
             lef_class="CORE",
+        ),
+        # The inner pair's long gates set the delay (design review R4). Stage 1 is
+        # drawn mirrored against stage 2 and stage 3 against stage 4.
+        Family(
+            name="delay",
+            inputs=("A",),
+            outputs=("X",),
+            supplies=ROW_SUPPLIES,
+            function={"X": "A"},
+            transistors=(
+                Transistor("XN1", "stage1.nfet", "S1", "A", "VGND", "VNB"),
+                Transistor("XP1", "stage1.pfet", "S1", "A", "VPWR", "VPB"),
+                Transistor("XN2", "stage2.nfet", "S2", "S1", "VGND", "VNB"),
+                Transistor("XP2", "stage2.pfet", "S2", "S1", "VPWR", "VPB"),
+                Transistor("XN3", "stage3.nfet", "S3", "S2", "VGND", "VNB"),
+                Transistor("XP3", "stage3.pfet", "S3", "S2", "VPWR", "VPB"),
+                Transistor("XN4", "stage4.nfet", "X", "S3", "VGND", "VNB"),
+                Transistor("XP4", "stage4.pfet", "X", "S3", "VPWR", "VPB"),
+            ),
+            lef_class="CORE",
+            long_stages=("stage2", "stage3"),
+            long_length=(0.6, 0.8),
+            shared=(("stage1", "stage2"), ("stage3", "stage4")),
         ),
         # HI and LO hold each other's gate, so no gate meets a rail
         Family(

@@ -1,10 +1,11 @@
 """Cell generators, one per family."""
 
-from yolk.cells import buffer, fill, inverter, tap, tie
+from yolk.cells import buffer, delay, fill, inverter, tap, tie
 
 GENERATORS = {
     "inverter": inverter.draw,
     "buffer": buffer.draw,
+    "delay": delay.draw,
     "tie": tie.draw,
     "tap": tap.draw,
     "fill": fill.draw,

@@ -27,8 +27,8 @@ class Frame:
         self.drawing.add(layer, box)
         return box
 
-    def place(self, pcell, params, x, y):
-        return place(self.layout, self.top, pcell, params, x, y)
+    def place(self, pcell, params, x, y, mirrored=False):
+        return place(self.layout, self.top, pcell, params, x, y, mirrored)
 
     def label(self, layer, text, x, y):
         index = self.layout.layer(*layer)

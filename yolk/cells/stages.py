@@ -354,3 +354,390 @@ def draw(cell, stages, input_port, output_port, out):
     drain = last.p.li[1].moved(last.origin, template.PDIFF_BOTTOM)
     frame.label(layers.LI_LABEL, output_port, last.drain, snap(drain.center_y))
     return frame.write(out)
+
+
+# four stages as two pairs, each pair on one diffusion
+
+def snap_down(value):
+    return round(math.floor(value / template.GRID + 1e-6) * template.GRID, 3)
+
+
+@dataclass
+class _Half:
+    """One stage of a pair. The first stage of a pair is mirrored, so that its drain
+    lies outside and its source column is the second stage's source column."""
+    stage: Stage
+    n: FetGeometry
+    p: FetGeometry
+    n_bottom: float
+    mirrored: bool
+    at: float = 0.0
+
+    def box(self, box):
+        if self.mirrored:
+            return Box(snap(self.at - box.right), box.bottom, snap(self.at - box.left), box.top)
+        return box.moved(self.at, 0.0)
+
+    @property
+    def gate(self):
+        return self.box(self.n.gates[0])
+
+    @property
+    def left(self):
+        return self.box(Box(0.0, 0.0, self.n.length, 0.0)).left
+
+    @property
+    def right(self):
+        return self.box(Box(0.0, 0.0, self.n.length, 0.0)).right
+
+    def n_strip(self, k):
+        return self.box(self.n.li[k]).moved(0.0, self.n_bottom)
+
+    def p_strip(self, k):
+        return self.box(self.p.li[k]).moved(0.0, template.PDIFF_BOTTOM)
+
+    @property
+    def drain(self):
+        return snap(self.n_strip(1).center_x)
+
+
+@dataclass(frozen=True)
+class _PadAt:
+    poly: Box
+    li: Box
+    npc: Box
+    cuts: tuple
+
+
+def _pad_at(pad, centre):
+    cuts = pad.cuts(centre)
+    cut, bottom = pad.cut, pad.contact_bottom
+    poly = Box(snap(cuts[0] - rule("poly_licon_enclosure_end")), snap(bottom - rule("poly_licon_enclosure")),
+               snap(cuts[1] + cut + rule("poly_licon_enclosure_end")), snap(bottom + cut + rule("poly_licon_enclosure")))
+    li = Box(snap(cuts[0] - rule("li_licon_enclosure_end")), pad.rows[0],
+             snap(cuts[1] + cut + rule("li_licon_enclosure_end")), pad.rows[1])
+    enclosure = rule("npc_polycon_enclosure")
+    npc = Box(snap(cuts[0] - enclosure), snap(bottom - enclosure), snap(cuts[1] + cut + enclosure),
+              snap(bottom + cut + enclosure))
+    return _PadAt(poly, li, npc, tuple(cuts))
+
+
+def _overlaps(one, left, right):
+    return one.right > left + EPSILON and one.left < right - EPSILON
+
+
+class _Plan:
+    """Everything of the pair drawing that has a place, and what does not fit where it is."""
+
+    def __init__(self, pad):
+        self.pad = pad
+        self.problems = []
+        self.joint = ViaStackGeometry("li", "met1", 2, 1)
+        # met1 of the band: landings and a router's via on the input pad, the
+        # side enclosure of the cuts above and below
+        self.land_y = snap(sum(pad.rows) / 2 - pad.mcon / 2)
+        self.band = (snap(self.land_y - rule("met1_mcon_enclosure")),
+                     snap(self.land_y + pad.mcon + rule("met1_mcon_enclosure")))
+
+    def need(self, condition, problem):
+        if not condition:
+            self.problems.append(problem)
+
+    def stack(self, x, y):
+        return self.joint.metals["met1"].moved(x, y)
+
+    def bar(self, half):
+        """A drain joint as the inverters draw it: two stacks and the met1 between them."""
+        stack = rule("mcon_size") + rule("mcon_space") / 2
+        met1 = self.joint.metals["met1"]
+        clear = snap_up(template.RAIL_HALF + rule("met1_space") - met1.bottom)
+        n_y = max(snap(half.n_strip(1).top - stack), clear)
+        self.need(n_y + self.joint.metals["li"].top <= self.pad.rows[0] - rule("li_space") + EPSILON,
+                  f"{half.stage.name}'s output joint fits neither under its pad nor clear of VGND")
+        p_y = snap(half.p_strip(1).bottom + stack)
+        return n_y, p_y, self.stack(half.drain, n_y).union(self.stack(half.drain, p_y))
+
+    def clear_stacks(self, half):
+        """Drain stacks that leave the band free for met1 passing over them."""
+        stack = rule("mcon_size") + rule("mcon_space") / 2
+        met1, li = self.joint.metals["met1"], self.joint.metals["li"]
+        n_strip, p_strip = half.n_strip(1), half.p_strip(1)
+        n_y = min(snap_down(self.band[0] - rule("met1_space") - met1.top), snap(n_strip.top - stack))
+        p_y = max(snap_up(self.band[1] + rule("met1_space") - met1.bottom), snap(p_strip.bottom + stack))
+        name = half.stage.name
+        self.need(n_y + met1.bottom >= template.RAIL_HALF + rule("met1_space") - EPSILON,
+                  f"{name}'s NMOS stack cannot stay clear of both VGND and the band")
+        self.need(p_y + met1.top <= HEIGHT - template.RAIL_HALF - rule("met1_space") + EPSILON,
+                  f"{name}'s PMOS stack cannot stay clear of both VPWR and the band")
+        self.need(n_y + li.top > n_strip.bottom + EPSILON and p_y + li.bottom < p_strip.top - EPSILON,
+                  f"{name}'s stacks miss its drain columns")
+        return n_y, p_y
+
+    def route(self, half, n_y, p_y, right):
+        """A drain joint that crosses the band elsewhere: met1 from both stacks to a vertical ending at right."""
+        met1 = self.joint.metals["met1"]
+        bar = 2 * self.pad.bar_half
+        low = Box(snap(half.drain - self.pad.bar_half), snap(n_y + met1.bottom), right,
+                  snap(n_y + met1.bottom + bar))
+        high = Box(snap(half.drain - self.pad.bar_half), snap(p_y + met1.top - bar), right, snap(p_y + met1.top))
+        return low, high
+
+    def row_landing(self, x):
+        """Two mcons in a row along the band from x, and their met1."""
+        pad, end = self.pad, rule("met1_mcon_enclosure_end")
+        cuts = [Box(x, self.land_y, snap(x + pad.mcon), snap(self.land_y + pad.mcon)),
+                Box(snap(x + pad.landing - pad.mcon), self.land_y, snap(x + pad.landing), snap(self.land_y + pad.mcon))]
+        return cuts, Box(snap(x - end), self.band[0], snap(x + pad.landing + end), self.band[1])
+
+
+def _pair(first, second, left):
+    first.at = snap(left + first.n.length)
+    second.at = snap(left + first.n.gates[0].width + first.n.inner)
+
+
+def _first_pair(cell, plan, one, two, left):
+    """Stage 1 and stage 2 with their diffusion from left.
+
+    Stage 1's joint crosses the band on a column over stage 2's long gate, where
+    it lands on stage 2's pad. Its stacks stay clear of the band, so that a
+    router's via on the input pad keeps its spacing.
+    """
+    _pair(one, two, left)
+    pad, need = plan.pad, plan.need
+    li_gap, met1_gap, poly_gap = rule("li_space"), rule("met1_space"), rule("poly_space")
+
+    # the outer pad beside the inner gate, the inner pad beside it
+    g1, g2 = one.gate, two.gate
+    p1 = _pad_at(pad, snap_down(g2.left - poly_gap - pad.poly_half))
+    p2 = _pad_at(pad, snap_up(max(g2.center_x, p1.poly.right + poly_gap + pad.poly_half,
+                                  g1.right + poly_gap + pad.poly_half)))
+    need(one.left >= template.EDGE_DIFF - EPSILON, "the first diffusion is too near the left edge")
+    need(p1.npc.left >= rule("npc_space") / 2 - EPSILON and p1.poly.left >= poly_gap / 2 - EPSILON
+         and p1.li.left >= template.EDGE_LI - EPSILON, f"{one.stage.name}'s pad is too near the left edge")
+    need(_overlaps(p1.poly, g1.left, g1.right), f"{one.stage.name}'s pad misses its gate")
+    need(_overlaps(p2.poly, g2.left, g2.right), f"{two.stage.name}'s pad misses its gate")
+
+    # a column of two mcons over stage 2's gate
+    column_x = snap_up(two.n_strip(0).right + li_gap)
+    low_y = snap(plan.land_y - pad.mcon - rule("mcon_space"))
+    column = Box(column_x, low_y, snap(column_x + rule("li_width")), pad.rows[1])
+    mcon_x = snap(column_x + (rule("li_width") - pad.mcon) / 2)
+    cuts = [Box(mcon_x, y, snap(mcon_x + pad.mcon), snap(y + pad.mcon)) for y in (low_y, plan.land_y)]
+    side, end = rule("met1_mcon_enclosure"), rule("met1_mcon_enclosure_end")
+    landing = Box(snap(mcon_x - side), snap(low_y - end), snap(mcon_x + pad.mcon + side),
+                  snap(plan.land_y + pad.mcon + end))
+    need(column.right + li_gap <= two.n_strip(1).left + EPSILON,
+         f"{two.stage.name}'s gate is too short for the column that lands {one.stage.name}'s output on it")
+    need(p2.li.left <= column.left + EPSILON and column.right <= p2.li.right + EPSILON,
+         f"the column that lands {one.stage.name}'s output leaves {two.stage.name}'s pad")
+
+    n1, p1y = plan.clear_stacks(one)
+    low, high = plan.route(one, n1, p1y, landing.right)
+    vertical = Box(landing.left, low.bottom, landing.right, high.top)
+    n2, p2y, bar = plan.bar(two)
+    need(vertical.right + met1_gap <= bar.left + EPSILON,
+         f"{one.stage.name}'s joint comes within {met1_gap} um of {two.stage.name}'s")
+
+    plan.pads = [p1, p2]
+    plan.li = [p1.li, p2.li, column]
+    plan.column = column
+    plan.mcons = cuts
+    plan.met1 = [low, high, vertical, landing]
+    plan.stacks = [(one.drain, n1), (one.drain, p1y), (two.drain, n2), (two.drain, p2y)]
+    plan.bar2 = bar
+    plan.met1.append(bar)
+
+
+def _second_pair(cell, plan, two, three, four, middle, width):
+    """Stage 3 and stage 4 with their diffusion from middle.
+
+    Stage 2's output runs along the band from its joint to stage 3's pad, which
+    is stretched left to meet it. Stage 3's joint crosses the band between that
+    landing and stage 4's pad, and its stacks stay clear of the band. Stage 4
+    joins its drains as the inverters do.
+    """
+    _pair(three, four, middle)
+    pad, need = plan.pad, plan.need
+    li_gap, met1_gap, poly_gap = rule("li_space"), rule("met1_space"), rule("poly_space")
+    end = rule("met1_mcon_enclosure_end")
+    p1, p2 = plan.pads[:2]
+    bar2 = plan.bar2
+
+    g3, g4 = three.gate, four.gate
+    p4 = _pad_at(pad, snap_up(g3.right + poly_gap + pad.poly_half))
+    need(_overlaps(p4.poly, g4.left, g4.right), f"{four.stage.name}'s pad misses its gate")
+    n4, p4y, bar4 = plan.bar(four)
+    need(three.left >= two.right + rule("diff_space") - EPSILON, "the two diffusions are too close")
+
+    # stage 3 into stage 4: mcons on stage 4's pad stretched left, clear of the output joint
+    x3 = snap_down(bar4.left - met1_gap - end - pad.landing)
+    cuts3, landing3 = plan.row_landing(x3)
+    li3 = p4.li.union(Box(x3, pad.rows[0], p4.li.right, pad.rows[1]))
+    n3, p3y = plan.clear_stacks(three)
+    right = snap(landing3.left + 2 * pad.bar_half)
+    low3, high3 = plan.route(three, n3, p3y, right)
+    vertical3 = Box(landing3.left, low3.bottom, right, high3.top)
+
+    # stage 3's pad as far right as that landing and stage 4's pad allow
+    p3 = _pad_at(pad, snap_down(min(x3 - li_gap, p4.poly.left - poly_gap) - pad.poly_half))
+    need(_overlaps(p3.poly, g3.left, g3.right), f"{three.stage.name}'s pad misses its gate")
+    need(p3.poly.left >= max(p2.poly.right, two.gate.right) + poly_gap - EPSILON,
+         f"{three.stage.name}'s pad comes within {poly_gap} um of {two.stage.name}'s poly")
+
+    # stage 2 into stage 3: along the band from stage 2's joint
+    x2 = snap_up(max(p2.li.right, plan.column.right) + li_gap)
+    cuts2, landing2 = plan.row_landing(x2)
+    landing2 = Box(min(landing2.left, bar2.left), landing2.bottom, landing2.right, landing2.top)
+    li2 = p3.li.union(Box(x2, pad.rows[0], p3.li.right, pad.rows[1]))
+    need(x2 + pad.landing <= p3.li.right + EPSILON, f"{three.stage.name}'s pad is too short for its landing")
+    need(landing2.right + met1_gap <= vertical3.left + EPSILON,
+         f"{two.stage.name}'s output comes within {met1_gap} um of {three.stage.name}'s joint")
+    need(bar2.right + met1_gap <= plan.stack(three.drain, n3).left + EPSILON,
+         f"the stacks of {two.stage.name} and {three.stage.name} are too close")
+
+    need(four.right + template.EDGE_DIFF <= width + EPSILON
+         and p4.npc.right <= width - rule("npc_space") / 2 + EPSILON
+         and p4.poly.right <= width - poly_gap / 2 + EPSILON
+         and li3.right <= width - template.EDGE_LI + EPSILON
+         and bar4.right <= width - template.EDGE_MET1 + EPSILON, EDGE_PROBLEM)
+
+    plan.pads += [p3, p4]
+    plan.li += [li2, li3]
+    plan.mcons += cuts2 + cuts3
+    plan.met1 += [landing2, low3, high3, vertical3, landing3, bar4]
+    plan.stacks += [(three.drain, n3), (three.drain, p3y), (four.drain, n4), (four.drain, p4y)]
+
+
+EDGE_PROBLEM = "the right edge"
+
+
+def _half(cell, stage, pad, mirrored):
+    half_li, li_gap = rule("li_width") / 2, rule("li_space")
+    n_bottom = snap(template.NDIFF_TOP - stage.nfet.w)
+    try:
+        n = contacts("nfet_01v8", stage.nfet.w, stage.nfet.l, 1, n_bottom,
+                     low=half_li + li_gap, high=pad.rows[0] - li_gap)
+        p = contacts("pfet_01v8", stage.pfet.w, stage.pfet.l, 1, template.PDIFF_BOTTOM,
+                     low=pad.rows[1] + li_gap, high=HEIGHT - half_li - li_gap)
+    except LayoutError as error:
+        raise LayoutError(f"{cell.name}: {stage.name}'s {error}") from None
+    return _Half(stage, n, p, n_bottom, mirrored)
+
+
+def _npc(boxes):
+    """The pads' npc, merged where two come closer than the npc spacing."""
+    merged = []
+    for box in sorted(boxes, key=lambda b: b.left):
+        if merged and box.left - merged[-1].right < rule("npc_space") - EPSILON:
+            merged[-1] = merged[-1].union(box)
+        else:
+            merged.append(box)
+    return merged
+
+
+def _placed(cell, halves, width):
+    """The plan of the lowest places: the first pair from the left edge, the second after it."""
+    pad = _Pad()
+    one, two, three, four = halves
+    left = snap_up(template.EDGE_DIFF)
+    while True:
+        plan = _Plan(pad)
+        _first_pair(cell, plan, one, two, left)
+        if not plan.problems:
+            break
+        left = snap(left + template.GRID)
+        if left + one.n.length > width:
+            raise LayoutError(f"{cell.name}: {one.stage.name} and {two.stage.name} find no place within "
+                              f"{cell.sites} sites: {plan.problems[0]}")
+
+    # further right, until everything fits or the second pair reaches the edge
+    middle = snap_up(two.right + rule("diff_space"))
+    last = None
+    while True:
+        plan = _Plan(pad)
+        _first_pair(cell, plan, one, two, left)
+        _second_pair(cell, plan, two, three, four, middle, width)
+        if not plan.problems:
+            return plan
+        if EDGE_PROBLEM in plan.problems:
+            problems = last or [f"{four.stage.name} reaches past {EDGE_PROBLEM}"]
+            raise LayoutError(f"{cell.name}: {three.stage.name} and {four.stage.name} find no place within "
+                              f"{cell.sites} sites ({width} um): {problems[0]}")
+        last = plan.problems
+        middle = snap(middle + template.GRID)
+
+
+def draw_pairs(cell, stages, input_port, output_port, out):
+    """Draw four stages left to right as two pairs, each pair on one diffusion with a shared source."""
+    if len(stages) != 4:
+        raise LayoutError(f"{cell.name}: the pair drawing takes four stages, not {len(stages)}")
+    for stage in stages:
+        _check(cell, stage)
+        if stage.nfet.fingers != 1:
+            raise LayoutError(f"{cell.name}: {stage.name} shares a diffusion, so it is drawn with 1 finger, "
+                              f"not {stage.nfet.fingers}")
+    for first, second in (stages[0:2], stages[2:4]):
+        if abs(first.nfet.w - second.nfet.w) > EPSILON or abs(first.pfet.w - second.pfet.w) > EPSILON:
+            raise LayoutError(f"{cell.name}: {first.name} and {second.name} share a diffusion, so they need "
+                              f"equal widths")
+
+    frame = Frame(cell.name, cell.sites)
+    pad = _Pad()
+    halves = [_half(cell, stage, pad, mirrored=index % 2 == 0) for index, stage in enumerate(stages)]
+    plan = _placed(cell, halves, frame.width)
+
+    # frame
+    frame.boundary()
+    frame.rails()
+    frame.wells()
+    frame.body_labels()
+
+    # devices, each pair's shared source column drawn by both of its PCells
+    for half in halves:
+        nfet, pfet = half.stage.nfet, half.stage.pfet
+        frame.place("Fet", {"device": "nfet_01v8", "w": nfet.w, "l": nfet.l, "fingers": 1,
+                            "contacts": half.n.contacts}, half.at, half.n_bottom, half.mirrored)
+        frame.place("Fet", {"device": "pfet_01v8", "w": pfet.w, "l": pfet.l, "fingers": 1,
+                            "contacts": half.p.contacts}, half.at, template.PDIFF_BOTTOM, half.mirrored)
+        gate = half.gate
+        frame.box(layers.POLY, Box(gate.left, template.NDIFF_TOP, gate.right, template.PDIFF_BOTTOM))
+
+    # pads
+    cut = pad.cut
+    for placed in plan.pads:
+        frame.box(layers.POLY, placed.poly)
+        for x in placed.cuts:
+            frame.box(layers.LICON, Box(x, pad.contact_bottom, snap(x + cut), snap(pad.contact_bottom + cut)))
+    for box in _npc([placed.npc for placed in plan.pads]):
+        frame.box(layers.NPC, box)
+
+    # joints, landings and links
+    for x, y in plan.stacks:
+        frame.place("ViaStack", {"bottom": "li", "top": "met1", "rows": 2, "columns": 1}, x, y)
+    for box in plan.met1:
+        frame.box(layers.MET1, box)
+    for box in plan.mcons:
+        frame.box(layers.MCON, box)
+
+    # sources to the rails, one column for each pair
+    for half in halves[1::2]:
+        strip = half.n_strip(0)
+        frame.box(layers.LI, Box(strip.left, 0.0, strip.right, strip.top))
+        strip = half.p_strip(0)
+        frame.box(layers.LI, Box(strip.left, strip.bottom, strip.right, HEIGHT))
+
+    # the input pad stretched to a track where a router's via clears the met1
+    first = plan.li[0]
+    metal = plan.met1 + [plan.stack(x, y) for x, y in plan.stacks]
+    track = access_track(first, metal, frame.width)
+    if track is None:
+        raise LayoutError(f"{cell.name}: no track reaches the {input_port} pad clear of the met1")
+    half_li = rule("li_width") / 2
+    first = first.union(Box(snap(track - half_li), first.bottom, snap(track + half_li), first.top))
+    frame.label(layers.LI_LABEL, input_port, track, pad.track_y)
+    for box in [first] + plan.li[1:]:
+        frame.box(layers.LI, box)
+
+    last = halves[-1]
+    frame.label(layers.LI_LABEL, output_port, last.drain, snap(last.p_strip(1).center_y))
+    return frame.write(out)

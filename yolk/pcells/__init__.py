@@ -35,8 +35,8 @@ def library():
 CHECKS = {"Fet": FetGeometry, "Tap": TapGeometry, "ViaStack": ViaStackGeometry}
 
 
-def place(layout, cell, name, params, x=0.0, y=0.0):
-    """Instantiate a Yolk PCell at (x, y) um after checking its parameters.
+def place(layout, cell, name, params, x=0.0, y=0.0, mirrored=False):
+    """Instantiate a Yolk PCell at (x, y) um after checking its parameters, mirrored in x if asked.
 
     KLayout swallows exceptions raised while a PCell is produced and draws an
     empty variant instead, so every parameter set is checked here first.
@@ -46,5 +46,6 @@ def place(layout, cell, name, params, x=0.0, y=0.0):
     variant = layout.create_cell(name, LIBRARY, params)
     if variant is None:
         raise PCellError(f"the {LIBRARY} library has no PCell {name}")
-    cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(x, y)))
+    move = db.DTrans(db.DTrans.M90, x, y) if mirrored else db.DTrans(x, y)
+    cell.insert(db.DCellInstArray(variant.cell_index(), move))
     return geometry
