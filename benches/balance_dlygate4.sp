@@ -1,0 +1,27 @@
+* Balance and delay of yolk_dlygate4: rise and fall delay at 50 ps edges into the stated load
+.param vdd=1.8 cload=10f
+.csparam vhalf={vdd/2}
+
+xdut A X VPWR VGND VPB VNB yolk_dlygate4
+
+vpwr VPWR 0 {vdd}
+vgnd VGND 0 0
+vpb VPB 0 {vdd}
+vnb VNB 0 0
+
+* 0 % to 100 % edges of 50 ps, rising first; 3 ns apart, which the slow corner with 20 fF needs
+vin A 0 pwl(0 0 200p 0 250p {vdd} 3.2n {vdd} 3.25n 0)
+cl X 0 {cload}
+
+.control
+tran 0.1p 6.5n
+meas tran tfall trig v(A) val=$&vhalf fall=1 targ v(X) val=$&vhalf fall=1
+meas tran trise trig v(A) val=$&vhalf rise=1 targ v(X) val=$&vhalf rise=1
+let fall_ps = tfall * 1e12
+let rise_ps = trise * 1e12
+let ratio = trise / tfall
+let delay_ps = (rise_ps + fall_ps) / 2
+print ratio delay_ps rise_ps fall_ps
+.endc
+
+.end
