@@ -384,3 +384,77 @@ def test_buffer_takes_the_worse_corner_in_both_orders():
     assert high_at_tt.margin() == pytest.approx(1.1 - 54.6 / 50)
     assert sorted([low_at_ss, high_at_tt], key=experiment.Buffer.rank, reverse=True) == [low_at_ss, high_at_tt]
     assert sorted([high_at_tt, low_at_ss], key=experiment.Buffer.rank, reverse=True) == [low_at_ss, high_at_tt]
+
+
+# the yolk_dlygate4 sweep
+
+def test_delay_output():
+    points = experiment.parse_delay(case("delay_good.out"))
+    assert sorted(points) == [(0.65, 0.44, 0.9, 0.6), (0.65, 0.44, 0.9, 0.7)]
+    rise, fall = points[(0.65, 0.44, 0.9, 0.6)]["10"]
+    assert (rise, fall) == (655.105, 643.43)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("655.105 643.43", "655.105 6x3.43"), "not a number"),
+    (lambda text: text.replace(" 748.038 706.113", ""), "has 8 numbers, not 10"),
+    (lambda text: text.replace("point 0.650 0.440 0.900 0.700", "point 0.650 0.440 0.900 0.600"), "printed twice"),
+    (lambda text: text.replace("606.047", "-606.047"), "not above zero"),
+    (lambda text: text + "Error: no such vector rise_10\n", "errors"),
+])
+def test_delay_bad_output_raises(change, message):
+    with pytest.raises(ExperimentError, match=message):
+        experiment.parse_delay(change(case("delay_good.out")))
+
+
+def test_delay_deck_at_the_slow_corner():
+    deck = experiment.delay_deck(experiment.DELAY_DECK.read_text(), experiment.DELAY_CORNERS[1],
+                                 [0.6, 0.8], [0.44], [0.9, 1.0], [0.6])
+    assert "sky130.lib.spice ss\n" in deck
+    assert "ll=0.6 vdd=1.6\n" in deck
+    assert "option temp = 100\n" in deck
+    assert "foreach l 0.600 0.800\n" in deck and "foreach n 0.440\n" in deck
+    assert "foreach pa 0.900 1.000\n" in deck and "foreach pb 0.600\n" in deck
+
+
+@pytest.mark.parametrize("lengths, widths, message", [
+    ([0.595], [0.44], "inner gate length 0.595 is outside 0.6 to 0.8 um"),
+    ([0.805], [0.44], "inner gate length 0.805 is outside 0.6 to 0.8 um"),
+    ([0.6], [0.43], "under 0.44"),
+])
+def test_delay_deck_refuses_what_the_cell_file_refuses(lengths, widths, message):
+    with pytest.raises(ExperimentError, match=message):
+        experiment.delay_deck(experiment.DELAY_DECK.read_text(), experiment.DELAY_CORNERS[0], lengths, widths,
+                              [1.0], [0.8])
+
+
+def delay(tt, ss):
+    return experiment.Delay(0.65, 0.44, 0.9, 0.6, {"tt": {load: tt for load in experiment.DELAY_LOADS},
+                                                   "ss": {load: ss for load in experiment.DELAY_LOADS}})
+
+
+@pytest.mark.parametrize("tt, ss, fails", [
+    ((687.5, 625.4), (900.0, 900.0), False),
+    ((687.5, 624.9), (900.0, 900.0), True),
+    ((650.0, 650.0), (810.1, 900.0), False),
+    ((650.0, 650.0), (809.9, 900.0), True),
+])
+def test_delay_balance_just_past_each_limit(tt, ss, fails):
+    assert (delay(tt, ss).margin() < 0) == fails
+
+
+@pytest.mark.parametrize("tt, fails", [
+    ((500.1, 500.1), False), ((499.9, 499.9), True), ((799.9, 799.9), False), ((800.1, 800.1), True),
+])
+def test_delay_window_just_past_each_limit(tt, fails):
+    assert (delay(tt, (900.0, 900.0)).margin() < 0) == fails
+
+
+def test_delay_takes_the_worse_margin_in_both_orders():
+    # balance nearer its limit than the delay, then the other way round
+    unbalanced = delay((682.5, 630.0), (900.0, 900.0))
+    slow = delay((780.0, 780.0), (900.0, 900.0))
+    assert unbalanced.margin() == pytest.approx((1.1 - 682.5 / 630.0) / 0.1)
+    assert slow.margin() == pytest.approx(20 / 150)
+    assert sorted([unbalanced, slow], key=experiment.Delay.rank, reverse=True) == [unbalanced, slow]
+    assert sorted([slow, unbalanced], key=experiment.Delay.rank, reverse=True) == [unbalanced, slow]

@@ -1,4 +1,4 @@
-"""Inverter experiment and the sizing sweeps of yolk_clkinv_4, yolk_clkinv_2 and yolk_clkbuf_4, run with ngspice at schematic level."""
+"""Inverter experiment and the sizing sweeps of yolk_clkinv_4, yolk_clkinv_2, yolk_clkbuf_4 and yolk_dlygate4, run with ngspice at schematic level."""
 
 import argparse
 import math
@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from yolk import ROOT
+from yolk.families import FAMILIES
 from yolk.spice import SpiceError as ExperimentError
 from yolk.spice import FIGURE_LINE, figures, log_errors, read_number, run_deck
 from yolk.template import NFINGER_MAX, PFINGER_MAX
@@ -18,6 +19,7 @@ EXPERIMENT_DECK = ROOT / "benches" / "inverter_experiment.sp"
 SIZING_DECK = ROOT / "benches" / "clkinv_4_sizing.sp"
 BALANCE_DECK = ROOT / "benches" / "clkinv_2_sizing.sp"
 BUFFER_DECK = ROOT / "benches" / "clkbuf_4_sizing.sp"
+DELAY_DECK = ROOT / "benches" / "dlygate4_sizing.sp"
 RUNS = ROOT / "build" / "experiment"
 
 
@@ -436,8 +438,8 @@ def buffer_deck(text, corner, wn1_list, wp1_list, wp2_list):
     return substitute(text, r"^(\s*foreach p2) .*$", rf"\1 {words(wp2_list)}", "the stage 2 PMOS widths")
 
 
-def parse_buffer(text):
-    """{(wn1, wp1, wp2): {load: (rise ps, fall ps)}} from the point lines of one run."""
+def parse_points(text, sizes, loads):
+    """{sizes: {load: (rise ps, fall ps)}} from the point lines of one run, each line the sizes and then the delays."""
     if errors := log_errors(text):
         raise ExperimentError(f"ngspice reported {len(errors)} errors, first: {errors[0]}")
     points = {}
@@ -445,18 +447,23 @@ def parse_buffer(text):
         words = line.split()
         if not words or words[0] != "point":
             continue
-        if len(words) != 4 + 2 * len(BUFFER_LOADS):
+        if len(words) != 1 + sizes + 2 * len(loads):
             raise ExperimentError(f"the point line {line.strip()!r} has {len(words) - 1} numbers, "
-                                  f"not {3 + 2 * len(BUFFER_LOADS)}")
+                                  f"not {sizes + 2 * len(loads)}")
         values = [read_number("point", word) for word in words[1:]]
-        key = tuple(round(value, 3) for value in values[:3])
+        key = tuple(round(value, 3) for value in values[:sizes])
         if key in points:
             raise ExperimentError(f"sweep point {key} printed twice")
-        delays = values[3:]
+        delays = values[sizes:]
         if min(delays) <= 0:
             raise ExperimentError(f"sweep point {key} has a delay not above zero")
-        points[key] = {load: (delays[2 * k], delays[2 * k + 1]) for k, load in enumerate(BUFFER_LOADS)}
+        points[key] = {load: (delays[2 * k], delays[2 * k + 1]) for k, load in enumerate(loads)}
     return points
+
+
+def parse_buffer(text):
+    """{(wn1, wp1, wp2): {load: (rise ps, fall ps)}} from the point lines of one run."""
+    return parse_points(text, 3, BUFFER_LOADS)
 
 
 @dataclass
@@ -515,9 +522,114 @@ def buffer_table(candidates):
     return rst_table(header, rows)
 
 
+# yolk_dlygate4 sweep: the inner gate length and the widths of each pair
+
+DELAY_LOADS = ("5", "10", "20")
+DELAY_STATED = "10"
+DELAY_CORNERS = BALANCE_CORNERS
+# mean of rise and fall delay at tt and the stated load, ps
+DELAY_WINDOW = (500.0, 800.0)
+
+
+def delay_deck(text, corner, l_list, wn_list, wpa_list, wpb_list):
+    for width in (*wn_list, *wpa_list, *wpb_list):
+        finger(width)
+    low, high = FAMILIES["delay"].long_length
+    for length in l_list:
+        if not low - 1e-9 <= length <= high + 1e-9:
+            raise ExperimentError(f"inner gate length {length:g} is outside {low:g} to {high:g} um")
+        nanometres(length)
+    words = lambda values: " ".join(f"{value:.3f}" for value in values)
+    text = substitute(text, r"^(\.lib \S+sky130\.lib\.spice) \w+$", rf"\1 {corner.section}", "the model section")
+    text = substitute(text, r"^(\.param wn=.*) vdd=\S+$", rf"\1 vdd={corner.vdd:g}", "the supply")
+    text = substitute(text, r"^(\s*option temp =) .*$", rf"\1 {corner.temps[0]}", "the temperature")
+    text = substitute(text, r"^(\s*foreach l) .*$", rf"\1 {words(l_list)}", "the inner gate lengths")
+    text = substitute(text, r"^(\s*foreach n) .*$", rf"\1 {words(wn_list)}", "the NMOS widths")
+    text = substitute(text, r"^(\s*foreach pa) .*$", rf"\1 {words(wpa_list)}", "the PMOS widths of stages 1 and 2")
+    return substitute(text, r"^(\s*foreach pb) .*$", rf"\1 {words(wpb_list)}", "the PMOS widths of stages 3 and 4")
+
+
+def parse_delay(text):
+    """{(l, wn, wpa, wpb): {load: (rise ps, fall ps)}} from the point lines of one run."""
+    return parse_points(text, 4, DELAY_LOADS)
+
+
+@dataclass
+class Delay:
+    l: float
+    wn: float
+    wpa: float
+    wpb: float
+    delays: dict  # corner name -> {load: (rise ps, fall ps)}
+
+    def ratio(self, corner, load=DELAY_STATED):
+        rise, fall = self.delays[corner][load]
+        return rise / fall
+
+    def delay(self, corner="tt", load=DELAY_STATED):
+        return sum(self.delays[corner][load]) / 2
+
+    def balance_margin(self, loads=(DELAY_STATED,)):
+        """Worst margin of rise / fall to 0.9 and to 1.1 at tt and ss over the loads given."""
+        ratios = [self.ratio(corner.name, load) for corner in DELAY_CORNERS for load in loads]
+        return worst([ratio - BALANCE[0] for ratio in ratios] + [BALANCE[1] - ratio for ratio in ratios])
+
+    def delay_margin(self):
+        """Margin in ps of the tt delay to the nearer end of its window."""
+        return worst([self.delay() - DELAY_WINDOW[0], DELAY_WINDOW[1] - self.delay()])
+
+    def margin(self):
+        """The worse of the two margins, each as a share of half its window."""
+        half_ratio = (BALANCE[1] - BALANCE[0]) / 2
+        half_delay = (DELAY_WINDOW[1] - DELAY_WINDOW[0]) / 2
+        return min(self.balance_margin() / half_ratio, self.delay_margin() / half_delay)
+
+    def rank(self):
+        return (self.margin(), self.balance_margin(DELAY_LOADS))
+
+
+def delay_sweep(folder, l_list, wn_list, wpa_list, wpb_list, processes):
+    check_template(wn_list, [*wpa_list, *wpb_list])
+    wanted = {(l, wn, wpa, wpb) for l in l_list for wn in wn_list for wpa in wpa_list for wpb in wpb_list}
+
+    def run(corner):
+        deck = delay_deck(DELAY_DECK.read_text(), corner, l_list, wn_list, wpa_list, wpb_list)
+        points = parse_delay(run_deck(deck, folder, f"dlygate4_{corner.name}"))
+        if missing := sorted(wanted - set(points)):
+            raise ExperimentError(f"the {corner.name} sweep lacks {len(missing)} points, first {missing[0]}")
+        return corner.name, points
+
+    with ThreadPoolExecutor(max_workers=max(1, min(processes, len(DELAY_CORNERS)))) as pool:
+        found = dict(pool.map(run, DELAY_CORNERS))
+    return [Delay(*key, {name: points[key] for name, points in found.items()}) for key in sorted(wanted)]
+
+
+def delay_table(candidates):
+    header = ("L", "Wn", "Wp 1 and 2 / 3 and 4", "A gate (um2)", "tt rise / fall", "delay tt, ss",
+              "ratio tt / ss", "margin", "5 and 20 fF")
+    rows = []
+    for candidate in candidates:
+        rise, fall = candidate.delays["tt"][DELAY_STATED]
+        stretch = [candidate.ratio(corner.name, load) for corner in DELAY_CORNERS
+                   for load in DELAY_LOADS if load != DELAY_STATED]
+        rows.append((
+            f"{candidate.l:.3f}",
+            f"{candidate.wn:.2f}",
+            f"{candidate.wpa:.2f} / {candidate.wpb:.2f}",
+            f"{0.15 * (candidate.wn + candidate.wpa):.3f}",
+            f"{rise:.1f} / {fall:.1f}",
+            f"{candidate.delay():.1f}, {candidate.delay('ss'):.1f}",
+            f"{candidate.ratio('tt'):.3f} / {candidate.ratio('ss'):.3f}",
+            f"{candidate.margin():+.3f}",
+            f"{min(stretch):.3f} to {max(stretch):.3f}",
+        ))
+    return rst_table(header, rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yolk.experiment", description=__doc__)
-    parser.add_argument("--out", type=Path, help="run folder (build/experiment/inverter, clkinv_4, clkinv_2 or clkbuf_4)")
+    parser.add_argument("--out", type=Path,
+                        help="run folder (build/experiment/inverter, clkinv_4, clkinv_2, clkbuf_4 or dlygate4)")
     commands = parser.add_subparsers(dest="command")
     sizing = commands.add_parser("sizing", help="sweep the finger widths of yolk_clkinv_4")
     sizing.add_argument("--fingers", type=int, default=2)
@@ -537,9 +649,23 @@ def main(argv=None):
     buffer.add_argument("--wp2", type=float, nargs="+", default=[1.9], help="stage 2 PMOS widths per finger")
     buffer.add_argument("--best", type=int, default=8, help="candidates in the table")
     buffer.add_argument("--processes", type=int, default=2)
+    delay = commands.add_parser("delay", help="sweep the inner gate length and the widths of yolk_dlygate4")
+    delay.add_argument("--l", type=float, nargs="+", required=True, help="gate lengths of stages 2 and 3")
+    delay.add_argument("--wn", type=float, nargs="+", default=[0.44], help="NMOS widths of every stage")
+    delay.add_argument("--wpa", type=float, nargs="+", required=True, help="PMOS widths of stages 1 and 2")
+    delay.add_argument("--wpb", type=float, nargs="+", required=True, help="PMOS widths of stages 3 and 4")
+    delay.add_argument("--best", type=int, default=8, help="candidates in the table")
+    delay.add_argument("--processes", type=int, default=2)
     arguments = parser.parse_args(argv)
     try:
-        if arguments.command == "buffer":
+        if arguments.command == "delay":
+            folder = arguments.out or RUNS / "dlygate4"
+            candidates = delay_sweep(folder, arguments.l, arguments.wn, arguments.wpa, arguments.wpb,
+                                     arguments.processes)
+            table = delay_table(sorted(candidates, key=Delay.rank, reverse=True)[:arguments.best])
+            (folder / "delay.txt").write_text(
+                f"generated by python -m yolk.experiment {' '.join(argv or sys.argv[1:])}\n\n" + table)
+        elif arguments.command == "buffer":
             folder = arguments.out or RUNS / "clkbuf_4"
             candidates = buffer_sweep(folder, arguments.wn1, arguments.wp1, arguments.wp2, arguments.processes)
             table = buffer_table(sorted(candidates, key=Buffer.rank, reverse=True)[:arguments.best])
