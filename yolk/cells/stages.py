@@ -462,8 +462,9 @@ class _Plan:
         stack = rule("mcon_size") + rule("mcon_space") / 2
         met1, li = self.joint.metals["met1"], self.joint.metals["li"]
         n_strip, p_strip = half.n_strip(1), half.p_strip(1)
-        n_y = min(snap_down(self.band[0] - rule("met1_space") - met1.top), snap(n_strip.top - stack))
-        p_y = max(snap_up(self.band[1] + rule("met1_space") - met1.bottom), snap(p_strip.bottom + stack))
+        clear = snap_up(template.RAIL_HALF + rule("met1_space") - met1.bottom)
+        n_y = min(max(snap(n_strip.top - stack), clear), snap_down(self.band[0] - rule("met1_space") - met1.top))
+        p_y = max(snap(p_strip.bottom + stack), snap_up(self.band[1] + rule("met1_space") - met1.bottom))
         name = half.stage.name
         self.need(n_y + met1.bottom >= template.RAIL_HALF + rule("met1_space") - EPSILON,
                   f"{name}'s NMOS stack cannot stay clear of both VGND and the band")
