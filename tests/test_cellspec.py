@@ -244,3 +244,76 @@ def test_bad_tie_file(tmp_path, old, new, key):
         load_cell("yolk_conb_1", tmp_path)
     assert str(path) in str(error.value)
     assert key in str(error.value)
+
+
+# the delay family: one long gate length for the inner pair, equal widths in each pair
+
+DELAY = (CASES / "yolk_dlygate4.toml").read_text()
+
+
+def test_delay_family():
+    delay = family("delay")
+    assert delay.ports == ("A", "X", "VPWR", "VGND", "VPB", "VNB")
+    assert delay.function == {"X": "A"}
+    assert delay.stages == ("stage1", "stage2", "stage3", "stage4")
+    assert delay.long_stages == ("stage2", "stage3") and delay.long_length == (0.6, 0.8)
+    chain = [(t.gate, t.drain) for t in delay.transistors if t.role.endswith("nfet")]
+    assert chain == [("A", "S1"), ("S1", "S2"), ("S2", "S3"), ("S3", "X")]
+
+
+def test_delay():
+    cell = load_cell("yolk_dlygate4", CASES)
+    assert (cell.family, cell.sites) == ("delay", 10)
+    assert [cell.devices[f"stage{k}.nfet"].l for k in range(1, 5)] == [0.15, 0.65, 0.65, 0.15]
+    assert cell.devices["stage3.pfet"].w == cell.devices["stage4.pfet"].w == 0.9
+
+
+def delay_case(*edits):
+    text = DELAY
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new, 1)
+    return text
+
+
+@pytest.mark.parametrize("low, high", [(0.6, 0.6), (0.8, 0.8)])
+def test_delay_inner_length_at_each_limit(tmp_path, low, high):
+    text = DELAY.replace("l = 0.65", f"l = {low}", 2).replace("l = 0.65", f"l = {high}", 2)
+    write(tmp_path, text, "yolk_dlygate4")
+    assert load_cell("yolk_dlygate4", tmp_path).devices["stage3.pfet"].l == high
+
+
+BAD_DELAY = [
+    ("inner length just under", [("l = 0.65", "l = 0.595")] * 4,
+     "stage2.nfet.l = 0.595 is outside the long gate length 0.6 to 0.8 um"),
+    ("inner length just over", [("l = 0.65", "l = 0.805")] * 4,
+     "stage2.nfet.l = 0.805 is outside the long gate length 0.6 to 0.8 um"),
+    ("stage 3 over, stage 2 inside", [("[stage3.nfet]\nw = 0.5\nl = 0.65", "[stage3.nfet]\nw = 0.5\nl = 0.85")],
+     "stage3.nfet.l = 0.85 is outside"),
+    ("stage 3 longer", [("[stage3.nfet]\nw = 0.5\nl = 0.65", "[stage3.nfet]\nw = 0.5\nl = 0.7"),
+                        ("[stage3.pfet]\nw = 0.9\nl = 0.65", "[stage3.pfet]\nw = 0.9\nl = 0.7")],
+     "stage3.nfet.l = 0.7 differs from stage2.nfet.l = 0.65"),
+    ("stage 2 longer", [("[stage2.nfet]\nw = 0.44\nl = 0.65", "[stage2.nfet]\nw = 0.44\nl = 0.7"),
+                        ("[stage2.pfet]\nw = 1.0\nl = 0.65", "[stage2.pfet]\nw = 1.0\nl = 0.7")],
+     "stage3.nfet.l = 0.65 differs from stage2.nfet.l = 0.7"),
+    ("pfet of the inner pair shorter", [("[stage2.pfet]\nw = 1.0\nl = 0.65", "[stage2.pfet]\nw = 1.0\nl = 0.6")],
+     "stage2.pfet.l = 0.6 differs from stage2.nfet.l = 0.65"),
+    ("stage missing", [("[stage3.nfet]\nw = 0.5\nl = 0.65\nfingers = 1\n\n[stage3.pfet]\nw = 0.9\nl = 0.65\nfingers = 1\n",
+                        "")], "stage3 is missing"),
+    ("width under the smallest finger", [("[stage2.nfet]\nw = 0.44", "[stage2.nfet]\nw = 0.435")],
+     "stage2.nfet.w = 0.435 is under the smallest finger 0.44 um"),
+    ("wider nfet in a pair", [("[stage4.nfet]\nw = 0.5", "[stage4.nfet]\nw = 0.505")],
+     "stage4.nfet.w = 0.505 differs from stage3.nfet.w = 0.5"),
+    ("narrower pfet in a pair", [("[stage2.pfet]\nw = 1.0", "[stage2.pfet]\nw = 0.995")],
+     "stage2.pfet.w = 0.995 differs from stage1.pfet.w = 1"),
+    ("unknown family", [("family = \"delay\"", "family = \"nokit\"")], "family = 'nokit' is not one of"),
+]
+
+
+@pytest.mark.parametrize("edits, key", [case[1:] for case in BAD_DELAY], ids=[case[0] for case in BAD_DELAY])
+def test_bad_delay_file(tmp_path, edits, key):
+    path = write(tmp_path, delay_case(*edits), "yolk_dlygate4")
+    with pytest.raises(CellError) as error:
+        load_cell("yolk_dlygate4", tmp_path)
+    assert str(path) in str(error.value)
+    assert key in str(error.value)
