@@ -11,16 +11,17 @@ from yolk.cells import stages
 from yolk.cells import tap as tap_family
 from yolk.cells import tie
 from yolk.cells.stages import LayoutError
-from yolk.cellspec import CELLS, CellError, Device, load_cell
+from yolk.cellspec import CELLS, CellError, Device, load_cell, number_text
 from yolk.families import FAMILIES, NFET, PFET
 from yolk.views import lef
 from yolk.rules import rule
 from yolk.views.verilog import VerilogError
 
-CELL_NAMES = ["yolk_clkinv_2", "yolk_clkinv_4", "yolk_clkbuf_4", "yolk_conb_1", "yolk_tap_1", "yolk_fill_1"]
+CELL_NAMES = ["yolk_clkinv_2", "yolk_clkinv_4", "yolk_clkbuf_4", "yolk_dlygate4", "yolk_conb_1", "yolk_tap_1",
+              "yolk_fill_1"]
 INVERTERS = ["yolk_clkinv_2", "yolk_clkinv_4"]
 # drawn by yolk.cells.stages
-STAGED = INVERTERS + ["yolk_clkbuf_4"]
+STAGED = INVERTERS + ["yolk_clkbuf_4", "yolk_dlygate4"]
 LIBERTY = ROOT / "lib" / "yolk_tt_025C_1v80.lib"
 
 
@@ -103,13 +104,15 @@ def test_stage_redundant_contacts(name, tmp_path):
     npc = region(layout, top, layers.NPC)
     assert (poly_cuts - npc).is_empty()
 
-    # every diffusion terminal of 0.65 um or more holds two licons or more
-    diff_cuts = licons & region(layout, top, layers.DIFF)
+    # every diffusion terminal of 0.65 um or more holds two licons or more, a narrower one at least one
+    diff = region(layout, top, layers.DIFF)
+    diff_cuts = licons & diff
     li = region(layout, top, layers.LI)
     for strip in li.each():
         inside = diff_cuts.interacting(db.Region(strip))
         if inside.count():
-            assert inside.count() >= 2
+            finger = diff.interacting(inside).bbox().height()
+            assert inside.count() >= (2 if finger >= 650 else 1)
 
 
 @pytest.mark.parametrize("name", STAGED)
@@ -172,7 +175,7 @@ def test_tap_implants_beside_a_cell(left, right, flip_left, flip_right, tmp_path
     assert (nsdm & psdm).is_empty()
 
 
-@pytest.mark.parametrize("name", ["yolk_clkinv_4", "yolk_clkbuf_4"])
+@pytest.mark.parametrize("name", ["yolk_clkinv_4", "yolk_clkbuf_4", "yolk_dlygate4"])
 def test_stage_poly_contacts_clear_psdm(name, tmp_path):
     layout, top = drawn(name, tmp_path)
     limit = round(rule("polycon_psdm_space") * 1000)
@@ -451,6 +454,150 @@ def test_bad_buffer_description_writes_nothing(edit, message, tmp_path):
     (folder / "yolk_clkbuf_4.toml").write_text(edit((folder / "yolk_clkbuf_4.toml").read_text()))
     out, root = tmp_path / "build", tmp_path / "root"
     with pytest.raises(CellError, match=message):
+        build(CELL_NAMES, commit=True, folder=folder, out=out, root=root)
+    assert not out.exists() and not root.exists()
+
+
+# the delay gate: two pairs of stages, each pair on one diffusion
+
+def test_dlygate4_pairs_share_a_diffusion(tmp_path):
+    layout, top = drawn("yolk_dlygate4", tmp_path)
+    diff, poly = region(layout, top, layers.DIFF), region(layout, top, layers.POLY)
+    nwell = region(layout, top, layers.NWELL)
+    spec = load_cell("yolk_dlygate4")
+    lengths = [round(spec.devices[f"stage{k}.nfet"].l * 1000) for k in range(1, 5)]
+    for pieces in (diff - nwell, diff & nwell):
+        assert pieces.count() == 2
+        for piece in pieces.each():
+            assert (db.Region(piece) & poly).count() == 2
+    gates = sorted((diff - nwell) & poly, key=lambda gate: gate.bbox().left)
+    assert [gate.bbox().width() for gate in gates] == lengths
+
+
+def test_dlygate4_landings(tmp_path):
+    """Every pad but the input's holds the two mcons of the stage that drives it."""
+    layout, top = drawn("yolk_dlygate4", tmp_path)
+    licons, poly = region(layout, top, layers.LICON), region(layout, top, layers.POLY)
+    pads = region(layout, top, layers.LI).interacting(licons & poly)
+    mcons = region(layout, top, layers.MCON)
+    where = texts(layout, top, layers.LI_LABEL)["A"]
+    held = sorted((mcons & db.Region(pad)).count() for pad in pads.each())
+    assert held == [0, 2, 2, 2]
+    assert pads.interacting(db.Region(db.Box(where.x - 1, where.y - 1, where.x + 1, where.y + 1))).count() == 1
+    assert (mcons & pads.interacting(db.Region(db.Box(where.x - 1, where.y - 1, where.x + 1, where.y + 1)))).is_empty()
+
+
+def test_dlygate4_antenna_by_hand(tmp_path):
+    """A drives stage 1's two fingers, (Wn1 + Wp1) x 0.15 um2 of gate.
+
+    X holds stage 4's drains, each an outer terminal 0.325 wide, 0.325 x (Wn4 + Wp4) um2.
+    """
+    spec = load_cell("yolk_dlygate4")
+    wn1, wp1 = spec.devices["stage1.nfet"].w, spec.devices["stage1.pfet"].w
+    wn4, wp4 = spec.devices["stage4.nfet"].w, spec.devices["stage4.pfet"].w
+    text = lef.text(spec, cells.draw(spec, tmp_path / "yolk_dlygate4.gds"))
+    pins = {pin: re.findall(r"ANTENNA\w+ [0-9.]+", body) for pin, body in
+            re.findall(r"  PIN (\w+)\n(.*?)  END \1", text, re.DOTALL)}
+    assert pins["A"] == [f"ANTENNAGATEAREA {(wn1 + wp1) * 0.15:.6f}"]
+    assert pins["X"] == [f"ANTENNADIFFAREA {(wn4 + wp4) * 0.325:.6f}"]
+    assert set(pins) == {"A", "X", "VPWR", "VGND", "VPB", "VNB"}
+
+
+def inner_length(cell, l):
+    return restaged(cell, **{f"stage{k}_{member}": {"l": l} for k in (2, 3) for member in ("nfet", "pfet")})
+
+
+def test_dlygate4_longest_inner_pair_in_ten_sites(tmp_path):
+    drawn("yolk_dlygate4", tmp_path, inner_length(load_cell("yolk_dlygate4"), 0.705))
+    with pytest.raises(LayoutError, match=r"^yolk_dlygate4: stage3 and stage4 find no place within 10 sites"):
+        cells.draw(inner_length(load_cell("yolk_dlygate4"), 0.71), tmp_path / "long.gds")
+    assert not (tmp_path / "long.gds").exists()
+
+
+def test_dlygate4_longest_inner_pair_in_eleven_sites(tmp_path):
+    wide = dataclasses.replace(inner_length(load_cell("yolk_dlygate4"), 0.8), sites=11)
+    layout, top = drawn("yolk_dlygate4", tmp_path, wide)
+    um = lambda value: round(value * 1000)
+    for layer, space in ((layers.DIFF, "diff_space"), (layers.POLY, "poly_space"), (layers.NPC, "npc_space"),
+                         (layers.LI, "li_space"), (layers.MET1, "met1_space")):
+        assert region(layout, top, layer).space_check(um(rule(space))).is_empty(), space
+
+
+def test_dlygate4_refuses_too_few_sites(tmp_path):
+    small = dataclasses.replace(load_cell("yolk_dlygate4"), sites=9)
+    with pytest.raises(LayoutError, match=r"^yolk_dlygate4: stage3 and stage4 find no place within 9 sites"):
+        cells.draw(small, tmp_path / "small.gds")
+    assert not (tmp_path / "small.gds").exists()
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"stage4_nfet": {"w": 0.5}}, "stage3 and stage4 share a diffusion, so they need equal widths"),
+    ({"stage1_pfet": {"w": 1.2}}, "stage1 and stage2 share a diffusion, so they need equal widths"),
+    ({"stage4_nfet": {"fingers": 2}, "stage4_pfet": {"fingers": 2}}, "stage4 shares a diffusion, so it is drawn "
+                                                                      "with 1 finger, not 2"),
+    ({"stage1_pfet": {"l": 0.18}}, "stage1 shares its poly, so its nfet and pfet need equal fingers and l"),
+    ({"stage1_nfet": {"w": 0.65}, "stage2_nfet": {"w": 0.65}}, "stage1's nfet_01v8 w = 0.65: no licon count"),
+])
+def test_dlygate4_refuses_what_it_cannot_draw(changes, message, tmp_path):
+    bad = restaged(load_cell("yolk_dlygate4"), **changes)
+    with pytest.raises(LayoutError, match=f"^yolk_dlygate4: {re.escape(message)}"):
+        cells.draw(bad, tmp_path / "bad.gds")
+    assert not (tmp_path / "bad.gds").exists()
+
+
+@pytest.mark.parametrize("changes", [
+    {f"stage{k}_nfet": {"w": 0.64} for k in range(1, 5)},
+    {f"stage{k}_nfet": {"w": 0.69} for k in range(1, 5)},
+    {**{f"stage{k}_nfet": {"w": template.NFINGER_MAX} for k in range(1, 5)},
+     **{f"stage{k}_pfet": {"w": template.PFINGER_MAX} for k in range(1, 5)}},
+    {f"stage{k}_pfet": {"w": 0.44} for k in range(1, 5)},
+])
+def test_dlygate4_fingers_just_inside_draw(changes, tmp_path):
+    layout, top = drawn("yolk_dlygate4", tmp_path, restaged(load_cell("yolk_dlygate4"), **changes))
+    um = lambda value: round(value * 1000)
+    for layer, space in ((layers.LI, "li_space"), (layers.MET1, "met1_space")):
+        assert region(layout, top, layer).space_check(um(rule(space))).is_empty(), space
+
+
+def inner_lengths(text, stages, value):
+    for stage in stages:
+        for member in ("nfet", "pfet"):
+            text = re.sub(rf"(\[{stage}\.{member}\]\nw = [0-9.]+\nl = )[0-9.]+", rf"\g<1>{value}", text)
+    return text
+
+
+INNER = number_text(load_cell("yolk_dlygate4").devices["stage2.nfet"].l)
+OTHER = "0.8" if INNER != "0.8" else "0.6"
+
+DELAY_CASES = [
+    ("inner pair unequal", lambda text: inner_lengths(text, ["stage3"], OTHER),
+     f"yolk_dlygate4.toml: stage3.nfet.l = {OTHER} differs from stage2.nfet.l = {INNER}"),
+    ("inner pair too short", lambda text: inner_lengths(text, ["stage2", "stage3"], 0.55),
+     "yolk_dlygate4.toml: stage2.nfet.l = 0.55 is outside the long gate length 0.6 to 0.8 um"),
+    ("inner pair too long", lambda text: inner_lengths(text, ["stage2", "stage3"], 0.85),
+     "yolk_dlygate4.toml: stage2.nfet.l = 0.85 is outside the long gate length 0.6 to 0.8 um"),
+    ("stage missing", lambda text: text.replace("[stage4.nfet]", "[stage5.nfet]").replace("[stage4.pfet]", "[stage5.pfet]"),
+     "yolk_dlygate4.toml: stage4 is missing"),
+    ("width under 0.44", lambda text: re.sub(r"\[stage2\.nfet\]\nw = [0-9.]+", "[stage2.nfet]\nw = 0.435", text),
+     "yolk_dlygate4.toml: stage2.nfet.w = 0.435 is under the smallest finger 0.44 um"),
+    ("unequal widths in a pair", lambda text: re.sub(r"\[stage4\.pfet\]\nw = [0-9.]+", "[stage4.pfet]\nw = 2.0", text),
+     "yolk_dlygate4.toml: stage4.pfet.w = 2 differs from stage3.pfet.w = "),
+    ("unknown family", lambda text: text.replace('family = "delay"', 'family = "nokit"'),
+     "yolk_dlygate4.toml: family = 'nokit' is not one of"),
+]
+
+
+@pytest.mark.parametrize("edit, message", [case[1:] for case in DELAY_CASES], ids=[case[0] for case in DELAY_CASES])
+def test_bad_delay_description_writes_nothing(edit, message, tmp_path):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for name in CELL_NAMES:
+        shutil.copy(CELLS / f"{name}.toml", folder)
+    text = (folder / "yolk_dlygate4.toml").read_text()
+    assert edit(text) != text
+    (folder / "yolk_dlygate4.toml").write_text(edit(text))
+    out, root = tmp_path / "build", tmp_path / "root"
+    with pytest.raises(CellError, match=re.escape(message)):
         build(CELL_NAMES, commit=True, folder=folder, out=out, root=root)
     assert not out.exists() and not root.exists()
 

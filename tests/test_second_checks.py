@@ -16,16 +16,17 @@ pytestmark = pytest.mark.ngspice
 CASES = Path(__file__).parent / "cases" / "characterise"
 LIBERTY = ROOT / "lib" / "yolk_tt_025C_1v80.lib"
 EXTRACTED = ROOT / "build" / "extracted" / "yolk_clkinv_4.spice"
+DELAY_EXTRACTED = ROOT / "build" / "extracted" / "yolk_dlygate4.spice"
 
 # a 50 ps 0 % to 100 % edge of the benches is 30 ps from 20 % to 80 %
 BENCH_SLEW = 0.03
 BENCH_LOAD = 0.02
 
 
-def extracted():
-    if not EXTRACTED.is_file():
-        pytest.fail(f"{shown(EXTRACTED)} is missing: run `make layout` and `signoff extract signoff/yolk.toml` first")
-    return EXTRACTED
+def extracted(path=EXTRACTED):
+    if not path.is_file():
+        pytest.fail(f"{shown(path)} is missing: run `make layout` and `signoff extract signoff/yolk.toml` first")
+    return path
 
 
 def bench(name, temp, netlist):
@@ -70,3 +71,13 @@ def test_input_charge_against_the_liberty(tmp_path):
     capacitance = float(library.one("cell", "yolk_clkinv_4").one("pin", "A").attributes["rise_capacitance"])
     # pF x V is pC
     assert charge == pytest.approx(capacitance * 1.8 * 1000, rel=0.25)
+
+
+def test_delay_bench_against_the_liberty(tmp_path):
+    """delay_dlygate4's figure, the mean of rise and fall into 10 fF, against the tt tables at the bench's point."""
+    output = run_deck(bench("balance_dlygate4", 25, extracted(DELAY_EXTRACTED)), tmp_path, "delay")
+    delay = figures(output, ["delay_ps"])["delay_ps"]
+    tables = reader.arc_tables(reader.parse(LIBERTY.read_text()), "yolk_dlygate4", "X", "A")
+    load = 0.01
+    table = (tables["cell_rise"].at(BENCH_SLEW, load) + tables["cell_fall"].at(BENCH_SLEW, load)) / 2
+    assert delay == pytest.approx(table * 1000, rel=0.05)
