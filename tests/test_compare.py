@@ -92,10 +92,14 @@ def test_pairs():
 
 
 def test_pairs_of_cells_being_built():
-    """A buffer gets its row's load, a tie none."""
-    buffer, tie = compare.entries([("yolk_clkbuf_4", "sky130_fd_sc_hd__clkbuf_4"),
-                                   ("yolk_conb_1", "sky130_fd_sc_hd__conb_1")], CELL_CASES)
+    """A buffer and a delay gate get their rows' loads, a tie none."""
+    buffer, delay, tie = compare.entries([("yolk_clkbuf_4", "sky130_fd_sc_hd__clkbuf_4"),
+                                          ("yolk_dlygate4", "sky130_fd_sc_hd__dlygate4sd3_1"),
+                                          ("yolk_conb_1", "sky130_fd_sc_hd__conb_1")], CELL_CASES)
     assert buffer[0].load == buffer[1].load == pytest.approx(0.02)
+    assert delay[0].load == delay[1].load == pytest.approx(0.01)
+    # ten of our sites against the kit's eight of 0.46 x 2.72
+    assert (delay[0].area, delay[1].area) == (pytest.approx(10 * 0.46 * 4.08), pytest.approx(8 * 0.46 * 2.72))
     assert tie[0].load is None and tie[1].load is None
 
 

@@ -24,6 +24,7 @@ PAIRS = (
     ("yolk_clkinv_2", "sky130_fd_sc_hd__clkinv_2"),
     ("yolk_clkinv_4", "sky130_fd_sc_hd__clkinv_4"),
     ("yolk_clkbuf_4", "sky130_fd_sc_hd__clkbuf_4"),
+    ("yolk_dlygate4", "sky130_fd_sc_hd__dlygate4sd3_1"),
     ("yolk_conb_1", "sky130_fd_sc_hd__conb_1"),
 )
 
