@@ -9,7 +9,7 @@ from yolk.rules import rule
 
 LIMIT = rule("polycon_psdm_space")
 CUT = 170
-CELL_NAMES = ["yolk_clkinv_4", "yolk_clkbuf_4", "yolk_conb_1", "yolk_tap_1", "yolk_fill_1"]
+CELL_NAMES = ["yolk_clkinv_4", "yolk_clkbuf_4", "yolk_dlygate4", "yolk_conb_1", "yolk_tap_1", "yolk_fill_1"]
 
 
 def nm(value):
@@ -180,4 +180,5 @@ def test_built_cells_pass(tmp_path):
     assert not found
     assert "yolk_clkinv_4: 2 poly licons, least gap to psdm 0.1350 um" in lines
     assert "yolk_clkbuf_4: 4 poly licons, least gap to psdm 0.1350 um" in lines
+    assert "yolk_dlygate4: 8 poly licons, least gap to psdm 0.1350 um" in lines
     assert "yolk_conb_1: 2 poly licons, least gap to psdm 0.1350 um" in lines
