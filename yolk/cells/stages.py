@@ -7,6 +7,9 @@ carries that met1 along the band to two mcons on the next stage's pad, which
 is stretched to meet them left of the next stage's own met1. The last stage
 drives the cell's output, and the first stage's pad reaches the nearest track
 where a router's via clears the met1.
+
+The delay family's four stages are drawn in two pairs instead, each pair on
+one diffusion with a shared source column (draw_pairs).
 """
 
 import math
@@ -358,6 +361,9 @@ def draw(cell, stages, input_port, output_port, out):
 
 # four stages as two pairs, each pair on one diffusion
 
+EDGE_PROBLEM = "the right edge"
+
+
 def snap_down(value):
     return round(math.floor(value / template.GRID + 1e-6) * template.GRID, 3)
 
@@ -496,7 +502,7 @@ def _pair(first, second, left):
     second.at = snap(left + first.n.gates[0].width + first.n.inner)
 
 
-def _first_pair(cell, plan, one, two, left):
+def _first_pair(plan, one, two, left):
     """Stage 1 and stage 2 with their diffusion from left.
 
     Stage 1's joint crosses the band on a column over stage 2's long gate, where
@@ -549,7 +555,7 @@ def _first_pair(cell, plan, one, two, left):
     plan.met1.append(bar)
 
 
-def _second_pair(cell, plan, two, three, four, middle, width):
+def _second_pair(plan, two, three, four, middle, width):
     """Stage 3 and stage 4 with their diffusion from middle.
 
     Stage 2's output runs along the band from its joint to stage 3's pad, which
@@ -561,7 +567,7 @@ def _second_pair(cell, plan, two, three, four, middle, width):
     pad, need = plan.pad, plan.need
     li_gap, met1_gap, poly_gap = rule("li_space"), rule("met1_space"), rule("poly_space")
     end = rule("met1_mcon_enclosure_end")
-    p1, p2 = plan.pads[:2]
+    p2 = plan.pads[1]
     bar2 = plan.bar2
 
     g3, g4 = three.gate, four.gate
@@ -609,9 +615,6 @@ def _second_pair(cell, plan, two, three, four, middle, width):
     plan.stacks += [(three.drain, n3), (three.drain, p3y), (four.drain, n4), (four.drain, p4y)]
 
 
-EDGE_PROBLEM = "the right edge"
-
-
 def _half(cell, stage, pad, mirrored):
     half_li, li_gap = rule("li_width") / 2, rule("li_space")
     n_bottom = snap(template.NDIFF_TOP - stage.nfet.w)
@@ -636,14 +639,13 @@ def _npc(boxes):
     return merged
 
 
-def _placed(cell, halves, width):
+def _placed(cell, halves, pad, width):
     """The plan of the lowest places: the first pair from the left edge, the second after it."""
-    pad = _Pad()
     one, two, three, four = halves
     left = snap_up(template.EDGE_DIFF)
     while True:
         plan = _Plan(pad)
-        _first_pair(cell, plan, one, two, left)
+        _first_pair(plan, one, two, left)
         if not plan.problems:
             break
         left = snap(left + template.GRID)
@@ -656,8 +658,8 @@ def _placed(cell, halves, width):
     last = None
     while True:
         plan = _Plan(pad)
-        _first_pair(cell, plan, one, two, left)
-        _second_pair(cell, plan, two, three, four, middle, width)
+        _first_pair(plan, one, two, left)
+        _second_pair(plan, two, three, four, middle, width)
         if not plan.problems:
             return plan
         if EDGE_PROBLEM in plan.problems:
@@ -685,7 +687,7 @@ def draw_pairs(cell, stages, input_port, output_port, out):
     frame = Frame(cell.name, cell.sites)
     pad = _Pad()
     halves = [_half(cell, stage, pad, mirrored=index % 2 == 0) for index, stage in enumerate(stages)]
-    plan = _placed(cell, halves, frame.width)
+    plan = _placed(cell, halves, pad, frame.width)
 
     # frame
     frame.boundary()
