@@ -195,7 +195,7 @@ Second checks
 
 Every figure that signoff simulates again needs no check of ours. The
 bench figures and our edge measurement are each compared once with an
-independent figure in ``tests/test_characterise.py``:
+independent figure in ``tests/test_second_checks.py``:
 
 .. list-table::
    :header-rows: 1
@@ -211,6 +211,10 @@ independent figure in ``tests/test_characterise.py``:
    * - benches/balance_clkinv_4.sp on the extraction, tt 25 C, 20 fF
      - rise 49.19 ps, fall 45.61 ps
      - the tt Liberty at 30 ps and 20 fF: 49.17 / 45.57 ps
+     - 5 %
+   * - benches/balance_dlygate4.sp on the extraction, tt 25 C, 10 fF
+     - delay_ps 645.94 ps, the mean of rise and fall
+     - the tt Liberty at 30 ps and 10 fF: 644.93 ps
      - 5 %
    * - benches/marks_clkinv_4.sp input charge, 27 C
      - 13.39 fC

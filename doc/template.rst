@@ -118,9 +118,11 @@ Fingers run straight from the NMOS endcap to the PMOS endcap at the
 contacted gate pitch of 0.47 (0.15 gate, two 0.075 spacings and a 0.17
 licon). In the band, one poly pad over the fingers carries the two poly
 licons of the input, side by side at 0.36 pitch, with npc 0.12 around
-them. A cell of several stages (yolk_clkbuf_4) has one such pad per
-stage, all in the same row, and each stage's input reaches its pad
-through two mcons in that row (doc/cells.rst).
+them. A cell of several stages (yolk_clkbuf_4, yolk_dlygate4) has one
+such pad per stage, all in the same row, and each stage's input reaches
+its pad through two mcons, in that row or in a column over a long gate
+(doc/cells.rst). Two pads that come closer than the npc spacing of 0.29
+share one npc shape, which covers the gap between them.
 
 The 0.66 band holds the 0.655 that a poly contact needs, so the
 contacts have a window of one 0.005 grid step:
@@ -213,7 +215,7 @@ licons as fit along the finger. The places that hold one cut are:
      - yolk_conb_1
      - each gate has its own pad in the one licon row of the band, and a pad of two cuts beside one of one needs 1.44 um of poly with the spacing and the edge margins, more than three sites hold
    * - terminals of fingers 0.44 to 0.64 wide
-     - none drawn yet
+     - yolk_dlygate4 (every nfet, 0.44, and the pfets of stages 3 and 4, 0.60)
      - a second licon would widen the contacted pitch from 0.47 to 0.83
 
 A drain or source column may hold fewer licons than fit when its li1
