@@ -1,7 +1,9 @@
-# 2 ns clock (500 MHz) on the block's clock input
+# 4 ns clock (250 MHz) on the block's clock input
 current_design yolk_clock_block
 
-create_clock -name clk -period 2.0 [get_ports clk]
+# The outputs rise from the falling clock edge and are captured at the next
+# rising one, and the delay gate alone takes about 0.65 ns of that half period.
+create_clock -name clk -period 4.0 [get_ports clk]
 set_input_transition 0.05 [get_ports clk]
 
 # each output drives 5 fF and is timed as data leaving the block

@@ -1,5 +1,5 @@
-// yolk_clock_block: the input clock through a clkbuf_4 and a two-level clkinv_4 tree into four
-// clkinv_2 leaves,
+// yolk_clock_block: the input clock through a clkbuf_4, a dlygate4 and a two-level clkinv_4 tree
+// into four clkinv_2 leaves,
 // and a conb_1 tie on two constant outputs.
 // Every instance is dont_touch (dont_touch.tcl) and reaches an output, so the flow keeps it.
 module yolk_clock_block (
@@ -20,12 +20,14 @@ module yolk_clock_block (
     output tie_lo;
 
     wire clk_in;
+    wire clk_late;
     wire clk_root;
     wire clk_west;
     wire clk_east;
 
     yolk_clkbuf_4 input_buffer (.A(clk), .X(clk_in));
-    yolk_clkinv_4 root (.A(clk_in), .Y(clk_root));
+    yolk_dlygate4 delay (.A(clk_in), .X(clk_late));
+    yolk_clkinv_4 root (.A(clk_late), .Y(clk_root));
 
     yolk_clkinv_4 branch_west (.A(clk_root), .Y(clk_west));
     yolk_clkinv_4 branch_east (.A(clk_root), .Y(clk_east));
