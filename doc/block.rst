@@ -7,11 +7,11 @@ OpenROAD-flow-scripts (ORFS) on the ``yolk12t`` site. It exists to show that
 the cells, their LEF and the site work in a real flow, and signoff's routed
 check runs DRC and LVS on its GDS.
 
-The input clock enters through one ``yolk_clkbuf_4`` (``input_buffer``),
-which drives one ``yolk_clkinv_4``. That drives two more
-``yolk_clkinv_4``, and each of those drives two ``yolk_clkinv_2``, one per
-output. Every output therefore carries the inverted clock, three inverting
-stages after the buffer. ``yolk_tap_1`` enters through ``tapcell`` and
+The input clock enters through one ``yolk_clkbuf_4`` (``input_buffer``)
+and one ``yolk_dlygate4`` (``delay``), which drives one ``yolk_clkinv_4``.
+That drives two more ``yolk_clkinv_4``, and each of those drives two
+``yolk_clkinv_2``, one per output. Every output therefore carries the
+inverted clock, three inverting stages after the delay gate. ``yolk_tap_1`` enters through ``tapcell`` and
 ``yolk_fill_1`` through filler insertion, so every row cell drawn so far is
 used. One ``yolk_conb_1`` drives the two constant outputs.
 
@@ -23,7 +23,7 @@ used. One ``yolk_conb_1`` drives the two constant outputs.
      - function
    * - clk
      - input
-     - block clock, 2 ns period in the SDC
+     - block clock, 4 ns period in the SDC
    * - clk_0, clk_1
      - output
      - inverted clock through ``branch_west``
@@ -36,8 +36,12 @@ used. One ``yolk_conb_1`` drives the two constant outputs.
 
 The netlist (``block/yolk_clock_block.v``) is structural Verilog and goes in
 as ``SYNTH_NETLIST_FILES``, so Yosys only copies it. The SDC
-(``block/yolk_clock_block.sdc``) sets the 2 ns clock, a 50 ps input
-transition, 5 fF on each output and an output delay of 0.4 ns. It also
+(``block/yolk_clock_block.sdc``) sets the 4 ns clock, a 50 ps input
+transition, 5 fF on each output and an output delay of 0.4 ns. The
+outputs rise from the falling clock edge and are captured at the next
+rising one, so the paths have half a period, and the delay gate alone
+takes about 0.65 ns of it. With a 2 ns clock the worst slack was -0.23 ns.
+It also
 propagates the clock from the start, because the buffer and inverter tree is the clock
 tree and CTS is left out. With an ideal clock, STA checked no pin's slew at
 all, its slew-limit query returned an unset value, and ORFS's stage report
@@ -145,13 +149,13 @@ buffer is no part of this clock library, so these settings stay:
        ``SKIP_LAST_GASP``
      - no timing repair after CTS or global routing
 
-``OR_SEED`` is 42, and two runs of ``make block`` at 68b0cca placed every instance at the same
+``OR_SEED`` is 42, and two runs of ``make block`` at 212c1b6 placed every instance at the same
 position.
 
 Results
 -------
 
-All figures below come from ``make block`` at commit 68b0cca, read from
+All figures below come from ``make block`` at commit 212c1b6, read from
 the flow's ``6_report.json``, ``6_finish.rpt``, ``5_2_route.log`` and
 ``6_final.def`` under ``build/block``.
 
@@ -165,11 +169,11 @@ the flow's ``6_report.json``, ``6_finish.rpt``, ``5_2_route.log`` and
    * - core
      - 31.74 x 32.64 um, 8 rows of 69 sites (1035.99 um\ :sup:`2`)
    * - utilisation
-     - 7.8 % (80.70 um\ :sup:`2` of logic and tap cells over the core)
+     - 9.6 % (99.47 um\ :sup:`2` of logic and tap cells over the core)
    * - signal wiring
-     - 89 um (met1 26 um, met2 56 um, met3 6 um), 33 vias
+     - 71 um (met1 24 um, met2 38 um, met3 8 um), 28 vias
    * - flow time
-     - 24 s from ``synth`` to ``gds``, ``NUM_CORES = 2``
+     - 25 s from ``synth`` to ``gds``, ``NUM_CORES = 2``
 
 .. list-table::
    :header-rows: 1
@@ -178,6 +182,8 @@ the flow's ``6_report.json``, ``6_finish.rpt``, ``5_2_route.log`` and
      - instances
    * - yolk_clkbuf_4
      - 1 (input_buffer)
+   * - yolk_dlygate4
+     - 1 (delay)
    * - yolk_clkinv_4
      - 3 (root, branch_west, branch_east)
    * - yolk_clkinv_2
@@ -187,17 +193,18 @@ the flow's ``6_report.json``, ``6_finish.rpt``, ``5_2_route.log`` and
    * - yolk_tap_1
      - 10
    * - yolk_fill_1
-     - 509
+     - 499
 
 Taps. ``tapcell -distance 14`` places tap columns at x = 18.40 um and
 x = 32.20 um, 13.80 um and 27.60 um into the core. The bottom and top rows
 hold both columns, and the six rows between them hold one each, in
 turn (18.40 in rows 2, 4 and 6, counting the bottom row as 0, and 32.20 in
-rows 1, 3 and 5), like the kit's checkerboard. The nine logic cells sit in
-rows 4, 6 and 7 between x = 6.44 and 26.22 um.
+rows 1, 3 and 5), like the kit's checkerboard. The clock cells sit in
+rows 6 and 7 between x = 8.28 and 25.76 um, and the tie in row 0 at
+x = 29.44 um.
 
-Detailed routing. The router reported 5 violations after its first
-iteration, then 1, 3 and 0 after the fourth. The final DRC report
+Detailed routing. The router reported 3 violations after its first
+iteration, then 2, 2 and 0 after the fourth. The final DRC report
 (``5_route_drc.rpt``) is empty.
 
 Antennas. The flow's ``check_antennas`` after detailed routing found 0 net
@@ -219,25 +226,25 @@ delay.
      - arrival after the clock edge
      - slack
    * - max
-     - clk falling to clk_1 rising (input_buffer, root, branch_west, leaf_1)
-     - 0.20 ns
-     - 0.40 ns
+     - clk falling to clk_2 rising (input_buffer, delay, root, branch_east, leaf_2)
+     - 0.83 ns
+     - 0.77 ns
    * - min
-     - clk rising to clk_2 falling (input_buffer, root, branch_east, leaf_2)
-     - 0.19 ns
-     - 0.59 ns
+     - clk rising to clk_0 falling (input_buffer, delay, root, branch_west, leaf_0)
+     - 0.84 ns
+     - 1.24 ns
 
-The buffer takes 0.09 ns of each path. The worst negative slack and the
-total negative slack are 0, and no slew, capacitance or fanout limit is
-broken. The flow's report rounds to 10 ps. A picture of the routed block,
-rendered by the flow, is at
+The buffer takes 0.08 ns of each path and the delay gate 0.62 ns. The
+worst negative slack and the total negative slack are 0, and no slew,
+capacitance or fanout limit is broken. The flow's report rounds to 10 ps.
+A picture of the routed block, rendered by the flow, is at
 ``build/block/reports/yolk12t/yolk_clock_block/base/final_all.webp.png``.
 
-Sign-off. ``signoff run signoff/yolk.toml`` at 68b0cca finds ``uses/``
-passed for ``yolk_clkbuf_4``, ``yolk_clkinv_2``, ``yolk_clkinv_4``,
-``yolk_conb_1``, ``yolk_tap_1`` and ``yolk_fill_1``, LVS matched (20
-devices), and no violation in Magic's or KLayout's DRC. The cells that are
-not drawn yet are open items.
+Sign-off. ``signoff run signoff/yolk.toml --only routed`` at 212c1b6
+finds ``uses/`` passed for ``yolk_clkbuf_4``, ``yolk_clkinv_2``,
+``yolk_clkinv_4``, ``yolk_conb_1``, ``yolk_dlygate4``, ``yolk_tap_1`` and
+``yolk_fill_1``, LVS matched (28 devices), and no violation in Magic's or
+KLayout's DRC. The cells that are not drawn yet are open items.
 
 The antenna check
 -----------------
