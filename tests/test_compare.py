@@ -8,6 +8,7 @@ from yolk.cellspec import shown
 from yolk.characterise import decks, reader
 from yolk.characterise.decks import Corner
 from yolk.compare import CompareError, Entry, Measured
+from yolk.spice import model_faults
 from yolk.experiment import SIZINGS
 from yolk.families import FAMILIES
 
@@ -380,3 +381,61 @@ def test_edges_on_the_unbalanced_inverter(tmp_path):
     assert measured.fall == pytest.approx(fall, rel=0.05)
     assert measured.rise / measured.fall == pytest.approx(ratio, rel=0.05)
     assert measured.charge_rise == pytest.approx(charge, rel=0.05)
+
+
+# ngspice's model check
+
+FAULTY = Measured(None, None, None, None, None, None, ("Dsub = -0.0586198 is negative", "Pclm = -0.145303 is not positive"))
+
+
+def test_model_faults_read():
+    text = ("Fatal: Dsub = -0.0586198 is negative.\nFatal: Pclm = -0.145303 is not positive.\n"
+            "Warning: Pdibl2 = -0.000340201 is negative.\n")
+    assert model_faults(text) == ["Dsub = -0.0586198 is negative", "Pclm = -0.145303 is not positive"]
+    assert model_faults("Warning: Eta0 = -0.0149909 is negative.\n") == []
+    assert model_faults("") == []
+
+
+def check_bench(kind_text):
+    return compare.Bench("testkit__inv_2", TT, 1, {"leakage": kind_text}, ["leak0"], [])
+
+
+@pytest.mark.ngspice
+def test_run_marks_a_model_that_the_check_refuses(tmp_path):
+    measured = compare.run(check_bench(case("bad_model.sp")), tmp_path)
+    assert measured.faults == ("Dsub = -0.05 is negative",)
+    assert measured.rise is None and measured.leakage is None
+
+
+@pytest.mark.ngspice
+def test_run_fails_on_another_ngspice_stop(tmp_path):
+    deck = case("bad_model.sp").replace("paramchk=1 dsub=-0.05", "dsub=0.5").replace("vg g 0 1.8", "vg g 0 {undefined}")
+    with pytest.raises(CompareError, match="testkit__inv_2 at tt: ngspice"):
+        compare.run(check_bench(deck), tmp_path)
+
+
+def test_measure_refuses_our_cell_with_a_refused_model(monkeypatch, tmp_path):
+    monkeypatch.setattr(compare, "bench", lambda entry, netlist, corner: entry.name)
+    monkeypatch.setattr(compare, "run", lambda plan, folder: FAULTY if plan == "yolk_inv_2" else made_up()[(plan, "tt")])
+    with pytest.raises(CompareError, match="yolk_inv_2 at tt: ngspice's model check refuses Dsub = -0.0586198"):
+        compare.measure([(OURS, KIT)], corners=[TT], out=tmp_path, jobs=1)
+
+
+def test_measure_keeps_a_kit_cell_with_a_refused_model(monkeypatch, tmp_path):
+    monkeypatch.setattr(compare, "bench", lambda entry, netlist, corner: entry.name)
+    monkeypatch.setattr(compare, "run", lambda plan, folder: FAULTY if plan == "testkit__inv_2" else made_up()[(plan, "tt")])
+    measured = compare.measure([(OURS, KIT)], corners=[TT], out=tmp_path, jobs=1)
+    assert measured[("testkit__inv_2", "tt")] == FAULTY
+
+
+def test_table_and_summary_with_a_refused_model():
+    measured = made_up() | {("testkit__inv_2", "ss"): FAULTY}
+    text = compare.table([(OURS, KIT)], measured)
+    body = rows(text)[1:]
+    assert body[3] == ["testkit__inv_2", "ss", "10"] + ["not valid, model check"] * 5 + ["3.75"]
+    assert "* testkit__inv_2 at ss: Dsub = -0.0586198 is negative, Pclm = -0.145303 is not positive" in text
+    summary = compare.summary([(OURS, KIT)], measured)
+    assert ("testkit__inv_2 at ss is not valid: ngspice's model check refuses Dsub = -0.0586198 is negative, "
+            "Pclm = -0.145303 is not positive") in summary
+    assert "yolk_inv_2 ss / tt delay: 1.370" in summary
+    assert "testkit__inv_2 ss / tt delay" not in summary

@@ -16,7 +16,7 @@ from yolk.characterise import decks, logic
 from yolk.characterise.decks import CORNERS, Point
 from yolk.characterise.run import SETTLE, SETTLE_DEFAULT
 from yolk.families import FAMILIES
-from yolk.spice import MODELS, SpiceError, run_deck
+from yolk.spice import MODELS, SpiceError, model_faults, run_deck
 from yolk.views import commit
 
 # ours, the kit's
@@ -39,6 +39,7 @@ EDGE = 0.05
 JOBS = 2
 
 NOT_APPLICABLE = "n/a, no input"
+NOT_VALID = "not valid, model check"
 UNITS = {"f": 1e-3, "p": 1.0}
 MOS_LINE = re.compile(r"^\s*[xm]\S*\s.*\bsky130_fd_pr__[np]fet_\w+", re.IGNORECASE | re.MULTILINE)
 
@@ -73,7 +74,9 @@ class Measured:
     charge_rise: float | None
     charge_fall: float | None
     energy: float | None
-    leakage: float
+    leakage: float | None
+    # the parameters that ngspice's model check refused, where it stopped the run
+    faults: tuple[str, ...] = ()
 
 
 # pair list
@@ -245,12 +248,20 @@ def bench(entry, netlist, corner):
 
 
 def run(plan, folder):
-    """Measured of one Bench, each deck in its own folder."""
+    """Measured of one Bench, each deck in its own folder.
+
+    ngspice's model check stays on here, because the characteriser's runs
+    leave it off as the kit does, and one bin of the kit's hvt pfet (W 0.42,
+    L 0.5) fails it at ss and then simulates far too fast.
+    """
     outputs = {}
     for kind, text in plan.decks.items():
         try:
-            outputs[kind] = run_deck(text, Path(folder) / kind, kind)
+            outputs[kind] = run_deck(text, Path(folder) / kind, kind, model_check=True)
         except SpiceError as error:
+            printed = Path(folder) / kind / f"{kind}.out"
+            if faults := model_faults(printed.read_text() if printed.is_file() else ""):
+                return Measured(None, None, None, None, None, None, tuple(faults))
             raise CompareError(f"{plan.cell} at {plan.corner.name}: {error}") from None
     return plan.read(outputs)
 
@@ -262,43 +273,57 @@ def measure(pairs, corners=CORNERS, extracted=EXTRACTED, out=OUT, jobs=JOBS):
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {key: pool.submit(run, plan, Path(out) / key[0] / key[1]) for key, plan in plans.items()}
         try:
-            return {key: future.result() for key, future in futures.items()}
+            measured = {key: future.result() for key, future in futures.items()}
         except BaseException:
             for future in futures.values():
                 future.cancel()
             raise
+    # only a kit cell may stand in the table with models that the check refuses
+    for ours, _ in pairs:
+        for corner in corners:
+            if faults := measured[(ours.name, corner.name)].faults:
+                raise CompareError(f"{ours.name} at {corner.name}: ngspice's model check refuses {faults[0]}")
+    return measured
 
 
 # report
 
 def slowdown(measured, cell, edge):
-    """ss delay over tt delay of one edge, or of the mean of both with edge None."""
+    """ss delay over tt delay of one edge, or of the mean of both with edge None; None where a corner has no delay."""
     def delay(corner):
         figures = measured[(cell, corner)]
+        if figures.rise is None:
+            return None
         return (figures.rise + figures.fall) / 2 if edge is None else getattr(figures, edge)
-    return delay("ss") / delay("tt")
+    slow, typical = delay("ss"), delay("tt")
+    return None if slow is None or typical is None else slow / typical
 
 
-def leakage_text(leakage):
+def leakage_text(figures):
+    if figures.faults:
+        return NOT_VALID
     # the read refuses zero leakage from a netlist with transistors
-    return f"{leakage:.3g}" if leakage else "0, no transistor"
+    return f"{figures.leakage:.3g}" if figures.leakage else "0, no transistor"
 
 
 def columns(entry, corner, measured, corners):
     """Cells of one table row, as text."""
     figures = measured[(entry.name, corner.name)]
     row = [entry.name, corner.name]
-    if figures.rise is None:
+    if figures.faults:
+        row += [f"{entry.load * 1e3:g}" if entry.load is not None else NOT_APPLICABLE] + [NOT_VALID] * 4
+    elif figures.rise is None:
         row += [NOT_APPLICABLE] * 5
     else:
         delays = []
         for edge in ("rise", "fall"):
             text = f"{getattr(figures, edge):.1f}"
-            if corner.name == "ss" and "tt" in corners:
-                text += f" ({slowdown(measured, entry.name, edge):.2f} x tt)"
+            ratio = slowdown(measured, entry.name, edge) if corner.name == "ss" and "tt" in corners else None
+            if ratio is not None:
+                text += f" ({ratio:.2f} x tt)"
             delays.append(text)
         row += [f"{entry.load * 1e3:g}", *delays, f"{figures.charge_rise:.2f}", f"{figures.energy:.1f}"]
-    row += [leakage_text(figures.leakage), f"{entry.area:.2f}"]
+    row += [leakage_text(figures), f"{entry.area:.2f}"]
     return row
 
 
@@ -315,6 +340,12 @@ def table(pairs, measured, corners=CORNERS):
     for row in rows:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]
+    refused = [f"{entry.name} at {corner.name}: {', '.join(measured[(entry.name, corner.name)].faults)}"
+               for pair in pairs for entry in pair for corner in corners
+               if measured[(entry.name, corner.name)].faults]
+    if refused:
+        lines += ["", "Not valid, because ngspice's model check refuses a parameter of the kit's models:", ""]
+        lines += [f"* {text}" for text in refused]
     return "\n".join(lines) + "\n"
 
 
@@ -333,12 +364,19 @@ def summary(pairs, measured, corners=CORNERS):
                     f"{figures.rise:.1f}", f"{figures.fall:.1f}", f"{figures.charge_rise:.2f}",
                     f"{figures.energy:.1f}"]
                 lines.append(f"  {entry.name:{width}}  {corner:6}  {timing[0]:>7}  {timing[1]:>7}  {timing[2]:>9}  "
-                             f"{timing[3]:>9}  {leakage_text(figures.leakage):>10}  {entry.area:>8.2f}")
+                             f"{timing[3]:>9}  {leakage_text(figures):>10}  {entry.area:>8.2f}")
+        for entry in (ours, kit):
+            for corner in names:
+                if faults := measured[(entry.name, corner)].faults:
+                    lines.append(f"  {entry.name} at {corner} is not valid: ngspice's model check refuses "
+                                 f"{', '.join(faults)}")
         if ours.load is not None and {"tt", "ss"} <= set(names):
             for entry in (ours, kit):
-                lines.append(f"  {entry.name} ss / tt delay: {slowdown(measured, entry.name, None):.3f} "
-                             f"(rise {slowdown(measured, entry.name, 'rise'):.3f}, "
-                             f"fall {slowdown(measured, entry.name, 'fall'):.3f})")
+                mean = slowdown(measured, entry.name, None)
+                if mean is not None:
+                    lines.append(f"  {entry.name} ss / tt delay: {mean:.3f} "
+                                 f"(rise {slowdown(measured, entry.name, 'rise'):.3f}, "
+                                 f"fall {slowdown(measured, entry.name, 'fall'):.3f})")
     return "\n".join(lines)
 
 

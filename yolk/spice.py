@@ -9,6 +9,10 @@ from pathlib import Path
 
 # the kit's spinit settings, one thread per run
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+# the same with ngspice's model parameter check left on
+SPICEINIT_CHECKED = "set ngbehavior=hsa\nset num_threads=1\n"
+# a parameter that the model check refuses, such as "Fatal: Dsub = -0.0586198 is negative."
+MODEL_FAULT = re.compile(r"^Fatal: (\w+ = \S+ is (?:negative|not positive)[^\n]*?)\.?$", re.MULTILINE)
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -74,12 +78,17 @@ def ngspice():
     return found
 
 
-def run_deck(text, folder, name):
+def model_faults(text):
+    """The parameters that ngspice's model check refused, in the order printed."""
+    return MODEL_FAULT.findall(text)
+
+
+def run_deck(text, folder, name, model_check=False):
     """Run one deck in its own folder and return what ngspice printed."""
     program = ngspice()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(SPICEINIT_CHECKED if model_check else SPICEINIT)
     (folder / f"{name}.sp").write_text(text)
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     done = subprocess.run([program, "-b", f"{name}.sp"], cwd=folder, env=environment,
