@@ -35,7 +35,7 @@ the plan that will cover it.
      - high
      - yolk_dlygate4 with L = 0.5 is under 500 ps and does not fit 8 sites.
      - Inner pair L 0.6 to 0.8 um, area row of 10 sites.
-     - Build step 4 (yolk_dlygate4 not drawn yet). The 10-site row is in the locked specification.
+     - signoff spec on the extraction at bddf5bf: inner pair at L 0.65, delay_dlygate4 645.9 ps at tt (983.6 ps at ss), balance 1.0164 (tt) and 0.9808 (ss). The cell box is 10 sites (goal met). Attempts in doc/cells.rst. tests/test_cellspec.py refuses an inner L outside 0.6 to 0.8 or unequal.
    * - R5
      - medium
      - Benches written from the old cell table would measure clkinv_1 at the wrong loads.
