@@ -259,6 +259,22 @@ def test_bad_description_writes_nothing(tmp_path):
     assert not out.exists() and not root.exists()
 
 
+def test_cell_that_cannot_be_drawn_writes_nothing(tmp_path):
+    """yolk_dlygate4 with an inner L of 0.8 passes the description but needs 11 sites to draw."""
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for name in CELL_NAMES:
+        shutil.copy(CELLS / f"{name}.toml", folder)
+    text = (folder / "yolk_dlygate4.toml").read_text()
+    assert text.count("l = 0.65") == 4
+    (folder / "yolk_dlygate4.toml").write_text(text.replace("l = 0.65", "l = 0.8"))
+    assert load_cell("yolk_dlygate4", folder).devices["stage2.nfet"].l == 0.8
+    out, root = tmp_path / "build", tmp_path / "root"
+    with pytest.raises(LayoutError, match="yolk_dlygate4"):
+        build(CELL_NAMES, commit=True, folder=folder, out=out, root=root)
+    assert not out.exists() and not root.exists()
+
+
 def test_build_writes_every_view(tmp_path):
     out, root = tmp_path / "build", tmp_path / "root"
     build(CELL_NAMES, commit=True, out=out, root=root, liberty=LIBERTY)
@@ -283,7 +299,7 @@ def test_build_with_missing_liberty_writes_nothing(tmp_path):
     out, root = tmp_path / "build", tmp_path / "root"
     with pytest.raises(VerilogError, match="cannot read the Liberty"):
         build(CELL_NAMES, commit=True, out=out, root=root, liberty=tmp_path / "none.lib")
-    assert not (out / "schematics").exists() and not root.exists()
+    assert not out.exists() and not root.exists()
 
 
 def test_inverter_single_finger(tmp_path):

@@ -1,8 +1,11 @@
 """Build the library: layouts into build/gds, views into build/, and with --commit into the repository."""
 
 import argparse
+import os
 import shutil
 import sys
+import tempfile
+from pathlib import Path
 
 from yolk import ROOT, cells
 from yolk.cellspec import CELLS, CellError, load_cell
@@ -21,11 +24,23 @@ def names(folder=CELLS):
 
 
 def build(selected, commit=False, folder=CELLS, out=BUILD, root=ROOT, liberty=None):
-    """Every description is read before anything is drawn, so a bad one writes nothing."""
+    """Every description is read before anything is drawn, and every cell is drawn and its views
+    written before any GDS moves into out/gds, so a bad description or a cell that cannot be
+    drawn writes nothing."""
     specs = [load_cell(name, folder) for name in selected]
-    for cell in specs:
-        cells.draw(cell, out / "gds" / f"{cell.name}.gds")
-    write_views([cell.name for cell in specs], out, folder=folder, gds=out / "gds", liberty=liberty)
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        with tempfile.TemporaryDirectory(dir=out, prefix=".gds.") as drawing:
+            for cell in specs:
+                cells.draw(cell, Path(drawing) / f"{cell.name}.gds")
+            write_views([cell.name for cell in specs], out, folder=folder, gds=drawing, liberty=liberty)
+            (out / "gds").mkdir(exist_ok=True)
+            for cell in specs:
+                os.replace(Path(drawing) / f"{cell.name}.gds", out / "gds" / f"{cell.name}.gds")
+    except BaseException:
+        if not any(out.iterdir()):
+            out.rmdir()
+        raise
     if commit:
         for view in VIEWS if liberty else tuple(view for view in VIEWS if view != "verilog"):
             (root / view).mkdir(parents=True, exist_ok=True)
