@@ -111,10 +111,10 @@ the tt Liberty at the grid point nearest 50 ps of input transition and
 Results
 -------
 
-The Liberty files in ``lib/`` were written by ``make`` at commit 43bfb3e.
-At the Verilog's grid point (input transition 53 ps), read from the
-tables at 30 ps of input transition (the benches' 50 ps edge) and the
-balance rows' loads:
+The inverters' entries in ``lib/`` were written by ``make`` at commit
+43bfb3e, and ``make`` at 766f34f, with every cell of this table, wrote
+them again unchanged. Read from the tables at 30 ps of input transition
+(the benches' 50 ps edge) and the balance rows' loads:
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +154,34 @@ balance rows' loads:
      - 62.8 / 58.6
      - 7.33
      - 3.09
+   * - yolk_clkbuf_4
+     - tt
+     - 20 fF
+     - 97.6 / 98.4
+     - 52.4 / 43.7
+     - 3.74
+     - 0.98
+   * - yolk_clkbuf_4
+     - ss
+     - 20 fF
+     - 137.5 / 136.5
+     - 69.7 / 65.5
+     - 3.69
+     - 4.63
+   * - yolk_dlygate4
+     - tt
+     - 10 fF
+     - 650.8 / 639.1
+     - 162.4 / 111.1
+     - 2.28
+     - 0.31
+   * - yolk_dlygate4
+     - ss
+     - 10 fF
+     - 973.2 / 990.9
+     - 225.4 / 177.1
+     - 2.24
+     - 1.83
 
 The fall_power entries are slightly negative (about -4 to -8 fJ for
 yolk_clkinv_4 at tt). On the falling output the input's rising edge
@@ -162,7 +190,9 @@ charge again, so only the sum of the two is a physical energy. signoff's
 arcs check compares exactly that sum.
 
 signoff's liberty, logic and arcs checks pass for both inverters at both
-corners (``signoff run signoff/yolk.toml --only arcs -v`` at 7b1c98d).
+corners (``signoff run signoff/yolk.toml --only arcs -v`` at 7b1c98d), and
+for yolk_clkbuf_4, yolk_dlygate4 and yolk_conb_1 too in the whole run of
+``bash .ci/run`` on a fresh clone at bcbe723.
 At the points that it draws, its own ngspice runs agree with the tables
 within 0.5 % for delay and transition, and within 0.2 % for capacitance,
 energy and leakage. yolk_tap_1 and yolk_fill_1 carry area and pg_pins
@@ -225,7 +255,7 @@ Run time
 ~~~~~~~~
 
 ngspice seconds per cell and corner, summed over the cell's decks, from
-``build/characterise/seconds.txt`` of ``make`` at 43bfb3e on 8 cores,
+``build/characterise/seconds.txt`` of ``make`` at 766f34f on 8 cores,
 where the decks ran 8 at a time:
 
 .. list-table::
@@ -236,17 +266,29 @@ where the decks ran 8 at a time:
      - ss (s)
      - decks per corner
    * - yolk_clkinv_2
-     - 31.3
-     - 31.0
+     - 28.3
+     - 28.9
      - 2 timing, 1 leakage
    * - yolk_clkinv_4
-     - 37.0
-     - 36.1
+     - 36.8
+     - 34.2
      - 3 timing, 1 leakage
+   * - yolk_clkbuf_4
+     - 48.4
+     - 49.7
+     - 4 timing, 1 leakage
+   * - yolk_dlygate4
+     - 60.1
+     - 58.2
+     - 5 timing, 1 leakage
+   * - yolk_conb_1
+     - 5.0
+     - 5.4
+     - 1 leakage
    * - yolk_tap_1, yolk_fill_1
      - 0
      - 0
      - none
 
-Both inverters together take 2.3 minutes of one core, inside the plan's
-budget of 2 minutes of one core per combinational cell and two corners.
+Each combinational cell takes less than the plan's budget of 2 minutes
+of one core for its two corners, yolk_dlygate4 the most with 118.3 s.
