@@ -192,10 +192,10 @@ arcs check compares exactly that sum.
 signoff's liberty, logic and arcs checks pass for both inverters at both
 corners (``signoff run signoff/yolk.toml --only arcs -v`` at 7b1c98d), and
 for yolk_clkbuf_4, yolk_dlygate4 and yolk_conb_1 too in the whole run of
-``bash .ci/run`` on a fresh clone at bcbe723.
-At the points that it draws, its own ngspice runs agree with the tables
-within 0.5 % for delay and transition, and within 0.2 % for capacitance,
-energy and leakage. yolk_tap_1 and yolk_fill_1 carry area and pg_pins
+``bash .ci/run`` on a fresh clone at bcbe723. At the points that it draws
+in that run, its own ngspice runs agree with the tables within 0.3 % for
+delay, 0.51 % for transition (yolk_clkbuf_4's rise at ss) and 0.2 % for
+capacitance, energy and leakage, read from its ``report.json``. yolk_tap_1 and yolk_fill_1 carry area and pg_pins
 only. They have no logic to simulate, and their benches
 (``benches/rails_tap_1.sp``, ``benches/rails_fill_1.sp``) hold the
 standing current between the rails under 1 pA at both corners in their
