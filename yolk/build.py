@@ -24,16 +24,14 @@ def names(folder=CELLS):
 
 
 def build(selected, commit=False, folder=CELLS, out=BUILD, root=ROOT, liberty=None):
-    """Every description is read before anything is drawn, and every cell is drawn and its views
-    written before any GDS moves into out/gds, so a bad description or a cell that cannot be
-    drawn writes nothing."""
+    """Every description is read and every cell drawn before any GDS moves into out/gds, so a bad
+    description or a cell that cannot be drawn writes nothing."""
     specs = [load_cell(name, folder) for name in selected]
     out.mkdir(parents=True, exist_ok=True)
     try:
         with tempfile.TemporaryDirectory(dir=out, prefix=".gds.") as drawing:
             for cell in specs:
                 cells.draw(cell, Path(drawing) / f"{cell.name}.gds")
-            write_views([cell.name for cell in specs], out, folder=folder, gds=drawing, liberty=liberty)
             (out / "gds").mkdir(exist_ok=True)
             for cell in specs:
                 os.replace(Path(drawing) / f"{cell.name}.gds", out / "gds" / f"{cell.name}.gds")
@@ -41,6 +39,8 @@ def build(selected, commit=False, folder=CELLS, out=BUILD, root=ROOT, liberty=No
         if not any(out.iterdir()):
             out.rmdir()
         raise
+    # the LEF names the GDS that it was read from, so the views come from out/gds
+    write_views([cell.name for cell in specs], out, folder=folder, gds=out / "gds", liberty=liberty)
     if commit:
         for view in VIEWS if liberty else tuple(view for view in VIEWS if view != "verilog"):
             (root / view).mkdir(parents=True, exist_ok=True)
