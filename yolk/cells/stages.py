@@ -105,6 +105,21 @@ def snap_up(value):
     return round(math.ceil(value / template.GRID - 1e-6) * template.GRID, 3)
 
 
+def _joint_rows(pad, n_drain, p_drain):
+    """y of the NMOS and PMOS stacks of a drain joint, and whether the NMOS stack fits under the pad.
+
+    A short NMOS drain column, one licon on a finger under 0.65, would put the
+    joint's met1 within met1 spacing of VGND, so the stack rises above the
+    column's top.
+    """
+    stack = rule("mcon_size") + rule("mcon_space") / 2
+    joint = ViaStackGeometry("li", "met1", 2, 1)
+    clear = snap_up(template.RAIL_HALF + rule("met1_space") - joint.metals["met1"].bottom)
+    n_y = max(snap(n_drain.top - stack), clear)
+    fits = n_y + joint.metals["li"].top <= pad.rows[0] - rule("li_space") + EPSILON
+    return n_y, snap(p_drain.bottom + stack), fits
+
+
 class _Pad:
     """Sizes of the input pad and of the landing, from the rule table."""
 
@@ -151,21 +166,18 @@ class _Placed:
         return self.origin + self.n.length
 
     def li_span(self, pad):
-        cuts = pad.cuts(self.centre)
-        left = snap(cuts[0] - rule("li_licon_enclosure_end"))
-        if self.landing is not None:
-            left = min(left, self.landing)
-        return left, snap(cuts[1] + pad.cut + rule("li_licon_enclosure_end"))
+        li = _pad_at(pad, self.centre).li
+        left = li.left if self.landing is None else min(li.left, self.landing)
+        return left, li.right
 
     def npc_span(self, pad):
-        cuts = pad.cuts(self.centre)
-        return snap(cuts[0] - rule("npc_polycon_enclosure")), snap(cuts[1] + pad.cut + rule("npc_polycon_enclosure"))
+        npc = _pad_at(pad, self.centre).npc
+        return npc.left, npc.right
 
     def poly_span(self, pad):
-        cuts = pad.cuts(self.centre)
+        poly = _pad_at(pad, self.centre).poly
         left, right = self.gates
-        return (min(snap(cuts[0] - rule("poly_licon_enclosure_end")), left),
-                max(snap(cuts[1] + pad.cut + rule("poly_licon_enclosure_end")), right))
+        return min(poly.left, left), max(poly.right, right)
 
     def landing_met1(self, pad):
         """The landing's met1. It takes its end enclosure above and below the cuts, which
@@ -217,19 +229,24 @@ def _fits(placed, before, last, pad):
             and (not last or on_track(placed.drain - rule("li_width") / 2, placed.drain + rule("li_width") / 2)))
 
 
+def _devices(cell, stage, pad):
+    """A stage's nfet and pfet geometry, the NMOS at the top of its band and the PMOS at the bottom of its own."""
+    half_li, li_gap = rule("li_width") / 2, rule("li_space")
+    n_bottom = snap(template.NDIFF_TOP - stage.nfet.w)
+    try:
+        n = contacts("nfet_01v8", stage.nfet.w, stage.nfet.l, stage.nfet.fingers, n_bottom,
+                     low=half_li + li_gap, high=pad.rows[0] - li_gap)
+        p = contacts("pfet_01v8", stage.pfet.w, stage.pfet.l, stage.pfet.fingers, template.PDIFF_BOTTOM,
+                     low=pad.rows[1] + li_gap, high=HEIGHT - half_li - li_gap)
+    except LayoutError as error:
+        raise LayoutError(f"{cell.name}: {stage.name}'s {error}") from None
+    return n, p, n_bottom
+
+
 def _place(cell, stages, pad, width):
-    half_li = rule("li_width") / 2
-    li_gap = rule("li_space")
     placed = []
     for index, stage in enumerate(stages):
-        n_bottom = snap(template.NDIFF_TOP - stage.nfet.w)
-        try:
-            n = contacts("nfet_01v8", stage.nfet.w, stage.nfet.l, stage.nfet.fingers, n_bottom,
-                         low=half_li + li_gap, high=pad.rows[0] - li_gap)
-            p = contacts("pfet_01v8", stage.pfet.w, stage.pfet.l, stage.pfet.fingers, template.PDIFF_BOTTOM,
-                         low=pad.rows[1] + li_gap, high=HEIGHT - half_li - li_gap)
-        except LayoutError as error:
-            raise LayoutError(f"{cell.name}: {stage.name}'s {error}") from None
+        n, p, n_bottom = _devices(cell, stage, pad)
         current = _Placed(stage, n, p, n_bottom)
         before = placed[-1] if placed else None
         last = index == len(stages) - 1
@@ -258,7 +275,6 @@ def draw(cell, stages, input_port, output_port, out):
     cut = pad.cut
     half_li = rule("li_width") / 2
     li_gap = rule("li_space")
-    end = rule("li_licon_enclosure_end")
     placed = _place(cell, stages, pad, frame.width)
 
     # the right edge, with half of each spacing to the neighbour
@@ -290,31 +306,24 @@ def draw(cell, stages, input_port, output_port, out):
         # fingers through the band, joined by the contact pad
         for gate in n.gates:
             frame.box(layers.POLY, Box(origin + gate.left, template.NDIFF_TOP, origin + gate.right, p_bottom))
-        cuts = pad.cuts(stage.centre)
+        placed_pad = _pad_at(pad, stage.centre)
         poly = stage.poly_span(pad)
-        frame.box(layers.POLY, Box(poly[0], snap(pad.contact_bottom - rule("poly_licon_enclosure")),
-                                   poly[1], snap(pad.contact_bottom + cut + rule("poly_licon_enclosure"))))
-        for x in cuts:
+        frame.box(layers.POLY, Box(poly[0], placed_pad.poly.bottom, poly[1], placed_pad.poly.top))
+        for x in placed_pad.cuts:
             frame.box(layers.LICON, Box(x, pad.contact_bottom, snap(x + cut), snap(pad.contact_bottom + cut)))
-        enclosure = rule("npc_polycon_enclosure")
-        frame.box(layers.NPC, Box(snap(cuts[0] - enclosure), snap(pad.contact_bottom - enclosure),
-                                  snap(cuts[1] + cut + enclosure), snap(pad.contact_bottom + cut + enclosure)))
-        pads.append(Box(snap(cuts[0] - end), pad.rows[0], snap(cuts[1] + cut + end), pad.rows[1]))
+        frame.box(layers.NPC, placed_pad.npc)
+        pads.append(placed_pad.li)
 
         # output: drain columns joined in met1 over the pad
         n_drain = n.li[1].moved(origin, stage.n_bottom)
         p_drain = p.li[1].moved(origin, p_bottom)
-        # A short NMOS drain column, one licon on a finger under 0.65, would put the joint's
-        # met1 within met1 spacing of VGND, so the joint rises above the column's top.
-        stack = rule("mcon_size") + rule("mcon_space") / 2
         joint = ViaStackGeometry("li", "met1", 2, 1)
-        clear = snap_up(template.RAIL_HALF + rule("met1_space") - joint.metals["met1"].bottom)
-        n_joint = max(snap(n_drain.top - stack), clear)
-        if n_joint + joint.metals["li"].top > pad.rows[0] - li_gap + EPSILON:
+        n_joint, p_joint, fits = _joint_rows(pad, n_drain, p_drain)
+        if not fits:
             raise LayoutError(f"{cell.name}: {stage.stage.name}'s output joint fits neither under its pad "
                               f"nor {rule('met1_space')} um clear of VGND")
         ends = []
-        for y in (n_joint, snap(p_drain.bottom + stack)):
+        for y in (n_joint, p_joint):
             frame.place("ViaStack", {"bottom": "li", "top": "met1", "rows": 2, "columns": 1}, stage.drain, y)
             ends.append(joint.metals["met1"].moved(stage.drain, y))
         bar = ends[0].union(ends[1])
@@ -454,13 +463,8 @@ class _Plan:
 
     def bar(self, half):
         """A drain joint as the inverters draw it: two stacks and the met1 between them."""
-        stack = rule("mcon_size") + rule("mcon_space") / 2
-        met1 = self.joint.metals["met1"]
-        clear = snap_up(template.RAIL_HALF + rule("met1_space") - met1.bottom)
-        n_y = max(snap(half.n_strip(1).top - stack), clear)
-        self.need(n_y + self.joint.metals["li"].top <= self.pad.rows[0] - rule("li_space") + EPSILON,
-                  f"{half.stage.name}'s output joint fits neither under its pad nor clear of VGND")
-        p_y = snap(half.p_strip(1).bottom + stack)
+        n_y, p_y, fits = _joint_rows(self.pad, half.n_strip(1), half.p_strip(1))
+        self.need(fits, f"{half.stage.name}'s output joint fits neither under its pad nor clear of VGND")
         return n_y, p_y, self.stack(half.drain, n_y).union(self.stack(half.drain, p_y))
 
     def clear_stacks(self, half):
@@ -616,16 +620,8 @@ def _second_pair(plan, two, three, four, middle, width):
 
 
 def _half(cell, stage, pad, mirrored):
-    half_li, li_gap = rule("li_width") / 2, rule("li_space")
-    n_bottom = snap(template.NDIFF_TOP - stage.nfet.w)
-    try:
-        n = contacts("nfet_01v8", stage.nfet.w, stage.nfet.l, 1, n_bottom,
-                     low=half_li + li_gap, high=pad.rows[0] - li_gap)
-        p = contacts("pfet_01v8", stage.pfet.w, stage.pfet.l, 1, template.PDIFF_BOTTOM,
-                     low=pad.rows[1] + li_gap, high=HEIGHT - half_li - li_gap)
-    except LayoutError as error:
-        raise LayoutError(f"{cell.name}: {stage.name}'s {error}") from None
-    return _Half(stage, n, p, n_bottom, mirrored)
+    # draw_pairs has already held every stage to one finger
+    return _Half(stage, *_devices(cell, stage, pad), mirrored)
 
 
 def _npc(boxes):

@@ -10,8 +10,6 @@ nfet's contact and LO from the nfet drain up the right track to the pfet's,
 so the two cross connections never meet and neither needs met1.
 """
 
-import math
-
 from yolk import layers, template
 from yolk.cells.frame import Frame
 from yolk.cells import stages
@@ -24,15 +22,11 @@ from yolk.template import HEIGHT, snap
 EDGE_NPC = rule("npc_space") / 2
 
 
-def _floor(value):
-    return round(math.floor(value / template.GRID + 1e-9) * template.GRID, 3)
-
-
 def _nmos_bottom(w, l, high):
     """The highest NMOS diffusion bottom whose licons keep their li under high."""
     geometry = FetGeometry("nfet_01v8", w, l, 1)
     top = max(strip.top for strip in geometry.li)
-    bottom = min(snap(template.NDIFF_TOP - w), _floor(high - top))
+    bottom = min(snap(template.NDIFF_TOP - w), stages.snap_down(high - top))
     if bottom < template.NDIFF_BOTTOM - 1e-9:
         raise LayoutError(f"nfet w = {w}: its li1 reaches above y = {high} wherever it sits in the NMOS band")
     return bottom
