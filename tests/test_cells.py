@@ -396,8 +396,8 @@ def test_clkbuf_4_antenna_by_hand(tmp_path):
 def test_chain_of_four_with_a_long_inner_pair(tmp_path):
     """Four stages with L 0.15, 0.7, 0.7, 0.15: every pad, landing and spacing, and the gate pitch."""
     cell = load_cell("yolk_clkbuf_4")
-    short = {"nfet": Device(NFET, 0.44, 0.15, 1), "pfet": Device(PFET, 1.0, 0.15, 1)}
-    long = {"nfet": Device(NFET, 0.44, 0.7, 1), "pfet": Device(PFET, 1.0, 0.7, 1)}
+    short = {"nfet": Device(NFET, 0.65, 0.15, 1), "pfet": Device(PFET, 1.0, 0.15, 1)}
+    long = {"nfet": Device(NFET, 0.65, 0.7, 1), "pfet": Device(PFET, 1.0, 0.7, 1)}
     chain = [stages.Stage(f"stage{k + 1}", sizes["nfet"], sizes["pfet"])
              for k, sizes in enumerate((short, long, long, short))]
     wide = dataclasses.replace(cell, name="chain", sites=14)
@@ -431,7 +431,8 @@ def restaged(cell, **changes):
     ({"stage2_nfet": {"fingers": 3}, "stage2_pfet": {"fingers": 3}}, "stage2 is drawn with 1 or 2 fingers, not 3"),
     ({"stage1_nfet": {"w": template.NFINGER_MAX + 0.005}}, "stage1 needs fingers of at most"),
     ({"stage2_pfet": {"w": template.PFINGER_MAX + 0.005}}, "stage2 needs fingers of at most"),
-    ({"stage1_nfet": {"w": 0.65}}, "stage1's nfet_01v8 w = 0.65: no licon count keeps its li clear"),
+    ({"stage1_nfet": {"w": 0.64}}, "stage1's nfet_01v8 1 licon per terminal on a 0.64 um finger"),
+    ({"stage2_pfet": {"w": 0.64}}, "stage2's pfet_01v8 1 licon per terminal on a 0.64 um finger"),
 ])
 def test_buffer_refuses_what_it_cannot_draw(changes, message, tmp_path):
     bad = restaged(load_cell("yolk_clkbuf_4"), **changes)
@@ -442,7 +443,7 @@ def test_buffer_refuses_what_it_cannot_draw(changes, message, tmp_path):
 
 @pytest.mark.parametrize("changes", [
     {"stage1_nfet": {"w": template.NFINGER_MAX}, "stage2_pfet": {"w": template.PFINGER_MAX}},
-    {"stage1_nfet": {"w": 0.64}},
+    {"stage1_nfet": {"w": 0.65}},
     {"stage1_nfet": {"w": 0.69}},
 ])
 def test_buffer_fingers_just_inside_draw(changes, tmp_path):
@@ -556,7 +557,8 @@ def test_dlygate4_refuses_too_few_sites(tmp_path):
     ({"stage4_nfet": {"fingers": 2}, "stage4_pfet": {"fingers": 2}}, "stage4 shares a diffusion, so it is drawn "
                                                                       "with 1 finger, not 2"),
     ({"stage1_pfet": {"l": 0.18}}, "stage1 shares its poly, so its nfet and pfet need equal fingers and l"),
-    ({"stage1_nfet": {"w": 0.65}, "stage2_nfet": {"w": 0.65}}, "stage1's nfet_01v8 w = 0.65: no licon count"),
+    ({"stage1_nfet": {"w": 0.64}, "stage2_nfet": {"w": 0.64}}, "stage1's nfet_01v8 1 licon per terminal"),
+    ({"stage3_pfet": {"w": 0.64}, "stage4_pfet": {"w": 0.64}}, "stage3's pfet_01v8 1 licon per terminal"),
 ])
 def test_dlygate4_refuses_what_it_cannot_draw(changes, message, tmp_path):
     bad = restaged(load_cell("yolk_dlygate4"), **changes)
@@ -566,11 +568,11 @@ def test_dlygate4_refuses_what_it_cannot_draw(changes, message, tmp_path):
 
 
 @pytest.mark.parametrize("changes", [
-    {f"stage{k}_nfet": {"w": 0.64} for k in range(1, 5)},
+    {f"stage{k}_nfet": {"w": 0.65} for k in range(1, 5)},
     {f"stage{k}_nfet": {"w": 0.69} for k in range(1, 5)},
     {**{f"stage{k}_nfet": {"w": template.NFINGER_MAX} for k in range(1, 5)},
      **{f"stage{k}_pfet": {"w": template.PFINGER_MAX} for k in range(1, 5)}},
-    {f"stage{k}_pfet": {"w": 0.44} for k in range(1, 5)},
+    {f"stage{k}_pfet": {"w": 0.65} for k in range(1, 5)},
 ])
 def test_dlygate4_fingers_just_inside_draw(changes, tmp_path):
     layout, top = drawn("yolk_dlygate4", tmp_path, restaged(load_cell("yolk_dlygate4"), **changes))

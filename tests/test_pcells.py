@@ -24,7 +24,7 @@ def placed(name, params):
 
 # Fet
 @pytest.mark.parametrize("w, fingers, per_terminal", [
-    (0.44, 1, 1), (0.64, 1, 1), (0.65, 1, 2), (0.79, 2, 2), (1.0, 2, 2), (1.01, 3, 3), (2.1, 2, 6),
+    (0.65, 1, 2), (0.79, 2, 2), (1.0, 2, 2), (1.01, 3, 3), (2.1, 2, 6),
 ])
 def test_fet_cuts_as_many_as_fit(w, fingers, per_terminal):
     geometry = FetGeometry("nfet_01v8", w, 0.15, fingers)
@@ -59,6 +59,14 @@ def test_fet_refuses_narrow_finger(w):
         FetGeometry("nfet_01v8", w, 0.15, 1)
     with pytest.raises(PCellError):
         placed("Fet", {"device": "pfet_01v8", "w": w, "l": 0.15, "fingers": 1})
+
+
+@pytest.mark.parametrize("w, contacts", [(0.44, 0), (0.64, 0), (0.9, 1), (2.1, 1)])
+def test_fet_refuses_a_terminal_on_one_licon(w, contacts):
+    with pytest.raises(PCellError, match="every contacted terminal needs two, which a finger of 0.65 um holds"):
+        FetGeometry("nfet_01v8", w, 0.15, 1, contacts=contacts)
+    with pytest.raises(PCellError):
+        placed("Fet", {"device": "pfet_01v8", "w": w, "l": 0.15, "fingers": 1, "contacts": contacts})
 
 
 def test_fet_refuses_contacts_that_do_not_fit():

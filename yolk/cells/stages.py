@@ -18,7 +18,7 @@ from dataclasses import dataclass
 from yolk import layers, template
 from yolk.cellspec import Device
 from yolk.cells.frame import Frame
-from yolk.pcells import FetGeometry, ViaStackGeometry
+from yolk.pcells import FetGeometry, PCellError, ViaStackGeometry
 from yolk.pcells.shapes import Box
 from yolk.rules import rule
 from yolk.template import HEIGHT, snap
@@ -40,12 +40,14 @@ class Stage:
 
 def contacts(device, w, l, fingers, bottom, low, high):
     """The most licons per terminal whose li strips stay within low..high."""
-    for count in range(FetGeometry(device, w, l, fingers).fit, 0, -1):
+    try:
+        fit = FetGeometry(device, w, l, fingers).fit
+    except PCellError as error:
+        raise LayoutError(f"{device} {error}") from None
+    for count in range(fit, 1, -1):
         geometry = FetGeometry(device, w, l, fingers, contacts=count)
         strips = [strip.moved(0, bottom) for strip in geometry.li]
         if min(s.bottom for s in strips) >= low - EPSILON and max(s.top for s in strips) <= high + EPSILON:
-            if w >= 0.65 and count < 2:
-                break
             return geometry
     raise LayoutError(f"{device} w = {w}: no licon count keeps its li clear of the rails and the input pad")
 
@@ -103,6 +105,10 @@ def access_track(pad, metal, width):
 
 def snap_up(value):
     return round(math.ceil(value / template.GRID - 1e-6) * template.GRID, 3)
+
+
+def snap_down(value):
+    return round(math.floor(value / template.GRID + 1e-6) * template.GRID, 3)
 
 
 def _joint_rows(pad, n_drain, p_drain):
@@ -229,11 +235,27 @@ def _fits(placed, before, last, pad):
             and (not last or on_track(placed.drain - rule("li_width") / 2, placed.drain + rule("li_width") / 2)))
 
 
+def nmos_bottom(w, l, fingers, high):
+    """The highest NMOS diffusion bottom whose licons keep their li under high.
+
+    A finger of 0.65 holds its two licons at its ends, so its li reaches past the
+    diffusion and the finger drops below the top of the band."""
+    try:
+        geometry = FetGeometry("nfet_01v8", w, l, fingers)
+    except PCellError as error:
+        raise LayoutError(f"nfet_01v8 {error}") from None
+    top = max(strip.top for strip in geometry.li)
+    bottom = min(snap(template.NDIFF_TOP - w), snap_down(high - top))
+    if bottom < template.NDIFF_BOTTOM - EPSILON:
+        raise LayoutError(f"nfet_01v8 w = {w}: its li1 reaches above y = {high} wherever it sits in the NMOS band")
+    return bottom
+
+
 def _devices(cell, stage, pad):
     """A stage's nfet and pfet geometry, the NMOS at the top of its band and the PMOS at the bottom of its own."""
     half_li, li_gap = rule("li_width") / 2, rule("li_space")
-    n_bottom = snap(template.NDIFF_TOP - stage.nfet.w)
     try:
+        n_bottom = nmos_bottom(stage.nfet.w, stage.nfet.l, stage.nfet.fingers, snap(pad.rows[0] - li_gap))
         n = contacts("nfet_01v8", stage.nfet.w, stage.nfet.l, stage.nfet.fingers, n_bottom,
                      low=half_li + li_gap, high=pad.rows[0] - li_gap)
         p = contacts("pfet_01v8", stage.pfet.w, stage.pfet.l, stage.pfet.fingers, template.PDIFF_BOTTOM,
@@ -371,10 +393,6 @@ def draw(cell, stages, input_port, output_port, out):
 # four stages as two pairs, each pair on one diffusion
 
 EDGE_PROBLEM = "the right edge"
-
-
-def snap_down(value):
-    return round(math.floor(value / template.GRID + 1e-6) * template.GRID, 3)
 
 
 @dataclass

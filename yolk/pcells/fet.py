@@ -33,6 +33,7 @@ class FetGeometry:
             raise PCellError(f"l = {l} um is under the shortest gate 0.15 um")
 
         cut = rule("licon_size")
+        self.two_cuts = snap(2 * cut + rule("licon_space") + 2 * rule("diff_licon_enclosure"))
         self.fit = cuts_that_fit(self.w, cut, rule("licon_space"), rule("diff_licon_enclosure"))
         if contacts == 0:
             self.contacts = self.fit
@@ -41,8 +42,9 @@ class FetGeometry:
             if self.contacts > self.fit:
                 raise PCellError(
                     f"{self.contacts} licons per terminal do not fit a {self.w} um finger (at most {self.fit})")
-        if self.contacts < 1:
-            raise PCellError(f"no licon fits a {self.w} um finger")
+        if self.contacts < 2:
+            raise PCellError(f"{self.contacts} licon per terminal on a {self.w} um finger: every contacted "
+                             f"terminal needs two, which a finger of {self.two_cuts} um holds")
 
         # x plan: end terminal, then gate and inner terminal pairs
         gap = rule("licon_gate_space")
