@@ -1,6 +1,5 @@
-* Power-up of yolk_conb_1: HI and LO as shares of VPWR after a 1 us supply ramp, and the escape from the bad state
+* Power-up of yolk_conb_1: HI and LO as shares of VPWR after a 1 us supply ramp, and the recovery from the second state
 .param vdd=1.8
-.csparam vtop={vdd}
 .csparam vhigh={0.95*vdd}
 .csparam vlow={0.05*vdd}
 
@@ -11,8 +10,9 @@ vgnd VGND 0 0
 chi HI 0 5f
 clo LO 0 5f
 
-* The second state (HI low, LO high, both devices off) on a standing supply,
-* which only leakage leaves.
+* The second state (HI low, LO high) on a standing supply. Both cross-coupled
+* devices are off there, and only the pull-up on HI leaves it. A tie that stays
+* prints no recovery time, which fails its rows.
 xstuck HI_STUCK LO_STUCK VSTAND VGND VSTAND VGND yolk_conb_1
 vstand VSTAND 0 {vdd}
 chi_stuck HI_STUCK 0 5f
@@ -28,15 +28,9 @@ let hi_ratio = hi_end / vpwr_end
 let lo_ratio = lo_end / vpwr_end
 print hi_ratio lo_ratio
 
-* The escape is the later of HI reaching 0.95 VPWR and LO reaching 0.05 VPWR.
-tran 1n 1m 0 50n
+tran 5p 100n
 meas tran hi_escape_s when v(HI_STUCK)=$&vhigh rise=1
 meas tran lo_escape_s when v(LO_STUCK)=$&vlow fall=1
-meas tran hi_stuck_end find v(HI_STUCK) at=1m
-meas tran lo_stuck_end find v(LO_STUCK) at=1m
-let hi_stuck_ratio = hi_stuck_end / $&vtop
-let lo_stuck_ratio = lo_stuck_end / $&vtop
-print hi_stuck_ratio lo_stuck_ratio
 .endc
 
 .end

@@ -9,7 +9,6 @@ from yolk import ROOT, cells, layers, template
 from yolk.build import build
 from yolk.cells import stages
 from yolk.cells import tap as tap_family
-from yolk.cells import tie
 from yolk.cells.stages import LayoutError
 from yolk.cellspec import CELLS, CellError, Device, load_cell, shown, number_text
 from yolk.families import FAMILIES, NFET, PFET
@@ -632,7 +631,8 @@ def pin_shapes(layout, top, name):
 
 
 def test_tie_cross_connections(tmp_path):
-    """HI joins the pfet drain to the nfet gate and LO the nfet drain to the pfet gate, in separate li1."""
+    """HI holds the pfet drains and the gates of the nfet and the pull-up, LO the nfet drain
+    and XP's gate, in separate li1. The pull-up's gate is its own drain."""
     layout, top = drawn("yolk_conb_1", tmp_path)
     poly, diff = region(layout, top, layers.POLY), region(layout, top, layers.DIFF)
     nwell = region(layout, top, layers.NWELL)
@@ -642,40 +642,45 @@ def test_tie_cross_connections(tmp_path):
     pieces = diff - poly
     hi, lo = pin_shapes(layout, top, "HI"), pin_shapes(layout, top, "LO")
     assert hi.count() == lo.count() == 1 and (hi & lo).is_empty()
-    for pin, drain_well, gate_well in ((hi, True, False), (lo, False, True)):
-        [gate_cut] = poly_cuts.interacting(pin).each()
-        driven = poly.interacting(db.Region(gate_cut)) & gates
-        assert driven.count() == 1
-        assert driven.inside(nwell).is_empty() != gate_well
+
+    # gates: HI drives the nfet and the pull-up, LO drives XP
+    for pin, nmos, pmos in ((hi, 1, 1), (lo, 0, 1)):
+        driven = poly.interacting(poly_cuts.interacting(pin)) & gates
+        assert (driven - nwell).count() == nmos and (driven & nwell).count() == pmos
+
+    # drains: both pfet ends on HI, the nfet's on LO
+    for pin, nmos, pmos in ((hi, 0, 2), (lo, 1, 0)):
         drains = pieces.interacting(licons.not_interacting(poly).interacting(pin))
-        assert drains.count() == 1
-        assert drains.inside(nwell).is_empty() != drain_well
+        assert (drains - nwell).count() == nmos and (drains & nwell).count() == pmos
+
     # no poly licon on a rail's li1
     rails = region(layout, top, layers.LI) - hi - lo
     assert poly_cuts.interacting(rails).is_empty()
 
 
 def test_tie_contacts(tmp_path):
+    """Two licons on every poly contact: HI's pad in the band's licon row, LO's stacked in the NMOS band."""
     layout, top = drawn("yolk_conb_1", tmp_path)
     licons = region(layout, top, layers.LICON)
     poly = region(layout, top, layers.POLY)
-    poly_cuts = licons.interacting(poly)
-    # one cut per gate, because two pads of two cuts do not fit three sites
-    assert poly_cuts.count() == 2
+    poly_cuts = licons.interacting(poly).not_interacting(region(layout, top, layers.DIFF))
+    assert poly_cuts.count() == 4
     assert (poly_cuts - region(layout, top, layers.NPC)).is_empty()
-    for cut in poly_cuts.each():
-        assert (cut.bbox().bottom, cut.bbox().top) == (round(template.POLYCON_LOW * 1000),
-                                                       round((template.POLYCON_LOW + rule("licon_size")) * 1000))
-    diff_cuts = licons - poly_cuts
+    hi, lo = pin_shapes(layout, top, "HI"), pin_shapes(layout, top, "LO")
+    row = (round(template.POLYCON_LOW * 1000), round((template.POLYCON_LOW + rule("licon_size")) * 1000))
+    assert [(cut.bbox().bottom, cut.bbox().top) for cut in poly_cuts.interacting(hi).each()] == [row, row]
+    stacked = [cut.bbox() for cut in poly_cuts.interacting(lo).each()]
+    assert len(stacked) == 2 and stacked[0].left == stacked[1].left
+    assert max(box.top for box in stacked) < round(template.NDIFF_TOP * 1000)
+    diff_cuts = licons.interacting(region(layout, top, layers.DIFF))
     for strip in region(layout, top, layers.LI).each():
-        inside = diff_cuts.interacting(db.Region(strip))
-        assert inside.count() in (0, 2, 4)
-    assert (diff_cuts & region(layout, top, layers.DIFF)).count() == 8
+        assert diff_cuts.interacting(db.Region(strip)).count() in (0, 2, 4)
+    assert diff_cuts.count() == 10
 
 
 @pytest.mark.parametrize("name", ["HI", "LO"])
 def test_tie_pins_have_via_sites(name, tmp_path):
-    """A router's mcon on a vertical track lies inside the pin, its met1 clear of the rails."""
+    """A router's mcon on a track crossing lies inside the pin, its met1 clear of the rails."""
     layout, top = drawn("yolk_conb_1", tmp_path)
     pin = pin_shapes(layout, top, name)
     met1 = region(layout, top, layers.MET1)
@@ -691,60 +696,72 @@ def test_tie_pins_have_via_sites(name, tmp_path):
             if (db.Region(db.Box(x - half, y - half, x + half, y + half)).sized(space - 1) & met1).is_empty():
                 sites.append((x, y))
     assert sites
+    where = texts(layout, top, layers.LI_LABEL)[name]
+    assert (where.x, where.y) in sites
 
 
 def test_tie_has_no_gate_on_a_rail():
     family = FAMILIES["tie"]
     rails = {"VPWR", "VGND", "VPB", "VNB"}
     assert {transistor.gate for transistor in family.transistors} == {"HI", "LO"}
-    assert not {transistor.gate for transistor in family.transistors} & rails
     lines = (ROOT / "schematics" / "yolk_conb_1.spice").read_text().splitlines()
     devices = [line.split() for line in lines if line.startswith("X")]
-    assert len(devices) == 2
+    assert len(devices) == 3
     for name, drain, gate, source, bulk, *_ in devices:
-        assert gate in ("HI", "LO") and gate != drain
-        assert source in rails
+        assert gate in ("HI", "LO") and source in rails
+    # the pull-up is the one device whose gate is its own drain
+    assert [name for name, drain, gate, *_ in devices if gate == drain] == ["XU"]
 
 
-@pytest.mark.parametrize("change, message", [
-    (lambda c: {"nfet": dataclasses.replace(c.devices["nfet"], fingers=2), "pfet": c.devices["pfet"]},
-     "one finger per device"),
-    (lambda c: {"nfet": c.devices["nfet"], "pfet": dataclasses.replace(c.devices["pfet"], w=1.675)},
-     "1.67 um at most"),
-    (lambda c: {"nfet": dataclasses.replace(c.devices["nfet"], l=0.3), "pfet": c.devices["pfet"]},
-     "the nfet gate ends at"),
+def tie_devices(cell, **changes):
+    return {role: dataclasses.replace(device, **changes.get(role.replace(".", "_"), {}))
+            for role, device in cell.devices.items()}
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"nfet": {"fingers": 2}}, "the tie draws one finger per device, not 2, 1 and 1"),
+    ({"pull_pfet": {"w": 1.2}}, "pfet and pull.pfet share a diffusion, so they need equal widths"),
+    ({"nfet": {"l": 0.18}}, "the tie's gates run in straight columns, so every device needs one length"),
+    ({"pfet": {"l": 0.18}, "pull_pfet": {"l": 0.18}}, "the tie's gates run in straight columns"),
+    ({"pfet": {"w": 0.64}, "pull_pfet": {"w": 0.64}}, "pfet_01v8 1 licon per terminal on a 0.64 um finger"),
+    ({"pfet": {"w": template.PFINGER_MAX + 0.005}, "pull_pfet": {"w": template.PFINGER_MAX + 0.005}},
+     "the tie needs fingers of at most"),
+    ({"nfet": {"w": template.NFINGER_MAX + 0.005}}, "the tie needs fingers of at most"),
 ])
-def test_tie_refuses_what_it_cannot_draw(change, message, tmp_path):
+def test_tie_refuses_what_it_cannot_draw(changes, message, tmp_path):
     cell = load_cell("yolk_conb_1")
-    bad = dataclasses.replace(cell, devices=change(cell))
-    with pytest.raises(LayoutError, match=message):
+    bad = dataclasses.replace(cell, devices=tie_devices(cell, **changes))
+    with pytest.raises(LayoutError, match=f"^yolk_conb_1: {re.escape(message)}"):
         cells.draw(bad, tmp_path / "bad.gds")
     assert not (tmp_path / "bad.gds").exists()
 
 
-def test_tie_widest_pfet(tmp_path):
+@pytest.mark.parametrize("changes", [
+    {"nfet": {"w": 0.65}, "pfet": {"w": 0.65}, "pull_pfet": {"w": 0.65}},
+    {"nfet": {"w": template.NFINGER_MAX}, "pfet": {"w": template.PFINGER_MAX},
+     "pull_pfet": {"w": template.PFINGER_MAX}},
+])
+def test_tie_widths_just_inside_draw(changes, tmp_path):
     cell = load_cell("yolk_conb_1")
-    wide = dataclasses.replace(cell, devices={"nfet": cell.devices["nfet"],
-                                              "pfet": dataclasses.replace(cell.devices["pfet"], w=1.67)})
-    layout, top = drawn("yolk_conb_1", tmp_path, wide)
-    assert region(layout, top, layers.DIFF).bbox().top == round(template.PDIFF_TOP * 1000)
+    layout, top = drawn("yolk_conb_1", tmp_path, dataclasses.replace(cell, devices=tie_devices(cell, **changes)))
+    um = lambda value: round(value * 1000)
+    for layer, space in ((layers.DIFF, "diff_space"), (layers.POLY, "poly_space"), (layers.NPC, "npc_space"),
+                         (layers.LI, "li_space")):
+        assert region(layout, top, layer).space_check(um(rule(space))).is_empty(), space
 
 
-def test_tie_refuses_too_few_sites(tmp_path):
-    cell = dataclasses.replace(load_cell("yolk_conb_1"), sites=2)
-    with pytest.raises(LayoutError, match="the two poly contacts need"):
+def test_tie_refuses_three_sites(tmp_path):
+    """Three sites hold neither this drawing nor two pads of two cuts in the licon row (design review V1)."""
+    cell = dataclasses.replace(load_cell("yolk_conb_1"), sites=3)
+    with pytest.raises(LayoutError, match=r"^yolk_conb_1: the drawing needs 1\.775 um, 3 sites give 1\.38$"):
         cells.draw(cell, tmp_path / "small.gds")
-
-
-def test_tie_contact_plan():
-    hi_cut, lo_cut, p_pad, n_limit, hi_track, lo_track = tie.plan(template.width(3))
-    assert (hi_cut, lo_cut, p_pad, n_limit) == (0.405, 0.945, (0.875, 1.185), 0.645)
-    assert (hi_track, lo_track) == (0.23, 1.15)
+    assert not (tmp_path / "small.gds").exists()
 
 
 TIE_CASES = [
-    ("pfet missing", "[pfet]\nw = 0.65\nl = 0.15\nfingers = 1\n", "", "yolk_conb_1.toml: pfet is missing"),
-    ("nfet under 0.44", "[nfet]\nw = 0.65", "[nfet]\nw = 0.435",
+    ("pfet missing", "[pfet]\nw = 1.0\nl = 0.15\nfingers = 1\n", "", "yolk_conb_1.toml: pfet is missing"),
+    ("pull-up missing", "[pull.pfet]\nw = 1.0\nl = 0.15\nfingers = 1\n", "", "yolk_conb_1.toml: pull is missing"),
+    ("nfet under 0.44", "[nfet]\nw = 0.8", "[nfet]\nw = 0.435",
      "yolk_conb_1.toml: nfet.w = 0.435 is under the smallest finger 0.44 um"),
     ("unknown family", "family = \"tie\"", "family = \"nokit\"", "yolk_conb_1.toml: family = 'nokit' is not one of"),
 ]

@@ -203,7 +203,8 @@ def test_buffer():
 
 def test_tie():
     cell = load_cell("yolk_conb_1", CASES)
-    assert (cell.family, cell.sites, set(cell.devices)) == ("tie", 3, {"nfet", "pfet"})
+    assert (cell.family, cell.sites, set(cell.devices)) == ("tie", 4, {"nfet", "pfet", "pull.pfet"})
+    assert cell.devices["pull.pfet"].model == "sky130_fd_pr__pfet_01v8"
 
 
 BAD_BUFFER = [
@@ -231,8 +232,10 @@ def test_bad_buffer_file(tmp_path, old, new, key):
 
 
 @pytest.mark.parametrize("old, new, key", [
-    ("w = 0.44", "w = 0.435", "nfet.w = 0.435 is under the smallest finger 0.44 um"),
-    ("[pfet]\nw = 0.44\nl = 0.15\nfingers = 1\n", "", "pfet is missing"),
+    ("w = 0.8", "w = 0.435", "nfet.w = 0.435 is under the smallest finger 0.44 um"),
+    ("[pfet]\nw = 1.0\nl = 0.15\nfingers = 1\n", "", "pfet is missing"),
+    ("[pull.pfet]\nw = 1.0\nl = 0.15\nfingers = 1\n", "", "pull is missing"),
+    ("[pull.pfet]", "[pull.nfet]\nw = 1\nl = 0.15\nfingers = 1\n\n[pull.pfet]", "pull.nfet is not a key"),
     ("family = \"tie\"", "family = \"nokit\"", "family = 'nokit' is not one of"),
     ("[nfet]", "[stage1.nfet]\nw = 1\n\n[nfet]", "stage1 is not a key"),
 ])

@@ -181,4 +181,4 @@ def test_built_cells_pass(tmp_path):
     assert "yolk_clkinv_4: 2 poly licons, least gap to psdm 0.1350 um" in lines
     assert "yolk_clkbuf_4: 4 poly licons, least gap to psdm 0.1350 um" in lines
     assert "yolk_dlygate4: 8 poly licons, least gap to psdm 0.1350 um" in lines
-    assert "yolk_conb_1: 2 poly licons, least gap to psdm 0.1350 um" in lines
+    assert "yolk_conb_1: 4 poly licons, least gap to psdm 0.1350 um" in lines

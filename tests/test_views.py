@@ -745,22 +745,26 @@ def test_clkinv_4_antenna_by_hand(tmp_path):
 
 
 def test_conb_1_antenna_by_hand(tmp_path):
-    """Each output drives the other device's gate and holds its own device's drain.
+    """HI drives the nfet's gate and the pull-up's and holds both pfet ends, LO drives XP's gate and
+    holds the nfet's drain.
 
-    Gate: 0.65 x 0.15 = 0.0975 um2. Drain: an end terminal of the one-finger
-    Fet, 0.075 + 0.17 + 0.08 = 0.325 wide, so 0.325 x 0.65 = 0.21125 um2.
+    An end terminal of a Fet is 0.075 + 0.17 + 0.08 = 0.325 wide.
+    HI: gates 0.8 x 0.15 + 1.0 x 0.15 = 0.27 um2, drains 2 x 0.325 x 1.0 = 0.65 um2.
+    LO: gate 1.0 x 0.15 = 0.15 um2, drain 0.325 x 0.8 = 0.26 um2.
     """
     spec = load_cell("yolk_conb_1")
-    sizes = [(device.w, device.l, device.fingers) for device in (spec.devices["nfet"], spec.devices["pfet"])]
-    assert sizes == [(0.65, 0.15, 1), (0.65, 0.15, 1)]
+    sizes = [(spec.devices[role].w, spec.devices[role].l, spec.devices[role].fingers)
+             for role in ("nfet", "pfet", "pull.pfet")]
+    assert sizes == [(0.8, 0.15, 1), (1.0, 0.15, 1), (1.0, 0.15, 1)]
     assert (rule("licon_gate_space"), rule("licon_size"), rule("diff_licon_enclosure_end")) == (0.075, 0.17, 0.08)
 
     path = cells.draw(spec, tmp_path / "yolk_conb_1.gds")
     text = lef.text(spec, path)
     assert [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")] == [
         "HI", "LO", "VPWR", "VGND", "VPB", "VNB"]
+    assert antenna(text, "HI") == ["ANTENNAGATEAREA 0.270000 ;", "ANTENNADIFFAREA 0.650000 ;"]
+    assert antenna(text, "LO") == ["ANTENNAGATEAREA 0.150000 ;", "ANTENNADIFFAREA 0.260000 ;"]
     for pin in ("HI", "LO"):
-        assert antenna(text, pin) == ["ANTENNAGATEAREA 0.097500 ;", "ANTENNADIFFAREA 0.211250 ;"]
         assert f"  PIN {pin}\n    DIRECTION OUTPUT ;\n" in text
 
 

@@ -135,7 +135,9 @@ FAMILIES = {
             long_length=(0.6, 0.8),
             shared=(("stage1", "stage2"), ("stage3", "stage4")),
         ),
-        # HI and LO hold each other's gate, so no gate meets a rail
+        # HI and LO hold each other's gate, so no gate meets a rail. The
+        # diode-connected pull-up lifts HI out of the second state (HI low, LO
+        # high), where both other devices are off (design review U1).
         Family(
             name="tie",
             inputs=(),
@@ -145,6 +147,7 @@ FAMILIES = {
             transistors=(
                 Transistor("XP", "pfet", "HI", "LO", "VPWR", "VPB"),
                 Transistor("XN", "nfet", "LO", "HI", "VGND", "VNB"),
+                Transistor("XU", "pull.pfet", "HI", "HI", "VPWR", "VPB"),
             ),
             lef_class="CORE",
         ),

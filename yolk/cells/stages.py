@@ -126,7 +126,7 @@ def _joint_rows(pad, n_drain, p_drain):
     return n_y, snap(p_drain.bottom + stack), fits
 
 
-class _Pad:
+class Pad:
     """Sizes of the input pad and of the landing, from the rule table."""
 
     def __init__(self):
@@ -172,16 +172,16 @@ class _Placed:
         return self.origin + self.n.length
 
     def li_span(self, pad):
-        li = _pad_at(pad, self.centre).li
+        li = pad_at(pad, self.centre).li
         left = li.left if self.landing is None else min(li.left, self.landing)
         return left, li.right
 
     def npc_span(self, pad):
-        npc = _pad_at(pad, self.centre).npc
+        npc = pad_at(pad, self.centre).npc
         return npc.left, npc.right
 
     def poly_span(self, pad):
-        poly = _pad_at(pad, self.centre).poly
+        poly = pad_at(pad, self.centre).poly
         left, right = self.gates
         return min(poly.left, left), max(poly.right, right)
 
@@ -293,7 +293,7 @@ def draw(cell, stages, input_port, output_port, out):
         _check(cell, stage)
 
     frame = Frame(cell.name, cell.sites)
-    pad = _Pad()
+    pad = Pad()
     cut = pad.cut
     half_li = rule("li_width") / 2
     li_gap = rule("li_space")
@@ -328,7 +328,7 @@ def draw(cell, stages, input_port, output_port, out):
         # fingers through the band, joined by the contact pad
         for gate in n.gates:
             frame.box(layers.POLY, Box(origin + gate.left, template.NDIFF_TOP, origin + gate.right, p_bottom))
-        placed_pad = _pad_at(pad, stage.centre)
+        placed_pad = pad_at(pad, stage.centre)
         poly = stage.poly_span(pad)
         frame.box(layers.POLY, Box(poly[0], placed_pad.poly.bottom, poly[1], placed_pad.poly.top))
         for x in placed_pad.cuts:
@@ -442,7 +442,7 @@ class _PadAt:
     cuts: tuple
 
 
-def _pad_at(pad, centre):
+def pad_at(pad, centre):
     cuts = pad.cuts(centre)
     cut, bottom = pad.cut, pad.contact_bottom
     poly = Box(snap(cuts[0] - rule("poly_licon_enclosure_end")), snap(bottom - rule("poly_licon_enclosure")),
@@ -537,8 +537,8 @@ def _first_pair(plan, one, two, left):
 
     # the outer pad beside the inner gate, the inner pad beside it
     g1, g2 = one.gate, two.gate
-    p1 = _pad_at(pad, snap_down(g2.left - poly_gap - pad.poly_half))
-    p2 = _pad_at(pad, snap_up(max(g2.center_x, p1.poly.right + poly_gap + pad.poly_half,
+    p1 = pad_at(pad, snap_down(g2.left - poly_gap - pad.poly_half))
+    p2 = pad_at(pad, snap_up(max(g2.center_x, p1.poly.right + poly_gap + pad.poly_half,
                                   g1.right + poly_gap + pad.poly_half)))
     need(one.left >= template.EDGE_DIFF - EPSILON, "the first diffusion is too near the left edge")
     need(p1.npc.left >= rule("npc_space") / 2 - EPSILON and p1.poly.left >= poly_gap / 2 - EPSILON
@@ -593,7 +593,7 @@ def _second_pair(plan, two, three, four, middle, width):
     bar2 = plan.bar2
 
     g3, g4 = three.gate, four.gate
-    p4 = _pad_at(pad, snap_up(g3.right + poly_gap + pad.poly_half))
+    p4 = pad_at(pad, snap_up(g3.right + poly_gap + pad.poly_half))
     need(_overlaps(p4.poly, g4.left, g4.right), f"{four.stage.name}'s pad misses its gate")
     n4, p4y, bar4 = plan.bar(four)
     need(three.left >= two.right + rule("diff_space") - EPSILON, "the two diffusions are too close")
@@ -608,7 +608,7 @@ def _second_pair(plan, two, three, four, middle, width):
     vertical3 = Box(landing3.left, low3.bottom, right, high3.top)
 
     # stage 3's pad as far right as that landing and stage 4's pad allow
-    p3 = _pad_at(pad, snap_down(min(x3 - li_gap, p4.poly.left - poly_gap) - pad.poly_half))
+    p3 = pad_at(pad, snap_down(min(x3 - li_gap, p4.poly.left - poly_gap) - pad.poly_half))
     need(_overlaps(p3.poly, g3.left, g3.right), f"{three.stage.name}'s pad misses its gate")
     need(p3.poly.left >= max(p2.poly.right, two.gate.right) + poly_gap - EPSILON,
          f"{three.stage.name}'s pad comes within {poly_gap} um of {two.stage.name}'s poly")
@@ -699,7 +699,7 @@ def draw_pairs(cell, stages, input_port, output_port, out):
                               f"equal widths")
 
     frame = Frame(cell.name, cell.sites)
-    pad = _Pad()
+    pad = Pad()
     halves = [_half(cell, stage, pad, mirrored=index % 2 == 0) for index, stage in enumerate(stages)]
     plan = _placed(cell, halves, pad, frame.width)
 
