@@ -51,9 +51,13 @@ lib: extract
 test: extract kit-extract
 	$(PY) -m pytest -q
 
-# licon.9 on the drawn psdm, which neither of the kit's decks checks
+# licon.9 on the drawn psdm, which neither of the kit's decks checks, and the cuts under every
+# connection; both run before either fails, so one report does not hide the other
 drawn: layout
-	$(PY) -m yolk.checks.licon9 build/gds
+	@status=0; \
+	$(PY) -m yolk.checks.licon9 build/gds || status=1; \
+	$(PY) -m yolk.checks.cuts build/gds || status=1; \
+	exit $$status
 
 # routed block: ORFS stage by stage, so that a failure names its stage
 FLOW_HOME ?= /opt/orfs/flow
