@@ -198,9 +198,9 @@ only.
 Single-cut places
 -----------------
 
-Every poly contact has two licons where it fits, every mcon and via
-stack at least two cuts, and every source or drain terminal as many
-licons as fit along the finger. The places that hold one cut are:
+Every poly contact, mcon and via stack has at least two cuts, and every
+source or drain terminal holds as many licons as fit along the finger,
+never fewer than two. The only places that hold one cut are:
 
 .. list-table::
    :header-rows: 1
@@ -211,12 +211,13 @@ licons as fit along the finger. The places that hold one cut are:
    * - rail mcon of a one-site cell
      - yolk_tap_1, yolk_fill_1
      - one mcon per site, so the rail of a single site holds one. The row's rail is redundant once the cell abuts another.
-   * - poly contacts of the tie
-     - yolk_conb_1
-     - each gate has its own pad in the one licon row of the band, and a pad of two cuts beside one of one needs 1.44 um of poly with the spacing and the edge margins, more than three sites hold
-   * - terminals of fingers 0.44 to 0.64 wide
-     - yolk_dlygate4 (every nfet, 0.44, and the pfets of stages 3 and 4, 0.60)
-     - a second licon would widen the contacted pitch from 0.47 to 0.83
+
+``make check`` runs a second drawn-layer check beside the licon.9 check,
+``python -m yolk.checks.cuts build/gds``. It pairs every licon, mcon
+and via of each built cell with the two shapes that it joins, taking a
+gate as the split between a source and a drain, and fails on any
+connection that rests on one cut elsewhere and on any cut that joins
+nothing on one side.
 
 A drain or source column may hold fewer licons than fit when its li1
 would come within 0.19 of a rail or of the input pad. The PMOS fingers

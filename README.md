@@ -25,7 +25,7 @@ are not drawn yet and stand in `signoff/pending`.
 | command | does |
 |---|---|
 | `make` | creates the virtual environment `.venv`, draws the layouts into `build/gds/`, extracts them, characterises them and refreshes the committed views (`schematics/`, `lef/`, `lib/`, then `verilog/` from the tt Liberty) |
-| `make check` | runs the tests (`pytest`), our licon.9 check on the drawn layers (`python -m yolk.checks.licon9 build/gds`), the routed block (`make block`) and the whole sign-off, `signoff run signoff/yolk.toml`, on layouts, Liberty and views built into `build/` |
+| `make check` | runs the tests (`pytest`), our two checks on the drawn layers, licon.9 (`python -m yolk.checks.licon9 build/gds`) and the cut count of every connection (`python -m yolk.checks.cuts build/gds`), the routed block (`make block`) and the whole sign-off, `signoff run signoff/yolk.toml`, on layouts, Liberty and views built into `build/` |
 | `make block` | places and routes the clock block of `block/` with OpenROAD-flow-scripts on our `yolk12t` platform into `build/block/`, then reads its antenna report (doc/block.rst) |
 | `make experiment` | the inverter experiment at schematic level (doc/inverter_experiment.rst) |
 | `make extract` | `signoff extract` of the drawn cells, the extracted netlists in `build/extracted/` |
@@ -56,7 +56,7 @@ here.
 
 | path | holds |
 |---|---|
-| yolk/ | rules, template, PCells, cell generators, views, the characteriser, our licon.9 check, the block's merged LEF and antenna check, the inverter experiment, the comparison with the kit's cells |
+| yolk/ | rules, template, PCells, cell generators, views, the characteriser, our licon.9 and cut checks, the block's merged LEF and antenna check, the inverter experiment, the comparison with the kit's cells |
 | block/ | the routed clock block: netlist, SDC, ORFS design configuration and hooks, and the `yolk12t` platform in block/platform/yolk12t |
 | cells/ | one CELL.toml per cell (family, sites, widths, lengths, fingers) |
 | rules/relaxed.toml | the relaxed rule table |
