@@ -190,15 +190,14 @@ def library(tmp_path_factory):
 def test_built_cells_pass(library):
     lines, failures, cells = library
     assert {cell.name for cell in cells} == set(names())
-    assert [failure for failure in failures if failure.cell != "yolk_conb_1"] == []
+    assert failures == []
 
 
-def test_tie_poly_contacts_hold_one_licon(library):
-    # The tie is being redrawn with two-cut poly contacts. Until then its two pads hold one licon each.
-    failures = [failure for failure in library[1] if failure.cell == "yolk_conb_1"]
-    assert all(isinstance(failure, Connection) for failure in failures)
-    assert [(failure.pair, failure.places) for failure in failures] == [
-        ("poly/li1", [(0.49, 1.41)]), ("poly/li1", [(1.03, 1.41)])]
+def test_tie_poly_contacts_hold_two_licons(library):
+    """HI's pad and LO's stacked pad each hold two licons (design review U2 and V1)."""
+    lines, _, cells = library
+    cell = next(cell for cell in cells if cell.name == "yolk_conb_1")
+    assert cell.by_pair()["poly/li1"] == (2, 4)
 
 
 def test_clkinv_2_count(library):
