@@ -6,7 +6,7 @@ import pytest
 from yolk import layers
 from yolk.build import build, names
 from yolk.checks import cuts
-from yolk.checks.cuts import CheckError, Connection, StrayCut, check_folder
+from yolk.checks.cuts import CheckError, StrayCut, check_folder
 
 CUT = 170
 
