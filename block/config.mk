@@ -21,9 +21,9 @@ export PRE_CTS_TCL = $(BLOCK_DIR)/no_buffer.tcl
 export DIE_AREA = 0 0 40.94 40.80
 export CORE_AREA = 4.60 4.08 36.34 36.72
 
-# The resizer leaves any cell named like CLKBUF out of its buffers, so the library's
-# only buffer, yolk_clkbuf_4, serves none of port buffering, timing-driven placement
-# and the timing repairs, which all need one.
+# These steps buffer or resize for timing, which the block forbids (every instance is
+# dont_touch). The resizer has no buffer it may use either, because yolk_clkbuf_4 is
+# kept out by its name and yolk_dlygate4 is dont-use.
 export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0
 export REMOVE_ABC_BUFFERS = 1

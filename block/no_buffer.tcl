@@ -1,12 +1,13 @@
-# The resizer leaves any cell named like CLKBUF out of its buffers, so with
-# yolk_clkbuf_4 as the library's only buffer both repair_design and
-# clock_tree_synthesis stop (RSZ-0022). The block's own clkbuf and inverter tree is
-# its clock tree, and every instance and signal net is dont_touch, so neither step
-# could change anything. Both are reported and left out.
+# Stand-ins for repair_design and CTS, which the block leaves out
+
+# repair_design would stop with RSZ-0022, because the resizer has no buffer it may use
+# (yolk_clkbuf_4 is kept out by its name and yolk_dlygate4 is dont-use).
 proc repair_design_helper { } {
-  puts "yolk12t: repair_design left out, the library has no data buffer"
+  puts "yolk12t: repair_design left out, the resizer has no buffer it may use"
 }
 
+# The clock tree is hand-written and dont_touch. CTS would also crash (signal 11) on it,
+# because the leaf inverters' output nets end on ports and reach no cell input.
 proc clock_tree_synthesis { args } {
-  puts "yolk12t: clock_tree_synthesis left out, the resizer takes no clock buffer"
+  puts "yolk12t: clock_tree_synthesis left out, the clock tree is hand-written"
 }

@@ -13,7 +13,8 @@ export SC_LEF = $(YOLK_ROOT)/build/block/yolk12t_merged.lef
 export LIB_FILES = $(YOLK_ROOT)/lib/yolk_tt_025C_1v80.lib $(ADDITIONAL_LIBS)
 export GDS_FILES = $(sort $(wildcard $(YOLK_ROOT)/build/gds/*.gds)) $(ADDITIONAL_GDS)
 
-export DONT_USE_CELLS = yolk_tap_1 yolk_fill_1
+# yolk_dlygate4 is dont-use, because the resizer would take it as its data and hold buffer.
+export DONT_USE_CELLS = yolk_tap_1 yolk_fill_1 yolk_dlygate4
 
 # tap, tie and fill cells
 export TAP_CELL_NAME = yolk_tap_1
