@@ -37,17 +37,18 @@ used. One ``yolk_conb_1`` drives the two constant outputs.
 The netlist (``block/yolk_clock_block.v``) is structural Verilog and goes in
 as ``SYNTH_NETLIST_FILES``, so Yosys only copies it. The SDC
 (``block/yolk_clock_block.sdc``) sets the 4 ns clock, a 50 ps input
-transition, 5 fF on each output and an output delay of 0.4 ns. The
-outputs rise from the falling clock edge and are captured at the next
-rising one, so the paths have half a period, and the delay gate alone
-takes about 0.65 ns of it. With a 2 ns clock the worst slack was -0.23 ns.
-It also
-propagates the clock from the start, because the buffer and inverter tree is the clock
-tree and CTS is left out. With an ideal clock, STA checked no pin's slew at
-all, its slew-limit query returned an unset value, and ORFS's stage report
-failed in some runs (2 of 6 runs of ``make block`` on 2 cores, with a
-"domain error" in ``report_metrics``). With the clock propagated, the limit
-reads 1.5 ns in every run (6 of 6).
+transition, 5 fF on each output and an output delay of 0.4 ns. The outputs
+rise from the falling clock edge and are captured at the next rising one, so
+the paths have half a period, and the delay gate alone takes about 0.65 ns
+of it. With a 2 ns clock the worst slack is -0.23 ns and the total negative
+slack -0.93 ns, from ``make block`` on a copy taken at 9275200 whose SDC
+sets a 2.0 ns period (``6_finish.rpt``). The SDC also propagates the clock
+from the start, because the buffer and inverter tree is the clock tree and
+CTS is left out. With an ideal clock, STA checked no pin's slew at all, its
+slew-limit query returned an unset value, and ORFS's stage report failed in
+some runs (2 of 6 runs of ``make block`` on 2 cores, with a "domain error"
+in ``report_metrics``). With the clock propagated, the limit reads 1.5 ns in
+every run (6 of 6).
 
 Running the flow
 ----------------
@@ -83,7 +84,8 @@ kit's technology LEF, RC, KLayout and fill files in place, under
      - the kit's ``sky130_fd_sc_hd.tlef`` as ``TECH_LEF``,
        ``build/block/yolk12t_merged.lef`` as ``SC_LEF``,
        ``lib/yolk_tt_025C_1v80.lib`` and ``build/gds/*.gds``,
-       ``PLACE_SITE = yolk12t``, ``yolk_tap_1`` and ``yolk_fill_1``
+       ``PLACE_SITE = yolk12t``, ``yolk_tap_1`` and ``yolk_fill_1``, and
+       ``DONT_USE_CELLS`` (the tap, fill and delay gate cells)
    * - make_tracks.tcl
      - li1 and met1 at x 0.23 / 0.46 and y 0.17 / 0.34, met2 to met5 as
        the kit
@@ -122,29 +124,67 @@ The supplies come first because ``global_connect`` skips an instance once it
 is ``dont_touch``. VDD and VSS stay free, because ``pdngen`` must add pins to
 them.
 
-The library's only buffer is ``yolk_clkbuf_4``, and OpenROAD's resizer
-leaves every cell whose name matches CLKBUF out of its buffer list, so
-several ORFS steps stop as if there were none (RSZ-0022). A copy of the tt
-Liberty and the merged LEF with the cell renamed ``yolk_buf_4`` gave one
-buffer in ``report_buffers``, and the original gave RSZ-0022. A data
-buffer is no part of this clock library, so these settings stay:
+The facts below come from short OpenROAD scripts (OpenROAD 26Q2) run on
+copies of the block's databases after ``make block``, at 53e2eb5 and, where
+they concern the dont-use list, at 9275200.
+
+OpenROAD's resizer keeps ``yolk_clkbuf_4`` out of its buffer list, because
+by default a name that holds CLKBUF marks a clock buffer. It does not insert
+the cell as a new buffer, but it may still size an existing buffer to it.
+Its only buffer is then ``yolk_dlygate4``, which ``report_buffers`` lists as
+its buffer and as the buffer chosen for hold fixing. On the placed block
+with ``dont_touch`` lifted, ``buffer_ports`` put a ``yolk_dlygate4`` on each
+of the four clock outputs, and ``repair_design`` against a 0.1 ns slew limit
+inserted a ``yolk_dlygate4`` and resized the delay gate to
+``yolk_clkbuf_4``. The platform therefore lists ``yolk_dlygate4`` in
+``DONT_USE_CELLS``. ORFS passes that list to ``set_dont_use`` in global
+placement, resizing, CTS and global routing. The floorplan step does not,
+and its ``repair_timing`` stays off. With the delay gate dont-use the
+resizer has no buffer left, and ``report_buffers``, ``repair_design``,
+``buffer_ports`` and ``clock_tree_synthesis`` stop with RSZ-0022. The routed
+block is unchanged by the dont-use list (its DEF at 9275200 equals the one
+at 53e2eb5).
+
+CTS takes ``yolk_clkbuf_4`` by its name. Of the library's two buffers, its
+inferred list holds ``yolk_clkbuf_4`` alone. On a copy of the block with
+eight of the kit's flip-flops (``sky130_fd_sc_hd__dfxtp_1``) on each clock
+output net and every kit cell dont-use, CTS inserted ``yolk_clkbuf_4`` on
+each of the seven clock nets from ``clk_root`` down. ``set_cts_config
+-clock_buffer_string`` sets the name pattern of a clock buffer for CTS and
+the resizer alike. With the string ``dlygate``, CTS built its trees from
+``yolk_dlygate4``. With a string that matches no cell, the resizer
+counted ``yolk_clkbuf_4`` as a data buffer, and CTS still ran with the delay
+gate dont-use and took ``yolk_clkbuf_4``.
+
+The block's own tree stays out of CTS. It is written by hand, every instance
+in it is ``dont_touch``, and CTS crashes on it. CTS follows the clock through
+buffers and inverters, and it stops with signal 11 (in
+``TritonCTS::separateMacroRegSinks``) at a leaf inverter whose output net
+ends on a port and holds no cell input. On the placed block it crashed with
+every buffer list tried (the inferred one, ``yolk_clkbuf_4``,
+``yolk_dlygate4`` and both), and with the delay gate dont-use once a clock
+buffer string that matches no cell gave the resizer a buffer. On the copy with flip-flops it crashed with
+flip-flops on two of the four leaf nets, and it finished with flip-flops on
+all four.
 
 .. list-table::
    :header-rows: 1
 
    * - setting
      - effect
+   * - ``DONT_USE_CELLS`` (platform)
+     - ``yolk_tap_1``, ``yolk_fill_1`` and ``yolk_dlygate4`` are not
+       chosen by any repair step or by CTS
+   * - ``block/no_buffer.tcl`` before resize and CTS
+     - ``repair_design`` and ``clock_tree_synthesis`` are reported in the
+       stage log and left out. Without it, both steps stop with RSZ-0022
    * - ``REMOVE_ABC_BUFFERS = 1``
-     - the floorplan removes buffers (there are none) instead of running
-       ``repair_timing``
+     - the floorplan runs ``remove_buffers``, which keeps the
+       ``dont_touch`` buffers, instead of ``repair_timing``
    * - ``GPL_TIMING_DRIVEN = 0``
      - global placement without timing-driven resizing
    * - ``DONT_BUFFER_PORTS = 1``
      - no port buffers
-   * - ``block/no_buffer.tcl`` before resize and CTS
-     - ``repair_design`` and ``clock_tree_synthesis`` are reported in the
-       stage log and left out. The block's own buffer and inverter tree is
-       its clock tree, and nothing is left for either step to change
    * - ``SKIP_CTS_REPAIR_TIMING``, ``SKIP_INCREMENTAL_REPAIR``,
        ``SKIP_LAST_GASP``
      - no timing repair after CTS or global routing
