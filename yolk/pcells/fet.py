@@ -16,6 +16,11 @@ DEVICES = ("nfet_01v8", "pfet_01v8")
 STRAPS = ("none", "top", "bottom")
 
 
+def contacted_width():
+    """The narrowest finger whose terminals hold two licons."""
+    return snap(2 * rule("licon_size") + rule("licon_space") + 2 * rule("diff_licon_enclosure"))
+
+
 class FetGeometry:
     def __init__(self, device, w, l, fingers, contacts=0, gate_strap="none"):
         if device not in DEVICES:
@@ -33,7 +38,7 @@ class FetGeometry:
             raise PCellError(f"l = {l} um is under the shortest gate 0.15 um")
 
         cut = rule("licon_size")
-        self.two_cuts = snap(2 * cut + rule("licon_space") + 2 * rule("diff_licon_enclosure"))
+        self.two_cuts = contacted_width()
         self.fit = cuts_that_fit(self.w, cut, rule("licon_space"), rule("diff_licon_enclosure"))
         if contacts == 0:
             self.contacts = self.fit

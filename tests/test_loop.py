@@ -1,0 +1,283 @@
+import dataclasses
+import math
+from pathlib import Path
+
+import pytest
+
+from yolk import loop
+from yolk.cellspec import load_cell
+from yolk.characterise.decks import CORNERS
+from yolk.loop import Figures, LoopError, Targets, Weights, cost
+from yolk.spice import SpiceError
+from yolk.template import NFINGER_MAX, PFINGER_MAX
+
+CASES = Path(__file__).parent / "cases" / "loop"
+PLAIN = Targets("yolk_clkinv_2", "10f", (0.9, 1.1))
+MARKED = Targets("yolk_clkinv_4", "20f", (0.9, 1.1), {"fall_ps": 46.0, "rise_ps": 46.0, "charge_fc": 13.5}, 27)
+# energy 20 fJ and three sites of area, 1.0 x 20 + 1.0 x 5.6304 = 25.6304 ps
+FIXED = 25.6304
+
+
+def figures(tt, ss, sigma=0.0, marks=None, energy=20.0, area=5.6304):
+    return Figures({"tt": tt[0], "ss": ss[0]}, {"tt": tt[1], "ss": ss[1]}, energy, area, sigma, marks or {})
+
+
+# the cost by hand
+
+def test_cost_of_a_slow_rise_by_hand():
+    """tt 60 / 50 ps (1.2) and ss 52 / 50 (1.04), sigma 0.01: the slower edge 60, balance
+    1000 x 0.1, mismatch 1000 x (1.2 + 0.02 - 1.1)."""
+    assert cost(figures((60, 50), (52, 50), 0.01), PLAIN) == pytest.approx(60 + 100 + 120 + FIXED)
+
+
+def test_cost_of_a_slow_fall_by_hand():
+    """The same edges the other way round: tt 50 / 60 (5/6) and ss 50 / 52. The slower edge is
+    still 60, balance 1000 x (0.9 - 5/6), mismatch 1000 x (0.9 - (5/6 - 0.02))."""
+    assert cost(figures((50, 60), (50, 52), 0.01), PLAIN) == pytest.approx(
+        60 + 1000 * (0.9 - 5 / 6) + 1000 * (0.9 - 5 / 6 + 0.02) + FIXED)
+
+
+@pytest.mark.parametrize("tt, ss, marks", [
+    ((47.0, 44.0), (42.0, 44.0), {"fall_ps": 45.0, "rise_ps": 47.5, "charge_fc": 14.0}),
+    ((44.0, 47.0), (44.0, 42.0), {"fall_ps": 47.5, "rise_ps": 45.0, "charge_fc": 14.0}),
+])
+def test_cost_with_marks_by_hand(tt, ss, marks):
+    """The slower edge 47 ps, 1.5 ps past one delay mark and 0.5 fC past the charge mark, 10 x 2.0."""
+    assert cost(figures(tt, ss, 0.0, marks), MARKED) == pytest.approx(47 + 20 + FIXED)
+
+
+def test_the_slower_edge_counts_whichever_it_is():
+    rise_slow = cost(figures((45.0, 44.0), (44.0, 44.0)), PLAIN)
+    fall_slow = cost(figures((44.0, 45.0), (44.0, 44.0)), PLAIN)
+    assert rise_slow == pytest.approx(45 + FIXED)
+    assert fall_slow == pytest.approx(45 + FIXED)
+
+
+# balance limits
+
+@pytest.mark.parametrize("rise, penalty", [
+    (89.9, 1.0), (90.0, 0.0), (110.0, 0.0), (110.1, 1.0),
+])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_balance_just_past_each_limit(rise, penalty, corner):
+    """Fall 100 ps: a ratio 0.001 outside costs 1000 x 0.001 = 1 ps, at the limit nothing. At tt
+    the two-sigma band, with sigma 0, is the ratio itself and costs as much again."""
+    edges = {"tt": (100.0, 100.0), "ss": (100.0, 100.0)}
+    edges[corner] = (rise, 100.0)
+    base = cost(figures((100.0, 100.0), (100.0, 100.0)), PLAIN)
+    slower = max(edges["tt"]) - 100.0
+    terms = 2 if corner == "tt" else 1
+    assert cost(figures(edges["tt"], edges["ss"]), PLAIN) - base == pytest.approx(terms * penalty + slower)
+
+
+@pytest.mark.parametrize("ratio, sigma, penalty", [
+    (1.05, 0.025, 0.0), (1.05, 0.026, 2.0), (0.95, 0.025, 0.0), (0.95, 0.026, 2.0),
+])
+def test_mismatch_band_just_past_each_limit(ratio, sigma, penalty):
+    """The two-sigma band of the tt ratio: 1.05 + 2 x 0.026 passes 1.1 by 0.002."""
+    tt = (100 * ratio, 100.0)
+    base = cost(figures(tt, (100.0, 100.0), 0.0), PLAIN)
+    assert cost(figures(tt, (100.0, 100.0), sigma), PLAIN) - base == pytest.approx(penalty)
+
+
+def test_weights_scale_their_terms():
+    light = Weights(balance=0.0, mismatch=0.0, energy=0.0, area=0.0)
+    assert cost(figures((60, 50), (52, 50), 0.01), PLAIN, light) == pytest.approx(60)
+
+
+# results that cannot be read
+
+@pytest.mark.parametrize("change, message", [
+    (lambda f: dataclasses.replace(f, rise_ps={"tt": 50.0}), "rise_ps at ss"),
+    (lambda f: dataclasses.replace(f, fall_ps={"tt": math.nan, "ss": 50.0}), "fall_ps at tt"),
+    (lambda f: dataclasses.replace(f, rise_ps={"tt": -1.0, "ss": 50.0}), "not above zero"),
+    (lambda f: dataclasses.replace(f, sigma=math.nan), "sigma"),
+    (lambda f: dataclasses.replace(f, sigma=-0.01), "negative"),
+    (lambda f: dataclasses.replace(f, energy_fj=None), "energy_fj"),
+])
+def test_cost_refuses_a_missing_or_garbled_figure(change, message):
+    with pytest.raises(LoopError, match=message):
+        cost(change(figures((50.0, 50.0), (50.0, 50.0))), PLAIN)
+
+
+def test_cost_refuses_a_missing_mark():
+    marks = {"fall_ps": 45.0, "rise_ps": 45.0}
+    with pytest.raises(LoopError, match="mark charge_fc"):
+        cost(figures((45.0, 45.0), (45.0, 45.0), 0.0, marks), MARKED)
+
+
+def test_bench_results_read():
+    assert loop.read_balance((CASES / "balance_good.out").read_text()) == {
+        "ratio": 1.078941, "rise_ps": 49.19, "fall_ps": 45.59, "energy_fj": 102.133}
+    assert loop.read_marks((CASES / "marks_good.out").read_text())["charge_fc"] == 13.39
+    assert len(loop.read_mismatch((CASES / "mismatch_good.out").read_text())) == 30
+
+
+@pytest.mark.parametrize("name, reader, error, message", [
+    ("balance_missing.out", loop.read_balance, SpiceError, "lacks energy_fj"),
+    ("balance_garbled.out", loop.read_balance, SpiceError, "not a number"),
+    ("balance_negative.out", loop.read_balance, LoopError, "fall_ps = -45.59"),
+    ("marks_nan.out", loop.read_marks, SpiceError, "charge_fc"),
+    ("mismatch_short.out", loop.read_mismatch, SpiceError, "lacks ratio_29"),
+])
+def test_bad_bench_result_fails(name, reader, error, message):
+    with pytest.raises(error, match=message):
+        reader((CASES / name).read_text())
+
+
+# targets from the locked rows
+
+def test_targets_of_the_locked_rows():
+    assert loop.targets("yolk_clkinv_4") == MARKED
+    assert loop.targets("yolk_clkinv_2") == PLAIN
+    assert loop.area_sites("yolk_clkinv_4") == 7 and loop.area_sites("yolk_clkinv_2") == 4
+
+
+@pytest.mark.parametrize("name, message", [
+    ("limits_two_loads.toml", "needs one stated load"),
+    ("limits_no_balance.toml", "no row balance_clkinv_4"),
+    ("nokit.toml", "cannot read it"),
+])
+def test_targets_refuse_rows_they_cannot_use(name, message):
+    with pytest.raises(LoopError, match=message):
+        loop.targets("yolk_clkinv_4", CASES / name)
+
+
+# widths
+
+def test_widths_snap_to_the_grid_and_the_finger_limits():
+    cell = load_cell("yolk_clkinv_2")
+    sized = loop.snapped(cell, [0.6, 3.0])
+    assert (sized.devices["nfet"].w, sized.devices["pfet"].w) == (0.65, PFINGER_MAX)
+    sized = loop.snapped(cell, [0.7512, 1.9026])
+    assert (sized.devices["nfet"].w, sized.devices["pfet"].w) == (0.75, 1.905)
+    sized = loop.snapped(cell, [NFINGER_MAX + 0.01, 0.6549])
+    assert (sized.devices["nfet"].w, sized.devices["pfet"].w) == (NFINGER_MAX, 0.655)
+
+
+def test_finger_plans():
+    inverter = load_cell("yolk_clkinv_2")
+    assert loop.plans(inverter) == [{"": 1}, {"": 2}]
+    two = loop.with_fingers(inverter, {"": 2})
+    assert [device.fingers for device in two.devices.values()] == [2, 2]
+    buffer = load_cell("yolk_clkbuf_4")
+    assert loop.plans(buffer) == [{"stage1": 1, "stage2": 2}]
+
+
+def test_sigma_scales_with_the_gate_area():
+    """Pelgrom: twice the gate area, sigma over the square root of two."""
+    cell = load_cell("yolk_clkinv_4")
+    assert loop.gate_area(cell) == pytest.approx(2 * 0.15 * (0.80 + 1.90))
+    double = dataclasses.replace(cell, devices={role: dataclasses.replace(device, fingers=4)
+                                                for role, device in cell.devices.items()})
+    assert 0.03 * math.sqrt(loop.gate_area(cell) / loop.gate_area(double)) == pytest.approx(0.03 / math.sqrt(2))
+
+
+def test_cell_text_keeps_the_comments():
+    source = (loop.CELLS / "yolk_clkinv_4.toml").read_text()
+    cell = load_cell("yolk_clkinv_4")
+    changed = dataclasses.replace(cell, sites=5, devices={
+        "nfet": dataclasses.replace(cell.devices["nfet"], w=0.7, fingers=1),
+        "pfet": dataclasses.replace(cell.devices["pfet"], w=2.0, fingers=1)})
+    text = loop.cell_text(source, changed)
+    assert text.splitlines()[0] == source.splitlines()[0]
+    assert "sites = 5\n" in text
+    assert "[nfet]\nw = 0.7\nl = 0.15\nfingers = 1\n" in text
+    assert "[pfet]\nw = 2\nl = 0.15\nfingers = 1\n" in text
+    with pytest.raises(LoopError, match=r"no w under \[pfet\]"):
+        loop.cell_text(source.replace("[pfet]\nw = 1.90\n", "[pfet]\n"), changed)
+
+
+# decks
+
+def test_bench_deck():
+    bench = (loop.BENCHES / "balance_clkinv_4.sp").read_text()
+    deck = loop.energy_deck(loop.bench_deck(bench, "/tmp/nokit.spice", CORNERS[1], "20f", 100))
+    lines = deck.splitlines()
+    assert lines[0] == bench.splitlines()[0]
+    assert lines[1].endswith("sky130.lib.spice ss") and lines[2] == ".include /tmp/nokit.spice"
+    assert ".temp 100" in lines and ".param vdd=1.6 cload=20f" in lines
+    assert "print energy_fj" in lines and lines.count(".endc") == 1
+    marks = (loop.BENCHES / "marks_clkinv_4.sp").read_text()
+    assert ".param vdd=1.8 cload=20f" in loop.bench_deck(marks, "/tmp/nokit.spice", CORNERS[0], None, 27)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(".param vdd=1.8 cload=20f", ".param vdd=1.8"), "not one"),
+    (lambda text: text.replace("* Balance", "Balance", 1), "title line"),
+])
+def test_bench_deck_refuses_a_bench_it_cannot_read(edit, message):
+    bench = edit((loop.BENCHES / "balance_clkinv_4.sp").read_text())
+    with pytest.raises(LoopError, match=message):
+        loop.bench_deck(bench, "/tmp/nokit.spice", CORNERS[0], "20f", 25)
+
+
+def test_energy_deck_needs_one_control_block():
+    with pytest.raises(LoopError, match="0 .endc lines"):
+        loop.energy_deck("* nothing\n.end\n")
+
+
+def test_mismatch_deck():
+    deck = loop.mismatch_deck("yolk_clkinv_4", "/tmp/nokit.spice", "20f")
+    assert "tt_mm" in deck.splitlines()[1] and ".option seed=1" in deck
+    assert deck.count(" yolk_clkinv_4\n") == 30
+    assert "x0 IN OUT0 VPWR VGND VPWR VGND yolk_clkinv_4" in deck
+    assert "meas tran tfall0 trig v(IN) val=0.9 rise=1 targ v(OUT0) val=0.9 fall=1" in deck
+
+
+# the loop's own bookkeeping, with the simulation replaced
+
+class Counting(loop.Loop):
+    """A loop whose candidates are neither drawn nor simulated: each costs its distance from a
+    fixed point, so the search and the cache can be followed."""
+
+    def __init__(self, tmp_path, budget):
+        super().__init__("yolk_clkinv_2", runs=tmp_path, budget=budget)
+        self.sigma_start, self.area_start = 0.03, loop.gate_area(self.base)
+        self.simulated = []
+
+    def write_candidate(self, cell, folder):
+        return cell
+
+    def extract(self, cell, folder):
+        return Path(folder) / "extracted.spice"
+
+    def simulate(self, netlist, folder):
+        self.simulated.append(Path(folder).name)
+        widths = [device.w for device in self.current.devices.values()]
+        rise = 50 + 100 * abs(widths[1] - 2.0)
+        return {"tt": {"rise_ps": rise, "fall_ps": 50 + 100 * abs(widths[0] - 0.8), "energy_fj": 20.0},
+                "ss": {"rise_ps": 50.0, "fall_ps": 50.0, "energy_fj": 20.0}, "marks": {}}
+
+    def evaluate(self, level, cell):
+        self.current = cell
+        return super().evaluate(level, cell)
+
+
+def test_each_snapped_candidate_is_evaluated_once(tmp_path):
+    counting = Counting(tmp_path, budget=10)
+    cell = counting.base
+    first = counting.evaluate("extracted", loop.snapped(cell, [0.8001, 1.9199]))
+    again = counting.evaluate("extracted", loop.snapped(cell, [0.7999, 1.9201]))
+    assert first is again and len(counting.simulated) == 1
+
+
+def test_the_budget_stops_the_search(tmp_path):
+    counting = Counting(tmp_path, budget=5)
+    counting.search("extracted", counting.base, 100)
+    assert len([record for record in counting.history if record.level == "extracted"]) == 5
+
+
+def test_a_candidate_that_cannot_be_drawn_costs_the_most(tmp_path):
+    counting = Counting(tmp_path, budget=5)
+
+    def refuse(cell, folder):
+        raise loop.LayoutError("yolk_clkinv_2: the drawing needs 9 um")
+    counting.write_candidate = refuse
+    record = counting.evaluate("schematic", counting.base)
+    assert record.cost == loop.UNUSABLE and record.error.startswith("not drawn: yolk_clkinv_2")
+
+
+def test_evaluation_budget_default():
+    assert loop.Loop("yolk_clkinv_2").budget == 40
+    assert loop.Loop("yolk_clkbuf_4").budget == 80
