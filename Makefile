@@ -10,7 +10,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv layout experiment extract kit-extract compare lib test drawn block signoff check clean
+.PHONY: all venv layout experiment extract kit-extract compare lib loop test drawn block signoff check clean
 
 # committed views in dependency order: layout, extraction, Liberty, then Verilog from the Liberty
 all: venv
@@ -46,6 +46,11 @@ compare: kit-extract
 
 lib: extract
 	$(PY) -m yolk.characterise
+
+# sizing loop of one cell, outside check: make loop CELL=yolk_clkinv_4 [LOOP_FLAGS=--commit]
+loop: venv
+	@test -n "$(CELL)" || { echo "make loop: name the cell, as in make loop CELL=yolk_clkinv_4" >&2; exit 2; }
+	$(PY) -m yolk.loop $(CELL) $(LOOP_FLAGS)
 
 # the second checks read the extracted netlists, the kit's too
 test: extract kit-extract
