@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -458,3 +459,32 @@ def test_delay_takes_the_worse_margin_in_both_orders():
     assert slow.margin() == pytest.approx(20 / 150)
     assert sorted([unbalanced, slow], key=experiment.Delay.rank, reverse=True) == [unbalanced, slow]
     assert sorted([slow, unbalanced], key=experiment.Delay.rank, reverse=True) == [unbalanced, slow]
+
+
+def fake_delay_runs(runs, drop=None):
+    def run(deck, folder, name):
+        widths = re.search(r"^\s*foreach pa (.*)$", deck, re.MULTILINE)[1].split()
+        runs.append((name, widths))
+        return "".join(f"point 0.650 0.650 {width} 0.650 600 600 650 640 700 690\n"
+                       for width in widths if width != drop)
+    return run
+
+
+@pytest.mark.parametrize("processes, decks", [
+    (2, [("dlygate4_ss", ["1.000", "1.050", "1.100"]), ("dlygate4_tt", ["1.000", "1.050", "1.100"])]),
+    (4, [("dlygate4_ss_pa1.000", ["1.000", "1.050"]), ("dlygate4_ss_pa1.100", ["1.100"]),
+         ("dlygate4_tt_pa1.000", ["1.000", "1.050"]), ("dlygate4_tt_pa1.100", ["1.100"])]),
+])
+def test_delay_sweep_splits_the_first_pair_widths(monkeypatch, tmp_path, processes, decks):
+    runs = []
+    monkeypatch.setattr(experiment, "run_deck", fake_delay_runs(runs))
+    found = experiment.delay_sweep(tmp_path, [0.65], [0.65], [1.0, 1.05, 1.1], [0.65], processes)
+    assert sorted(runs) == decks
+    assert [candidate.wpa for candidate in found] == [1.0, 1.05, 1.1]
+    assert found[0].delays["ss"]["10"] == (650.0, 640.0)
+
+
+def test_delay_sweep_lacking_a_point_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(experiment, "run_deck", fake_delay_runs([], drop="1.100"))
+    with pytest.raises(ExperimentError, match=r"the tt sweep lacks 1 points, first \(0.65, 0.65, 1.1, 0.65\)"):
+        experiment.delay_sweep(tmp_path, [0.65], [0.65], [1.0, 1.05, 1.1], [0.65], 4)

@@ -595,15 +595,23 @@ def delay_sweep(folder, l_list, wn_list, wpa_list, wpb_list, processes):
     check_template(wn_list, [*wpa_list, *wpb_list])
     wanted = {(l, wn, wpa, wpb) for l in l_list for wn in wn_list for wpa in wpa_list for wpb in wpb_list}
 
-    def run(corner):
-        deck = delay_deck(DELAY_DECK.read_text(), corner, l_list, wn_list, wpa_list, wpb_list)
-        points = parse_delay(run_deck(deck, folder, f"dlygate4_{corner.name}"))
-        if missing := sorted(wanted - set(points)):
-            raise ExperimentError(f"the {corner.name} sweep lacks {len(missing)} points, first {missing[0]}")
-        return corner.name, points
+    chunk = max(1, math.ceil(len(wpa_list) / max(1, processes // len(DELAY_CORNERS))))
+    jobs = [(corner, wpa_list[start:start + chunk]) for corner in DELAY_CORNERS
+            for start in range(0, len(wpa_list), chunk)]
 
-    with ThreadPoolExecutor(max_workers=max(1, min(processes, len(DELAY_CORNERS)))) as pool:
-        found = dict(pool.map(run, DELAY_CORNERS))
+    def run(job):
+        corner, part = job
+        name = f"dlygate4_{corner.name}" if len(part) == len(wpa_list) else f"dlygate4_{corner.name}_pa{part[0]:.3f}"
+        deck = delay_deck(DELAY_DECK.read_text(), corner, l_list, wn_list, part, wpb_list)
+        return corner.name, parse_delay(run_deck(deck, folder, name))
+
+    found = {corner.name: {} for corner in DELAY_CORNERS}
+    with ThreadPoolExecutor(max_workers=max(1, min(processes, len(jobs)))) as pool:
+        for corner, points in pool.map(run, jobs):
+            found[corner].update(points)
+    for corner, points in found.items():
+        if missing := sorted(wanted - set(points)):
+            raise ExperimentError(f"the {corner} sweep lacks {len(missing)} points, first {missing[0]}")
     return [Delay(*key, {name: points[key] for name, points in found.items()}) for key in sorted(wanted)]
 
 
@@ -617,8 +625,8 @@ def delay_table(candidates):
                    for load in DELAY_LOADS if load != DELAY_STATED]
         rows.append((
             f"{candidate.l:.3f}",
-            f"{candidate.wn:.2f}",
-            f"{candidate.wpa:.2f} / {candidate.wpb:.2f}",
+            f"{candidate.wn:.3f}",
+            f"{candidate.wpa:.3f} / {candidate.wpb:.3f}",
             f"{0.15 * (candidate.wn + candidate.wpa):.3f}",
             f"{rise:.1f} / {fall:.1f}",
             f"{candidate.delay():.1f}, {candidate.delay('ss'):.1f}",
@@ -654,11 +662,12 @@ def main(argv=None):
     buffer.add_argument("--processes", type=int, default=2)
     delay = commands.add_parser("delay", help="sweep the inner gate length and the widths of yolk_dlygate4")
     delay.add_argument("--l", type=float, nargs="+", required=True, help="gate lengths of stages 2 and 3")
-    delay.add_argument("--wn", type=float, nargs="+", default=[0.44], help="NMOS widths of every stage")
+    delay.add_argument("--wn", type=float, nargs="+", default=[0.65], help="NMOS widths of every stage")
     delay.add_argument("--wpa", type=float, nargs="+", required=True, help="PMOS widths of stages 1 and 2")
     delay.add_argument("--wpb", type=float, nargs="+", required=True, help="PMOS widths of stages 3 and 4")
     delay.add_argument("--best", type=int, default=8, help="candidates in the table")
-    delay.add_argument("--processes", type=int, default=2)
+    delay.add_argument("--processes", type=int, default=2,
+                       help="ngspice runs at once, the PMOS widths of stages 1 and 2 split between them")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "delay":
