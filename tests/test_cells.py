@@ -115,19 +115,24 @@ def test_stage_redundant_contacts(name, tmp_path):
             assert inside.count() >= (2 if finger >= 650 else 1)
 
 
+def covered_crossings(layout, top, sites, where):
+    """The li1 pin under a label, and the track crossings of the usable band that it covers."""
+    width = template.width(sites)
+    crossings = [(template.track_x(i), y) for i in range(round(width / 0.46)) for y in template.PIN_TRACKS_Y]
+    pin = region(layout, top, layers.LI).interacting(db.Region(db.Box(where.x - 1, where.y - 1, where.x + 1, where.y + 1)))
+    return pin, [p for p in crossings if pin.interacting(db.Region(db.Box(
+        round(p[0] * 1000) - 1, round(p[1] * 1000) - 1, round(p[0] * 1000) + 1, round(p[1] * 1000) + 1))).count()]
+
+
 @pytest.mark.parametrize("name", STAGED)
 def test_stage_pins_on_tracks(name, tmp_path):
     layout, top = drawn(name, tmp_path)
-    li = region(layout, top, layers.LI)
     labels = texts(layout, top, layers.LI_LABEL)
     assert set(labels) == set(FAMILIES[load_cell(name).family].signals)
-    width = template.width(load_cell(name).sites)
-    crossings = [(template.track_x(i), y) for i in range(round(width / 0.46)) for y in template.PIN_TRACKS_Y]
+    sites = load_cell(name).sites
     for name, where in labels.items():
-        pin = li.interacting(db.Region(db.Box(where.x - 1, where.y - 1, where.x + 1, where.y + 1)))
+        pin, hits = covered_crossings(layout, top, sites, where)
         assert pin.count() == 1, name
-        hits = [p for p in crossings if pin.interacting(db.Region(db.Box(
-            round(p[0] * 1000) - 1, round(p[1] * 1000) - 1, round(p[0] * 1000) + 1, round(p[1] * 1000) + 1))).count()]
         assert hits, f"{name} covers no track crossing"
 
 
@@ -266,9 +271,8 @@ def test_cell_that_cannot_be_drawn_writes_nothing(tmp_path):
     for name in CELL_NAMES:
         shutil.copy(CELLS / f"{name}.toml", folder)
     text = (folder / "yolk_dlygate4.toml").read_text()
-    assert text.count("l = 0.65") == 4
-    (folder / "yolk_dlygate4.toml").write_text(text.replace("l = 0.65", "l = 0.8"))
-    assert load_cell("yolk_dlygate4", folder).devices["stage2.nfet"].l == 0.8
+    (folder / "yolk_dlygate4.toml").write_text(inner_lengths(text, ["stage2", "stage3"], 0.8))
+    assert [device.l for device in load_cell("yolk_dlygate4", folder).devices.values()].count(0.8) == 4
     out, root = tmp_path / "build", tmp_path / "root"
     with pytest.raises(LayoutError, match="yolk_dlygate4"):
         build(CELL_NAMES, commit=True, folder=folder, out=out, root=root)
@@ -509,9 +513,9 @@ def test_dlygate4_landings(tmp_path):
 
 
 def test_dlygate4_antenna_by_hand(tmp_path):
-    """A drives stage 1's two fingers, (Wn1 + Wp1) x 0.15 um2 of gate.
+    """A drives stage 1's two fingers, (0.65 + 1.11) x 0.15 = 0.264 um2 of gate.
 
-    X holds stage 4's drains, each an outer terminal 0.325 wide, 0.325 x (Wn4 + Wp4) um2.
+    X holds stage 4's drains, each an outer terminal 0.325 wide, 0.325 x (0.65 + 0.65) = 0.4225 um2.
     """
     spec = load_cell("yolk_dlygate4")
     wn1, wp1 = spec.devices["stage1.nfet"].w, spec.devices["stage1.pfet"].w
@@ -521,6 +525,7 @@ def test_dlygate4_antenna_by_hand(tmp_path):
             re.findall(r"  PIN (\w+)\n(.*?)  END \1", text, re.DOTALL)}
     assert pins["A"] == [f"ANTENNAGATEAREA {(wn1 + wp1) * 0.15:.6f}"]
     assert pins["X"] == [f"ANTENNADIFFAREA {(wn4 + wp4) * 0.325:.6f}"]
+    assert pins["A"] == ["ANTENNAGATEAREA 0.264000"] and pins["X"] == ["ANTENNADIFFAREA 0.422500"]
     assert set(pins) == {"A", "X", "VPWR", "VGND", "VPB", "VNB"}
 
 
@@ -533,6 +538,14 @@ def test_dlygate4_longest_inner_pair_in_ten_sites(tmp_path):
     with pytest.raises(LayoutError, match=r"^yolk_dlygate4: stage3 and stage4 find no place within 10 sites"):
         cells.draw(inner_length(load_cell("yolk_dlygate4"), 0.71), tmp_path / "long.gds")
     assert not (tmp_path / "long.gds").exists()
+
+
+@pytest.mark.parametrize("l, on_track", [(0.655, True), (0.66, False)])
+def test_dlygate4_output_track_holds_the_inner_pair_to_0655(l, on_track, tmp_path):
+    """X is stage 4's outer drain column, which moves right with the inner L and leaves track x = 3.91."""
+    layout, top = drawn("yolk_dlygate4", tmp_path, inner_length(load_cell("yolk_dlygate4"), l))
+    _, hits = covered_crossings(layout, top, 10, texts(layout, top, layers.LI_LABEL)["X"])
+    assert bool(hits) == on_track
 
 
 def test_dlygate4_longest_inner_pair_in_eleven_sites(tmp_path):
