@@ -513,7 +513,7 @@ def test_dlygate4_landings(tmp_path):
 
 
 def test_dlygate4_antenna_by_hand(tmp_path):
-    """A drives stage 1's two fingers, (0.65 + 1.11) x 0.15 = 0.264 um2 of gate.
+    """A drives stage 1's two fingers, (0.65 + 1.095) x 0.15 = 0.26175 um2 of gate.
 
     X holds stage 4's drains, each an outer terminal 0.325 wide, 0.325 x (0.65 + 0.65) = 0.4225 um2.
     """
@@ -525,7 +525,7 @@ def test_dlygate4_antenna_by_hand(tmp_path):
             re.findall(r"  PIN (\w+)\n(.*?)  END \1", text, re.DOTALL)}
     assert pins["A"] == [f"ANTENNAGATEAREA {(wn1 + wp1) * 0.15:.6f}"]
     assert pins["X"] == [f"ANTENNADIFFAREA {(wn4 + wp4) * 0.325:.6f}"]
-    assert pins["A"] == ["ANTENNAGATEAREA 0.264000"] and pins["X"] == ["ANTENNADIFFAREA 0.422500"]
+    assert pins["A"] == ["ANTENNAGATEAREA 0.261750"] and pins["X"] == ["ANTENNADIFFAREA 0.422500"]
     assert set(pins) == {"A", "X", "VPWR", "VGND", "VPB", "VNB"}
 
 
