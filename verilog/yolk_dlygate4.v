@@ -34,7 +34,7 @@ module yolk_dlygate4 (
     assign X = A;
 
     specify
-        (A => X) = (0.621, 0.620);
+        (A => X) = (0.596, 0.603);
     endspecify
 endmodule
 `endcelldefine
