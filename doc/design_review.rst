@@ -35,7 +35,7 @@ the plan that will cover it.
      - high
      - yolk_dlygate4 with L = 0.5 is under 500 ps and does not fit 8 sites.
      - Inner pair L 0.6 to 0.8 um, area row of 10 sites.
-     - signoff spec on the extraction at bddf5bf: inner pair at L 0.65, delay_dlygate4 645.9 ps at tt (983.6 ps at ss), balance 1.0164 (tt) and 0.9808 (ss). The cell box is 10 sites (goal met). Attempts in doc/cells.rst. tests/test_cellspec.py refuses an inner L outside 0.6 to 0.8 or unequal.
+     - signoff spec on the extraction at 3929daf: inner pair at L 0.655, every nfet 0.65 (design review V2), delay_dlygate4 620.7 ps at tt, balance 1.0081 (tt) and 0.9913 (ss). The cell box is 10 sites (goal met). Attempts in doc/cells.rst. tests/test_cellspec.py refuses an inner L outside 0.6 to 0.8 or unequal.
    * - R5
      - medium
      - Benches written from the old cell table would measure clkinv_1 at the wrong loads.
@@ -143,6 +143,73 @@ plan and ran small cases on copies of the built cells (T1 to T5).
      - low
      - With sigma 0.029 at tt, even a tt ratio of 1.04 passes all 30 samples only about half the time, and the loop's cost never sees mismatch.
      - The loop's cost penalises a tt ratio whose two-sigma band leaves the window.
+     - Not built yet (plan:loop:sizing).
+
+Third review
+------------
+
+The central cells of the first release were measured after they landed
+(U1 to U5), and one more reviewer read the changed plan and ran small
+cases (V1 to V5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - U1
+     - high
+     - The cross-coupled tie left its second state (HI low, LO high) only by leakage, in 20 us at tt and up to 1 ms at ss -40 C, and its bench's may_fail let a tie that never left it drop both figures.
+     - A diode-connected pfet on HI lifts it out of the second state. The recovery bench stops at 100 ns with no may_fail, and the locked rows recover_conb_1_hi and _lo hold it to 10 ns at tt and ss, each at -40, 25 and 100 C.
+     - signoff spec, recover_conb_1_hi and _lo at all six points (worst 4.22 ns, ss -40 C, doc/cells.rst). The first tie's drawing put back on a copy reads "not measured" on both rows (doc/cells.rst, Power-up). tests/test_cells.py test_tie_has_no_gate_on_a_rail and test_tie_cross_connections.
+   * - U2
+     - high
+     - Counted on the built GDS, 9 of yolk_dlygate4's 29 connections and 2 of yolk_conb_1's 8 rested on one licon.
+     - Every contacted terminal and every poly contact holds two cuts. The Fet PCell refuses a terminal of one licon. Only the rail mcons of one-site cells stay single.
+     - ``python -m yolk.checks.cuts build/gds`` in ``make check``, which passes on every built cell at 3929daf (two cuts or more on every connection but the rail mcons of yolk_tap_1 and yolk_fill_1). tests/test_cuts.py (one cut fails, two pass, a one-site rail mcon passes, a missing or garbled GDS fails, yolk_clkinv_2's count against a count made by reading its layout). tests/test_pcells.py test_fet_refuses_a_terminal_on_one_licon.
+   * - U3
+     - medium
+     - The block's notes said the clock buffer could serve neither the resizer nor CTS. On this OpenROAD, CTS takes yolk_clkbuf_4 by its name, the block's CTS crashes on leaf inverters that drive only ports, and the resizer takes yolk_dlygate4 as its buffer.
+     - The notes state the probed facts, and yolk_dlygate4 is a dont-use cell of the platform.
+     - doc/block.rst, What the flow may not change (the probes and the commits they ran at). block/platform/yolk12t/config.mk lists yolk_dlygate4 in DONT_USE_CELLS, and ``make block`` passes with it (``make check`` at 3929daf, 0 antenna violations, routed DRC and LVS clean with 29 devices).
+   * - U4
+     - low
+     - The locked routed rows were keyed uses/CELL, but signoff reports a cell with no layout under its own name.
+     - The lock holds a routed row under each cell's own name.
+     - signoff lock (passes). The four undrawn cells stand in signoff/pending under their locked routed rows, and no 'tool:' routed row is left.
+   * - U5
+     - low
+     - No track crossing inside the inverters' and buffers' A and Y pins holds a whole mcon, so the router adds li1 of its own to land a via.
+     - No change to the cells drawn then, because a dense block of 393 cells routed clean at 40 to 85 % utilisation. Cells drawn from now on put an mcon-sized landing on a track crossing inside each signal pin.
+     - yolk_conb_1, redrawn in this release: tests/test_cells.py test_tie_pins_have_via_sites (the label sits on a crossing that holds a whole mcon with its met1 clear).
+   * - V1
+     - high
+     - Two poly pads of two cuts need 1.80 um in the tie's licon row against the 1.38 um of three sites.
+     - A second pad position, or a fourth site with the area goal left open and the attempts recorded.
+     - yolk_conb_1 holds LO's two licons stacked in the NMOS band beside its nfet and is four sites wide. Three sites need 1.775 um (tests/test_cells.py test_tie_refuses_three_sites). The attempts are in doc/cells.rst, and goals:yolk_conb_1.area_um2 stays in signoff/pending.
+   * - V2
+     - medium
+     - A 0.44 finger whose diffusion widens under two licons breaks poly.4 and diff/tap.3 at the 0.47 pitch, and keeping it clear widens the delay gate to 11 sites.
+     - Every contacted finger is at least 0.65 wide, with no widened diffusion.
+     - yolk_dlygate4 redrawn with 0.65 nfets in ten sites. In ``signoff run signoff/yolk.toml`` at 3929daf delay_dlygate4 reads 620.7 ps at tt and balance_dlygate4 1.0081 (tt) and 0.9913 (ss), and doc/cells.rst records the attempts. tests/test_cells.py test_dlygate4_refuses_what_it_cannot_draw (0.64 refused) and test_dlygate4_fingers_just_inside_draw (0.65 drawn).
+   * - V3
+     - medium
+     - A divider bench that releases RESET_B at a fixed time lets an edge just after the release count, and past its limit a flop can divide by three, which a single toggle passes.
+     - CLK held low while RESET_B rises, a fixed time before the first edge; the exact alternating pattern over 8 cycles; frequencies stepped upward.
+     - Not built yet. toggle_clkdiv2 is a locked row, open in signoff/pending until yolk_clkdiv2 is drawn.
+   * - V4
+     - high
+     - CTS on a block with a register bank beside hand-written leaf inverters that drive only ports exits with signal 11.
+     - Every inverter output net of the clock network ends on a cell input, checked by the block script before CTS.
+     - Not built yet (the register bank comes with yolk_clkdiv2). The crash is reproduced in doc/block.rst.
+   * - V5
+     - medium
+     - A mismatch term with sigma measured only at the start and the end never buys smaller sigma.
+     - Sigma scales with the square root of the gate area at each evaluation, and evaluations are cached by snapped widths.
      - Not built yet (plan:loop:sizing).
 
 Found while drawing

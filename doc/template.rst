@@ -70,7 +70,7 @@ Wells, implants and diffusion bands
    * - li1 to any edge, rails aside
      - at least 0.095
    * - smallest finger
-     - 0.44 (design review R2)
+     - 0.65 wherever a terminal is contacted, which every finger drawn so far is (design review V2); 0.44 for the models (design review R2)
 
 The N-well edge sits 0.20 below the PMOS band, which is our relaxed
 diffusion enclosure, and 0.46 above the NMOS band. The nsdm and psdm
@@ -145,6 +145,15 @@ to psdm. The pad's li1 covers the cuts and stretches up to the
 horizontal track at 1.53, so it spans 1.325 to 1.535. Each step that
 the PMOS band moves up would widen the window by one grid step and
 narrow the widest PMOS finger by as much.
+
+An NMOS finger of 0.65 holds its two licons 0.06 from its ends, so the
+li1 over them reaches 0.04 past the diffusion. Such a finger is drawn
+0.02 below the top of the NMOS band, at y 0.445 to 1.095, to keep that
+li1 0.19 from the pad's. A poly contact can also sit outside the band,
+beside an NMOS finger and 0.21 from its diffusion (licon.14), in nsdm
+and away from psdm. yolk_conb_1 stacks the two licons of LO there,
+because the licon row has room for one pad of two cuts only in its
+four sites (doc/cells.rst).
 
 Taps and fill
 -------------
