@@ -52,10 +52,11 @@ the rise and fall values come out nearly equal. Leakage is a DC operating
 point in every input state, and the cell's figure is the mean of the
 states. In each state every output must stand within 2 % of the supply
 of the level that its function gives, because a cell with a second
-stable state (yolk_conb_1) could otherwise report the leakage of the
-wrong one. A deck fails, and writes nothing, when ngspice reports an error,
-a figure is missing or unreadable, an output has not settled to within 2 %
-of its rail when the next edge starts, or a slew comes out at zero or less.
+stable state (the first drawing of yolk_conb_1) could otherwise report
+the leakage of the wrong one. A deck fails, and writes nothing, when
+ngspice reports an error, a figure is missing or unreadable, an output
+has not settled to within 2 % of its rail when the next edge starts, or
+a slew comes out at zero or less.
 
 A cell without inputs has one state, a leakage deck and no timing deck.
 Each of its outputs must be a constant ("1" or "0"), and its Liberty pins
@@ -113,8 +114,10 @@ Results
 
 The inverters' entries in ``lib/`` were written by ``make`` at commit
 43bfb3e, and ``make`` at 766f34f, with every cell of this table, wrote
-them again unchanged. Read from the tables at 30 ps of input transition
-(the benches' 50 ps edge) and the balance rows' loads:
+them again unchanged. ``make`` at 3929daf rewrote the entries of the
+redrawn yolk_dlygate4 and yolk_conb_1 and left the others as they were,
+and those two cells' rows come from it. Read from the tables at 30 ps of
+input transition (the benches' 50 ps edge) and the balance rows' loads:
 
 .. list-table::
    :header-rows: 1
@@ -171,17 +174,31 @@ them again unchanged. Read from the tables at 30 ps of input transition
    * - yolk_dlygate4
      - tt
      - 10 fF
-     - 650.8 / 639.1
-     - 162.4 / 111.1
-     - 2.28
-     - 0.31
+     - 622.8 / 616.6
+     - 150.8 / 91.3
+     - 2.85
+     - 0.38
    * - yolk_dlygate4
      - ss
      - 10 fF
-     - 973.2 / 990.9
-     - 225.4 / 177.1
-     - 2.24
-     - 1.83
+     - 916.6 / 923.3
+     - 206.7 / 136.5
+     - 2.81
+     - 2.17
+   * - yolk_conb_1
+     - tt
+     - none
+     - no arc
+     - no arc
+     - no input
+     - 1.25e-07
+   * - yolk_conb_1
+     - ss
+     - none
+     - no arc
+     - no arc
+     - no input
+     - 4.02e-08
 
 The fall_power entries are slightly negative (about -4 to -8 fJ for
 yolk_clkinv_4 at tt). On the falling output the input's rising edge
@@ -189,13 +206,14 @@ couples back through the gate into VPWR, and the rising output pays that
 charge again, so only the sum of the two is a physical energy. signoff's
 arcs check compares exactly that sum.
 
-signoff's liberty, logic and arcs checks pass for both inverters at both
-corners (``signoff run signoff/yolk.toml --only arcs -v`` at 7b1c98d), and
-for yolk_clkbuf_4, yolk_dlygate4 and yolk_conb_1 too in the whole run of
-``bash .ci/run`` on a fresh clone at bcbe723. At the points that it draws
-in that run, its own ngspice runs agree with the tables within 0.3 % for
-delay, 0.51 % for transition (yolk_clkbuf_4's rise at ss) and 0.2 % for
-capacitance, energy and leakage, read from its ``report.json``. yolk_tap_1 and yolk_fill_1 carry area and pg_pins
+In the whole ``signoff run signoff/yolk.toml`` of ``make check`` at
+3929daf, signoff's liberty and logic checks pass for every drawn cell at
+both corners. Its arcs check passes at both corners for both inverters,
+yolk_clkbuf_4 and yolk_dlygate4, the cells that have arcs. At the points
+that it draws in that run, its own ngspice runs agree with the tables
+within 0.3 % for delay, 0.51 % for transition (yolk_clkbuf_4's rise at
+ss) and 0.2 % for capacitance, energy and leakage, read from its
+``report.json``. yolk_tap_1 and yolk_fill_1 carry area and pg_pins
 only. They have no logic to simulate, and their benches
 (``benches/rails_tap_1.sp``, ``benches/rails_fill_1.sp``) hold the
 standing current between the rails under 1 pA at both corners in their
@@ -203,20 +221,19 @@ place. The tap's bench also prints the capacitance between the rails,
 0.4649 fF at tt (``signoff sim signoff/yolk.toml rails_tap_1 --corner tt``
 at d719de9), which is the one capacitor of its extraction (Cw0).
 
-yolk_conb_1 entered both Liberty files at commit 95fd5e5, written by
-``python -m yolk.characterise --commit --jobs 2`` on that tree, which
-left the other cells' entries unchanged. Its one leakage deck per corner took 5.0 s at
-tt and 4.7 s at ss (``build/characterise/seconds.txt`` of that run, two
-decks at a time). It carries pins HI and LO with functions "1"
-and "0", no arcs, and a leakage of 3.59e-8 nW at tt and 2.08e-8 nW at
-ss. In its one state no channel or junction of the models has a voltage
-across it, and the kit's models carry no gate current (igcmod = 0), so
-both figures are what the operating point leaves over, 1e-17 to 2e-17 A,
-far under ngspice's default current tolerance of 1 pA. signoff's logic
-and liberty checks pass for it at both corners. Its arcs check has no
-arc of the tie to simulate and compares no leakage either, so
-``tests/test_characterise.py`` holds the committed figure between 0 and
-the supply times 1 pA. Note that a residue that came out negative would
+yolk_conb_1's entries in both Liberty files were written by ``make`` at
+3929daf for the redrawn tie, whose three devices (XN, XP and the pull-up
+XU) take four sites. It carries pins HI and LO with functions "1" and
+"0", no arcs, an area of 7.5072 um\ :sup:`2` and a leakage of 1.25e-7 nW
+at tt and 4.02e-8 nW at ss. In its one state no channel or junction of
+the models has a voltage across it. XU's gate, drain, source and body
+all sit at VPWR, and XP and XN are on with no voltage from drain to
+source. The kit's models carry no gate current (igcmod = 0), so both
+figures are what the operating point leaves over, 6.9e-17 A at tt and
+2.5e-17 A at ss, far under ngspice's default current tolerance of 1 pA.
+signoff's arcs check has no arc of the tie to simulate and compares no
+leakage either, so ``tests/test_characterise.py`` holds the committed
+figure between 0 and the supply times 1 pA. Note that a residue that came out negative would
 stop the characteriser, which refuses a state whose supplies take power
 back.
 
@@ -243,20 +260,24 @@ independent figure in ``tests/test_second_checks.py``:
      - the tt Liberty at 30 ps and 20 fF: 49.17 / 45.57 ps
      - 5 %
    * - benches/balance_dlygate4.sp on the extraction, tt 25 C, 10 fF
-     - delay_ps 645.94 ps, the mean of rise and fall
-     - the tt Liberty at 30 ps and 10 fF: 644.93 ps
+     - delay_ps 620.70 ps, the mean of rise and fall
+     - the tt Liberty at 30 ps and 10 fF: 619.71 ps, the mean of cell_rise and cell_fall of X
      - 5 %
    * - benches/marks_clkinv_4.sp input charge, 27 C
      - 13.39 fC
      - Liberty rise_capacitance x 1.8 V: 13.38 fC
      - 25 %
 
+The delay gate's row takes delay_dlygate4 from the sign-off of ``make
+check`` at 3929daf (its ``report.json``) and the tables that ``make``
+wrote at 3929daf, which agree within 0.16 %.
+
 Run time
 ~~~~~~~~
 
 ngspice seconds per cell and corner, summed over the cell's decks, from
-``build/characterise/seconds.txt`` of ``make`` at 766f34f on 8 cores,
-where the decks ran 8 at a time:
+``build/characterise/seconds.txt`` of the ``make lib`` step of ``make
+check`` at 3929daf on 8 cores, where the decks ran 8 at a time:
 
 .. list-table::
    :header-rows: 1
@@ -266,29 +287,36 @@ where the decks ran 8 at a time:
      - ss (s)
      - decks per corner
    * - yolk_clkinv_2
-     - 28.3
-     - 28.9
+     - 77.9
+     - 71.3
      - 2 timing, 1 leakage
    * - yolk_clkinv_4
-     - 36.8
-     - 34.2
+     - 79.8
+     - 77.1
      - 3 timing, 1 leakage
    * - yolk_clkbuf_4
-     - 48.4
-     - 49.7
+     - 119.7
+     - 120.7
      - 4 timing, 1 leakage
    * - yolk_dlygate4
-     - 60.1
-     - 58.2
+     - 159.0
+     - 136.7
      - 5 timing, 1 leakage
    * - yolk_conb_1
-     - 5.0
-     - 5.4
+     - 9.3
+     - 9.8
      - 1 leakage
    * - yolk_tap_1, yolk_fill_1
      - 0
      - 0
      - none
 
-Each combinational cell takes less than the plan's budget of 2 minutes
-of one core for its two corners, yolk_dlygate4 the most with 118.3 s.
+Each figure is the wall-clock time of the cell's ngspice runs. In this
+run every combinational cell took more than the plan's budget of
+2 minutes of one core for its two corners, from 149.2 s (yolk_clkinv_2)
+to 295.7 s (yolk_dlygate4). ``make`` at 766f34f took 57.2 to 118.3 s for
+the same four cells. The inverters and the buffer, whose entries
+did not change, took 2.2 to 2.6 times as long as they did then,
+about as much as the redrawn delay gate (2.5), which points at the
+machine rather than the cells. The budget is therefore not judged from
+this run.
