@@ -39,7 +39,7 @@ as ``SYNTH_NETLIST_FILES``, so Yosys only copies it. The SDC
 (``block/yolk_clock_block.sdc``) sets the 4 ns clock, a 50 ps input
 transition, 5 fF on each output and an output delay of 0.4 ns. The outputs
 rise from the falling clock edge and are captured at the next rising one, so
-the paths have half a period, and the delay gate alone takes about 0.65 ns
+the paths have half a period, and the delay gate alone takes about 0.6 ns
 of it. With a 2 ns clock the worst slack is -0.23 ns and the total negative
 slack -0.93 ns, from ``make block`` on a copy taken at 9275200 whose SDC
 sets a 2.0 ns period (``6_finish.rpt``). The SDC also propagates the clock
@@ -195,9 +195,9 @@ position.
 Results
 -------
 
-All figures below come from ``make block`` at commit 212c1b6, read from
-the flow's ``6_report.json``, ``6_finish.rpt``, ``5_2_route.log`` and
-``6_final.def`` under ``build/block``.
+All figures below come from the ``make block`` step of ``make check`` at
+commit 3929daf, read from the flow's ``6_report.json``, ``6_finish.rpt``,
+``5_2_route.log`` and ``6_final.def`` under ``build/block``.
 
 .. list-table::
    :header-rows: 1
@@ -209,11 +209,11 @@ the flow's ``6_report.json``, ``6_finish.rpt``, ``5_2_route.log`` and
    * - core
      - 31.74 x 32.64 um, 8 rows of 69 sites (1035.99 um\ :sup:`2`)
    * - utilisation
-     - 9.6 % (99.47 um\ :sup:`2` of logic and tap cells over the core)
+     - 9.8 % (101.35 um\ :sup:`2` of logic and tap cells over the core)
    * - signal wiring
-     - 71 um (met1 24 um, met2 38 um, met3 8 um), 28 vias
+     - 71 um (met1 13 um, met2 49 um, met3 8 um), 32 vias
    * - flow time
-     - 25 s from ``synth`` to ``gds``, ``NUM_CORES = 2``
+     - 40 s from ``synth`` to ``gds``, ``NUM_CORES = 2``
 
 .. list-table::
    :header-rows: 1
@@ -233,19 +233,20 @@ the flow's ``6_report.json``, ``6_finish.rpt``, ``5_2_route.log`` and
    * - yolk_tap_1
      - 10
    * - yolk_fill_1
-     - 499
+     - 498
 
 Taps. ``tapcell -distance 14`` places tap columns at x = 18.40 um and
 x = 32.20 um, 13.80 um and 27.60 um into the core. The bottom and top rows
 hold both columns, and the six rows between them hold one each, in
 turn (18.40 in rows 2, 4 and 6, counting the bottom row as 0, and 32.20 in
-rows 1, 3 and 5), like the kit's checkerboard. The clock cells sit in
-rows 6 and 7 between x = 8.28 and 25.76 um, and the tie in row 0 at
-x = 29.44 um.
+rows 1, 3 and 5), like the kit's checkerboard. The clock cells sit
+between x = 5.98 and 23.00 um, the input buffer in row 4, the delay
+gate and the three yolk_clkinv_4 in row 6 and the leaves in row 7. The
+four-site tie sits in row 7 at x = 14.72 um, left of the leaves.
 
-Detailed routing. The router reported 3 violations after its first
-iteration, then 2, 2 and 0 after the fourth. The final DRC report
-(``5_route_drc.rpt``) is empty.
+Detailed routing. The router reported 1 violation (a met1 short) after
+its first iteration, 1 after the second and third, and 0 after the
+fourth. The final DRC report (``5_route_drc.rpt``) is empty.
 
 Antennas. The flow's ``check_antennas`` after detailed routing found 0 net
 and 0 pin violations, and its report file (``drt_antennas.log``) is empty.
@@ -266,25 +267,26 @@ delay.
      - arrival after the clock edge
      - slack
    * - max
-     - clk falling to clk_2 rising (input_buffer, delay, root, branch_east, leaf_2)
-     - 0.83 ns
-     - 0.77 ns
+     - clk falling to clk_3 rising (input_buffer, delay, root, branch_east, leaf_3)
+     - 0.81 ns
+     - 0.79 ns
    * - min
-     - clk rising to clk_0 falling (input_buffer, delay, root, branch_west, leaf_0)
-     - 0.84 ns
-     - 1.24 ns
+     - clk rising to clk_1 falling (input_buffer, delay, root, branch_west, leaf_1)
+     - 0.82 ns
+     - 1.22 ns
 
-The buffer takes 0.08 ns of each path and the delay gate 0.62 ns. The
+The buffer takes 0.08 ns of each path and the delay gate 0.60 ns. The
 worst negative slack and the total negative slack are 0, and no slew,
 capacitance or fanout limit is broken. The flow's report rounds to 10 ps.
 A picture of the routed block, rendered by the flow, is at
 ``build/block/reports/yolk12t/yolk_clock_block/base/final_all.webp.png``.
 
-Sign-off. ``signoff run signoff/yolk.toml --only routed`` at 212c1b6
-finds ``uses/`` passed for ``yolk_clkbuf_4``, ``yolk_clkinv_2``,
-``yolk_clkinv_4``, ``yolk_conb_1``, ``yolk_dlygate4``, ``yolk_tap_1`` and
-``yolk_fill_1``, LVS matched (28 devices), and no violation in Magic's or
-KLayout's DRC. The cells that are not drawn yet are open items.
+Sign-off. The whole ``signoff run signoff/yolk.toml`` of that ``make
+check`` reads 518 routed instances and finds ``uses/`` passed for
+``yolk_clkbuf_4``, ``yolk_clkinv_2``, ``yolk_clkinv_4``, ``yolk_conb_1``,
+``yolk_dlygate4``, ``yolk_tap_1`` and ``yolk_fill_1``, LVS matched
+(29 devices), and no violation in Magic's or KLayout's DRC. The cells
+that are not drawn yet are open items.
 
 The antenna check
 -----------------
