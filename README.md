@@ -12,7 +12,7 @@ with our own ngspice benches against the specification in
 | yolk_clkinv_2 | Y = !A | drawn and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; balance met at tt and ss; in the routed block |
 | yolk_clkinv_4 | Y = !A | drawn and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; rise delay mark open; in the routed block |
 | yolk_clkbuf_4 | X = A | drawn and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; balance met at tt and ss; in the routed block |
-| yolk_dlygate4 | X = A | drawn and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; delay (646 ps at tt) and balance at tt and ss met; in the routed block |
+| yolk_dlygate4 | X = A | drawn and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; delay (620.7 ps at tt, `make check` at 3929daf) and balance at tt and ss met; in the routed block |
 | yolk_conb_1 | HI = 1, LO = 0 | drawn in four sites with a pull-up that leaves the second state, and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic and Liberty clean; power-up and recovery met at tt and ss; area goal (three sites) open; in the routed block |
 | yolk_tap_1 | well and substrate taps | drawn; the drawn checks and its rail bench clean; area and pg_pins in Liberty; in the routed block |
 | yolk_fill_1 | rails and wells | drawn; the drawn checks and its rail bench clean; area and pg_pins in Liberty; in the routed block |
