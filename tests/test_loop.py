@@ -25,16 +25,16 @@ def figures(tt, ss, sigma=0.0, marks=None, energy=20.0, area=5.6304):
 # the cost by hand
 
 def test_cost_of_a_slow_rise_by_hand():
-    """tt 60 / 50 ps (1.2) and ss 52 / 50 (1.04), sigma 0.01: the slower edge 60, balance
-    1000 x 0.1, mismatch 1000 x (1.2 + 0.02 - 1.1)."""
-    assert cost(figures((60, 50), (52, 50), 0.01), PLAIN) == pytest.approx(60 + 100 + 120 + FIXED)
+    """tt 60 / 50 ps (1.2) and ss 52 / 50 (1.04), sigma 0.01: the slower edge 60, one balance row
+    missed, 50 + 1000 x 0.1, and mismatch 1000 x (1.2 + 0.02 - 1.1)."""
+    assert cost(figures((60, 50), (52, 50), 0.01), PLAIN) == pytest.approx(60 + 150 + 120 + FIXED)
 
 
 def test_cost_of_a_slow_fall_by_hand():
     """The same edges the other way round: tt 50 / 60 (5/6) and ss 50 / 52. The slower edge is
-    still 60, balance 1000 x (0.9 - 5/6), mismatch 1000 x (0.9 - (5/6 - 0.02))."""
+    still 60, balance 50 + 1000 x (0.9 - 5/6), mismatch 1000 x (0.9 - (5/6 - 0.02))."""
     assert cost(figures((50, 60), (50, 52), 0.01), PLAIN) == pytest.approx(
-        60 + 1000 * (0.9 - 5 / 6) + 1000 * (0.9 - 5 / 6 + 0.02) + FIXED)
+        60 + 50 + 1000 * (0.9 - 5 / 6) + 1000 * (0.9 - 5 / 6 + 0.02) + FIXED)
 
 
 @pytest.mark.parametrize("tt, ss, marks", [
@@ -42,8 +42,10 @@ def test_cost_of_a_slow_fall_by_hand():
     ((44.0, 47.0), (44.0, 42.0), {"fall_ps": 47.5, "rise_ps": 45.0, "charge_fc": 14.0}),
 ])
 def test_cost_with_marks_by_hand(tt, ss, marks):
-    """The slower edge 47 ps, 1.5 ps past one delay mark and 0.5 fC past the charge mark, 10 x 2.0."""
-    assert cost(figures(tt, ss, 0.0, marks), MARKED) == pytest.approx(47 + 20 + FIXED)
+    """The slower edge 47 ps. Two marks missed, each 50, one delay 1.5 ps past 46 and the charge
+    0.5 fC past 13.5, 1000 x (1.5 / 46 + 0.5 / 13.5)."""
+    assert cost(figures(tt, ss, 0.0, marks), MARKED) == pytest.approx(
+        47 + 100 + 1000 * (1.5 / 46 + 0.5 / 13.5) + FIXED)
 
 
 def test_the_slower_edge_counts_whichever_it_is():
@@ -53,21 +55,28 @@ def test_the_slower_edge_counts_whichever_it_is():
     assert fall_slow == pytest.approx(45 + FIXED)
 
 
+def test_a_mark_just_met_costs_nothing():
+    marks = {"fall_ps": 46.0, "rise_ps": 46.0, "charge_fc": 13.5}
+    assert cost(figures((46.0, 46.0), (46.0, 46.0), 0.0, marks), MARKED) == pytest.approx(46 + FIXED)
+    marks["charge_fc"] = 13.5135
+    assert cost(figures((46.0, 46.0), (46.0, 46.0), 0.0, marks), MARKED) == pytest.approx(46 + 50 + 1 + FIXED)
+
+
 # balance limits
 
-@pytest.mark.parametrize("rise, penalty", [
-    (89.9, 1.0), (90.0, 0.0), (110.0, 0.0), (110.1, 1.0),
+@pytest.mark.parametrize("rise, outside", [
+    (89.9, 0.001), (90.0, 0.0), (110.0, 0.0), (110.1, 0.001),
 ])
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_balance_just_past_each_limit(rise, penalty, corner):
-    """Fall 100 ps: a ratio 0.001 outside costs 1000 x 0.001 = 1 ps, at the limit nothing. At tt
-    the two-sigma band, with sigma 0, is the ratio itself and costs as much again."""
+def test_balance_just_past_each_limit(rise, outside, corner):
+    """Fall 100 ps: a ratio 0.001 outside misses the row, 50 + 1000 x 0.001 = 51 ps, and at the limit
+    costs nothing. At tt the two-sigma band, with sigma 0, is the ratio itself and costs 1 ps more."""
     edges = {"tt": (100.0, 100.0), "ss": (100.0, 100.0)}
     edges[corner] = (rise, 100.0)
     base = cost(figures((100.0, 100.0), (100.0, 100.0)), PLAIN)
     slower = max(edges["tt"]) - 100.0
-    terms = 2 if corner == "tt" else 1
-    assert cost(figures(edges["tt"], edges["ss"]), PLAIN) - base == pytest.approx(terms * penalty + slower)
+    penalty = (50 + 1000 * outside if outside else 0.0) + (1000 * outside if corner == "tt" else 0.0)
+    assert cost(figures(edges["tt"], edges["ss"]), PLAIN) - base == pytest.approx(penalty + slower)
 
 
 @pytest.mark.parametrize("ratio, sigma, penalty", [
@@ -81,7 +90,7 @@ def test_mismatch_band_just_past_each_limit(ratio, sigma, penalty):
 
 
 def test_weights_scale_their_terms():
-    light = Weights(balance=0.0, mismatch=0.0, energy=0.0, area=0.0)
+    light = Weights(missed=0.0, balance=0.0, mismatch=0.0, energy=0.0, area=0.0)
     assert cost(figures((60, 50), (52, 50), 0.01), PLAIN, light) == pytest.approx(60)
 
 

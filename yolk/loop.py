@@ -65,10 +65,12 @@ class Spent(Exception):
 @dataclass(frozen=True)
 class Weights:
     """Cost weights, in ps of cost per unit of each term."""
+    # per locked row missed: a balance corner or a mark, because sign-off counts rows
+    missed: float = 50.0
     # per unit of rise / fall outside the window at a corner (10 ps per 0.01)
     balance: float = 1000.0
-    # per ps past a delay mark and per fC past the charge mark
-    marks: float = 10.0
+    # per unit of a mark's relative excess (10 ps per 1 % past the mark)
+    marks: float = 1000.0
     # per unit of the tt ratio's two-sigma band outside the window
     mismatch: float = 1000.0
     # per fJ of switching energy over one rise and one fall at tt. At 1 ps per fJ a step of
@@ -134,14 +136,20 @@ def cost(figures, targets, weights=WEIGHTS):
         raise LoopError(f"sigma = {sigma} is negative")
 
     slower = max(figures.rise_ps["tt"], figures.fall_ps["tt"])
-    balance = sum(outside(figures.ratio(corner), low, high) for corner in ("tt", "ss"))
+    balance = missed = 0.0
+    for corner in ("tt", "ss"):
+        excess = outside(figures.ratio(corner), low, high)
+        balance += excess
+        missed += excess > 0
     marks = 0.0
     for name, bound in targets.marks.items():
-        marks += max(0.0, _positive(f"mark {name}", figures.marks.get(name)) - bound)
+        excess = max(0.0, _positive(f"mark {name}", figures.marks.get(name)) - bound) / bound
+        marks += excess
+        missed += excess > 0
     ratio = figures.ratio("tt")
     mismatch = max(0.0, ratio + 2 * sigma - high) + max(0.0, low - (ratio - 2 * sigma))
-    return (slower + weights.balance * balance + weights.marks * marks + weights.mismatch * mismatch
-            + weights.energy * _positive("energy_fj", figures.energy_fj)
+    return (slower + weights.missed * missed + weights.balance * balance + weights.marks * marks
+            + weights.mismatch * mismatch + weights.energy * _positive("energy_fj", figures.energy_fj)
             + weights.area * _positive("area_um2", figures.area_um2))
 
 
