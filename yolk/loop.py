@@ -530,11 +530,12 @@ class Loop:
                                     for role, device in start.devices.items()])
             self.search("schematic", start, schematic_evaluations // len(options))
 
-        # the correction on extracted layouts, from the schematic optimum
+        # the correction on extracted layouts, from the schematic optimum or the start, whichever
+        # is better once extracted, because the wiring can move the optimum past a mark
         middle = self.cell_of(self.best("schematic"))
         self.evaluate("extracted", self.base)
         self.evaluate("extracted", middle)
-        self.search("extracted", middle, self.budget)
+        self.search("extracted", self.cell_of(self.best("extracted")), self.budget)
         final = self.best("extracted")
         self.sigma_end, self.end_ratios = self.end_sigma(self.cell_of(final), "end")
         return final
