@@ -34,7 +34,7 @@ module yolk_clkinv_4 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.065, 0.060);
+        (A => Y) = (0.064, 0.060);
     endspecify
 endmodule
 `endcelldefine
