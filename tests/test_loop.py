@@ -12,6 +12,7 @@ from yolk.spice import SpiceError
 from yolk.template import NFINGER_MAX, PFINGER_MAX
 
 CASES = Path(__file__).parent / "cases" / "loop"
+CELL_CASES = Path(__file__).parent / "cases" / "cells"
 PLAIN = Targets("yolk_clkinv_2", "10f", (0.9, 1.1))
 MARKED = Targets("yolk_clkinv_4", "20f", (0.9, 1.1), {"fall_ps": 46.0, "rise_ps": 46.0, "charge_fc": 13.5}, 27)
 # energy 20 fJ and three sites of area, 1.0 x 20 + 1.0 x 5.6304 = 25.6304 ps
@@ -175,26 +176,26 @@ def test_finger_plans():
 
 def test_sigma_scales_with_the_gate_area():
     """Pelgrom: twice the gate area, sigma over the square root of two."""
-    cell = load_cell("yolk_clkinv_4")
-    assert loop.gate_area(cell) == pytest.approx(2 * 0.15 * (0.80 + 1.90))
+    cell = load_cell("yolk_clkinv_4", CELL_CASES)
+    assert loop.gate_area(cell) == pytest.approx(2 * 0.15 * (0.77 + 2.12))
     double = dataclasses.replace(cell, devices={role: dataclasses.replace(device, fingers=4)
                                                 for role, device in cell.devices.items()})
     assert 0.03 * math.sqrt(loop.gate_area(cell) / loop.gate_area(double)) == pytest.approx(0.03 / math.sqrt(2))
 
 
 def test_cell_text_keeps_the_comments():
-    source = (loop.CELLS / "yolk_clkinv_4.toml").read_text()
-    cell = load_cell("yolk_clkinv_4")
+    source = (CELL_CASES / "yolk_clkinv_4.toml").read_text()
+    cell = load_cell("yolk_clkinv_4", CELL_CASES)
     changed = dataclasses.replace(cell, sites=5, devices={
         "nfet": dataclasses.replace(cell.devices["nfet"], w=0.7, fingers=1),
         "pfet": dataclasses.replace(cell.devices["pfet"], w=2.0, fingers=1)})
     text = loop.cell_text(source, changed)
     assert text.splitlines()[0] == source.splitlines()[0]
     assert "sites = 5\n" in text
-    assert "[nfet]\nw = 0.7\nl = 0.15\nfingers = 1\n" in text
+    assert "[nfet]\nw = 0.7        # per finger, um\nl = 0.15\nfingers = 1\n" in text
     assert "[pfet]\nw = 2\nl = 0.15\nfingers = 1\n" in text
     with pytest.raises(LoopError, match=r"no w under \[pfet\]"):
-        loop.cell_text(source.replace("[pfet]\nw = 1.90\n", "[pfet]\n"), changed)
+        loop.cell_text(source.replace("[pfet]\nw = 2.12\n", "[pfet]\n"), changed)
 
 
 # decks

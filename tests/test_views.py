@@ -726,20 +726,20 @@ def antenna(text, name):
 def test_clkinv_4_antenna_by_hand(tmp_path):
     """Both figures of the real cell, calculated from its sizes and the Fet PCell.
 
-    A drives 2 fingers x (0.80 + 1.90) x 0.15 = 0.81 um2 of gate.
+    A drives 2 fingers x (0.80 + 1.92) x 0.15 = 0.816 um2 of gate.
     Y contacts the inner shared drain of each device, which is
-    2 x 0.075 + 0.17 = 0.32 wide, so 0.32 x (0.80 + 1.90) = 0.864 um2 of diffusion.
+    2 x 0.075 + 0.17 = 0.32 wide, so 0.32 x (0.80 + 1.92) = 0.8704 um2 of diffusion.
     The end terminals are sources and belong to the rails.
     """
     spec = load_cell("yolk_clkinv_4")
     sizes = [(device.w, device.l, device.fingers) for device in (spec.devices["nfet"], spec.devices["pfet"])]
-    assert sizes == [(0.80, 0.15, 2), (1.90, 0.15, 2)]
+    assert sizes == [(0.80, 0.15, 2), (1.92, 0.15, 2)]
     assert (rule("licon_gate_space"), rule("licon_size")) == (0.075, 0.17)
 
     path = cells.draw(spec, tmp_path / "yolk_clkinv_4.gds")
     text = lef.text(spec, path)
-    assert antenna(text, "A") == ["ANTENNAGATEAREA 0.810000 ;"]
-    assert antenna(text, "Y") == ["ANTENNADIFFAREA 0.864000 ;"]
+    assert antenna(text, "A") == ["ANTENNAGATEAREA 0.816000 ;"]
+    assert antenna(text, "Y") == ["ANTENNADIFFAREA 0.870400 ;"]
     for supply in ("VPWR", "VGND", "VPB", "VNB"):
         assert antenna(text, supply) == []
 
