@@ -70,7 +70,7 @@ the plan that will cover it.
      - high
      - A population method spends the sizing loop's evaluations on its first generation.
      - Schematic optimum first, then a bounded Nelder-Mead on extracted netlists, at most 20 evaluations per free width and 80 per cell.
-     - Build step 5 (no loop yet).
+     - ``python -m yolk.loop`` (doc/loop.rst). The runs of 137a655 took 25 and 46 schematic and 21 and 28 extracted evaluations for yolk_clkinv_4 and yolk_clkinv_2. tests/test_loop.py test_the_budget_stops_the_search.
 
 Second review
 -------------
@@ -118,7 +118,7 @@ plan and ran small cases on copies of the built cells (T1 to T5).
      - medium
      - yolk_clkinv_4 holds its nominal balance but only 20 of 30 mismatch samples at tt (ratio 1.01 to 1.17).
      - Stretch rows of 30 mismatch samples at tt for the six combinational clock cells, printed every run.
-     - mismatch_clkinv_4 (stretch) in every signoff run: 1.0148 to 1.1664, 10 of 30 outside. The sizing loop, which takes the spread into its cost, is not built yet.
+     - mismatch_clkinv_4 (stretch) in every signoff run: 1.0068 to 1.1570, 4 of 30 outside at 3f24adb, after the sizing loop (10 of 30 before).
    * - T1
      - medium
      - With the implant edge at 1.63, a tap cell whose N-tap band still began at 1.975 left nsdm 0.345 apart and a psdm neck of 0.345 beside a logic cell.
@@ -143,7 +143,7 @@ plan and ran small cases on copies of the built cells (T1 to T5).
      - low
      - With sigma 0.029 at tt, even a tt ratio of 1.04 passes all 30 samples only about half the time, and the loop's cost never sees mismatch.
      - The loop's cost penalises a tt ratio whose two-sigma band leaves the window.
-     - Not built yet (plan:loop:sizing).
+     - tests/test_loop.py test_mismatch_band_just_past_each_limit. The runs of 137a655 moved yolk_clkinv_2 to a tt ratio of 1.0409, and signoff's mismatch rows at 3f24adb read 3 of 30 outside for yolk_clkinv_2 and 4 of 30 for yolk_clkinv_4, against 10 of 30 each before (doc/loop.rst).
 
 Third review
 ------------
@@ -210,7 +210,7 @@ cases (V1 to V5).
      - medium
      - A mismatch term with sigma measured only at the start and the end never buys smaller sigma.
      - Sigma scales with the square root of the gate area at each evaluation, and evaluations are cached by snapped widths.
-     - Not built yet (plan:loop:sizing).
+     - tests/test_loop.py test_sigma_scales_with_the_gate_area and test_each_snapped_candidate_is_evaluated_once. Each report gives the predicted and the measured sigma at the end (yolk_clkinv_2: 0.0374 and 0.0355, doc/loop.rst).
 
 Found while drawing
 -------------------
