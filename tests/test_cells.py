@@ -227,8 +227,8 @@ def test_tap_refuses_a_low_well(monkeypatch):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda c: {"nfet": dataclasses.replace(c.devices["nfet"], fingers=3),
-                "pfet": dataclasses.replace(c.devices["pfet"], fingers=3)}, "1 or 2 fingers"),
+    (lambda c: {"nfet": dataclasses.replace(c.devices["nfet"], fingers=9),
+                "pfet": dataclasses.replace(c.devices["pfet"], fingers=9)}, "1 to 8 fingers"),
     (lambda c: {"nfet": c.devices["nfet"], "pfet": dataclasses.replace(c.devices["pfet"], fingers=1)},
      "equal fingers"),
     (lambda c: {"nfet": dataclasses.replace(c.devices["nfet"], w=template.NFINGER_MAX + 0.005),
@@ -431,7 +431,7 @@ def restaged(cell, **changes):
 @pytest.mark.parametrize("changes, message", [
     ({"stage1_pfet": {"l": 0.18}}, "stage1 shares its poly, so its nfet and pfet need equal fingers and l"),
     ({"stage2_nfet": {"l": 0.18}}, "stage2 shares its poly"),
-    ({"stage2_nfet": {"fingers": 3}, "stage2_pfet": {"fingers": 3}}, "stage2 is drawn with 1 or 2 fingers, not 3"),
+    ({"stage2_nfet": {"fingers": 9}, "stage2_pfet": {"fingers": 9}}, "stage2 is drawn with 1 to 8 fingers, not 9"),
     ({"stage1_nfet": {"w": template.NFINGER_MAX + 0.005}}, "stage1 needs fingers of at most"),
     ({"stage2_pfet": {"w": template.PFINGER_MAX + 0.005}}, "stage2 needs fingers of at most"),
     ({"stage1_nfet": {"w": 0.64}}, "stage1's nfet_01v8 1 licon per terminal on a 0.64 um finger"),

@@ -39,6 +39,8 @@ class Cell:
     devices: dict[str, Device]
     # the cell file, relative to the repository where it lies inside it
     source: str
+    # an mcon-sized landing on a track crossing inside each signal pin (design review U5)
+    landings: bool = False
 
 
 def shown(path):
@@ -119,6 +121,9 @@ def parse(name, text, where):
     if not isinstance(family, str) or family not in FAMILIES:
         raise CellError(f"{where}: family = {family!r} is not one of {', '.join(sorted(FAMILIES))}")
     kind = FAMILIES[family]
+    landings = data.pop("landings", False)
+    if not isinstance(landings, bool):
+        raise CellError(f"{where}: landings = {landings!r} must be true or false")
     _keys(where, data, ("family", "sites") + kind.tables)
 
     sites = _whole(where, "sites", data["sites"])
@@ -135,7 +140,7 @@ def parse(name, text, where):
             devices[f"{table}.{member}"] = _device(where, f"{table}.{member}", data[table][member])
     _long_stages(where, kind, devices)
     _shared(where, kind, devices)
-    return Cell(name, family, sites, devices, where)
+    return Cell(name, family, sites, devices, where, landings)
 
 
 def _long_stages(where, kind, devices):

@@ -205,12 +205,13 @@ def stage_of(role):
 
 
 def plans(cell):
-    """Finger counts to try, one per stage: a one-stage cell tries each count that the stage
-    drawing takes, a cell of several stages keeps its own."""
+    """Finger counts to try, one per stage: a one-stage cell tries its own count and one finger
+    fewer and more, a cell of several stages keeps its own."""
     stages = {stage_of(role) for role in cell.devices}
     if len(stages) > 1:
         return [{stage_of(role): device.fingers for role, device in cell.devices.items()}]
-    return [{"": count} for count in FINGERS]
+    own = next(iter(cell.devices.values())).fingers
+    return [{"": count} for count in (own - 1, own, own + 1) if count in FINGERS]
 
 
 def with_fingers(cell, plan):

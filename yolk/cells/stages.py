@@ -24,7 +24,8 @@ from yolk.rules import rule
 from yolk.template import HEIGHT, snap
 
 EPSILON = 1e-9
-FINGERS = (1, 2)
+# finger counts of one stage, each drain shared by two fingers
+FINGERS = tuple(range(1, 9))
 
 
 class LayoutError(ValueError):
@@ -103,6 +104,31 @@ def access_track(pad, metal, width):
     return None if best is None else best[1]
 
 
+def input_landing(pad, metal, others, width, track_y):
+    """The vertical track nearest the pad where an mcon centred on (track, track_y) lies inside
+    the pad stretched to it, clear of every other net's li1, with its met1 clear of metal."""
+    half_li = rule("li_width") / 2
+    landing = rule("mcon_size") / 2 + rule("met1_mcon_enclosure")
+    best = None
+    for index in range(round(width / template.TRACK_X_PITCH)):
+        x = template.track_x(index)
+        box = Box(snap(x - half_li), pad.bottom, snap(x + half_li), snap(track_y + half_li))
+        via = Box(x - landing, track_y - landing, x + landing, track_y + landing)
+        if box.left < template.EDGE_LI - EPSILON or box.right > width - template.EDGE_LI + EPSILON:
+            continue
+        if via.left < template.EDGE_MET1 - EPSILON or via.right > width - template.EDGE_MET1 + EPSILON:
+            continue
+        if any(spacing(via, other) < rule("met1_space") - EPSILON for other in metal):
+            continue
+        stretch = max(0.0, pad.left - box.left, box.right - pad.right)
+        if any(spacing(item, other) < rule("li_space") - EPSILON
+               for item in (box, pad.union(box)) for other in others):
+            continue
+        if best is None or stretch < best[0] - EPSILON:
+            best = (stretch, x, box)
+    return None if best is None else best[1:]
+
+
 def snap_up(value):
     return round(math.ceil(value / template.GRID - 1e-6) * template.GRID, 3)
 
@@ -164,8 +190,27 @@ class _Placed:
         return snap(sum(self.gates) / 2)
 
     @property
+    def drains(self):
+        return [snap(self.origin + self.n.contact_x(k) + rule("licon_size") / 2)
+                for k in range(1, self.n.fingers + 1, 2)]
+
+    @property
     def drain(self):
-        return snap(self.origin + self.n.contact_x(1) + rule("licon_size") / 2)
+        return self.drains[0]
+
+    def output(self, landing=False):
+        """The first drain column on a vertical track, where the output pin is labelled. With a
+        landing the track must hold a whole mcon inside the column."""
+        half = (rule("mcon_size") if landing else rule("li_width")) / 2
+        reach = rule("li_width") / 2 - half
+        for x in self.drains:
+            index = round((x - template.TRACK_X0) / template.TRACK_X_PITCH)
+            track = template.track_x(max(index, 0))
+            if landing and abs(track - x) <= reach + EPSILON:
+                return track
+            if not landing and on_track(x - half, x + half):
+                return x
+        return None
 
     @property
     def diff_right(self):
@@ -200,13 +245,14 @@ def _check(cell, stage):
         raise LayoutError(f"{cell.name}: {stage.name} shares its poly, so its nfet and pfet need equal fingers "
                           f"and l, not {nfet.fingers} x {nfet.l} and {pfet.fingers} x {pfet.l}")
     if nfet.fingers not in FINGERS:
-        raise LayoutError(f"{cell.name}: {stage.name} is drawn with 1 or 2 fingers, not {nfet.fingers}")
+        raise LayoutError(f"{cell.name}: {stage.name} is drawn with {FINGERS[0]} to {FINGERS[-1]} fingers, "
+                          f"not {nfet.fingers}")
     if nfet.w > template.NFINGER_MAX + EPSILON or pfet.w > template.PFINGER_MAX + EPSILON:
         raise LayoutError(f"{cell.name}: {stage.name} needs fingers of at most {template.NFINGER_MAX} (nfet) and "
                           f"{template.PFINGER_MAX} um (pfet) to fit the template, not {nfet.w} and {pfet.w}")
 
 
-def _fits(placed, before, last, pad):
+def _fits(placed, before, last, pad, landing=False):
     """Whether a stage at its origin keeps its spacings to the stage before it and to the left edge."""
     if before is None:
         diff_low, npc_low, poly_low, li_low = (template.EDGE_DIFF, rule("npc_space") / 2,
@@ -232,7 +278,7 @@ def _fits(placed, before, last, pad):
             and placed.npc_span(pad)[0] >= npc_low - EPSILON
             and placed.poly_span(pad)[0] >= poly_low - EPSILON
             and snap(cuts[0] - rule("li_licon_enclosure_end")) >= li_low - EPSILON
-            and (not last or on_track(placed.drain - rule("li_width") / 2, placed.drain + rule("li_width") / 2)))
+            and (not last or placed.output(landing) is not None))
 
 
 def nmos_bottom(w, l, fingers, high):
@@ -278,7 +324,7 @@ def _place(cell, stages, pad, width):
         if last and before is None:
             low = max(low, rule("npc_space") / 2 + pad.npc_half - (n.gates[0].left + n.gates[-1].right) / 2)
         current.origin = snap(low)
-        while not _fits(current, before, last, pad):
+        while not _fits(current, before, last, pad, cell.landings):
             current.origin = snap(current.origin + template.GRID)
             if current.origin + n.length > width:
                 raise LayoutError(f"{cell.name}: {stage.name} finds no place within {cell.sites} sites "
@@ -314,6 +360,7 @@ def draw(cell, stages, input_port, output_port, out):
 
     metal = []
     pads = []
+    strips = []
     for index, stage in enumerate(placed):
         nfet, pfet = stage.stage.nfet, stage.stage.pfet
         origin, n, p = stage.origin, stage.n, stage.p
@@ -336,7 +383,7 @@ def draw(cell, stages, input_port, output_port, out):
         frame.box(layers.NPC, placed_pad.npc)
         pads.append(placed_pad.li)
 
-        # output: drain columns joined in met1 over the pad
+        # output: each drain's N and P columns joined in met1 over the pad
         n_drain = n.li[1].moved(origin, stage.n_bottom)
         p_drain = p.li[1].moved(origin, p_bottom)
         joint = ViaStackGeometry("li", "met1", 2, 1)
@@ -344,13 +391,24 @@ def draw(cell, stages, input_port, output_port, out):
         if not fits:
             raise LayoutError(f"{cell.name}: {stage.stage.name}'s output joint fits neither under its pad "
                               f"nor {rule('met1_space')} um clear of VGND")
-        ends = []
-        for y in (n_joint, p_joint):
-            frame.place("ViaStack", {"bottom": "li", "top": "met1", "rows": 2, "columns": 1}, stage.drain, y)
-            ends.append(joint.metals["met1"].moved(stage.drain, y))
-        bar = ends[0].union(ends[1])
-        frame.box(layers.MET1, bar)
-        metal.append(bar)
+        bars = []
+        for x in stage.drains:
+            ends = []
+            for y in (n_joint, p_joint):
+                frame.place("ViaStack", {"bottom": "li", "top": "met1", "rows": 2, "columns": 1}, x, y)
+                ends.append(joint.metals["met1"].moved(x, y))
+            bars.append(ends[0].union(ends[1]))
+            frame.box(layers.MET1, bars[-1])
+        metal += bars
+
+        # folded drains: the bars joined along both rows of stacks
+        if len(bars) > 1:
+            for y in (n_joint, p_joint):
+                top = joint.metals["met1"].moved(0.0, y)
+                rail = Box(bars[0].left, top.bottom, bars[-1].right, top.top)
+                frame.box(layers.MET1, rail)
+                metal.append(rail)
+        bar = bars[-1]
 
         # into the next stage: along the band to its landing
         if index + 1 < len(placed):
@@ -365,14 +423,25 @@ def draw(cell, stages, input_port, output_port, out):
         # sources to the rails
         for k in range(0, nfet.fingers + 1, 2):
             strip = n.li[k].moved(origin, stage.n_bottom)
-            frame.box(layers.LI, Box(strip.left, 0.0, strip.right, strip.top))
+            strips.append(frame.box(layers.LI, Box(strip.left, 0.0, strip.right, strip.top)))
             strip = p.li[k].moved(origin, p_bottom)
-            frame.box(layers.LI, Box(strip.left, strip.bottom, strip.right, HEIGHT))
+            strips.append(frame.box(layers.LI, Box(strip.left, strip.bottom, strip.right, HEIGHT)))
+        strips += [n.li[k].moved(origin, stage.n_bottom) for k in range(1, nfet.fingers + 1, 2)]
+        strips += [p.li[k].moved(origin, p_bottom) for k in range(1, nfet.fingers + 1, 2)]
 
     # the pads in li: the first stretched to a track where a router's via clears the met1,
     # each later one stretched back to its landing
     for index, (stage, base) in enumerate(zip(placed, pads)):
-        if index == 0:
+        if index == 0 and cell.landings:
+            found = input_landing(base, metal, strips + pads[1:], frame.width, pad.track_y)
+            if found is None:
+                raise LayoutError(f"{cell.name}: no track crossing lands an mcon on the {input_port} pad "
+                                  f"clear of the li1 and met1 around it")
+            track, box = found
+            base = base.union(box)
+            frame.box(layers.LI, box)
+            frame.label(layers.LI_LABEL, input_port, track, pad.track_y)
+        elif index == 0:
             track = access_track(base, metal, frame.width)
             if track is None:
                 raise LayoutError(f"{cell.name}: no track reaches the {input_port} pad clear of the met1")
@@ -386,7 +455,15 @@ def draw(cell, stages, input_port, output_port, out):
         frame.box(layers.LI, base)
 
     drain = last.p.li[1].moved(last.origin, template.PDIFF_BOTTOM)
-    frame.label(layers.LI_LABEL, output_port, last.drain, snap(drain.center_y))
+    y = snap(drain.center_y)
+    if cell.landings:
+        half = rule("mcon_size") / 2
+        rows = [row for row in template.PIN_TRACKS_Y if drain.bottom + half <= row + EPSILON
+                and row + half <= drain.top + EPSILON]
+        if not rows:
+            raise LayoutError(f"{cell.name}: no horizontal track crosses the {output_port} column with room for an mcon")
+        y = min(rows, key=lambda row: abs(row - drain.center_y))
+    frame.label(layers.LI_LABEL, output_port, last.output(cell.landings), y)
     return frame.write(out)
 
 
