@@ -16,11 +16,13 @@ from yolk.views import lef
 from yolk.rules import rule
 from yolk.views.verilog import VerilogError
 
-CELL_NAMES = ["yolk_clkinv_2", "yolk_clkinv_4", "yolk_clkbuf_4", "yolk_dlygate4", "yolk_conb_1", "yolk_tap_1",
-              "yolk_fill_1"]
-INVERTERS = ["yolk_clkinv_2", "yolk_clkinv_4"]
+CELL_NAMES = ["yolk_clkinv_2", "yolk_clkinv_4", "yolk_clkinv_8", "yolk_clkbuf_4", "yolk_clkbuf_16", "yolk_dlygate4",
+              "yolk_conb_1", "yolk_tap_1", "yolk_fill_1"]
+INVERTERS = ["yolk_clkinv_2", "yolk_clkinv_4", "yolk_clkinv_8"]
+# folded into more than two fingers, with landings on their pins
+FOLDED = ["yolk_clkinv_8", "yolk_clkbuf_16"]
 # drawn by yolk.cells.stages
-STAGED = INVERTERS + ["yolk_clkbuf_4", "yolk_dlygate4"]
+STAGED = INVERTERS + ["yolk_clkbuf_4", "yolk_clkbuf_16", "yolk_dlygate4"]
 LIBERTY = ROOT / "lib" / "yolk_tt_025C_1v80.lib"
 
 
@@ -793,3 +795,54 @@ def test_bad_tie_description_writes_nothing(old, new, message, tmp_path):
     with pytest.raises(CellError, match=re.escape(message)):
         build(CELL_NAMES, commit=True, folder=folder, out=out, root=root)
     assert not out.exists() and not root.exists()
+
+
+# folded stages and landings
+
+@pytest.mark.parametrize("name", FOLDED)
+def test_folded_drains_share_one_met1(name, tmp_path):
+    """Every drain column of the last stage lands, through its mcons, on one piece of met1."""
+    cell = load_cell(name)
+    layout, top = drawn(name, tmp_path)
+    last = cell.devices[f"{FAMILIES[cell.family].stages[-1]}.nfet" if FAMILIES[cell.family].stages else "nfet"]
+    where = texts(layout, top, layers.LI_LABEL)[FAMILIES[cell.family].outputs[0]]
+    mcons = region(layout, top, layers.MCON)
+    met1 = region(layout, top, layers.MET1)
+    output = met1.interacting(mcons.interacting(region(layout, top, layers.LI).interacting(
+        db.Region(db.Box(where.x - 1, where.y - 1, where.x + 1, where.y + 1)))))
+    assert output.count() == 1
+    drains = (region(layout, top, layers.LI) & db.Region(output.bbox())).interacting(mcons & output)
+    # two columns, N and P, for each drain of the last stage
+    assert drains.count() >= 2 * (last.fingers // 2)
+
+
+@pytest.mark.parametrize("name", FOLDED)
+def test_landings_on_track_crossings(name, tmp_path):
+    """Each signal pin's label sits on a track crossing that holds a whole mcon inside the pin."""
+    assert load_cell(name).landings
+    layout, top = drawn(name, tmp_path)
+    cut = round(rule("mcon_size") / 2 * 1000)
+    tracks_x = {round(template.track_x(i) * 1000) for i in range(load_cell(name).sites)}
+    tracks_y = {round(y * 1000) for y in template.PIN_TRACKS_Y}
+    for port, where in texts(layout, top, layers.LI_LABEL).items():
+        assert where.x in tracks_x and where.y in tracks_y, port
+        pin = region(layout, top, layers.LI).interacting(
+            db.Region(db.Box(where.x - 1, where.y - 1, where.x + 1, where.y + 1)))
+        assert (db.Region(db.Box(where.x - cut, where.y - cut, where.x + cut, where.y + cut)) - pin).is_empty(), port
+
+
+def test_cells_drawn_before_u5_keep_their_pins(tmp_path):
+    """Design review U5 left the earlier cells as they are. The same inverter with landings asked
+    for holds an mcon on a crossing of its A pad, which the committed one does not. Its Y column
+    then has to sit on a track, which takes a fifth site."""
+    cell = load_cell("yolk_clkinv_4")
+    assert not cell.landings
+    cut = round(rule("mcon_size") / 2 * 1000)
+    for landings, holds in ((False, False), (True, True)):
+        changed = dataclasses.replace(cell, landings=landings, sites=cell.sites + landings)
+        layout, top = drawn("yolk_clkinv_4", tmp_path, changed)
+        where = texts(layout, top, layers.LI_LABEL)["A"]
+        pin = region(layout, top, layers.LI).interacting(
+            db.Region(db.Box(where.x - 1, where.y - 1, where.x + 1, where.y + 1)))
+        inside = (db.Region(db.Box(where.x - cut, where.y - cut, where.x + cut, where.y + cut)) - pin).is_empty()
+        assert inside == holds

@@ -320,3 +320,18 @@ def test_bad_delay_file(tmp_path, edits, key):
         load_cell("yolk_dlygate4", tmp_path)
     assert str(path) in str(error.value)
     assert key in str(error.value)
+
+
+@pytest.mark.parametrize("value, landings", [("true", True), ("false", False)])
+def test_landings(tmp_path, value, landings):
+    text = INVERTER.replace("sites = 7\n", f"sites = 7\nlandings = {value}\n")
+    write(tmp_path, text, "yolk_clkinv_4")
+    assert load_cell("yolk_clkinv_4", tmp_path).landings is landings
+    assert load_cell("yolk_clkinv_4", CASES).landings is False
+
+
+@pytest.mark.parametrize("value", ['"yes"', "1"])
+def test_landings_must_be_true_or_false(tmp_path, value):
+    write(tmp_path, INVERTER.replace("sites = 7\n", f"sites = 7\nlandings = {value}\n"), "yolk_clkinv_4")
+    with pytest.raises(CellError, match="landings = .* must be true or false"):
+        load_cell("yolk_clkinv_4", tmp_path)

@@ -300,12 +300,15 @@ def nmos_bottom(w, l, fingers, high):
 def _devices(cell, stage, pad):
     """A stage's nfet and pfet geometry, the NMOS at the top of its band and the PMOS at the bottom of its own."""
     half_li, li_gap = rule("li_width") / 2, rule("li_space")
+    # An input landing reaches the track above the pad, and the PMOS columns keep clear of it
+    # at any x, because the columns leave no gap wide enough for it beside them.
+    low = snap(pad.track_y + half_li + li_gap) if cell.landings else pad.rows[1] + li_gap
     try:
         n_bottom = nmos_bottom(stage.nfet.w, stage.nfet.l, stage.nfet.fingers, snap(pad.rows[0] - li_gap))
         n = contacts("nfet_01v8", stage.nfet.w, stage.nfet.l, stage.nfet.fingers, n_bottom,
                      low=half_li + li_gap, high=pad.rows[0] - li_gap)
         p = contacts("pfet_01v8", stage.pfet.w, stage.pfet.l, stage.pfet.fingers, template.PDIFF_BOTTOM,
-                     low=pad.rows[1] + li_gap, high=HEIGHT - half_li - li_gap)
+                     low=low, high=HEIGHT - half_li - li_gap)
     except LayoutError as error:
         raise LayoutError(f"{cell.name}: {stage.name}'s {error}") from None
     return n, p, n_bottom
