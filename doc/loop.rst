@@ -37,16 +37,20 @@ at tt plus weighted penalties:
    * - the tt ratio's two-sigma band outside 0.9 to 1.1
      - 1000 ps per unit
    * - switching energy of one rise and one fall at tt (supply and input)
-     - 1 ps per fJ
+     - 20 ps per fJ over the stated load in fF (1 ps per fJ at 20 fF)
    * - cell box
      - 1 ps per um2
 
 Sign-off judges each row by itself, so a missed row costs a step of its
 own besides its distance. Without the step the loop would trade a met
 charge mark for a smaller miss of the rise mark. A ratio 0.01 outside
-its window costs as much as a mark missed by 1 %, and at 1 ps per fJ a
-step of drive near the drive of the cell's own name pays for its energy,
-so the loop does not buy speed with ever larger devices.
+its window costs as much as a mark missed by 1 %. A cell's delay falls
+with its drive over its load, while the energy of its own devices grows
+with its drive, so the best drive grows with the square root of the load
+over the energy weight. The weight falls with the stated load, which
+makes the best drive grow in proportion to the load, as the stated loads
+grow with the drive of each cell's name (10 fF for clkinv_2 up to 80 fF
+for clkbuf_16). The loop then buys no more drive than the name asks.
 
 Sigma is measured at the start, on the start's extraction, over 30
 mismatch samples at tt (one instance per sample in one deck on the

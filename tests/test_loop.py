@@ -15,8 +15,10 @@ CASES = Path(__file__).parent / "cases" / "loop"
 CELL_CASES = Path(__file__).parent / "cases" / "cells"
 PLAIN = Targets("yolk_clkinv_2", "10f", (0.9, 1.1))
 MARKED = Targets("yolk_clkinv_4", "20f", (0.9, 1.1), {"fall_ps": 46.0, "rise_ps": 46.0, "charge_fc": 13.5}, 27)
-# energy 20 fJ and three sites of area, 1.0 x 20 + 1.0 x 5.6304 = 25.6304 ps
-FIXED = 25.6304
+# energy 20 fJ at 20 ps fF per fJ over the stated load, and three sites of area at 1 ps per um2:
+# 20 x 20 / 10 + 5.6304 at 10 fF, 20 x 20 / 20 + 5.6304 at 20 fF
+FIXED = 45.6304
+MARKED_FIXED = 25.6304
 
 
 def figures(tt, ss, sigma=0.0, marks=None, energy=20.0, area=5.6304):
@@ -46,7 +48,7 @@ def test_cost_with_marks_by_hand(tt, ss, marks):
     """The slower edge 47 ps. Two marks missed, each 50, one delay 1.5 ps past 46 and the charge
     0.5 fC past 13.5, 1000 x (1.5 / 46 + 0.5 / 13.5)."""
     assert cost(figures(tt, ss, 0.0, marks), MARKED) == pytest.approx(
-        47 + 100 + 1000 * (1.5 / 46 + 0.5 / 13.5) + FIXED)
+        47 + 100 + 1000 * (1.5 / 46 + 0.5 / 13.5) + MARKED_FIXED)
 
 
 def test_the_slower_edge_counts_whichever_it_is():
@@ -58,9 +60,10 @@ def test_the_slower_edge_counts_whichever_it_is():
 
 def test_a_mark_just_met_costs_nothing():
     marks = {"fall_ps": 46.0, "rise_ps": 46.0, "charge_fc": 13.5}
-    assert cost(figures((46.0, 46.0), (46.0, 46.0), 0.0, marks), MARKED) == pytest.approx(46 + FIXED)
+    assert cost(figures((46.0, 46.0), (46.0, 46.0), 0.0, marks), MARKED) == pytest.approx(46 + MARKED_FIXED)
     marks["charge_fc"] = 13.5135
-    assert cost(figures((46.0, 46.0), (46.0, 46.0), 0.0, marks), MARKED) == pytest.approx(46 + 50 + 1 + FIXED)
+    assert cost(figures((46.0, 46.0), (46.0, 46.0), 0.0, marks), MARKED) == pytest.approx(
+        46 + 50 + 1 + MARKED_FIXED)
 
 
 # balance limits
@@ -88,6 +91,24 @@ def test_mismatch_band_just_past_each_limit(ratio, sigma, penalty):
     tt = (100 * ratio, 100.0)
     base = cost(figures(tt, (100.0, 100.0), 0.0), PLAIN)
     assert cost(figures(tt, (100.0, 100.0), sigma), PLAIN) - base == pytest.approx(penalty)
+
+
+def test_energy_weighs_less_on_a_larger_load():
+    """The same 20 fJ costs 40 ps into 10 fF and 10 ps into 40 fF."""
+    plain = cost(figures((50.0, 50.0), (50.0, 50.0)), PLAIN)
+    heavy = cost(figures((50.0, 50.0), (50.0, 50.0)), Targets("yolk_clkinv_8", "40f", (0.9, 1.1)))
+    assert plain - heavy == pytest.approx(40 - 10)
+
+
+@pytest.mark.parametrize("load, value", [("10f", 10.0), ("0.02p", 20.0), ("80f", 80.0)])
+def test_stated_load_in_ff(load, value):
+    assert Targets("yolk_clkinv_4", load, (0.9, 1.1)).load_ff == pytest.approx(value)
+
+
+@pytest.mark.parametrize("load", ["10", "10x", "f", ""])
+def test_stated_load_garbled(load):
+    with pytest.raises(LoopError, match="is not a capacitance"):
+        Targets("yolk_clkinv_4", load, (0.9, 1.1)).load_ff
 
 
 def test_weights_scale_their_terms():

@@ -73,10 +73,10 @@ class Weights:
     marks: float = 1000.0
     # per unit of the tt ratio's two-sigma band outside the window
     mismatch: float = 1000.0
-    # per fJ of switching energy over one rise and one fall at tt. At 1 ps per fJ a step of
-    # drive pays for its energy near the drive of the cell's own name, so the loop does not
-    # buy speed with ever larger devices.
-    energy: float = 1.0
+    # per fJ of switching energy over one rise and one fall at tt, times fF of stated load. The
+    # weight falls with the load, so the optimum drive grows in proportion to the load, as the
+    # stated loads grow with the drive of each cell's name (1 ps per fJ at 20 fF).
+    energy: float = 20.0
     # per um2 of cell box
     area: float = 1.0
 
@@ -93,6 +93,13 @@ class Targets:
     # figure of the marks bench -> its bound, and the temperature of the marks
     marks: dict = field(default_factory=dict)
     marks_temp: float | None = None
+
+    @property
+    def load_ff(self):
+        match = re.fullmatch(r"([0-9]*\.?[0-9]+)([fp])", self.load)
+        if not match:
+            raise LoopError(f"{self.cell}: stated load {self.load!r} is not a capacitance in f or p")
+        return float(match[1]) * {"f": 1.0, "p": 1000.0}[match[2]]
 
 
 @dataclass(frozen=True)
@@ -149,7 +156,8 @@ def cost(figures, targets, weights=WEIGHTS):
     ratio = figures.ratio("tt")
     mismatch = max(0.0, ratio + 2 * sigma - high) + max(0.0, low - (ratio - 2 * sigma))
     return (slower + weights.missed * missed + weights.balance * balance + weights.marks * marks
-            + weights.mismatch * mismatch + weights.energy * _positive("energy_fj", figures.energy_fj)
+            + weights.mismatch * mismatch
+            + weights.energy * _positive("energy_fj", figures.energy_fj) / targets.load_ff
             + weights.area * _positive("area_um2", figures.area_um2))
 
 
