@@ -7,7 +7,7 @@ create_clock -name clk -period 4.0 [get_ports clk]
 set_input_transition 0.05 [get_ports clk]
 
 # each output drives 5 fF and is timed as data leaving the block
-set clock_outputs [get_ports {clk_0 clk_1 clk_2 clk_3}]
+set clock_outputs [get_ports {clk_0 clk_1 clk_2 clk_3 clk_4}]
 set_load 0.005 $clock_outputs
 set_output_delay 0.4 -clock clk $clock_outputs
 

@@ -1,5 +1,5 @@
 // yolk_clock_block: the input clock through a clkbuf_4, a dlygate4 and a two-level clkinv_4 tree
-// into four clkinv_2 leaves,
+// into four clkinv_2 leaves, a clkbuf_16 and clkinv_8 trunk beside it,
 // and a conb_1 tie on two constant outputs.
 // Every instance is dont_touch (dont_touch.tcl) and reaches an output, so the flow keeps it.
 module yolk_clock_block (
@@ -8,6 +8,7 @@ module yolk_clock_block (
     clk_1,
     clk_2,
     clk_3,
+    clk_4,
     tie_hi,
     tie_lo
 );
@@ -16,6 +17,7 @@ module yolk_clock_block (
     output clk_1;
     output clk_2;
     output clk_3;
+    output clk_4;
     output tie_hi;
     output tie_lo;
 
@@ -24,6 +26,7 @@ module yolk_clock_block (
     wire clk_root;
     wire clk_west;
     wire clk_east;
+    wire clk_trunk;
 
     yolk_clkbuf_4 input_buffer (.A(clk), .X(clk_in));
     yolk_dlygate4 delay (.A(clk_in), .X(clk_late));
@@ -36,6 +39,9 @@ module yolk_clock_block (
     yolk_clkinv_2 leaf_1 (.A(clk_west), .Y(clk_1));
     yolk_clkinv_2 leaf_2 (.A(clk_east), .Y(clk_2));
     yolk_clkinv_2 leaf_3 (.A(clk_east), .Y(clk_3));
+
+    yolk_clkbuf_16 trunk (.A(clk_in), .X(clk_trunk));
+    yolk_clkinv_8 trunk_leaf (.A(clk_trunk), .Y(clk_4));
 
     yolk_conb_1 tie (.HI(tie_hi), .LO(tie_lo));
 endmodule
