@@ -8,6 +8,12 @@ is stretched to meet them left of the next stage's own met1. The last stage
 drives the cell's output, and the first stage's pad reaches the nearest track
 where a router's via clears the met1.
 
+A stage of more fingers is folded: its drains alternate with its sources,
+each drain has its own met1 joint, and the joints are tied along both rows
+of via stacks. A cell drawn with landings holds a whole mcon on a track
+crossing inside each pin, the output on a drain column that sits on a track
+and the input on its pad stretched up to the track above.
+
 The delay family's four stages are drawn in two pairs instead, each pair on
 one diffusion with a shared source column (draw_pairs).
 """
