@@ -36,11 +36,16 @@ experiment: venv
 extract: layout
 	$(SIGNOFF) extract $(CONFIG) $(CELLS)
 
-# both cells of every pair of yolk.compare, the kit's too, on the same extraction
-kit-extract: layout
+# every cell of yolk.compare, the kit's too, on the same extraction. Our cells are extracted first,
+# because their tt bench picks the nearest kit cells. They are drawn without the Verilog view, which
+# needs the cell in the committed tt Liberty, so a cell not yet characterised can still be compared.
+kit-extract: venv
+	$(PY) -m yolk.build
+	$(SIGNOFF) extract $(CONFIG) $(CELLS)
 	cells=$$($(PY) -m yolk.compare --cells) && $(SIGNOFF) extract $(CONFIG) $$cells
 
-# 45 s on 2 cores for the two clkinv pairs and about 20 s more per further pair, so it stays out of check
+# about 3.5 minutes on 2 cores from a clean build, nearly all of it ngspice loading the models once per
+# cell and corner, so it stays out of check
 compare: kit-extract
 	$(PY) -m yolk.compare
 

@@ -1,4 +1,5 @@
-"""python -m yolk.compare: our cells beside the kit's cells of the same name, on one bench and one extraction."""
+"""python -m yolk.compare: our cells beside the kit's cells of the same name and its nearest clock inverters and
+buffers, on one bench and one extraction."""
 
 import argparse
 import os
@@ -12,7 +13,7 @@ from pathlib import Path
 
 from yolk import ROOT, template
 from yolk.cellspec import CELLS, CellError, load_cell, shown
-from yolk.characterise import decks, logic
+from yolk.characterise import decks, logic, reader
 from yolk.characterise.decks import CORNERS, Point
 from yolk.characterise.run import SETTLE, SETTLE_DEFAULT
 from yolk.families import FAMILIES
@@ -23,13 +24,23 @@ from yolk.views import commit
 PAIRS = (
     ("yolk_clkinv_2", "sky130_fd_sc_hd__clkinv_2"),
     ("yolk_clkinv_4", "sky130_fd_sc_hd__clkinv_4"),
+    ("yolk_clkinv_8", "sky130_fd_sc_hd__clkinv_8"),
     ("yolk_clkbuf_4", "sky130_fd_sc_hd__clkbuf_4"),
+    ("yolk_clkbuf_16", "sky130_fd_sc_hd__clkbuf_16"),
     ("yolk_dlygate4", "sky130_fd_sc_hd__dlygate4sd3_1"),
     ("yolk_conb_1", "sky130_fd_sc_hd__conb_1"),
 )
 
-KIT_LEF = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef"
-           / "sky130_fd_sc_hd.lef")
+# kit cells that may stand nearest to one of ours, by our cell's family; a tie goes to the one listed first
+CANDIDATES = {
+    "inverter": tuple(f"sky130_fd_sc_hd__{name}" for name in (
+        "clkinv_1", "clkinv_2", "clkinv_4", "clkinv_8", "clkinv_16", "clkinvlp_2", "clkinvlp_4")),
+    "buffer": tuple(f"sky130_fd_sc_hd__clkbuf_{drive}" for drive in (1, 2, 4, 8, 16)),
+}
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+KIT_LEF = KIT / "lef" / "sky130_fd_sc_hd.lef"
+KIT_LIBERTY = KIT / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 LIMITS = ROOT / "signoff" / "yolk.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 OUT = ROOT / "build" / "compare"
@@ -37,10 +48,20 @@ OUT = ROOT / "build" / "compare"
 # input edge, 0 % to 100 %, in ns
 EDGE = 0.05
 JOBS = 2
+[TYPICAL] = [corner for corner in CORNERS if corner.name == "tt"]
+# distances to our figure count to this many decimals (ps, fF), and equal ones tie
+DELAY_DIGITS = 2
+CAPACITANCE_DIGITS = 3
 
 NOT_APPLICABLE = "n/a, no input"
 NOT_VALID = "not valid, model check"
 UNITS = {"f": 1e-3, "p": 1.0}
+LIBERTY_UNITS = {
+    "time_unit 1ns": re.compile(r'^\s*time_unit\s*:\s*"?1ns"?\s*;', re.MULTILINE),
+    "capacitive_load_unit 1 pf": re.compile(r'^\s*capacitive_load_unit\s*\(\s*1(?:\.0*)?\s*,\s*"?pf"?\s*\)\s*;',
+                                            re.MULTILINE),
+}
+BRACE = re.compile(r"[{}]")
 MOS_LINE = re.compile(r"^\s*[xm]\S*\s.*\bsky130_fd_pr__[np]fet_\w+", re.IGNORECASE | re.MULTILINE)
 
 
@@ -64,6 +85,24 @@ class Entry:
     area: float
     # stated load in pF, None for a cell without inputs
     load: float | None
+
+
+@dataclass(frozen=True)
+class Pick:
+    """The kit cell nearest ours in one figure, with its figure from the kit's Liberty and ours from the bench."""
+    cell: str
+    figure: float
+    ours: float
+
+
+@dataclass(frozen=True)
+class Nearest:
+    cell: str
+    load: float
+    # mean of rise and fall delay at tt, in ps
+    drive: Pick
+    # input capacitance of the rising edge at tt, in fF
+    capacitance: Pick
 
 
 @dataclass(frozen=True)
@@ -142,8 +181,112 @@ def entries(pairs=PAIRS, cells=CELLS, lef=KIT_LEF, limits=LIMITS):
     return found
 
 
-def cell_names(pairs):
-    return [entry.name for pair in pairs for entry in pair]
+def cell_names(groups):
+    return list(dict.fromkeys(entry.name for group in groups for entry in group))
+
+
+# nearest kit cells
+
+def kit_library(path=KIT_LIBERTY):
+    """The text of the kit's Liberty, once its units are those that the figures assume."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CompareError(f"cannot read the kit's Liberty {path} ({error.strerror})") from None
+    first = re.search(r"\bcell\s*\(", text)
+    header = text[:first.start()] if first else text
+    for unit, pattern in LIBERTY_UNITS.items():
+        if not pattern.search(header):
+            raise CompareError(f"the kit's Liberty {path} does not state {unit}")
+    return text
+
+
+def kit_cell(text, name, where):
+    """One cell's group of the kit's Liberty as a library of its own, because the whole file is large."""
+    starts = list(re.finditer(rf'\bcell\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{', text))
+    if len(starts) != 1:
+        raise CompareError(f"{name}: {len(starts)} cells of that name in the kit's Liberty {where}, not one")
+    depth = 0
+    for brace in BRACE.finditer(text, starts[0].end() - 1):
+        depth += 1 if brace[0] == "{" else -1
+        if depth == 0:
+            break
+    else:
+        raise CompareError(f"{name}: its group in the kit's Liberty {where} does not close")
+    try:
+        return reader.parse("library (cut) {\n" + text[starts[0].start():brace.end()] + "\n}\n")
+    except reader.ReaderError as error:
+        raise CompareError(f"{name}: cannot read its group in the kit's Liberty {where}: {error}") from None
+
+
+def kit_point(library, name, family, load, where):
+    """Mean of rise and fall delay in ps at the bench's edge and the load, and rise capacitance in fF."""
+    [pin], [output] = family.inputs, family.outputs
+    slew = EDGE * decks.SLEW_SHARE
+    try:
+        tables = reader.arc_tables(library, name, output, pin)
+        delays = [tables[kind].at(slew, load) for kind in ("cell_rise", "cell_fall") if kind in tables]
+        attributes = library.one("cell", name).one("pin", pin).attributes
+    except reader.ReaderError as error:
+        raise CompareError(f"{name} in the kit's Liberty {where}: {error}") from None
+    if len(delays) != 2:
+        raise CompareError(f"{name} in the kit's Liberty {where}: {pin} to {output} lacks cell_rise or cell_fall")
+    try:
+        capacitance = float(attributes["rise_capacitance"]) * 1e3
+    except (KeyError, TypeError, ValueError):
+        raise CompareError(f"{name} in the kit's Liberty {where}: cannot read the rise capacitance of pin {pin}") from None
+    delay = sum(delays) / 2 * 1e3
+    if not delay > 0 or not capacitance > 0:
+        raise CompareError(f"{name} in the kit's Liberty {where}: a delay of {delay:.4g} ps and a capacitance "
+                           f"of {capacitance:.4g} fF")
+    return delay, capacitance
+
+
+def nearest(ours, figures, digits):
+    """The name in {name: figure} whose figure lies nearest ours, to the given decimals; a tie goes to the first."""
+    if not figures:
+        raise CompareError("no candidate to choose from")
+    return min(figures, key=lambda name: round(abs(figures[name] - ours), digits))
+
+
+def choose(pairs, measured, candidates=CANDIDATES, liberty=KIT_LIBERTY):
+    """Nearest of each of our cells whose family has candidates, from its own tt figures and the kit's tt Liberty."""
+    ours = [group[0] for group in pairs if group[0].family.name in candidates]
+    if not ours:
+        return []
+    text = kit_library(liberty)
+    libraries = {}
+    found = []
+    for entry in ours:
+        figures = measured[(entry.name, entry.load, TYPICAL.name)]
+        delay = (figures.rise + figures.fall) / 2
+        # the kit's fall_capacitance lies well under what our bench finds on a kit cell's falling edge, while
+        # its rise_capacitance agrees with the rising edge, so only the rising edge is compared
+        capacitance = figures.charge_rise / TYPICAL.vdd
+        kit = {}
+        for name in candidates[entry.family.name]:
+            if name not in libraries:
+                libraries[name] = kit_cell(text, name, liberty)
+            kit[name] = kit_point(libraries[name], name, entry.family, entry.load, liberty)
+        by_drive = nearest(delay, {name: figure[0] for name, figure in kit.items()}, DELAY_DIGITS)
+        by_capacitance = nearest(capacitance, {name: figure[1] for name, figure in kit.items()}, CAPACITANCE_DIGITS)
+        found.append(Nearest(entry.name, entry.load, Pick(by_drive, kit[by_drive][0], delay),
+                             Pick(by_capacitance, kit[by_capacitance][1], capacitance)))
+    return found
+
+
+def with_nearest(pairs, picks, lef=KIT_LEF):
+    """Each pair, followed by its nearest kit cells that it does not hold yet, at our cell's load."""
+    by_cell = {pick.cell: pick for pick in picks}
+    found = []
+    for ours, kit in pairs:
+        names = [kit.name]
+        if pick := by_cell.get(ours.name):
+            names += [name for name in dict.fromkeys((pick.drive.cell, pick.capacitance.cell)) if name != kit.name]
+        found.append((ours, kit) + tuple(Entry(name, ours.family, kit_area(name, lef), ours.load)
+                                         for name in names[1:]))
+    return found
 
 
 # netlists
@@ -178,120 +321,157 @@ def transistors(text):
 
 @dataclass
 class Bench:
-    """The timing and leakage decks of one cell at one corner, and how to read them back."""
+    """The deck of one cell at one corner, and how to read it back."""
     cell: str
     corner: object
     transistors: int
-    decks: dict
+    deck: str
     leakage_names: list
-    # output nodes of the leakage deck and the level that each must stand at
+    # output nodes of the leakage instances and the level that each must stand at
     levels: list
     timing_names: list = None
-    point: Point | None = None
+    # one per load
+    points: list = ()
     times: tuple | None = None
 
-    def read(self, outputs):
-        """Measured from {"timing": text, "leakage": text}."""
+    @property
+    def loads(self):
+        return tuple(point.load for point in self.points) or (None,)
+
+    def read(self, text):
+        """{load: Measured} from what ngspice printed, with None for the load of a cell without inputs."""
         where = f"{self.cell} at {self.corner.name}"
         try:
-            states = decks.read_leakage(outputs.get("leakage", ""), self.leakage_names, self.levels,
-                                        self.corner.vdd)
-            if self.point is not None:
-                [edges] = decks.read_timing(outputs.get("timing", ""), self.timing_names, [self.point],
-                                            self.corner, self.times)
+            states = decks.read_leakage(text, self.leakage_names, self.levels, self.corner.vdd)
+            if self.points:
+                found = decks.read_timing(text, self.timing_names, self.points, self.corner, self.times)
         except (SpiceError, decks.DeckError) as error:
             raise CompareError(f"{where}: {error}") from None
 
         leakage = sum(states) / len(states)
         if self.transistors and not leakage > 0:
             raise CompareError(f"{where}: the leakage of {self.transistors} transistors comes out at {leakage:.4g} nW")
-        if self.point is None:
-            return Measured(None, None, None, None, None, leakage)
+        if not self.points:
+            return {None: Measured(None, None, None, None, None, leakage)}
 
-        after_rise, after_fall = decks.output_edges(self.point.arc)
-        measured = Measured(
-            rise=edges["rise"].delay * 1e3,
-            fall=edges["fall"].delay * 1e3,
-            charge_rise=edges[after_rise].input_charge * 1e3,
-            charge_fall=edges[after_fall].input_charge * 1e3,
-            energy=(edges["rise"].energy + edges["fall"].energy) * 1e3,
-            leakage=leakage,
-        )
-        for label, value in (("rise delay", measured.rise), ("fall delay", measured.fall),
-                             ("input charge on the rising edge", measured.charge_rise),
-                             ("input charge on the falling edge", -measured.charge_fall),
-                             ("switching energy", measured.energy)):
-            if not value > 0:
-                raise CompareError(f"{where}: the {label} comes out at {value:.4g}")
+        measured = {}
+        for point, edges in zip(self.points, found):
+            after_rise, after_fall = decks.output_edges(point.arc)
+            figures = Measured(
+                rise=edges["rise"].delay * 1e3,
+                fall=edges["fall"].delay * 1e3,
+                charge_rise=edges[after_rise].input_charge * 1e3,
+                charge_fall=edges[after_fall].input_charge * 1e3,
+                energy=(edges["rise"].energy + edges["fall"].energy) * 1e3,
+                leakage=leakage,
+            )
+            for label, value in (("rise delay", figures.rise), ("fall delay", figures.fall),
+                                 ("input charge on the rising edge", figures.charge_rise),
+                                 ("input charge on the falling edge", -figures.charge_fall),
+                                 ("switching energy", figures.energy)):
+                if not value > 0:
+                    raise CompareError(f"{where}, {point.load * 1e3:g} fF: the {label} comes out at {value:.4g}")
+            measured[point.load] = figures
         return measured
 
 
-def bench(entry, netlist, corner):
-    """The decks of one cell at one corner, on the characteriser's deck helpers."""
-    # each deck runs in its own folder, so the include needs the whole path
+def one_deck(timing, leakage):
+    """The leakage deck's instances and operating point put ahead of the timing deck's transient."""
+    timing, leakage = timing.splitlines(), leakage.splitlines()
+    body, control, stop = leakage.index(decks.OPTIONS) + 1, leakage.index(".control"), leakage.index(".endc")
+    if timing[1:body] != leakage[1:body]:
+        raise CompareError("the timing and leakage decks load different models, netlists or temperatures")
+    start = timing.index(".control")
+    lines = timing[:start] + leakage[body:control] + [".control"] + leakage[control + 1:stop] + timing[start + 1:]
+    return "\n".join(lines) + "\n"
+
+
+def bench(name, family, loads, netlist, corner):
+    """The deck of one cell at one corner and every load, on the characteriser's deck helpers.
+
+    Timing and leakage share one deck, because loading the models takes nearly all of an ngspice run.
+    """
+    # the deck runs in its own folder, so the include needs the whole path
     netlist = Path(netlist).resolve()
-    text = netlist_text(entry.name, netlist)
-    found = pins(entry.name, entry.family, text, shown(netlist))
-    title = f"{entry.name} beside the kit at {corner.name}, %s, generated by yolk.compare"
-    leakage, leakage_names, levels = decks.leakage_deck(entry.name, found, netlist, corner,
-                                                        logic.states(found.inputs), MODELS, title % "leakage")
-    plan = Bench(entry.name, corner, transistors(text), {"leakage": leakage}, leakage_names, levels)
-    if not found.inputs:
+    text = netlist_text(name, netlist)
+    found = pins(name, family, text, shown(netlist))
+    arcs = logic.arcs(found.inputs, family.function) if found.inputs else []
+    points = [Point(arc, EDGE * decks.SLEW_SHARE, load, (0, 0)) for arc in arcs for load in loads]
+    title = f"{name} beside the kit at {corner.name}, %s, generated by yolk.compare"
+    leakage, leakage_names, levels = decks.leakage_deck(name, found, netlist, corner, logic.states(found.inputs),
+                                                        MODELS, title % "leakage", first=len(points))
+    plan = Bench(name, corner, transistors(text), leakage, leakage_names, levels)
+    if not points:
         return plan
 
-    [arc] = logic.arcs(found.inputs, entry.family.function)
-    plan.point = Point(arc, EDGE * decks.SLEW_SHARE, entry.load, (0, 0))
-    settle = SETTLE.get(entry.family.name, SETTLE_DEFAULT)
-    plan.decks["timing"], plan.timing_names, plan.times = decks.timing_deck(
-        entry.name, found, netlist, corner, [plan.point], settle, MODELS, title % f"timing at {entry.load * 1e3:g} fF")
+    settle = SETTLE.get(family.name, SETTLE_DEFAULT)
+    shown_loads = ", ".join(f"{load * 1e3:g}" for load in loads)
+    timing, plan.timing_names, plan.times = decks.timing_deck(
+        name, found, netlist, corner, points, settle, MODELS, title % f"timing at {shown_loads} fF and leakage")
+    plan.deck, plan.points = one_deck(timing, leakage), points
     return plan
 
 
 def run(plan, folder):
-    """Measured of one Bench, each deck in its own folder.
+    """{load: Measured} of one Bench, run in its own folder.
 
     ngspice's model check stays on here, because the characteriser's runs
     leave it off as the kit does, and one bin of the kit's hvt pfet (W 0.42,
     L 0.5) fails it at ss and then simulates far too fast.
     """
-    outputs = {}
-    for kind, text in plan.decks.items():
-        try:
-            outputs[kind] = run_deck(text, Path(folder) / kind, kind, model_check=True)
-        except SpiceError as error:
-            printed = Path(folder) / kind / f"{kind}.out"
-            if faults := model_faults(printed.read_text() if printed.is_file() else ""):
-                return Measured(None, None, None, None, None, None, tuple(faults))
-            raise CompareError(f"{plan.cell} at {plan.corner.name}: {error}") from None
-    return plan.read(outputs)
+    try:
+        text = run_deck(plan.deck, folder, "bench", model_check=True)
+    except SpiceError as error:
+        printed = Path(folder) / "bench.out"
+        if faults := model_faults(printed.read_text() if printed.is_file() else ""):
+            return {load: Measured(None, None, None, None, None, None, tuple(faults)) for load in plan.loads}
+        raise CompareError(f"{plan.cell} at {plan.corner.name}: {error}") from None
+    return plan.read(text)
 
 
-def measure(pairs, corners=CORNERS, extracted=EXTRACTED, out=OUT, jobs=JOBS):
-    """{(cell, corner name): Measured} over every cell of the pairs."""
-    plans = {(entry.name, corner.name): bench(entry, Path(extracted) / f"{entry.name}.spice", corner)
-             for entry in {entry.name: entry for pair in pairs for entry in pair}.values() for corner in corners}
+def measure(groups, corners=CORNERS, extracted=EXTRACTED, out=OUT, jobs=JOBS, known=None):
+    """{(cell, load, corner name): Measured} over every cell of the groups, with those in known kept as they are.
+
+    The first cell of each group is ours. A cell that stands at several loads runs them all in one deck.
+    """
+    measured = dict(known or {})
+    cells = {}
+    for group in groups:
+        for entry in group:
+            _, loads = cells.setdefault(entry.name, (entry.family, set()))
+            if entry.load is not None:
+                loads.add(entry.load)
+    plans = {}
+    for name, (family, loads) in cells.items():
+        for corner in corners:
+            if any((name, load, corner.name) not in measured for load in sorted(loads) or [None]):
+                plans[(name, corner.name)] = bench(name, family, sorted(loads), Path(extracted) / f"{name}.spice",
+                                                   corner)
+
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {key: pool.submit(run, plan, Path(out) / key[0] / key[1]) for key, plan in plans.items()}
         try:
-            measured = {key: future.result() for key, future in futures.items()}
+            for (name, corner), future in futures.items():
+                measured |= {(name, load, corner): figures for load, figures in future.result().items()}
         except BaseException:
             for future in futures.values():
                 future.cancel()
             raise
+
     # only a kit cell may stand in the table with models that the check refuses
-    for ours, _ in pairs:
+    for ours, *_ in groups:
         for corner in corners:
-            if faults := measured[(ours.name, corner.name)].faults:
+            if faults := measured[(ours.name, ours.load, corner.name)].faults:
                 raise CompareError(f"{ours.name} at {corner.name}: ngspice's model check refuses {faults[0]}")
     return measured
 
 
 # report
 
-def slowdown(measured, cell, edge):
+def slowdown(measured, entry, edge):
     """ss delay over tt delay of one edge, or of the mean of both with edge None; None where a corner has no delay."""
     def delay(corner):
-        figures = measured[(cell, corner)]
+        figures = measured[(entry.name, entry.load, corner)]
         if figures.rise is None:
             return None
         return (figures.rise + figures.fall) / 2 if edge is None else getattr(figures, edge)
@@ -308,7 +488,7 @@ def leakage_text(figures):
 
 def columns(entry, corner, measured, corners):
     """Cells of one table row, as text."""
-    figures = measured[(entry.name, corner.name)]
+    figures = measured[(entry.name, entry.load, corner.name)]
     row = [entry.name, corner.name]
     if figures.faults:
         row += [f"{entry.load * 1e3:g}" if entry.load is not None else NOT_APPLICABLE] + [NOT_VALID] * 4
@@ -318,7 +498,7 @@ def columns(entry, corner, measured, corners):
         delays = []
         for edge in ("rise", "fall"):
             text = f"{getattr(figures, edge):.1f}"
-            ratio = slowdown(measured, entry.name, edge) if corner.name == "ss" and "tt" in corners else None
+            ratio = slowdown(measured, entry, edge) if corner.name == "ss" and "tt" in corners else None
             if ratio is not None:
                 text += f" ({ratio:.2f} x tt)"
             delays.append(text)
@@ -329,76 +509,107 @@ def columns(entry, corner, measured, corners):
 
 HEADER = ["Cell", "Corner", "Load (fF)", "Rise delay (ps)", "Fall delay (ps)", "Input charge (fC)",
           "Switching energy (fJ)", "Leakage (nW)", "Area (um2)"]
+NEAREST_HEADER = ["Cell", "Load (fF)", "Delay (ps)", "Nearest by drive", "Its delay (ps)", "Rise capacitance (fF)",
+                  "Nearest by input capacitance", "Its rise capacitance (fF)"]
 
 
-def table(pairs, measured, corners=CORNERS):
-    names = [corner.name for corner in corners]
-    lines = [f".. generated by yolk.compare (python -m yolk.compare) from {shown(EXTRACTED)}",
-             ".. list-table::", "   :header-rows: 1", ""]
-    rows = [HEADER] + [columns(entry, corner, measured, names) for pair in pairs for entry in pair
-                       for corner in corners]
+def list_table(rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in rows:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]
-    refused = [f"{entry.name} at {corner.name}: {', '.join(measured[(entry.name, corner.name)].faults)}"
-               for pair in pairs for entry in pair for corner in corners
-               if measured[(entry.name, corner.name)].faults]
+    return lines
+
+
+def table(groups, measured, corners=CORNERS, picks=()):
+    """The nearest kit cells where there are picks, then every cell of the groups on the bench."""
+    names = [corner.name for corner in corners]
+    lines = [f".. generated by yolk.compare (python -m yolk.compare) from {shown(EXTRACTED)}"
+             + (" and the kit's tt Liberty" if picks else "")]
+    if picks:
+        lines += list_table([NEAREST_HEADER] + [
+            [pick.cell, f"{pick.load * 1e3:g}", f"{pick.drive.ours:.{DELAY_DIGITS}f}", pick.drive.cell,
+             f"{pick.drive.figure:.{DELAY_DIGITS}f}", f"{pick.capacitance.ours:.{CAPACITANCE_DIGITS}f}",
+             pick.capacitance.cell, f"{pick.capacitance.figure:.{CAPACITANCE_DIGITS}f}"] for pick in picks])
+        lines.append("")
+    lines += list_table([HEADER] + [columns(entry, corner, measured, names) for group in groups for entry in group
+                                    for corner in corners])
+    refused = dict.fromkeys(
+        f"{entry.name} at {corner.name}: {', '.join(measured[(entry.name, entry.load, corner.name)].faults)}"
+        for group in groups for entry in group for corner in corners
+        if measured[(entry.name, entry.load, corner.name)].faults)
     if refused:
         lines += ["", "Not valid, because ngspice's model check refuses a parameter of the kit's models:", ""]
         lines += [f"* {text}" for text in refused]
     return "\n".join(lines) + "\n"
 
 
-def summary(pairs, measured, corners=CORNERS):
+def summary(groups, measured, corners=CORNERS, picks=()):
     names = [corner.name for corner in corners]
-    width = max(len(entry.name) for pair in pairs for entry in pair)
+    width = max(len(entry.name) for group in groups for entry in group)
+    by_cell = {pick.cell: pick for pick in picks}
     lines = []
-    for ours, kit in pairs:
+    for group in groups:
+        ours, *kits = group
         load = f"{ours.load * 1e3:g} fF load" if ours.load is not None else "no input"
-        lines.append(f"{ours.name} beside {kit.name}, {load}")
+        lines.append(f"{ours.name} beside {', '.join(kit.name for kit in kits)}, {load}")
+        if pick := by_cell.get(ours.name):
+            lines.append(f"  nearest by drive: {pick.drive.cell}, {pick.drive.figure:.{DELAY_DIGITS}f} ps in the "
+                         f"kit's tt Liberty against our {pick.drive.ours:.{DELAY_DIGITS}f} ps")
+            lines.append(f"  nearest by input capacitance: {pick.capacitance.cell}, "
+                         f"{pick.capacitance.figure:.{CAPACITANCE_DIGITS}f} fF rise capacitance in the kit's tt "
+                         f"Liberty against our {pick.capacitance.ours:.{CAPACITANCE_DIGITS}f} fF")
         lines.append(f"  {'cell':{width}}  corner  rise_ps  fall_ps  charge_fc  energy_fj  leakage_nw  area_um2")
-        for entry in (ours, kit):
+        for entry in group:
             for corner in names:
-                figures = measured[(entry.name, corner)]
+                figures = measured[(entry.name, entry.load, corner)]
                 timing = ["n/a"] * 4 if figures.rise is None else [
                     f"{figures.rise:.1f}", f"{figures.fall:.1f}", f"{figures.charge_rise:.2f}",
                     f"{figures.energy:.1f}"]
                 lines.append(f"  {entry.name:{width}}  {corner:6}  {timing[0]:>7}  {timing[1]:>7}  {timing[2]:>9}  "
                              f"{timing[3]:>9}  {leakage_text(figures):>10}  {entry.area:>8.2f}")
-        for entry in (ours, kit):
+        for entry in group:
             for corner in names:
-                if faults := measured[(entry.name, corner)].faults:
+                if faults := measured[(entry.name, entry.load, corner)].faults:
                     lines.append(f"  {entry.name} at {corner} is not valid: ngspice's model check refuses "
                                  f"{', '.join(faults)}")
         if ours.load is not None and {"tt", "ss"} <= set(names):
-            for entry in (ours, kit):
-                mean = slowdown(measured, entry.name, None)
+            for entry in group:
+                mean = slowdown(measured, entry, None)
                 if mean is not None:
                     lines.append(f"  {entry.name} ss / tt delay: {mean:.3f} "
-                                 f"(rise {slowdown(measured, entry.name, 'rise'):.3f}, "
-                                 f"fall {slowdown(measured, entry.name, 'fall'):.3f})")
+                                 f"(rise {slowdown(measured, entry, 'rise'):.3f}, "
+                                 f"fall {slowdown(measured, entry, 'fall'):.3f})")
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yolk.compare", description=__doc__)
-    parser.add_argument("--cells", action="store_true", help="print the cells of the pair list and stop")
+    parser.add_argument("--cells", action="store_true",
+                        help="print every cell to extract and stop; the nearest kit cells take our cells' tt bench, "
+                             "so ours must be extracted first")
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at once (default {JOBS})")
     args = parser.parse_args(argv)
     try:
         pairs = entries()
         if args.cells:
-            print(" ".join(cell_names(pairs)))
+            drivers = [(ours,) for ours, _ in pairs if ours.family.name in CANDIDATES]
+            picks = choose(pairs, measure(drivers, corners=[TYPICAL], jobs=args.jobs))
+            print(" ".join(cell_names(with_nearest(pairs, picks))))
             return 0
+
         # a table left from an earlier run must not outlive a failed one
         (OUT / "kit.rst").unlink(missing_ok=True)
         began = time.monotonic()
-        measured = measure(pairs, jobs=args.jobs)
-        commit({OUT / "kit.rst": table(pairs, measured)})
+        measured = measure([(ours,) for ours, _ in pairs], jobs=args.jobs)
+        picks = choose(pairs, measured)
+        grouped = with_nearest(pairs, picks)
+        measured = measure(grouped, jobs=args.jobs, known=measured)
+        commit({OUT / "kit.rst": table(grouped, measured, picks=picks)})
     except (CompareError, decks.DeckError, OSError) as error:
         print(f"yolk.compare: {error}", file=sys.stderr)
         return 1
-    print(summary(pairs, measured))
+    print(summary(grouped, measured, picks=picks))
     print(f"wrote {shown(OUT / 'kit.rst')}; ngspice took {time.monotonic() - began:.0f} s with {args.jobs} at once")
     return 0
 

@@ -79,8 +79,8 @@ def ngspice():
 
 
 def model_faults(text):
-    """The parameters that ngspice's model check refused, in the order printed."""
-    return MODEL_FAULT.findall(text)
+    """The parameters that ngspice's model check refused, each once, in the order first printed."""
+    return list(dict.fromkeys(MODEL_FAULT.findall(text)))
 
 
 def run_deck(text, folder, name, model_check=False):

@@ -227,11 +227,14 @@ def read_timing(text, names, points, corner, times):
     return found
 
 
-def leakage_deck(cell, family, netlist, corner, states, models, title):
-    """The deck, the names of its leakage figures, and each output node with the level its function gives."""
+def leakage_deck(cell, family, netlist, corner, states, models, title, first=0):
+    """The deck, the names of its leakage figures, and each output node with the level its function gives.
+
+    Instances are numbered from first, so that another deck's instances from 0 can join this one.
+    """
     lines = _header(title, models, netlist, corner)
     names, levels = [], []
-    for k, state in enumerate(states):
+    for k, state in enumerate(states, first):
         nodes = []
         for port in family.ports:
             if port in family.inputs:
@@ -246,7 +249,7 @@ def leakage_deck(cell, family, netlist, corner, states, models, title):
                   f"x{k} {' '.join(nodes)} {cell}"]
         names.append(f"leak{k}")
     lines += [".control", "op"]
-    for k in range(len(states)):
+    for k in range(first, first + len(states)):
         lines.append(f"let leak{k} = -{corner.vdd:g} * (i(vvpwr{k}) + i(vvpb{k}))")
     printed = names + [node for node, _ in levels]
     for start in range(0, len(printed), 16):

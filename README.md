@@ -29,7 +29,7 @@ are not drawn yet and stand in `signoff/pending`.
 | `make block` | places and routes the clock block of `block/` with OpenROAD-flow-scripts on our `yolk12t` platform into `build/block/`, then reads its antenna report (doc/block.rst) |
 | `make experiment` | the inverter experiment at schematic level (doc/inverter_experiment.rst) |
 | `make extract` | `signoff extract` of the drawn cells, the extracted netlists in `build/extracted/` |
-| `make compare` | extracts both cells of every pair of `yolk/compare.py` (ours and the kit's cell of the same name) and runs `python -m yolk.compare`, the table in `build/compare/kit.rst` (doc/cells.rst) |
+| `make compare` | extracts every cell of `yolk/compare.py` (ours, the kit's cell of the same name and, for our inverters and buffers, the kit's nearest clock inverters and buffers) and runs `python -m yolk.compare`, the tables in `build/compare/kit.rst` (doc/cells.rst) |
 | `make loop CELL=yolk_clkinv_4` | the sizing loop of one cell (`python -m yolk.loop`), outside `make check`: history and report in `build/loop/CELL/`, and with `LOOP_FLAGS=--commit` the chosen sizes in `cells/CELL.toml` and the report in `doc/` (doc/loop.rst) |
 | `make lib` | `python -m yolk.characterise`, the Liberty of every drawn cell at tt and ss in `build/lib/` (doc/characterisation.rst) |
 
