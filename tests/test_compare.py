@@ -215,6 +215,11 @@ def test_choose_refuses(candidate, message):
         pick(42.0, 3.0, candidates={"inverter": ("testkit__inv_2", candidate)})
 
 
+def test_choose_refuses_a_family_without_candidates():
+    with pytest.raises(CompareError, match="yolk_cell_2: no kit cell of the inverter family to choose from"):
+        pick(42.0, 3.0, candidates={"inverter": ()})
+
+
 def test_choose_refuses_a_load_off_the_table():
     with pytest.raises(CompareError, match=r"testkit__inv_1 in the kit's Liberty .*: \(0.03, 0.08\) lies outside"):
         pick(42.0, 3.0, load=0.08)

@@ -245,8 +245,6 @@ def kit_point(library, name, family, load, where):
 
 def nearest(ours, figures, digits):
     """The name in {name: figure} whose figure lies nearest ours, to the given decimals; a tie goes to the first."""
-    if not figures:
-        raise CompareError("no candidate to choose from")
     return min(figures, key=lambda name: round(abs(figures[name] - ours), digits))
 
 
@@ -264,6 +262,8 @@ def choose(pairs, measured, candidates=CANDIDATES, liberty=KIT_LIBERTY):
         # the kit's fall_capacitance lies well under what our bench finds on a kit cell's falling edge, while
         # its rise_capacitance agrees with the rising edge, so only the rising edge is compared
         capacitance = figures.charge_rise / TYPICAL.vdd
+        if not candidates[entry.family.name]:
+            raise CompareError(f"{entry.name}: no kit cell of the {entry.family.name} family to choose from")
         kit = {}
         for name in candidates[entry.family.name]:
             if name not in libraries:
