@@ -201,13 +201,14 @@ def test_tie_poly_contacts_hold_two_licons(library):
 
 
 def test_clkinv_2_count(library):
-    """Counted by reading each record of the built GDS, every shape of the top cell listed with
-    klayout.db: one poly pad with two licons, the NMOS source and drain with two licons each, the
-    PMOS source and drain with five each, three mcons under each rail and two on each drain column
-    under the output spine, no via."""
+    """Counted by reading each record of the built GDS (the two-finger drawing of the sizing loop),
+    every merged shape of the top cell listed with klayout.db: one poly pad with two licons; the two
+    NMOS sources and the NMOS drain with two licons each, the two PMOS sources and the PMOS drain
+    with four each; four mcons under each rail and two on each drain column under the output joint;
+    no via. So 1 + 6 + 4 connections on 2 + 18 + 12 cuts."""
     lines, _, cells = library
     cell = next(cell for cell in cells if cell.name == "yolk_clkinv_2")
-    assert cell.by_pair() == {"poly/li1": (1, 2), "diff/li1": (4, 14), "li1/met1": (4, 10)}
-    assert cell.cuts == 26
-    assert ("yolk_clkinv_2: 9 connections on 26 cuts, fewest per connection 2 "
-            "(poly/li1 1 on 2, diff/li1 4 on 14, li1/met1 4 on 10)") in lines
+    assert cell.by_pair() == {"poly/li1": (1, 2), "diff/li1": (6, 18), "li1/met1": (4, 12)}
+    assert cell.cuts == 32
+    assert ("yolk_clkinv_2: 11 connections on 32 cuts, fewest per connection 2 "
+            "(poly/li1 1 on 2, diff/li1 6 on 18, li1/met1 4 on 12)") in lines

@@ -187,11 +187,10 @@ def test_widths_snap_to_the_grid_and_the_finger_limits():
 
 
 def test_finger_plans():
-    inverter = load_cell("yolk_clkinv_2")
-    assert loop.plans(inverter) == [{"": 1}, {"": 2}]
-    assert loop.plans(load_cell("yolk_clkinv_4")) == [{"": 1}, {"": 2}, {"": 3}]
-    eight = loop.with_fingers(inverter, {"": 8})
-    assert loop.plans(eight) == [{"": 7}, {"": 8}]
+    inverter = load_cell("yolk_clkinv_4", CELL_CASES)
+    assert loop.plans(inverter) == [{"": 1}, {"": 2}, {"": 3}]
+    assert loop.plans(loop.with_fingers(inverter, {"": 1})) == [{"": 1}, {"": 2}]
+    assert loop.plans(loop.with_fingers(inverter, {"": 8})) == [{"": 7}, {"": 8}]
     two = loop.with_fingers(inverter, {"": 2})
     assert [device.fingers for device in two.devices.values()] == [2, 2]
     buffer = load_cell("yolk_clkbuf_4")
