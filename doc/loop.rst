@@ -77,12 +77,15 @@ stops the search, never the time. A candidate that cannot be drawn costs
 Runs
 ----
 
-Both runs were made with ``python -m yolk.loop CELL --commit`` at
-137a655, side by side on 8 cores, and their sizes were committed in
-61248f9. Each run's own report follows below, with every evaluation. An
-extracted evaluation (layout, extraction and the benches at two corners)
-took 9 to 10 s in the median on this machine with the other run beside
-it. This is a benchmark, not a timed test.
+The four runs behind the committed sizes were made with ``python -m
+yolk.loop CELL --commit`` at f2a729b, all four side by side on 8 cores,
+and their sizes were committed in 8609ba1. yolk_clkinv_2 and yolk_clkinv_4
+started from the sizes of an earlier run of the loop (at 137a655, with
+the energy weight fixed at 1 ps per fJ), the large drives from their
+first drawing. Each run's own report follows below, with every
+evaluation. An extracted evaluation (layout, extraction and the benches
+at two corners) took 14 to 17 s in the median with the other runs
+beside it. This is a benchmark, not a timed test.
 
 .. list-table::
    :header-rows: 1
@@ -93,45 +96,67 @@ it. This is a benchmark, not a timed test.
      - extracted evaluations
      - tt / ss ratio at the end
      - sigma at the start, predicted, measured at the end
-   * - yolk_clkinv_4
-     - 2 x 0.80 / 2 x 1.90
-     - 2 x 0.80 / 2 x 1.92
-     - 21 of 40
-     - 1.0700 / 0.9283
-     - 0.0261, 0.0260, 0.0258
    * - yolk_clkinv_2
-     - 1 x 0.80 / 1 x 1.92
      - 1 x 0.795 / 1 x 1.975
-     - 28 of 40
-     - 1.0409 / 0.9004
-     - 0.0378, 0.0374, 0.0355
+     - 2 x 0.65 / 2 x 1.555
+     - 14 of 40
+     - 1.0418 / 0.9030
+     - 0.0355, 0.0281, 0.0282
+   * - yolk_clkinv_4
+     - 2 x 0.80 / 2 x 1.92
+     - 2 x 0.80 / 2 x 1.92
+     - 23 of 40
+     - 1.0700 / 0.9283
+     - 0.0258, 0.0258, 0.0258
+   * - yolk_clkinv_8
+     - 4 x 0.80 / 4 x 1.92
+     - 4 x 0.795 / 4 x 1.98
+     - 25 of 40
+     - 1.0398 / 0.9005
+     - 0.0189, 0.0187, 0.0208
+   * - yolk_clkbuf_16
+     - 2 x 0.80 / 2 x 1.90, 8 x 0.80 / 8 x 1.90
+     - 2 x 0.85 / 2 x 1.87, 8 x 0.65 / 8 x 1.20
+     - 40 of 80
+     - 1.0000 / 0.9932
+     - 0.0194, 0.0224, 0.0167
 
 yolk_clkinv_4 keeps the balance at both corners, the fall mark and the
-charge mark, and takes the rise delay from 49.10 to 48.76 ps. The rise
-mark stays out of reach, and marks_clkinv_4_rise stays open. What stops
-it is the input charge. On the schematic every mark holds together (2 x
-0.80 / 2 x 1.99: rise 45.44 ps, fall 43.79 ps, 12.51 fC, ss 0.903), but
-the extraction adds about 1.3 fC of wiring charge at the same sizes.
-Extracted, the rise mark needs pfets of 2 x 2.04 (46.85 ps) and those
-take 13.97 fC. Of the points evaluated, those that hold 13.5 fC have a
-rise delay of 48.76 ps or more, and the next step up (2 x 1.925) takes
-13.501 fC. The end point holds the charge mark by 0.02 fC. The loop does not change A's wiring, which the template
+charge mark, and takes the rise delay from 49.10 ps (its drawing before
+the loop) to 48.76 ps. The rise mark stays out of reach, and
+marks_clkinv_4_rise stays open. What stops it is the input charge. On the
+schematic every mark holds together (2 x 0.80 / 2 x 1.99: rise 45.44 ps,
+fall 43.79 ps, 12.51 fC, ss 0.903), but the extraction adds about 1.3 fC
+of wiring charge at the same sizes. Extracted, the rise mark needs pfets
+of 2 x 2.04 (46.85 ps) and those take 13.97 fC. Of the points evaluated,
+those that hold 13.5 fC have a rise delay of 48.76 ps or more, and the
+next step up (2 x 1.925) takes 13.501 fC. The end point holds the charge
+mark by 0.02 fC. The loop does not change A's wiring, which the template
 fixes (the fingers' field poly through the band and the pad).
 
-yolk_clkinv_2 moves its tt ratio from 1.0695 to 1.0409, the middle of
-what the ss corner allows. That is what brings its mismatch samples in.
-The ss ratio now sits at 0.9004, 0.0004 inside its row. The cost holds
-no margin inside a window, so a cell at the edge of its row is where
-the loop leaves it. Two fingers (2 x 0.65 / 2 x 1.565 in four sites)
-were tried. Their smaller sigma (0.0296) did not pay for the ss ratio,
-which came to 0.8987 on the extraction, nor for 9 fJ more energy.
+yolk_clkinv_2 moved in two steps. The first run centred its tt ratio at
+1.041 in one finger, which brought its mismatch samples in, but left a
+sigma of 0.0355 whose two-sigma band reached 1.112. With the energy
+weighed against its 10 fF load, the second run found two fingers of
+0.65 / 1.555 in four sites (as many as the kit's clkinv_2) cheaper: a
+sigma of 0.028 and 38 ps against 50 ps of delay for 9 fJ more energy.
+The ss ratio (0.903) and yolk_clkinv_8's (0.9005) sit at the edge of
+their rows. The cost holds no margin inside a window, so a cell at the
+edge of its row is where the loop leaves it.
+
+yolk_clkbuf_16 started with its stage 2 too strong for its stage 1, with
+the fall 10 % slower than the rise. The loop made stage 1 a little
+stronger and stage 2 weaker, to rise and fall of 115 ps each, and saved
+40 fJ. Stage 2's nfets stand at the 0.65 floor. The gate-area scaling
+predicts this cell's sigma poorly (0.0224 against 0.0167 measured),
+because its two stages do not scale together.
 
 Against signoff
 ~~~~~~~~~~~~~~~
 
 The loop's figures of the end points, read from its history, against
 ``signoff run signoff/yolk.toml`` (the last step of ``make check``) at
-3f24adb, which holds the same sizes:
+e80420f, which holds the same sizes:
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +164,9 @@ The loop's figures of the end points, read from its history, against
    * - figure
      - loop
      - signoff
+   * - balance_clkinv_2, tt / ss
+     - 1.04177 / 0.90296
+     - 1.04177 / 0.90296
    * - balance_clkinv_4, tt / ss
      - 1.06996 / 0.92829
      - 1.06996 / 0.92829
@@ -148,18 +176,24 @@ The loop's figures of the end points, read from its history, against
    * - marks_clkinv_4 charge (fC)
      - 13.4805
      - 13.4805
-   * - balance_clkinv_2, tt / ss
-     - 1.04090 / 0.90044
-     - 1.04090 / 0.90044
+   * - balance_clkinv_8, tt / ss
+     - 1.03983 / 0.90049
+     - 1.03983 / 0.90049
+   * - balance_clkbuf_16, tt / ss
+     - 1.00003 / 0.99315
+     - 1.00003 / 0.99315
 
 They agree to the digits shown, inside the 1 % that the loop's figures
 must hold. signoff draws its own mismatch samples, and its stretch rows
-read 4 of 30 outside 0.9 to 1.1 for yolk_clkinv_4 (1.0068 to 1.1570)
-and 3 of 30 for yolk_clkinv_2 (0.9659 to 1.1571), where both had 10 of
-30 before the loop. The half-load stretch row of yolk_clkinv_2 now
-misses at ss (0.8988 at 5 fF), because the loop judged the stated load
-only.
+read 4 of 30 outside 0.9 to 1.1 for yolk_clkinv_2 (0.9777 to 1.1793)
+and for yolk_clkinv_4 (1.0068 to 1.1570), 1 of 30 for yolk_clkinv_8
+(1.0020 to 1.1091) and none for yolk_clkbuf_16 (0.9658 to 1.0273).
+yolk_clkinv_2 and yolk_clkinv_4 had 10 of 30 outside before the loop.
+
+.. include:: loop_clkinv_2.rst
 
 .. include:: loop_clkinv_4.rst
 
-.. include:: loop_clkinv_2.rst
+.. include:: loop_clkinv_8.rst
+
+.. include:: loop_clkbuf_16.rst
