@@ -112,12 +112,15 @@ the tt Liberty at the grid point nearest 50 ps of input transition and
 Results
 -------
 
-The inverters' entries in ``lib/`` were written by ``make`` at commit
-43bfb3e, and ``make`` at 766f34f, with every cell of this table, wrote
-them again unchanged. ``make`` at 3929daf rewrote the entries of the
-redrawn yolk_dlygate4 and yolk_conb_1 and left the others as they were,
-and those two cells' rows come from it. Read from the tables at 30 ps of
-input transition (the benches' 50 ps edge) and the balance rows' loads:
+yolk_clkbuf_4's entries in ``lib/`` are those committed in eccaede,
+which no later ``make`` changed, and its row comes from them.
+``make`` at 3929daf rewrote the entries of the redrawn yolk_dlygate4 and
+yolk_conb_1 and left the others as they were, and those two cells' rows
+come from it. ``make`` at 28ee9ea rewrote the entries of both inverters
+for the sizing loop's devices and left the others as they were, and the
+inverters' rows come from it. Read with ``yolk.characterise.reader``
+from the tables at 30 ps of input transition (the benches' 50 ps edge)
+and the balance rows' loads:
 
 .. list-table::
    :header-rows: 1
@@ -132,31 +135,31 @@ input transition (the benches' 50 ps edge) and the balance rows' loads:
    * - yolk_clkinv_2
      - tt
      - 10 fF
-     - 51.2 / 47.8
-     - 51.7 / 40.7
-     - 3.92
+     - 50.2 / 48.2
+     - 50.4 / 41.1
+     - 3.98
      - 0.33
    * - yolk_clkinv_2
      - ss
      - 10 fF
-     - 63.7 / 68.7
-     - 66.6 / 62.9
-     - 3.86
-     - 1.56
+     - 62.4 / 69.3
+     - 64.9 / 63.5
+     - 3.92
+     - 1.57
    * - yolk_clkinv_4
      - tt
      - 20 fF
-     - 49.2 / 45.6
-     - 49.0 / 38.2
-     - 7.44
+     - 48.8 / 45.6
+     - 48.6 / 38.2
+     - 7.49
      - 0.66
    * - yolk_clkinv_4
      - ss
      - 20 fF
-     - 60.9 / 65.0
-     - 62.8 / 58.6
-     - 7.33
-     - 3.09
+     - 60.4 / 65.1
+     - 62.2 / 58.6
+     - 7.37
+     - 3.10
    * - yolk_clkbuf_4
      - tt
      - 20 fF
@@ -207,7 +210,7 @@ charge again, so only the sum of the two is a physical energy. signoff's
 arcs check compares exactly that sum.
 
 In the whole ``signoff run signoff/yolk.toml`` of ``make check`` at
-3929daf, signoff's liberty and logic checks pass for every drawn cell at
+3f24adb, signoff's liberty and logic checks pass for every drawn cell at
 both corners. Its arcs check passes at both corners for both inverters,
 yolk_clkbuf_4 and yolk_dlygate4, the cells that have arcs. At the points
 that it draws in that run, its own ngspice runs agree with the tables
@@ -256,21 +259,29 @@ independent figure in ``tests/test_second_checks.py``:
      - the inverter sizing problem, Example 1: 132.2 / 55.82 ps
      - 5 % (a swapped edge is off by 2.4)
    * - benches/balance_clkinv_4.sp on the extraction, tt 25 C, 20 fF
-     - rise 49.19 ps, fall 45.61 ps
-     - the tt Liberty at 30 ps and 20 fF: 49.17 / 45.57 ps
+     - rise 48.85 ps, fall 45.66 ps
+     - the tt Liberty at 30 ps and 20 fF: 48.84 / 45.62 ps
      - 5 %
    * - benches/balance_dlygate4.sp on the extraction, tt 25 C, 10 fF
      - delay_ps 620.70 ps, the mean of rise and fall
      - the tt Liberty at 30 ps and 10 fF: 619.71 ps, the mean of cell_rise and cell_fall of X
      - 5 %
    * - benches/marks_clkinv_4.sp input charge, 27 C
-     - 13.39 fC
-     - Liberty rise_capacitance x 1.8 V: 13.38 fC
+     - 13.48 fC
+     - Liberty rise_capacitance x 1.8 V: 13.47 fC
      - 25 %
 
 The delay gate's row takes delay_dlygate4 from the sign-off of ``make
 check`` at 3929daf (its ``report.json``) and the tables that ``make``
-wrote at 3929daf, which agree within 0.16 %.
+wrote at 3929daf, which agree within 0.16 %. The two yolk_clkinv_4 rows
+take their bench figures from the sign-off of ``make check`` at 3f24adb
+and their Liberty figures from the tables that ``make`` wrote at
+28ee9ea. The charge is marks_clkinv_4_charge of its ``report.json``.
+That report gives the balance bench's ratio only, so the rise and fall
+delays are the ``rise_ps`` and ``fall_ps`` that the bench printed in the
+same run at tt (25 C) and 20 fF, in its ``run.log`` under
+``build/signoff/yolk/spec/balance_clkinv_4``. The tests themselves were
+not run for these rows.
 
 Run time
 ~~~~~~~~
