@@ -196,8 +196,11 @@ Results
 -------
 
 All figures below come from the ``make block`` step of ``make check`` at
-commit 3929daf, read from the flow's ``6_report.json``, ``6_finish.rpt``,
-``5_2_route.log`` and ``6_final.def`` under ``build/block``.
+commit 3f24adb, with the inverters at the sizing loop's devices, read
+from the flow's ``6_report.json``, ``6_finish.rpt``, ``5_2_route.log``
+and ``6_final.def`` under ``build/block``. The flow time is read from
+the time stamps of the merged LEF and of the last stage's log, because
+the target prints its own count to the console only.
 
 .. list-table::
    :header-rows: 1
@@ -211,9 +214,9 @@ commit 3929daf, read from the flow's ``6_report.json``, ``6_finish.rpt``,
    * - utilisation
      - 9.8 % (101.35 um\ :sup:`2` of logic and tap cells over the core)
    * - signal wiring
-     - 71 um (met1 13 um, met2 49 um, met3 8 um), 32 vias
+     - 67 um (met1 11 um, met2 51 um, met3 5 um), 31 vias
    * - flow time
-     - 40 s from ``synth`` to ``gds``, ``NUM_CORES = 2``
+     - 37 s from ``synth`` to ``gds``, ``NUM_CORES = 2``
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +247,7 @@ between x = 5.98 and 23.00 um, the input buffer in row 4, the delay
 gate and the three yolk_clkinv_4 in row 6 and the leaves in row 7. The
 four-site tie sits in row 7 at x = 14.72 um, left of the leaves.
 
-Detailed routing. The router reported 1 violation (a met1 short) after
+Detailed routing. The router reported 3 violations (met1 shorts) after
 its first iteration, 1 after the second and third, and 0 after the
 fourth. The final DRC report (``5_route_drc.rpt``) is empty.
 
@@ -267,11 +270,11 @@ delay.
      - arrival after the clock edge
      - slack
    * - max
-     - clk falling to clk_3 rising (input_buffer, delay, root, branch_east, leaf_3)
+     - clk falling to clk_1 rising (input_buffer, delay, root, branch_west, leaf_1)
      - 0.81 ns
      - 0.79 ns
    * - min
-     - clk rising to clk_1 falling (input_buffer, delay, root, branch_west, leaf_1)
+     - clk rising to clk_0 falling (input_buffer, delay, root, branch_west, leaf_0)
      - 0.82 ns
      - 1.22 ns
 
