@@ -29,8 +29,8 @@ the plan that will cover it.
    * - R3
      - high
      - With layout junctions and a little wiring, no sizing of yolk_clkinv_4 keeps all its marks.
-     - Drawn, extracted and benched in the first issue under a stated budget. Three attempts are recorded in doc/cells.rst. No mark is eased.
-     - signoff spec on the extraction: balance, fall delay and charge met, rise delay 49.09 ps against 46 (open in signoff/pending). The A wiring is 0.54 fF against the 0.3 fF budget (doc/cells.rst).
+     - Drawn, extracted and benched in the first issue under a stated budget. Three attempts by hand and the sizing loop's end point are recorded in doc/cells.rst, and the loop's run in doc/loop.rst. No mark is eased.
+     - signoff spec on the extraction, in the whole signoff run of make check at 3f24adb, after the sizing loop: balance, fall delay and charge met, rise delay 48.76 ps against 46 (open in signoff/pending). The A wiring in that run's extraction is 0.57 fF against the 0.3 fF budget (doc/cells.rst).
    * - R4
      - high
      - yolk_dlygate4 with L = 0.5 is under 500 ps and does not fit 8 sites.
@@ -98,7 +98,7 @@ plan and ran small cases on copies of the built cells (T1 to T5).
      - high
      - The LEF had no ANTENNAGATEAREA or ANTENNADIFFAREA, so OpenROAD's antenna checker skipped every pin, and a gate on 100 um of met1 would have read clean.
      - The LEF writer traces each signal pin's net down to poly and diffusion, writes both areas, and stops on a signal pin that has none.
-     - tests/test_views.py test_clkinv_4_antenna_by_hand (A 0.81 um2, Y 0.864 um2, as hand calculations), test_antenna_neighbour_gate, test_antenna_error. The routed block's check_antennas report is read by python -m yolk.block antennas at the end of make block (tests/test_block.py), and it found no violation at a6f5d48 (doc/block.rst), so plan:block:antennas has left signoff/pending.
+     - tests/test_views.py test_clkinv_4_antenna_by_hand (A 0.816 um2, Y 0.8704 um2, as hand calculations, at the sizing loop's 2 x 1.92 um pfets since 3f24adb), test_antenna_neighbour_gate, test_antenna_error. The routed block's check_antennas report is read by python -m yolk.block antennas at the end of make block (tests/test_block.py), and it found no violation at a6f5d48 (doc/block.rst), so plan:block:antennas has left signoff/pending.
    * - S3 (case 3)
      - high
      - A handover mux without reset can power up with the stopped clock's enable set, and then X never carries the running clock.
@@ -118,7 +118,7 @@ plan and ran small cases on copies of the built cells (T1 to T5).
      - medium
      - yolk_clkinv_4 holds its nominal balance but only 20 of 30 mismatch samples at tt (ratio 1.01 to 1.17).
      - Stretch rows of 30 mismatch samples at tt for the six combinational clock cells, printed every run.
-     - mismatch_clkinv_4 (stretch) in every signoff run: 1.0068 to 1.1570, 4 of 30 outside at 3f24adb, after the sizing loop (10 of 30 before).
+     - mismatch_clkinv_4 (stretch) in every signoff run: 1.0068 to 1.1570, 4 of 30 outside in the whole signoff run of make check at 3f24adb, after the sizing loop (10 of 30 before).
    * - T1
      - medium
      - With the implant edge at 1.63, a tap cell whose N-tap band still began at 1.975 left nsdm 0.345 apart and a psdm neck of 0.345 beside a logic cell.
