@@ -63,5 +63,5 @@ here.
 | rules/relaxed.toml | the relaxed rule table |
 | schematics/, lef/, lib/, verilog/ | committed views, each generated, with its generator named in its first line |
 | benches/ | ngspice decks of the specification rows and of the experiment |
-| doc/ | template, cells, characterisation, routed block, experiment and design review |
+| doc/ | template, cells, characterisation, sizing loop (with the reports that the loop writes), routed block, experiment and design review |
 | tests/ | pytest, with inputs in tests/cases |
