@@ -287,8 +287,10 @@ Run time
 ~~~~~~~~
 
 ngspice seconds per cell and corner, summed over the cell's decks, from
-``build/characterise/seconds.txt`` of the ``make lib`` step of ``make
-check`` at 3929daf on 8 cores, where the decks ran 8 at a time:
+``python -m yolk.characterise yolk_clkinv_2 yolk_clkinv_4 yolk_clkbuf_4
+yolk_dlygate4 yolk_conb_1 --jobs 1`` on a clone at 61e1001, one deck at
+a time on 8 cores while two sizing loops ran on the other cores (9 min
+7 s in all):
 
 .. list-table::
    :header-rows: 1
@@ -298,36 +300,36 @@ check`` at 3929daf on 8 cores, where the decks ran 8 at a time:
      - ss (s)
      - decks per corner
    * - yolk_clkinv_2
-     - 77.9
-     - 71.3
+     - 46.3
+     - 52.9
      - 2 timing, 1 leakage
    * - yolk_clkinv_4
-     - 79.8
-     - 77.1
+     - 52.9
+     - 53.9
      - 3 timing, 1 leakage
    * - yolk_clkbuf_4
-     - 119.7
-     - 120.7
+     - 75.1
+     - 69.9
      - 4 timing, 1 leakage
    * - yolk_dlygate4
-     - 159.0
-     - 136.7
+     - 101.2
+     - 81.4
      - 5 timing, 1 leakage
    * - yolk_conb_1
-     - 9.3
-     - 9.8
+     - 6.9
+     - 5.9
      - 1 leakage
    * - yolk_tap_1, yolk_fill_1
      - 0
      - 0
      - none
 
-Each figure is the wall-clock time of the cell's ngspice runs. In this
-run every combinational cell took more than the plan's budget of
-2 minutes of one core for its two corners, from 149.2 s (yolk_clkinv_2)
-to 295.7 s (yolk_dlygate4). ``make`` at 766f34f took 57.2 to 118.3 s for
-the same four cells. The inverters and the buffer, whose entries
-did not change, took 2.2 to 2.6 times as long as they did then,
-about as much as the redrawn delay gate (2.5), which points at the
-machine rather than the cells. The budget is therefore not judged from
-this run.
+The plan's budget is 2 minutes of one core for a combinational cell's
+two corners. The inverters and the tie keep it (99.2 s, 106.8 s and
+12.8 s), and yolk_clkbuf_4 (145.0 s) and yolk_dlygate4 (182.6 s) exceed
+it. ``make`` at 766f34f had taken 57.2 to 118.3 s for the same four
+timed cells with 8 decks at a time, so this machine runs the same decks
+more slowly than that one did, and the two larger cells exceed the
+budget here. ``make`` runs the decks side by side, and the whole
+characterisation of every cell at both corners took under two minutes
+of wall time in ``make`` at 28ee9ea.
