@@ -117,10 +117,13 @@ which no later ``make`` changed, and its row comes from them.
 ``make`` at 3929daf rewrote the entries of the redrawn yolk_dlygate4 and
 yolk_conb_1 and left the others as they were, and those two cells' rows
 come from it. ``make`` at 28ee9ea rewrote the entries of both inverters
-for the sizing loop's devices and left the others as they were, and the
-inverters' rows come from it. Read with ``yolk.characterise.reader``
-from the tables at 30 ps of input transition (the benches' 50 ps edge)
-and the balance rows' loads:
+for the sizing loop's devices, and yolk_clkinv_4's row comes from it.
+``make`` at 8609ba1, committed in 736cd58, wrote the entries of
+yolk_clkinv_8 and yolk_clkbuf_16 and rewrote those of the two-finger
+yolk_clkinv_2, left the others as they were, and those three cells' rows
+come from it. Read with ``yolk.characterise.reader`` from the tables at
+30 ps of input transition (the benches' 50 ps edge) and the balance
+rows' loads:
 
 .. list-table::
    :header-rows: 1
@@ -135,17 +138,17 @@ and the balance rows' loads:
    * - yolk_clkinv_2
      - tt
      - 10 fF
-     - 50.2 / 48.2
-     - 50.4 / 41.1
-     - 3.98
-     - 0.33
+     - 38.0 / 36.4
+     - 33.2 / 26.8
+     - 6.20
+     - 0.60
    * - yolk_clkinv_2
      - ss
      - 10 fF
-     - 62.4 / 69.3
-     - 64.9 / 63.5
-     - 3.92
-     - 1.57
+     - 46.6 / 51.5
+     - 42.4 / 41.1
+     - 6.10
+     - 2.94
    * - yolk_clkinv_4
      - tt
      - 20 fF
@@ -160,6 +163,20 @@ and the balance rows' loads:
      - 62.2 / 58.6
      - 7.37
      - 3.10
+   * - yolk_clkinv_8
+     - tt
+     - 40 fF
+     - 47.9 / 46.0
+     - 47.2 / 38.6
+     - 15.20
+     - 1.34
+   * - yolk_clkinv_8
+     - ss
+     - 40 fF
+     - 59.3 / 65.8
+     - 60.5 / 59.2
+     - 14.98
+     - 6.27
    * - yolk_clkbuf_4
      - tt
      - 20 fF
@@ -174,6 +191,20 @@ and the balance rows' loads:
      - 69.7 / 65.5
      - 3.69
      - 4.63
+   * - yolk_clkbuf_16
+     - tt
+     - 80 fF
+     - 114.9 / 114.6
+     - 77.9 / 54.4
+     - 7.61
+     - 2.82
+   * - yolk_clkbuf_16
+     - ss
+     - 80 fF
+     - 158.4 / 159.2
+     - 101.7 / 81.7
+     - 7.49
+     - 14.46
    * - yolk_dlygate4
      - tt
      - 10 fF
@@ -210,12 +241,12 @@ charge again, so only the sum of the two is a physical energy. signoff's
 arcs check compares exactly that sum.
 
 In the whole ``signoff run signoff/yolk.toml`` of ``make check`` at
-3f24adb, signoff's liberty and logic checks pass for every drawn cell at
-both corners. Its arcs check passes at both corners for both inverters,
-yolk_clkbuf_4 and yolk_dlygate4, the cells that have arcs. At the points
-that it draws in that run, its own ngspice runs agree with the tables
-within 0.3 % for delay, 0.51 % for transition (yolk_clkbuf_4's rise at
-ss) and 0.2 % for capacitance, energy and leakage, read from its
+e80420f, signoff's liberty and logic checks pass for every drawn cell at
+both corners. Its arcs check passes at both corners for the three
+inverters, both buffers and yolk_dlygate4, the cells that have arcs. At
+the points that it draws in that run, its own ngspice runs agree with
+the tables within 0.3 % for delay, 0.51 % for transition (yolk_clkbuf_4's
+rise at ss) and 0.2 % for capacitance, energy and leakage, read from its
 ``report.json``. yolk_tap_1 and yolk_fill_1 carry area and pg_pins
 only. They have no logic to simulate, and their benches
 (``benches/rails_tap_1.sp``, ``benches/rails_fill_1.sp``) hold the
@@ -290,7 +321,8 @@ ngspice seconds per cell and corner, summed over the cell's decks, from
 ``python -m yolk.characterise yolk_clkinv_2 yolk_clkinv_4 yolk_clkbuf_4
 yolk_dlygate4 yolk_conb_1 --jobs 1`` on a clone at 61e1001, one deck at
 a time on 8 cores while two sizing loops ran on the other cores (9 min
-7 s in all):
+7 s in all). yolk_clkinv_2 was then one finger of each device in three
+sites:
 
 .. list-table::
    :header-rows: 1
@@ -333,3 +365,36 @@ more slowly than that one did, and the two larger cells exceed the
 budget here. ``make`` runs the decks side by side, and the whole
 characterisation of every cell at both corners took under two minutes
 of wall time in ``make`` at 28ee9ea.
+
+The two cells drawn since, and yolk_clkinv_2 in its two-finger drawing,
+were characterised by ``make`` at 8609ba1 with 8 decks at a time. Its
+``python -m yolk.characterise --commit`` printed these ngspice seconds,
+and the deck counts are those of the same cells in ``make check`` at
+e80420f:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt (s)
+     - ss (s)
+     - decks per corner
+   * - yolk_clkinv_2
+     - 79.2
+     - 77.1
+     - 3 timing, 1 leakage
+   * - yolk_clkinv_8
+     - 101.5
+     - 112.2
+     - 5 timing, 1 leakage
+   * - yolk_clkbuf_16
+     - 277.5
+     - 261.4
+     - 12 timing, 1 leakage
+
+Both new cells exceed the budget, yolk_clkinv_8 with 213.7 s and
+yolk_clkbuf_16 with 538.9 s for the two corners. yolk_clkinv_4, which
+did not change, took 146.3 s in the same run against 106.8 s one deck at
+a time above, so this run's figures lie above the one-deck figures.
+Scaled by that ratio, the two new cells would still take about 156 s and
+393 s one deck at a time, an estimate that we have not measured.
