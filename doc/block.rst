@@ -10,10 +10,14 @@ check runs DRC and LVS on its GDS.
 The input clock enters through one ``yolk_clkbuf_4`` (``input_buffer``)
 and one ``yolk_dlygate4`` (``delay``), which drives one ``yolk_clkinv_4``.
 That drives two more ``yolk_clkinv_4``, and each of those drives two
-``yolk_clkinv_2``, one per output. Every output therefore carries the
-inverted clock, three inverting stages after the delay gate. ``yolk_tap_1`` enters through ``tapcell`` and
-``yolk_fill_1`` through filler insertion, so every row cell drawn so far is
-used. One ``yolk_conb_1`` drives the two constant outputs.
+``yolk_clkinv_2``, one per output. Outputs clk_0 to clk_3 therefore carry
+the inverted clock, three inverting stages after the delay gate. The
+input buffer also drives a trunk of one ``yolk_clkbuf_16`` (``trunk``)
+and one ``yolk_clkinv_8`` (``trunk_leaf``), which carries the inverted
+clock to clk_4 without the delay gate. ``yolk_tap_1`` enters through
+``tapcell`` and ``yolk_fill_1`` through filler insertion, so every row
+cell drawn so far is used. One ``yolk_conb_1`` drives the two constant
+outputs.
 
 .. list-table::
    :header-rows: 1
@@ -30,6 +34,9 @@ used. One ``yolk_conb_1`` drives the two constant outputs.
    * - clk_2, clk_3
      - output
      - inverted clock through ``branch_east``
+   * - clk_4
+     - output
+     - inverted clock through ``trunk`` and ``trunk_leaf``
    * - tie_hi, tie_lo
      - output
      - constant 1 and 0 from the tie cell's HI and LO
@@ -126,7 +133,8 @@ them.
 
 The facts below come from short OpenROAD scripts (OpenROAD 26Q2) run on
 copies of the block's databases after ``make block``, at 53e2eb5 and, where
-they concern the dont-use list, at 9275200.
+they concern the dont-use list, at 9275200. They predate yolk_clkbuf_16
+and were not run again with it in the library.
 
 OpenROAD's resizer keeps ``yolk_clkbuf_4`` out of its buffer list, because
 by default a name that holds CLKBUF marks a clock buffer. It does not insert
@@ -196,11 +204,12 @@ Results
 -------
 
 All figures below come from the ``make block`` step of ``make check`` at
-commit 3f24adb, with the inverters at the sizing loop's devices, read
-from the flow's ``6_report.json``, ``6_finish.rpt``, ``5_2_route.log``
-and ``6_final.def`` under ``build/block``. The flow time is read from
-the time stamps of the merged LEF and of the last stage's log, because
-the target prints its own count to the console only.
+commit e80420f, with the trunk on clk_4 and every cell at the sizing
+loop's sizes, read from the flow's ``6_report.json``, ``6_finish.rpt``,
+``5_2_route.log`` and ``6_final.def`` under ``build/block``. The flow
+time is read from the time stamps of the merged LEF and of the last
+stage's log, because the target prints its own count to the console
+only.
 
 .. list-table::
    :header-rows: 1
@@ -212,11 +221,11 @@ the target prints its own count to the console only.
    * - core
      - 31.74 x 32.64 um, 8 rows of 69 sites (1035.99 um\ :sup:`2`)
    * - utilisation
-     - 9.8 % (101.35 um\ :sup:`2` of logic and tap cells over the core)
+     - 14.3 % (148.27 um\ :sup:`2` of logic and tap cells over the core)
    * - signal wiring
-     - 67 um (met1 11 um, met2 51 um, met3 5 um), 31 vias
+     - 140 um (met1 39 um, met2 75 um, met3 25 um), 37 vias
    * - flow time
-     - 37 s from ``synth`` to ``gds``, ``NUM_CORES = 2``
+     - 50 s from ``synth`` to ``gds``, ``NUM_CORES = 2``
 
 .. list-table::
    :header-rows: 1
@@ -231,25 +240,30 @@ the target prints its own count to the console only.
      - 3 (root, branch_west, branch_east)
    * - yolk_clkinv_2
      - 4 (leaf_0 to leaf_3)
+   * - yolk_clkbuf_16
+     - 1 (trunk)
+   * - yolk_clkinv_8
+     - 1 (trunk_leaf)
    * - yolk_conb_1
      - 1 (tie)
    * - yolk_tap_1
      - 10
    * - yolk_fill_1
-     - 498
+     - 473
 
 Taps. ``tapcell -distance 14`` places tap columns at x = 18.40 um and
 x = 32.20 um, 13.80 um and 27.60 um into the core. The bottom and top rows
 hold both columns, and the six rows between them hold one each, in
 turn (18.40 in rows 2, 4 and 6, counting the bottom row as 0, and 32.20 in
 rows 1, 3 and 5), like the kit's checkerboard. The clock cells sit
-between x = 5.98 and 23.00 um, the input buffer in row 4, the delay
-gate and the three yolk_clkinv_4 in row 6 and the leaves in row 7. The
-four-site tie sits in row 7 at x = 14.72 um, left of the leaves.
+between x = 5.98 and 32.20 um. The input buffer, the delay gate and the
+trunk lie in row 3, with trunk_leaf ending against the tap at 32.20. The
+yolk_clkinv_4 tree takes rows 1, 2 and 4, and the leaves sit two in row 0
+and two in row 7. The four-site tie sits in row 2 at x = 10.12 um, left
+of root.
 
-Detailed routing. The router reported 3 violations (met1 shorts) after
-its first iteration, 1 after the second and third, and 0 after the
-fourth. The final DRC report (``5_route_drc.rpt``) is empty.
+Detailed routing. The router reported no violation after its first
+iteration. The final DRC report (``5_route_drc.rpt``) is empty.
 
 Antennas. The flow's ``check_antennas`` after detailed routing found 0 net
 and 0 pin violations, and its report file (``drt_antennas.log``) is empty.
@@ -270,26 +284,26 @@ delay.
      - arrival after the clock edge
      - slack
    * - max
-     - clk falling to clk_1 rising (input_buffer, delay, root, branch_west, leaf_1)
-     - 0.81 ns
-     - 0.79 ns
+     - clk falling to clk_0 rising (input_buffer, delay, root, branch_west, leaf_0)
+     - 0.84 ns
+     - 0.76 ns
    * - min
-     - clk rising to clk_0 falling (input_buffer, delay, root, branch_west, leaf_0)
-     - 0.82 ns
-     - 1.22 ns
+     - clk rising to clk_4 falling (input_buffer, trunk, trunk_leaf)
+     - 0.19 ns
+     - 0.59 ns
 
-The buffer takes 0.08 ns of each path and the delay gate 0.60 ns. The
-worst negative slack and the total negative slack are 0, and no slew,
-capacitance or fanout limit is broken. The flow's report rounds to 10 ps.
+The input buffer takes 0.09 ns of each path and the delay gate 0.61 ns.
+On the trunk, yolk_clkbuf_16 takes 0.08 ns and yolk_clkinv_8 0.02 ns.
+The worst negative slack and the total negative slack are 0, and no
+slew, capacitance or fanout limit is broken. The flow's report rounds to
+10 ps.
 A picture of the routed block, rendered by the flow, is at
 ``build/block/reports/yolk12t/yolk_clock_block/base/final_all.webp.png``.
 
 Sign-off. The whole ``signoff run signoff/yolk.toml`` of that ``make
-check`` reads 518 routed instances and finds ``uses/`` passed for
-``yolk_clkbuf_4``, ``yolk_clkinv_2``, ``yolk_clkinv_4``, ``yolk_conb_1``,
-``yolk_dlygate4``, ``yolk_tap_1`` and ``yolk_fill_1``, LVS matched
-(29 devices), and no violation in Magic's or KLayout's DRC. The cells
-that are not drawn yet are open items.
+check`` reads 495 routed instances and finds ``uses/`` passed for all
+nine drawn cells, LVS matched (35 devices), and no violation in Magic's
+or KLayout's DRC. The two cells that are not drawn yet are open items.
 
 The antenna check
 -----------------
