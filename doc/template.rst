@@ -118,11 +118,21 @@ Fingers run straight from the NMOS endcap to the PMOS endcap at the
 contacted gate pitch of 0.47 (0.15 gate, two 0.075 spacings and a 0.17
 licon). In the band, one poly pad over the fingers carries the two poly
 licons of the input, side by side at 0.36 pitch, with npc 0.12 around
-them. A cell of several stages (yolk_clkbuf_4, yolk_dlygate4) has one
-such pad per stage, all in the same row, and each stage's input reaches
-its pad through two mcons, in that row or in a column over a long gate
-(doc/cells.rst). Two pads that come closer than the npc spacing of 0.29
-share one npc shape, which covers the gap between them.
+them. A cell of several stages (yolk_clkbuf_4, yolk_clkbuf_16,
+yolk_dlygate4) has one such pad per stage, all in the same row, and each
+stage's input reaches its pad through two mcons, in that row or in a
+column over a long gate (doc/cells.rst). Two pads that come closer than
+the npc spacing of 0.29 share one npc shape, which covers the gap
+between them.
+
+A stage of up to eight fingers is folded on one diffusion per device.
+Its drains alternate with its sources, so each drain between two fingers
+serves both, and every source runs to a rail. The pad covers all the
+fingers, and each drain joins its N and P columns in met1 over it, as a
+stage of two fingers does. The joints are then tied in met1 along both
+rows of via stacks, the one below the band and the one above it, so the
+output is one met1 shape. yolk_clkinv_8 folds four fingers and
+yolk_clkbuf_16's second stage eight.
 
 The 0.66 band holds the 0.655 that a poly contact needs, so the
 contacts have a window of one 0.005 grid step:
@@ -203,6 +213,19 @@ least one crossing of a vertical and a horizontal track in the usable
 band. Rails are labelled on met1 (68/5), VPB on the N-well (64/5) and
 VNB on the P-well label layer (64/59). The tap cell has VPWR and VGND
 only.
+
+Cells drawn since design review U5 carry landings. An inverter or
+buffer asks for them with ``landings = true`` in its cell file, and the
+tie draws its own. Each signal pin then holds a whole mcon on a track
+crossing, with its label on that crossing, so a router lands its via
+inside the pin without li1 of its own. The output's landing needs a
+drain column that lies on a vertical track, and the generator moves the
+last stage right until one does, which cost yolk_clkinv_8 and
+yolk_clkbuf_16 a site each. The input's pad is stretched up over the
+track at y 1.53 where an mcon fits clear of the other nets' li1 and
+met1. The PMOS columns then start at least 0.17 above the landing
+wherever it lies, because the columns leave no gap beside them wide
+enough for it. The cells drawn before U5 keep their pins.
 
 Single-cut places
 -----------------
