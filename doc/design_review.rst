@@ -30,7 +30,7 @@ the plan that will cover it.
      - high
      - With layout junctions and a little wiring, no sizing of yolk_clkinv_4 keeps all its marks.
      - Drawn, extracted and benched in the first issue under a stated budget. Three attempts by hand and the sizing loop's end point are recorded in doc/cells.rst, and the loop's run in doc/loop.rst. No mark is eased.
-     - signoff spec on the extraction, in the whole signoff run of make check at 3f24adb, after the sizing loop: balance, fall delay and charge met, rise delay 48.76 ps against 46 (open in signoff/pending). The A wiring in that run's extraction is 0.57 fF against the 0.3 fF budget (doc/cells.rst).
+     - signoff spec on the extraction, in the whole signoff run of make check at 3f24adb, after the sizing loop, and again at e80420f: balance, fall delay and charge met, rise delay 48.76 ps against 46 (open in signoff/pending). The A wiring in both runs' extraction is 0.57 fF against the 0.3 fF budget (doc/cells.rst).
    * - R4
      - high
      - yolk_dlygate4 with L = 0.5 is under 500 ps and does not fit 8 sites.
@@ -70,7 +70,7 @@ the plan that will cover it.
      - high
      - A population method spends the sizing loop's evaluations on its first generation.
      - Schematic optimum first, then a bounded Nelder-Mead on extracted netlists, at most 20 evaluations per free width and 80 per cell.
-     - ``python -m yolk.loop`` (doc/loop.rst). The runs of 137a655 took 25 and 46 schematic and 21 and 28 extracted evaluations for yolk_clkinv_4 and yolk_clkinv_2. tests/test_loop.py test_the_budget_stops_the_search.
+     - ``python -m yolk.loop`` (doc/loop.rst). The runs of f2a729b took 37, 33, 35 and 60 schematic and 14, 23, 25 and 40 extracted evaluations for yolk_clkinv_2, yolk_clkinv_4, yolk_clkinv_8 and yolk_clkbuf_16, against a budget of 40 extracted evaluations for each inverter and 80 for the buffer. tests/test_loop.py test_the_budget_stops_the_search.
 
 Second review
 -------------
@@ -98,7 +98,7 @@ plan and ran small cases on copies of the built cells (T1 to T5).
      - high
      - The LEF had no ANTENNAGATEAREA or ANTENNADIFFAREA, so OpenROAD's antenna checker skipped every pin, and a gate on 100 um of met1 would have read clean.
      - The LEF writer traces each signal pin's net down to poly and diffusion, writes both areas, and stops on a signal pin that has none.
-     - tests/test_views.py test_clkinv_4_antenna_by_hand (A 0.816 um2, Y 0.8704 um2, as hand calculations, at the sizing loop's 2 x 1.92 um pfets since 3f24adb), test_antenna_neighbour_gate, test_antenna_error. The routed block's check_antennas report is read by python -m yolk.block antennas at the end of make block (tests/test_block.py), and it found no violation at a6f5d48 (doc/block.rst), so plan:block:antennas has left signoff/pending.
+     - tests/test_views.py test_clkinv_4_antenna_by_hand (A 0.816 um2, Y 0.8704 um2, as hand calculations, at the sizing loop's 2 x 1.92 um pfets since 3f24adb), test_folded_antenna_by_hand (yolk_clkinv_8 and yolk_clkbuf_16), test_antenna_neighbour_gate, test_antenna_error. The routed block's check_antennas report is read by python -m yolk.block antennas at the end of make block (tests/test_block.py), and it found no violation at a6f5d48 and again in make check at e80420f (doc/block.rst), so plan:block:antennas has left signoff/pending.
    * - S3 (case 3)
      - high
      - A handover mux without reset can power up with the stopped clock's enable set, and then X never carries the running clock.
@@ -118,7 +118,7 @@ plan and ran small cases on copies of the built cells (T1 to T5).
      - medium
      - yolk_clkinv_4 holds its nominal balance but only 20 of 30 mismatch samples at tt (ratio 1.01 to 1.17).
      - Stretch rows of 30 mismatch samples at tt for the six combinational clock cells, printed every run.
-     - mismatch_clkinv_4 (stretch) in every signoff run: 1.0068 to 1.1570, 4 of 30 outside in the whole signoff run of make check at 3f24adb, after the sizing loop (10 of 30 before).
+     - mismatch_clkinv_4 (stretch) in every signoff run: 1.0068 to 1.1570, 4 of 30 outside in the whole signoff run of make check at e80420f, after the sizing loop (10 of 30 before).
    * - T1
      - medium
      - With the implant edge at 1.63, a tap cell whose N-tap band still began at 1.975 left nsdm 0.345 apart and a psdm neck of 0.345 beside a logic cell.
@@ -143,7 +143,7 @@ plan and ran small cases on copies of the built cells (T1 to T5).
      - low
      - With sigma 0.029 at tt, even a tt ratio of 1.04 passes all 30 samples only about half the time, and the loop's cost never sees mismatch.
      - The loop's cost penalises a tt ratio whose two-sigma band leaves the window.
-     - tests/test_loop.py test_mismatch_band_just_past_each_limit. The runs of 137a655 moved yolk_clkinv_2 to a tt ratio of 1.0409, and signoff's mismatch rows at 3f24adb read 3 of 30 outside for yolk_clkinv_2 and 4 of 30 for yolk_clkinv_4, against 10 of 30 each before (doc/loop.rst).
+     - tests/test_loop.py test_mismatch_band_just_past_each_limit. The runs of f2a729b moved yolk_clkinv_2 to two fingers, with a sigma of 0.0282 against 0.0355 in one finger and a tt ratio of 1.0418. signoff's mismatch rows at e80420f read 4 of 30 outside for yolk_clkinv_2 and for yolk_clkinv_4, 1 of 30 for yolk_clkinv_8 and none for yolk_clkbuf_16, against 10 of 30 for each of the first two before the loop (doc/loop.rst).
 
 Third review
 ------------
@@ -180,12 +180,12 @@ cases (V1 to V5).
      - low
      - The locked routed rows were keyed uses/CELL, but signoff reports a cell with no layout under its own name.
      - The lock holds a routed row under each cell's own name.
-     - signoff lock (passes). The four undrawn cells stand in signoff/pending under their locked routed rows, and no 'tool:' routed row is left.
+     - signoff lock (passes). The two undrawn cells stand in signoff/pending under their locked routed rows, and no 'tool:' routed row is left.
    * - U5
      - low
      - No track crossing inside the inverters' and buffers' A and Y pins holds a whole mcon, so the router adds li1 of its own to land a via.
      - No change to the cells drawn then, because a dense block of 393 cells routed clean at 40 to 85 % utilisation. Cells drawn from now on put an mcon-sized landing on a track crossing inside each signal pin.
-     - yolk_conb_1, redrawn in this release: tests/test_cells.py test_tie_pins_have_via_sites (the label sits on a crossing that holds a whole mcon with its met1 clear).
+     - yolk_conb_1, redrawn in this release: tests/test_cells.py test_tie_pins_have_via_sites (the label sits on a crossing that holds a whole mcon with its met1 clear). yolk_clkinv_8 and yolk_clkbuf_16, drawn with ``landings = true``, in tests/test_cells.py test_landings_on_track_crossings. The earlier inverters and buffers keep their pins, in test_cells_drawn_before_u5_keep_their_pins (yolk_clkinv_4 with landings holds an mcon on its A pad and needs a fifth site).
    * - V1
      - high
      - Two poly pads of two cuts need 1.80 um in the tie's licon row against the 1.38 um of three sites.
@@ -210,7 +210,7 @@ cases (V1 to V5).
      - medium
      - A mismatch term with sigma measured only at the start and the end never buys smaller sigma.
      - Sigma scales with the square root of the gate area at each evaluation, and evaluations are cached by snapped widths.
-     - tests/test_loop.py test_sigma_scales_with_the_gate_area and test_each_snapped_candidate_is_evaluated_once. Each report gives the predicted and the measured sigma at the end (yolk_clkinv_2: 0.0374 and 0.0355, doc/loop.rst).
+     - tests/test_loop.py test_sigma_scales_with_the_gate_area and test_each_snapped_candidate_is_evaluated_once. Each report gives the predicted and the measured sigma at the end. In the runs of f2a729b they read 0.0281 and 0.0282 for yolk_clkinv_2, and 0.0224 and 0.0167 for yolk_clkbuf_16, whose two stages do not scale together (doc/loop.rst).
 
 Found while drawing
 -------------------
