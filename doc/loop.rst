@@ -63,10 +63,11 @@ Search
 
 Each device's width per finger is a free variable, snapped to the 0.005
 grid and held between 0.65 (two licons per terminal) and the band's
-height. A one-stage cell tries one and two fingers. The loop first looks
-for the optimum on the schematic, where an evaluation takes about ten
-seconds, with a bounded Nelder-Mead simplex from the cell's own sizes for
-each finger count (60 evaluations in all). It then extracts the start
+height. A one-stage cell tries its own finger count and one finger fewer
+and more, within one to eight, and a cell of two stages keeps its own
+counts. The loop first looks for the optimum on the schematic, where an
+evaluation takes about ten seconds, with a bounded Nelder-Mead simplex
+from the cell's own sizes for each finger count (60 evaluations in all). It then extracts the start
 and the best schematic point and corrects the better of the two on
 extracted layouts with the same simplex, at most 20 evaluations per free
 width and 80 per cell. Evaluations are cached by their snapped widths and
