@@ -3,11 +3,11 @@
 import argparse
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
 from yolk import layers
+from yolk.checks import CheckError, gds_files, read_cell
 from yolk.rules import rule
 from yolk.template import RAIL_HALF, SITE_WIDTH
 
@@ -19,9 +19,6 @@ CUTS = (
 )
 PAIRS = ("poly/li1", "diff/li1", "tap/li1", "li1/met1", "met1/met2")
 
-
-class CheckError(Exception):
-    pass
 
 
 def _place(polygon, dbu):
@@ -189,27 +186,13 @@ def count(layout, top, path):
 
 def check_file(path):
     """The cell's cut count; raises CheckError when the file cannot be read."""
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: cannot read it: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path}: holds {len(tops)} top cells, not one")
-    return count(layout, tops[0], path)
+    layout, top = read_cell(path)
+    return count(layout, top, path)
 
 
 def check_folder(folder):
     """Every GDS in the folder; returns (report lines, failures, cells). Raises CheckError when it cannot run."""
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise CheckError(f"{folder}: no such folder of built GDS")
-    files = sorted(folder.glob("*.gds"))
-    if not files:
-        raise CheckError(f"{folder}: holds no GDS")
-
-    cells = [check_file(path) for path in files]
+    cells = [check_file(path) for path in gds_files(folder)]
     lines = [cell.line() for cell in cells]
     failures = [failure for cell in cells for failure in cell.failures]
     return lines, failures, cells

@@ -10,16 +10,13 @@ import math
 import sys
 from dataclasses import dataclass
 from fractions import Fraction
-from pathlib import Path
 
 import klayout.db as db
 
 from yolk import layers
+from yolk.checks import CheckError, gds_files, read_cell
 from yolk.rules import rule
 
-
-class CheckError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -98,30 +95,16 @@ def gaps(layout, top):
 
 def check_file(path, limit):
     """The cell's gaps and those under the limit; raises CheckError when the file cannot be read."""
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: cannot read it: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path}: holds {len(tops)} top cells, not one")
-    found = gaps(layout, tops[0])
-    return tops[0].name, found, [gap for gap in found if gap.under(limit)]
+    layout, top = read_cell(path)
+    found = gaps(layout, top)
+    return top.name, found, [gap for gap in found if gap.under(limit)]
 
 
 def check_folder(folder, limit=None):
     """Every GDS in the folder; returns (report lines, failures). Raises CheckError when it cannot run."""
     limit = rule("polycon_psdm_space") if limit is None else limit
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise CheckError(f"{folder}: no such folder of built GDS")
-    files = sorted(folder.glob("*.gds"))
-    if not files:
-        raise CheckError(f"{folder}: holds no GDS")
-
     lines, failures = [], []
-    for path in files:
+    for path in gds_files(folder):
         name, found, under = check_file(path, limit)
         measured = [gap.gap for gap in found if gap.gap is not None]
         if not found:
