@@ -165,7 +165,7 @@ cases (V1 to V5).
      - high
      - The cross-coupled tie left its second state (HI low, LO high) only by leakage, in 20 us at tt and up to 1 ms at ss -40 C, and its bench's may_fail let a tie that never left it drop both figures.
      - A diode-connected pfet on HI lifts it out of the second state. The recovery bench stops at 100 ns with no may_fail, and the locked rows recover_conb_1_hi and _lo hold it to 10 ns at tt and ss, each at -40, 25 and 100 C.
-     - signoff spec, recover_conb_1_hi and _lo at all six points (worst 4.22 ns, ss -40 C, doc/cells.rst). The first tie's drawing put back on a copy reads "not measured" on both rows (doc/cells.rst, Power-up). tests/test_cells.py test_tie_has_no_gate_on_a_rail and test_tie_cross_connections.
+     - signoff spec, recover_conb_1_hi and _lo at all six points (worst 4.22 ns, ss -40 C, Cells, yolk_conb_1). The first tie's drawing put back on a copy reads "not measured" on both rows (Cells, yolk_conb_1, Power-up). tests/test_cells.py test_tie_has_no_gate_on_a_rail and test_tie_cross_connections.
    * - U2
      - high
      - Counted on the built GDS, 9 of yolk_dlygate4's 29 connections and 2 of yolk_conb_1's 8 rested on one licon.
@@ -175,7 +175,7 @@ cases (V1 to V5).
      - medium
      - The block's notes said the clock buffer could serve neither the resizer nor CTS. On this OpenROAD, CTS takes yolk_clkbuf_4 by its name, the block's CTS crashes on leaf inverters that drive only ports, and the resizer takes yolk_dlygate4 as its buffer.
      - The notes state the probed facts, and yolk_dlygate4 is a dont-use cell of the platform.
-     - doc/block.rst, What the flow may not change (the probes and the commits they ran at). block/platform/yolk12t/config.mk lists yolk_dlygate4 in DONT_USE_CELLS, and ``make block`` passes with it (``make check`` at 3929daf, 0 antenna violations, routed DRC and LVS clean with 29 devices).
+     - Routed block, What the flow may not change (the probes and the commits they ran at). block/platform/yolk12t/config.mk lists yolk_dlygate4 in DONT_USE_CELLS, and ``make block`` passes with it (``make check`` at 3929daf, 0 antenna violations, routed DRC and LVS clean with 29 devices).
    * - U4
      - low
      - The locked routed rows were keyed uses/CELL, but signoff reports a cell with no layout under its own name.
@@ -190,12 +190,12 @@ cases (V1 to V5).
      - high
      - Two poly pads of two cuts need 1.80 um in the tie's licon row against the 1.38 um of three sites.
      - A second pad position, or a fourth site with the area goal left open and the attempts recorded.
-     - yolk_conb_1 holds LO's two licons stacked in the NMOS band beside its nfet and is four sites wide. Three sites need 1.775 um (tests/test_cells.py test_tie_refuses_three_sites). The attempts are in doc/cells.rst, and goals:yolk_conb_1.area_um2 stays in signoff/pending.
+     - yolk_conb_1 holds LO's two licons stacked in the NMOS band beside its nfet and is four sites wide. Three sites need 1.775 um (tests/test_cells.py test_tie_refuses_three_sites). The attempts are in Cells, yolk_conb_1, Attempts, and goals:yolk_conb_1.area_um2 stays in signoff/pending.
    * - V2
      - medium
      - A 0.44 finger whose diffusion widens under two licons breaks poly.4 and diff/tap.3 at the 0.47 pitch, and keeping it clear widens the delay gate to 11 sites.
      - Every contacted finger is at least 0.65 wide, with no widened diffusion.
-     - yolk_dlygate4 redrawn with 0.65 nfets in ten sites. In ``signoff run signoff/yolk.toml`` at 3929daf delay_dlygate4 reads 620.7 ps at tt and balance_dlygate4 1.0081 (tt) and 0.9913 (ss), and doc/cells.rst records the attempts. tests/test_cells.py test_dlygate4_refuses_what_it_cannot_draw (0.64 refused) and test_dlygate4_fingers_just_inside_draw (0.65 drawn).
+     - yolk_dlygate4 redrawn with 0.65 nfets in ten sites. In ``signoff run signoff/yolk.toml`` at 3929daf delay_dlygate4 reads 620.7 ps at tt and balance_dlygate4 1.0081 (tt) and 0.9913 (ss), and Cells, yolk_dlygate4 records the attempts. tests/test_cells.py test_dlygate4_refuses_what_it_cannot_draw (0.64 refused) and test_dlygate4_fingers_just_inside_draw (0.65 drawn).
    * - V3
      - medium
      - A divider bench that releases RESET_B at a fixed time lets an edge just after the release count, and past its limit a flop can divide by three, which a single toggle passes.
@@ -205,12 +205,12 @@ cases (V1 to V5).
      - high
      - CTS on a block with a register bank beside hand-written leaf inverters that drive only ports exits with signal 11.
      - Every inverter output net of the clock network ends on a cell input, checked by the block script before CTS.
-     - Not built yet (the register bank comes with yolk_clkdiv2). The crash is reproduced in doc/block.rst.
+     - Not built yet (the register bank comes with yolk_clkdiv2). The crash is reproduced in Routed block, What the flow may not change.
    * - V5
      - medium
      - A mismatch term with sigma measured only at the start and the end never buys smaller sigma.
      - Sigma scales with the square root of the gate area at each evaluation, and evaluations are cached by snapped widths.
-     - tests/test_loop.py test_sigma_scales_with_the_gate_area and test_each_snapped_candidate_is_evaluated_once. Each report gives the predicted and the measured sigma at the end. In the runs of f2a729b they read 0.0281 and 0.0282 for yolk_clkinv_2, and 0.0224 and 0.0167 for yolk_clkbuf_16, whose two stages do not scale together (doc/loop.rst).
+     - tests/test_loop.py test_sigma_scales_with_the_gate_area and test_each_snapped_candidate_is_evaluated_once. Each report gives the predicted and the measured sigma at the end. In the runs of f2a729b they read 0.0281 and 0.0282 for yolk_clkinv_2, and 0.0224 and 0.0167 for yolk_clkbuf_16, whose two stages do not scale together (Sizing loop, Runs).
 
 Found while drawing
 -------------------

@@ -163,7 +163,7 @@ li1 0.19 from the pad's. A poly contact can also sit outside the band,
 beside an NMOS finger and 0.21 from its diffusion (licon.14), in nsdm
 and away from psdm. yolk_conb_1 stacks the two licons of LO there,
 because the licon row has room for one pad of two cuts only in its
-four sites (doc/cells.rst).
+four sites (Cells, yolk_conb_1).
 
 Taps and fill
 -------------
