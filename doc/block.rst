@@ -164,7 +164,7 @@ the resizer alike. With the string ``dlygate``, CTS built its trees from
 counted ``yolk_clkbuf_4`` as a data buffer, and CTS still ran with the delay
 gate dont-use and took ``yolk_clkbuf_4``.
 
-The block's own tree stays out of CTS. It is written by hand, every instance
+The block's own tree stays out of CTS. It is written out in the netlist, every instance
 in it is ``dont_touch``, and CTS crashes on it. CTS follows the clock through
 buffers and inverters, and it stops with signal 11 (in
 ``TritonCTS::separateMacroRegSinks``) at a leaf inverter whose output net

@@ -29,7 +29,7 @@ the plan that will cover it.
    * - R3
      - high
      - With layout junctions and a little wiring, no sizing of yolk_clkinv_4 keeps all its marks.
-     - Drawn, extracted and benched in the first issue under a stated budget. Three attempts by hand and the sizing loop's end point are recorded in doc/cells.rst, and the loop's run in doc/loop.rst. No mark is eased.
+     - Drawn, extracted and benched in the first issue under a stated budget. Three attempts before the loop and the loop's end point are recorded in Cells, yolk_clkinv_4, and the loop's run in Sizing loop, Runs. No mark is eased.
      - signoff spec on the extraction, in the whole signoff run of make check at 3f24adb, after the sizing loop, and again at e80420f: balance, fall delay and charge met, rise delay 48.76 ps against 46 (open in signoff/pending). The A wiring in both runs' extraction is 0.57 fF against the 0.3 fF budget (doc/cells.rst).
    * - R4
      - high

@@ -25,7 +25,7 @@ def figures(tt, ss, sigma=0.0, marks=None, energy=20.0, area=5.6304):
     return Figures({"tt": tt[0], "ss": ss[0]}, {"tt": tt[1], "ss": ss[1]}, energy, area, sigma, marks or {})
 
 
-# the cost by hand
+# the cost, term by term
 
 def test_cost_of_a_slow_rise_by_hand():
     """tt 60 / 50 ps (1.2) and ss 52 / 50 (1.04), sigma 0.01: the slower edge 60, one balance row
