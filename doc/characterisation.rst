@@ -393,8 +393,10 @@ e80420f:
      - 12 timing, 1 leakage
 
 Both new cells exceed the budget, yolk_clkinv_8 with 213.7 s and
-yolk_clkbuf_16 with 538.9 s for the two corners. yolk_clkinv_4, which
-did not change, took 146.3 s in the same run against 106.8 s one deck at
-a time above, so this run's figures lie above the one-deck figures.
-Scaled by that ratio, the two new cells would still take about 156 s and
-393 s one deck at a time, an estimate that we have not measured.
+yolk_clkbuf_16 with 538.9 s for the two corners. One deck at a time
+(``python -m yolk.characterise yolk_clkinv_8 yolk_clkbuf_16 --jobs 1`` on
+a clone at 79d032e, 12 min 45 s in all) they took 103.8 and 126.4 s
+(yolk_clkinv_8, tt and ss) and 267.5 and 266.9 s (yolk_clkbuf_16), 230.2
+and 534.4 s for the two corners. yolk_clkbuf_16 holds 20 transistors and
+its stage 2 drives the largest loads of the grid, so its decks run
+longest.
