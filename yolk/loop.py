@@ -1,12 +1,8 @@
 """Sizing loop: draw, extract, simulate and adjust the widths of a clock cell.
 
-The loop first finds the optimum on the schematic, where an evaluation costs
-a few seconds, and then corrects it on extracted layouts with a bounded
-Nelder-Mead simplex from that start. Every evaluation writes its candidate
-cell file into its own run folder. The balance bench of the cell (and the
-marks bench, where the cell has marks) runs at tt and ss with our own
-ngspice runs. signoff judges the result in CI, and the loop never reads its
-checks.
+The optimum found on the schematic is corrected on extracted layouts with a bounded
+Nelder-Mead simplex, each candidate drawn and simulated in its own run folder with the
+cell's own benches. signoff judges the result in CI, and the loop never reads its checks.
 """
 
 import argparse
@@ -285,7 +281,7 @@ def cell_text(source, cell):
 
 # decks
 
-def bench_deck(bench, netlist, corner, load, temp, section=None):
+def bench_deck(bench, netlist, corner, load, temp):
     """A signoff bench made runnable: models, netlist, temperature, the corner's supply and the load,
     or the bench's own load where none is given."""
     lines = bench.splitlines()
@@ -297,7 +293,7 @@ def bench_deck(bench, netlist, corner, load, temp, section=None):
                           flags=re.MULTILINE)
     if count != 1:
         raise LoopError(f"the bench has {count} lines '.param vdd=... cload=...', not one")
-    head = [lines[0], f".lib {MODELS} {section or corner.process}", f".include {netlist}", f".temp {temp:g}",
+    head = [lines[0], f".lib {MODELS} {corner.process}", f".include {netlist}", f".temp {temp:g}",
             f".csparam vsupply={corner.vdd:g}"]
     return "\n".join(head) + "\n" + text + "\n"
 
