@@ -22,8 +22,8 @@ export DIE_AREA = 0 0 40.94 40.80
 export CORE_AREA = 4.60 4.08 36.34 36.72
 
 # These steps buffer or resize for timing, which the block forbids (every instance is
-# dont_touch). The resizer has no buffer it may use either, because yolk_clkbuf_4 is
-# kept out by its name and yolk_dlygate4 is dont-use.
+# dont_touch). The resizer has no buffer it may use either, because yolk_clkbuf_4 and
+# yolk_clkbuf_16 are kept out by their names and yolk_dlygate4 is dont-use.
 export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0
 export REMOVE_ABC_BUFFERS = 1

@@ -1,7 +1,7 @@
 # Stand-ins for repair_design and CTS, which the block leaves out
 
 # repair_design would stop with RSZ-0022, because the resizer has no buffer it may use
-# (yolk_clkbuf_4 is kept out by its name and yolk_dlygate4 is dont-use).
+# (yolk_clkbuf_4 and yolk_clkbuf_16 are kept out by their names and yolk_dlygate4 is dont-use).
 proc repair_design_helper { } {
   puts "yolk12t: repair_design left out, the resizer has no buffer it may use"
 }
