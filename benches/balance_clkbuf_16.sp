@@ -14,7 +14,7 @@ vin A 0 pwl(0 0 200p 0 250p {vdd} 1.7n {vdd} 1.75n 0)
 cl X 0 {cload}
 
 .control
-tran 0.1p 3.2n
+tran 1p 3.2n
 meas tran tfall trig v(A) val=$&vhalf fall=1 targ v(X) val=$&vhalf fall=1
 meas tran trise trig v(A) val=$&vhalf rise=1 targ v(X) val=$&vhalf rise=1
 let fall_ps = tfall * 1e12

@@ -14,7 +14,7 @@ vin A 0 pwl(0 0 200p 0 250p {vdd} 3.2n {vdd} 3.25n 0)
 cl X 0 {cload}
 
 .control
-tran 0.1p 6.5n
+tran 1p 6.5n
 meas tran tfall trig v(A) val=$&vhalf fall=1 targ v(X) val=$&vhalf fall=1
 meas tran trise trig v(A) val=$&vhalf rise=1 targ v(X) val=$&vhalf rise=1
 let fall_ps = tfall * 1e12

@@ -17,7 +17,7 @@ cl Y 0 {cload}
 * The charge runs from the start of the rising edge until Y is within 0.1 %
 * of the supply, because the Miller charge keeps flowing after the ramp.
 .control
-tran 0.1p 3.2n
+tran 1p 3.2n
 meas tran tfall trig v(A) val=$&vhalf rise=1 targ v(Y) val=$&vhalf fall=1
 meas tran trise trig v(A) val=$&vhalf fall=1 targ v(Y) val=$&vhalf rise=1
 meas tran tsettled when v(Y)=$&vsettled fall=1
