@@ -21,23 +21,33 @@ FIXED = 45.6304
 MARKED_FIXED = 25.6304
 
 
-def figures(tt, ss, sigma=0.0, marks=None, energy=20.0, area=5.6304):
-    return Figures({"tt": tt[0], "ss": ss[0]}, {"tt": tt[1], "ss": ss[1]}, energy, area, sigma, marks or {})
+# a spread so narrow that no sample leaves the window unless the ratio does
+NARROW = {"tt": 1e-4, "ss": 1e-4}
+NO_MISMATCH = Weights(mismatch=0.0)
+
+
+def figures(tt, ss, sigma=None, marks=None, energy=20.0, area=5.6304):
+    return Figures({"tt": tt[0], "ss": ss[0]}, {"tt": tt[1], "ss": ss[1]}, energy, area, sigma or NARROW,
+                   marks or {})
+
+
+def both(value):
+    return {"tt": value, "ss": value}
 
 
 # the cost, term by term
 
 def test_cost_of_a_slow_rise_by_hand():
     """tt 60 / 50 ps (1.2) and ss 52 / 50 (1.04), sigma 0.01: the slower edge 60, one balance row
-    missed, 50 + 1000 x 0.1, and mismatch 1000 x (1.2 + 0.02 - 1.1)."""
-    assert cost(figures((60, 50), (52, 50), 0.01), PLAIN) == pytest.approx(60 + 150 + 120 + FIXED)
+    missed, 50 + 1000 x 0.1, and every tt sample outside, 10 x 30."""
+    assert cost(figures((60, 50), (52, 50), both(0.01)), PLAIN) == pytest.approx(60 + 150 + 300 + FIXED)
 
 
 def test_cost_of_a_slow_fall_by_hand():
     """The same edges the other way round: tt 50 / 60 (5/6) and ss 50 / 52. The slower edge is
-    still 60, balance 50 + 1000 x (0.9 - 5/6), mismatch 1000 x (0.9 - (5/6 - 0.02))."""
-    assert cost(figures((50, 60), (50, 52), 0.01), PLAIN) == pytest.approx(
-        60 + 50 + 1000 * (0.9 - 5 / 6) + 1000 * (0.9 - 5 / 6 + 0.02) + FIXED)
+    still 60, balance 50 + 1000 x (0.9 - 5/6), and again every tt sample outside."""
+    assert cost(figures((50, 60), (50, 52), both(0.01)), PLAIN) == pytest.approx(
+        60 + 50 + 1000 * (0.9 - 5 / 6) + 300 + FIXED)
 
 
 @pytest.mark.parametrize("tt, ss, marks", [
@@ -47,7 +57,7 @@ def test_cost_of_a_slow_fall_by_hand():
 def test_cost_with_marks_by_hand(tt, ss, marks):
     """The slower edge 47 ps. Two marks missed, each 50, one delay 1.5 ps past 46 and the charge
     0.5 fC past 13.5, 1000 x (1.5 / 46 + 0.5 / 13.5)."""
-    assert cost(figures(tt, ss, 0.0, marks), MARKED) == pytest.approx(
+    assert cost(figures(tt, ss, None, marks), MARKED) == pytest.approx(
         47 + 100 + 1000 * (1.5 / 46 + 0.5 / 13.5) + MARKED_FIXED)
 
 
@@ -60,9 +70,9 @@ def test_the_slower_edge_counts_whichever_it_is():
 
 def test_a_mark_just_met_costs_nothing():
     marks = {"fall_ps": 46.0, "rise_ps": 46.0, "charge_fc": 13.5}
-    assert cost(figures((46.0, 46.0), (46.0, 46.0), 0.0, marks), MARKED) == pytest.approx(46 + MARKED_FIXED)
+    assert cost(figures((46.0, 46.0), (46.0, 46.0), None, marks), MARKED) == pytest.approx(46 + MARKED_FIXED)
     marks["charge_fc"] = 13.5135
-    assert cost(figures((46.0, 46.0), (46.0, 46.0), 0.0, marks), MARKED) == pytest.approx(
+    assert cost(figures((46.0, 46.0), (46.0, 46.0), None, marks), MARKED) == pytest.approx(
         46 + 50 + 1 + MARKED_FIXED)
 
 
@@ -74,23 +84,64 @@ def test_a_mark_just_met_costs_nothing():
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_balance_just_past_each_limit(rise, outside, corner):
     """Fall 100 ps: a ratio 0.001 outside misses the row, 50 + 1000 x 0.001 = 51 ps, and at the limit
-    costs nothing. At tt the two-sigma band, with sigma 0, is the ratio itself and costs 1 ps more."""
+    costs nothing."""
     edges = {"tt": (100.0, 100.0), "ss": (100.0, 100.0)}
     edges[corner] = (rise, 100.0)
-    base = cost(figures((100.0, 100.0), (100.0, 100.0)), PLAIN)
+    base = cost(figures((100.0, 100.0), (100.0, 100.0)), PLAIN, NO_MISMATCH)
     slower = max(edges["tt"]) - 100.0
-    penalty = (50 + 1000 * outside if outside else 0.0) + (1000 * outside if corner == "tt" else 0.0)
-    assert cost(figures(edges["tt"], edges["ss"]), PLAIN) - base == pytest.approx(penalty + slower)
+    penalty = 50 + 1000 * outside if outside else 0.0
+    assert cost(figures(edges["tt"], edges["ss"]), PLAIN, NO_MISMATCH) - base == pytest.approx(penalty + slower)
 
 
-@pytest.mark.parametrize("ratio, sigma, penalty", [
-    (1.05, 0.025, 0.0), (1.05, 0.026, 2.0), (0.95, 0.025, 0.0), (0.95, 0.026, 2.0),
+# the mismatch term: samples expected outside the window at both corners
+
+def mismatch_cost(tt_ratio, ss_ratio, sigma):
+    """The mismatch term alone, in ps: the cost with the term less the cost without it."""
+    edges = figures((100 * tt_ratio, 100.0), (100 * ss_ratio, 100.0), sigma)
+    return cost(edges, PLAIN) - cost(edges, PLAIN, NO_MISMATCH)
+
+
+def test_mismatch_term_by_hand():
+    """tt at 1.1 with sigma 0.02: half the samples above, 15. ss at 0.88 with sigma 0.02, one
+    sigma below 0.9: Phi(1) = 0.841345 of them, 25.2404. 10 ps per sample, 402.404 ps."""
+    assert mismatch_cost(1.1, 0.88, both(0.02)) == pytest.approx(402.404, abs=0.01)
+
+
+@pytest.mark.parametrize("sigma, expected", [
+    # tt 30 [Phi(-2) + Phi(-8)] + ss 30 [Phi(-4.5) + Phi(-0.5)]
+    ({"tt": 0.02, "ss": 0.04}, 30 * (0.0227501 + 0.0000034 + 0.3085375)),
+    # tt 30 [Phi(-1) + Phi(-4)] + ss 30 [Phi(-9) + Phi(-1)]
+    ({"tt": 0.04, "ss": 0.02}, 30 * (0.1586553 + 0.0000317 + 0.1586553)),
 ])
-def test_mismatch_band_just_past_each_limit(ratio, sigma, penalty):
-    """The two-sigma band of the tt ratio: 1.05 + 2 x 0.026 passes 1.1 by 0.002."""
-    tt = (100 * ratio, 100.0)
-    base = cost(figures(tt, (100.0, 100.0), 0.0), PLAIN)
-    assert cost(figures(tt, (100.0, 100.0), sigma), PLAIN) - base == pytest.approx(penalty)
+def test_mismatch_term_with_unequal_sigmas(sigma, expected):
+    """tt at 1.06 and ss at 0.92, the two corners' sigmas one way round and the other."""
+    assert mismatch_cost(1.06, 0.92, sigma) == pytest.approx(10 * expected, rel=1e-5)
+
+
+def test_a_step_towards_the_centre_lowers_the_term():
+    """tt at 1.09 and ss at 0.95, sigma 0.03: the tt two-sigma band leaves the window at the top and
+    the ss band at the bottom. One step of 0.01 towards the centre at both corners leaves the sum of
+    the two bands' excesses at 0.06, and must still lower the term."""
+    here, step = mismatch_cost(1.09, 0.95, both(0.03)), mismatch_cost(1.08, 0.94, both(0.03))
+    assert (1.09 + 0.06 - 1.1) + (0.9 - 0.95 + 0.06) == pytest.approx((1.08 + 0.06 - 1.1) + (0.9 - 0.94 + 0.06))
+    assert step < here - 10
+
+
+@pytest.mark.parametrize("ratio", [0.9, 1.1])
+def test_mismatch_at_each_limit_is_half_the_samples(ratio):
+    assert loop.expected_misses(ratio, 0.01, 0.9, 1.1) == pytest.approx(15.0, rel=1e-9)
+
+
+
+@pytest.mark.parametrize("ratio, expected", [(0.899, 16.19483), (1.101, 16.19483), (0.901, 13.80517)])
+def test_mismatch_just_past_each_limit(ratio, expected):
+    """A tenth of a sigma past a limit, 30 Phi(0.1); a tenth inside, 30 Phi(-0.1)."""
+    assert loop.expected_misses(ratio, 0.01, 0.9, 1.1) == pytest.approx(expected, rel=1e-5)
+
+
+def test_larger_devices_buy_fewer_misses():
+    """The same ratios with sigma over the square root of two, as twice the gate area gives."""
+    assert mismatch_cost(1.07, 0.93, both(0.03 / math.sqrt(2))) < mismatch_cost(1.07, 0.93, both(0.03))
 
 
 def test_energy_weighs_less_on_a_larger_load():
@@ -113,7 +164,7 @@ def test_stated_load_garbled(load):
 
 def test_weights_scale_their_terms():
     light = Weights(missed=0.0, balance=0.0, mismatch=0.0, energy=0.0, area=0.0)
-    assert cost(figures((60, 50), (52, 50), 0.01), PLAIN, light) == pytest.approx(60)
+    assert cost(figures((60, 50), (52, 50), both(0.01)), PLAIN, light) == pytest.approx(60)
 
 
 # results that cannot be read
@@ -122,8 +173,12 @@ def test_weights_scale_their_terms():
     (lambda f: dataclasses.replace(f, rise_ps={"tt": 50.0}), "rise_ps at ss"),
     (lambda f: dataclasses.replace(f, fall_ps={"tt": math.nan, "ss": 50.0}), "fall_ps at tt"),
     (lambda f: dataclasses.replace(f, rise_ps={"tt": -1.0, "ss": 50.0}), "not above zero"),
-    (lambda f: dataclasses.replace(f, sigma=math.nan), "sigma"),
-    (lambda f: dataclasses.replace(f, sigma=-0.01), "negative"),
+    (lambda f: dataclasses.replace(f, sigma={"tt": 0.03}), "sigma at ss"),
+    (lambda f: dataclasses.replace(f, sigma={"tt": 0.03, "ss": math.nan}), "sigma at ss"),
+    (lambda f: dataclasses.replace(f, sigma={"tt": 0.03, "ss": "0.02"}), "sigma at ss"),
+    (lambda f: dataclasses.replace(f, sigma={"tt": 0.03, "ss": -0.01}), "not above zero"),
+    (lambda f: dataclasses.replace(f, sigma={"tt": 0.03, "ss": 0.0}), "not above zero"),
+    (lambda f: dataclasses.replace(f, sigma=0.03), "not one value per corner"),
     (lambda f: dataclasses.replace(f, energy_fj=None), "energy_fj"),
 ])
 def test_cost_refuses_a_missing_or_garbled_figure(change, message):
@@ -134,7 +189,7 @@ def test_cost_refuses_a_missing_or_garbled_figure(change, message):
 def test_cost_refuses_a_missing_mark():
     marks = {"fall_ps": 45.0, "rise_ps": 45.0}
     with pytest.raises(LoopError, match="mark charge_fc"):
-        cost(figures((45.0, 45.0), (45.0, 45.0), 0.0, marks), MARKED)
+        cost(figures((45.0, 45.0), (45.0, 45.0), None, marks), MARKED)
 
 
 def test_bench_results_read():
@@ -252,10 +307,16 @@ def test_energy_deck_needs_one_control_block():
 
 def test_mismatch_deck():
     deck = loop.mismatch_deck("yolk_clkinv_4", "/tmp/nokit.spice", "20f")
-    assert "tt_mm" in deck.splitlines()[1] and ".option seed=1" in deck
+    assert deck.splitlines()[1].endswith(" tt_mm") and ".option seed=1" in deck and ".temp 25" in deck
     assert deck.count(" yolk_clkinv_4\n") == 30
     assert "x0 IN OUT0 VPWR VGND VPWR VGND yolk_clkinv_4" in deck
     assert "meas tran tfall0 trig v(IN) val=0.9 rise=1 targ v(OUT0) val=0.9 fall=1" in deck
+
+
+def test_mismatch_deck_at_ss():
+    deck = loop.mismatch_deck("yolk_clkinv_4", "/tmp/nokit.spice", "20f", CORNERS[1])
+    assert deck.splitlines()[1].endswith(" ss_mm") and ".temp 100" in deck and "vpwr VPWR 0 1.6" in deck
+    assert "meas tran trise29 trig v(IN) val=0.8 fall=1 targ v(OUT29) val=0.8 rise=1" in deck
 
 
 # the loop's own bookkeeping, with the simulation replaced
@@ -266,7 +327,7 @@ class Counting(loop.Loop):
 
     def __init__(self, tmp_path, budget):
         super().__init__("yolk_clkinv_2", runs=tmp_path, budget=budget)
-        self.sigma_start, self.area_start = 0.03, loop.gate_area(self.base)
+        self.sigma_start, self.area_start = both(0.03), loop.gate_area(self.base)
         self.simulated = []
 
     def write_candidate(self, cell, folder):

@@ -67,8 +67,9 @@ class Weights:
     balance: float = 1000.0
     # per unit of a mark's relative excess (10 ps per 1 % past the mark)
     marks: float = 1000.0
-    # per unit of the tt ratio's two-sigma band outside the window
-    mismatch: float = 1000.0
+    # per mismatch sample expected outside the window, at tt and at ss. Below a missed row,
+    # because the samples are stretch rows and the balance rows are locked.
+    mismatch: float = 10.0
     # per fJ of switching energy over one rise and one fall at tt, times fF of stated load. The
     # weight falls with the load, so the optimum drive grows in proportion to the load, as the
     # stated loads grow with the drive of each cell's name (1 ps per fJ at 20 fF).
@@ -105,7 +106,8 @@ class Figures:
     fall_ps: dict
     energy_fj: float
     area_um2: float
-    sigma: float
+    # corner -> sigma of the ratio over the mismatch samples
+    sigma: dict
     marks: dict = field(default_factory=dict)
 
     def ratio(self, corner):
@@ -128,29 +130,37 @@ def _positive(name, value):
     return float(value)
 
 
+def normal_cdf(x):
+    return 0.5 * math.erfc(-x / math.sqrt(2))
+
+
+def expected_misses(ratio, sigma, low, high, samples=SAMPLES):
+    """Mismatch samples expected outside low..high at one corner, for a normal spread about ratio."""
+    return samples * (normal_cdf((ratio - high) / sigma) + normal_cdf((low - ratio) / sigma))
+
+
 def cost(figures, targets, weights=WEIGHTS):
     """Cost of one candidate in ps: the slower edge at tt and the weighted penalties."""
     low, high = targets.balance
     for corner in ("tt", "ss"):
         for kind in ("rise_ps", "fall_ps"):
             _positive(f"{kind} at {corner}", getattr(figures, kind).get(corner))
-    sigma = _number("sigma", figures.sigma)
-    if sigma < 0:
-        raise LoopError(f"sigma = {sigma} is negative")
+    if not isinstance(figures.sigma, dict):
+        raise LoopError(f"sigma = {figures.sigma!r} is not one value per corner")
+    sigma = {corner: _positive(f"sigma at {corner}", figures.sigma.get(corner)) for corner in ("tt", "ss")}
 
     slower = max(figures.rise_ps["tt"], figures.fall_ps["tt"])
-    balance = missed = 0.0
+    balance = missed = mismatch = 0.0
     for corner in ("tt", "ss"):
         excess = outside(figures.ratio(corner), low, high)
         balance += excess
         missed += excess > 0
+        mismatch += expected_misses(figures.ratio(corner), sigma[corner], low, high)
     marks = 0.0
     for name, bound in targets.marks.items():
         excess = max(0.0, _positive(f"mark {name}", figures.marks.get(name)) - bound) / bound
         marks += excess
         missed += excess > 0
-    ratio = figures.ratio("tt")
-    mismatch = max(0.0, ratio + 2 * sigma - high) + max(0.0, low - (ratio - 2 * sigma))
     return (slower + weights.missed * missed + weights.balance * balance + weights.marks * marks
             + weights.mismatch * mismatch
             + weights.energy * _positive("energy_fj", figures.energy_fj) / targets.load_ff
@@ -309,15 +319,14 @@ def energy_deck(deck):
     return text
 
 
-def mismatch_deck(cell, netlist, load, samples=SAMPLES, seed=SEED):
-    """One instance per sample on the tt_mm models, each with its own load, one transient for all."""
+def mismatch_deck(cell, netlist, load, corner=CORNERS[0], samples=SAMPLES, seed=SEED):
+    """One instance per sample on the corner's mismatch models, each with its own load, one transient for all."""
     family = FAMILIES[load_cell(cell).family]
     if len(family.inputs) != 1 or len(family.outputs) != 1:
         raise LoopError(f"{cell}: the mismatch deck drives one input and reads one output")
-    corner = CORNERS[0]
     vdd, half = f"{corner.vdd:g}", f"{corner.vdd / 2:g}"
-    lines = [f"* {cell}: {samples} mismatch samples of the balance at tt",
-             f".lib {MODELS} tt_mm", f".include {netlist}", f".temp {corner.temp:g}", f".option seed={seed}",
+    lines = [f"* {cell}: {samples} mismatch samples of the balance at {corner.name}",
+             f".lib {MODELS} {corner.process}_mm", f".include {netlist}", f".temp {corner.temp:g}", f".option seed={seed}",
              f"vpwr VPWR 0 {vdd}", "vgnd VGND 0 0", f"vin IN 0 pwl(0 0 200p 0 250p {vdd} 1.7n {vdd} 1.75n 0)"]
     nodes = {family.inputs[0]: "IN", "VPWR": "VPWR", "VGND": "VGND", "VPB": "VPWR", "VNB": "VGND"}
     for k in range(samples):
@@ -368,7 +377,8 @@ class Evaluation:
     marks: dict
     energy_fj: float
     area_um2: float
-    sigma: float
+    # corner -> sigma of the ratio, scaled from the start's
+    sigma: dict
     cost: float
     seconds: float
     error: str = ""
@@ -413,9 +423,15 @@ class Loop:
         return result
 
     def measure_sigma(self, netlist, folder):
-        deck = mismatch_deck(self.base.name, netlist, self.targets.load)
-        ratios = read_mismatch(run_deck(deck, Path(folder) / "mismatch", "mismatch"))
-        return statistics.stdev(ratios), ratios
+        """Sigma of the ratio at each corner, and the samples' ratios."""
+        def one(corner):
+            deck = mismatch_deck(self.base.name, netlist, self.targets.load, corner)
+            name = f"mismatch_{corner.name}"
+            return read_mismatch(run_deck(deck, Path(folder) / name, name))
+
+        with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+            ratios = dict(zip((corner.name for corner in CORNERS), pool.map(one, CORNERS)))
+        return {corner: statistics.stdev(values) for corner, values in ratios.items()}, ratios
 
     # netlists
 
@@ -462,7 +478,7 @@ class Loop:
         folder = self.runs / level / label
         folder.mkdir(parents=True, exist_ok=True)
         record = Evaluation(level, {role: list(value) for role, value in devices.items()}, 0, {}, {}, {},
-                            math.nan, math.nan, math.nan, UNUSABLE, 0.0)
+                            math.nan, math.nan, {}, UNUSABLE, 0.0)
         try:
             cell = self.write_candidate(cell, folder)
             record.sites = cell.sites
@@ -471,7 +487,8 @@ class Loop:
             else:
                 netlist = folder / "schematics" / f"{cell.name}.spice"
             result = self.simulate(netlist, folder)
-            sigma = self.sigma_start * math.sqrt(self.area_start / gate_area(cell))
+            scale = math.sqrt(self.area_start / gate_area(cell))
+            sigma = {corner: value * scale for corner, value in self.sigma_start.items()}
             area = round(cell.sites * template.SITE_WIDTH * template.HEIGHT, 6)
             measured = Figures({c: result[c]["rise_ps"] for c in ("tt", "ss")},
                                {c: result[c]["fall_ps"] for c in ("tt", "ss")},
@@ -558,6 +575,10 @@ class Loop:
 
 # report
 
+def inside(ratios, low, high):
+    return sum(1 for ratio in ratios if low <= ratio <= high)
+
+
 def report(data, commit):
     """reStructuredText of one run, from its history."""
     cell = data["cell"]
@@ -573,13 +594,23 @@ def report(data, commit):
               f"{start['sites']} sites, end {device_text(final['devices'])} in {final['sites']} sites. "
               f"{len(extracted)} extracted evaluations of {data['budget']} allowed, and "
               f"{sum(1 for record in history if record['level'] == 'schematic')} on the schematic.", ""]
-    lines += [f"Sigma of the tt ratio over {len(data['start_ratios'])} mismatch samples: {data['sigma_start']:.4f} "
-              f"at the start, {final['sigma']:.4f} predicted and {data['sigma_end']:.4f} measured at the end "
-              f"(ratios {min(data['end_ratios']):.4f} to {max(data['end_ratios']):.4f}).", ""]
+    low, high = data["targets"]["balance"]
+    lines += [f"Sigma of the ratio and the mismatch samples inside {low:g} to {high:g}, at the start and at "
+              f"the end ({len(data['start_ratios']['tt'])} samples, seed {SEED}):", ""]
+    lines += [".. list-table::", "   :header-rows: 1", "",
+              "   * - corner", "     - sigma at the start", "     - predicted at the end", "     - measured at the end",
+              "     - inside at the start", "     - inside at the end", "     - ratios at the end"]
+    for corner in ("tt", "ss"):
+        start_ratios, end_ratios = data["start_ratios"][corner], data["end_ratios"][corner]
+        lines += [f"   * - {corner}", f"     - {data['sigma_start'][corner]:.4f}", f"     - {final['sigma'][corner]:.4f}",
+                  f"     - {data['sigma_end'][corner]:.4f}", f"     - {inside(start_ratios, low, high)}",
+                  f"     - {inside(end_ratios, low, high)}",
+                  f"     - {min(end_ratios):.4f} to {max(end_ratios):.4f}"]
+    lines += [""]
     lines += [f"One extracted evaluation (layout, extraction and the benches at two corners) took "
               f"{statistics.median(timed):.1f} s in the median, {min(timed):.1f} to {max(timed):.1f} s.", ""]
     header = ["level", head, "sites", "tt rise / fall (ps)", "tt ratio", "ss ratio", "marks", "energy (fJ)",
-              "sigma", "cost"]
+              "sigma tt / ss", "cost"]
     rows = []
     for record in history:
         if record["error"]:
@@ -590,7 +621,8 @@ def report(data, commit):
         marks = " / ".join(f"{value:.2f}" for value in record["marks"].values()) if record["marks"] else ""
         rows.append([record["level"], device_text(record["devices"]), str(record["sites"]),
                      f"{tt['rise_ps']:.2f} / {tt['fall_ps']:.2f}", f"{tt['ratio']:.4f}", f"{ss['ratio']:.4f}",
-                     marks, f"{record['energy_fj']:.2f}", f"{record['sigma']:.4f}", f"{record['cost']:.2f}"])
+                     marks, f"{record['energy_fj']:.2f}",
+                     f"{record['sigma']['tt']:.4f} / {record['sigma']['ss']:.4f}", f"{record['cost']:.2f}"])
     lines += [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
