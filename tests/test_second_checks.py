@@ -81,3 +81,18 @@ def test_delay_bench_against_the_liberty(tmp_path):
     load = 0.01
     table = (tables["cell_rise"].at(BENCH_SLEW, load) + tables["cell_fall"].at(BENCH_SLEW, load)) / 2
     assert delay == pytest.approx(table * 1000, rel=0.05)
+
+
+@pytest.mark.parametrize("name, temp, names", [
+    ("balance_clkinv_4", 25, ["ratio", "rise_ps", "fall_ps"]),
+    ("marks_clkinv_4", 27, ["rise_ps", "fall_ps", "charge_fc"]),
+])
+def test_bench_step_against_a_tenth_of_it(tmp_path, name, temp, names):
+    """The benches step at 1 ps. The same bench at 0.1 ps on the same extraction reads within 0.1 %."""
+    deck = bench(name, temp, extracted())
+    fine, count = deck.replace("\ntran 1p ", "\ntran 0.1p "), deck.count("\ntran 1p ")
+    assert count == 1, f"benches/{name}.sp has {count} lines 'tran 1p', not one"
+    coarse = figures(run_deck(deck, tmp_path / "coarse", name), names)
+    exact = figures(run_deck(fine, tmp_path / "fine", name), names)
+    for key in names:
+        assert coarse[key] == pytest.approx(exact[key], rel=0.001), key
