@@ -335,3 +335,18 @@ def test_landings_must_be_true_or_false(tmp_path, value):
     write(tmp_path, INVERTER.replace("sites = 7\n", f"sites = 7\nlandings = {value}\n"), "yolk_clkinv_4")
     with pytest.raises(CellError, match="landings = .* must be true or false"):
         load_cell("yolk_clkinv_4", tmp_path)
+
+
+@pytest.mark.parametrize("value, joint", [('"over"', "over"), ('"beside"', "beside")])
+def test_joint(tmp_path, value, joint):
+    write(tmp_path, INVERTER.replace("sites = 7\n", f"sites = 7\njoint = {value}\n"), "yolk_clkinv_4")
+    assert load_cell("yolk_clkinv_4", tmp_path).joint == joint
+    assert load_cell("yolk_clkinv_4", CASES).joint == "over"
+
+
+@pytest.mark.parametrize("value", ['"Beside"', '"around"', '""', "1", "true", '["beside"]'])
+def test_garbled_joint(tmp_path, value):
+    path = write(tmp_path, INVERTER.replace("sites = 7\n", f"sites = 7\njoint = {value}\n"), "yolk_clkinv_4")
+    with pytest.raises(CellError, match="joint = .* is not one of over, beside") as error:
+        load_cell("yolk_clkinv_4", tmp_path)
+    assert str(path) in str(error.value)

@@ -18,6 +18,10 @@ MIN_LENGTH = 0.15
 
 DEVICE_KEYS = ("w", "l", "fingers")
 
+# where each drain joint of the last stage crosses the gate band: over the
+# input pad, or beside it with the pad moved along the band
+JOINTS = ("over", "beside")
+
 
 class CellError(ValueError):
     pass
@@ -41,6 +45,7 @@ class Cell:
     source: str
     # an mcon-sized landing on a track crossing inside each signal pin (design review U5)
     landings: bool = False
+    joint: str = "over"
 
 
 def shown(path):
@@ -124,6 +129,9 @@ def parse(name, text, where):
     landings = data.pop("landings", False)
     if not isinstance(landings, bool):
         raise CellError(f"{where}: landings = {landings!r} must be true or false")
+    joint = data.pop("joint", "over")
+    if not isinstance(joint, str) or joint not in JOINTS:
+        raise CellError(f"{where}: joint = {joint!r} is not one of {', '.join(JOINTS)}")
     _keys(where, data, ("family", "sites") + kind.tables)
 
     sites = _whole(where, "sites", data["sites"])
@@ -140,7 +148,7 @@ def parse(name, text, where):
             devices[f"{table}.{member}"] = _device(where, f"{table}.{member}", data[table][member])
     _long_stages(where, kind, devices)
     _shared(where, kind, devices)
-    return Cell(name, family, sites, devices, where, landings)
+    return Cell(name, family, sites, devices, where, landings, joint)
 
 
 def _long_stages(where, kind, devices):
