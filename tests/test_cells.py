@@ -846,3 +846,10 @@ def test_cells_drawn_before_u5_keep_their_pins(tmp_path):
             db.Region(db.Box(where.x - 1, where.y - 1, where.x + 1, where.y + 1)))
         inside = (db.Region(db.Box(where.x - cut, where.y - cut, where.x + cut, where.y + cut)) - pin).is_empty()
         assert inside == holds
+
+
+def test_joint_beside_refuses_other_families(tmp_path):
+    cell = dataclasses.replace(load_cell("yolk_clkbuf_4"), joint="beside")
+    with pytest.raises(ValueError, match="joint = 'beside' is drawn for the inverter family only"):
+        cells.draw(cell, tmp_path / "bad.gds")
+    assert not (tmp_path / "bad.gds").exists()

@@ -14,6 +14,11 @@ of via stacks. A cell drawn with landings holds a whole mcon on a track
 crossing inside each pin, the output on a drain column that sits on a track
 and the input on its pad stretched up to the track above.
 
+A cell drawn with its joint beside the pad moves the pad along the band until
+its li is clear of every joint, and joins the fingers with a strip of poly
+that the joints cross instead. The joints are then single met1 lines between
+their stacks, and folded drains are tied along the outer ends of the stacks.
+
 The delay family's four stages are drawn in two pairs instead, each pair on
 one diffusion with a shared source column (draw_pairs).
 """
@@ -89,8 +94,14 @@ def spacing(one, other):
     return math.hypot(dx, dy)
 
 
-def access_track(pad, metal, width):
-    """The vertical track nearest the pad where a router's via keeps the met1 spacing from every box in metal."""
+def overlaps(one, other):
+    return (one.left < other.right - EPSILON and other.left < one.right - EPSILON
+            and one.bottom < other.top - EPSILON and other.bottom < one.top - EPSILON)
+
+
+def access_track(pad, metal, width, clear=()):
+    """The vertical track nearest the pad where a router's via keeps the met1 spacing from every box in metal,
+    with the pad stretched to it off every box in clear."""
     landing = rule("mcon_size") / 2 + rule("met1_mcon_enclosure")
     half_li = rule("li_width") / 2
     y = pad.center_y
@@ -104,15 +115,19 @@ def access_track(pad, metal, width):
             continue
         if x - landing < template.EDGE_MET1 - EPSILON or x + landing > width - template.EDGE_MET1 + EPSILON:
             continue
+        stretched = pad.union(Box(snap(x - half_li), pad.bottom, snap(x + half_li), pad.top))
+        if any(overlaps(stretched, box) for box in clear):
+            continue
         stretch = max(0.0, pad.left - (x - half_li), (x + half_li) - pad.right)
         if best is None or stretch < best[0] - EPSILON:
             best = (stretch, x)
     return None if best is None else best[1]
 
 
-def input_landing(pad, metal, others, width, track_y):
+def input_landing(pad, metal, others, width, track_y, clear=()):
     """The vertical track nearest the pad where an mcon centred on (track, track_y) lies inside
-    the pad stretched to it, clear of every other net's li1, with its met1 clear of metal."""
+    the pad stretched to it, clear of every other net's li1 and off every box in clear, with its
+    met1 clear of metal."""
     half_li = rule("li_width") / 2
     landing = rule("mcon_size") / 2 + rule("met1_mcon_enclosure")
     best = None
@@ -129,6 +144,8 @@ def input_landing(pad, metal, others, width, track_y):
         stretch = max(0.0, pad.left - box.left, box.right - pad.right)
         if any(spacing(item, other) < rule("li_space") - EPSILON
                for item in (box, pad.union(box)) for other in others):
+            continue
+        if any(overlaps(item, other) for item in (box, pad.union(box)) for other in clear):
             continue
         if best is None or stretch < best[0] - EPSILON:
             best = (stretch, x, box)
@@ -320,6 +337,45 @@ def _devices(cell, stage, pad):
     return n, p, n_bottom
 
 
+def _right(stage, pad):
+    """How far right a stage reaches, with half of each spacing to the neighbour."""
+    return max(stage.diff_right + template.EDGE_DIFF, stage.li_span(pad)[1] + rule("li_space") / 2,
+               stage.npc_span(pad)[1] + rule("npc_space") / 2, stage.poly_span(pad)[1] + rule("poly_space") / 2)
+
+
+def _beside(cell, stage, pad, width):
+    """The centre of a pad whose li keeps clear of every joint of the stage.
+
+    Between two joints and inside the gates' span the pad adds no poly, so it
+    sits there, nearest the gates' centre. Elsewhere it needs poly of its own
+    beside the fingers anyway, and it goes as far from the joints as the
+    cell's edges allow.
+    """
+    half = rule("met1_width") / 2
+    joints = [(x - half, x + half) for x in stage.drains]
+    first, last = stage.gates
+    inside, outside = [], []
+    for step in range(round(width / template.GRID) + 1):
+        centre = snap(step * template.GRID)
+        at = pad_at(pad, centre)
+        if (at.npc.left < rule("npc_space") / 2 - EPSILON or at.npc.right > width - rule("npc_space") / 2 + EPSILON
+                or at.poly.left < rule("poly_space") / 2 - EPSILON
+                or at.poly.right > width - rule("poly_space") / 2 + EPSILON
+                or at.li.left < template.EDGE_LI - EPSILON or at.li.right > width - template.EDGE_LI + EPSILON):
+            continue
+        gap = min(max(left - at.li.right, at.li.left - right) for left, right in joints)
+        if gap <= EPSILON:
+            continue
+        within = at.poly.left >= first - EPSILON and at.poly.right <= last + EPSILON
+        (inside if within else outside).append((centre, gap))
+    if inside:
+        return min(inside, key=lambda spot: abs(spot[0] - stage.gates_centre))[0]
+    if outside:
+        return max(outside, key=lambda spot: (round(spot[1], 6), -abs(spot[0] - stage.gates_centre)))[0]
+    raise LayoutError(f"{cell.name}: no place along the band keeps the pad's li clear of {stage.stage.name}'s "
+                      f"joints within {cell.sites} sites")
+
+
 def _place(cell, stages, pad, width):
     placed = []
     for index, stage in enumerate(stages):
@@ -338,6 +394,8 @@ def _place(cell, stages, pad, width):
             if current.origin + n.length > width:
                 raise LayoutError(f"{cell.name}: {stage.name} finds no place within {cell.sites} sites "
                                   f"({width} um)")
+        if cell.joint == "beside":
+            current.centre = _beside(cell, current, pad, width)
         placed.append(current)
     return placed
 
@@ -352,12 +410,12 @@ def draw(cell, stages, input_port, output_port, out):
     cut = pad.cut
     half_li = rule("li_width") / 2
     li_gap = rule("li_space")
+    beside = cell.joint == "beside"
     placed = _place(cell, stages, pad, frame.width)
 
     # the right edge, with half of each spacing to the neighbour
     last = placed[-1]
-    right = max(last.diff_right + template.EDGE_DIFF, last.li_span(pad)[1] + li_gap / 2,
-                last.npc_span(pad)[1] + rule("npc_space") / 2, last.poly_span(pad)[1] + rule("poly_space") / 2)
+    right = _right(last, pad)
     if right > frame.width + EPSILON:
         raise LayoutError(f"{cell.name}: the drawing needs {right:.3f} um, {cell.sites} sites give {frame.width}")
 
@@ -386,7 +444,14 @@ def draw(cell, stages, input_port, output_port, out):
             frame.box(layers.POLY, Box(origin + gate.left, template.NDIFF_TOP, origin + gate.right, p_bottom))
         placed_pad = pad_at(pad, stage.centre)
         poly = stage.poly_span(pad)
-        frame.box(layers.POLY, Box(poly[0], placed_pad.poly.bottom, poly[1], placed_pad.poly.top))
+        if beside:
+            # a strip as narrow as poly may be, level with the cuts, where the joints cross
+            middle = pad.contact_bottom + cut / 2
+            frame.box(layers.POLY, Box(poly[0], snap(middle - rule("poly_width") / 2), poly[1],
+                                       snap(middle + rule("poly_width") / 2)))
+            frame.box(layers.POLY, placed_pad.poly)
+        else:
+            frame.box(layers.POLY, Box(poly[0], placed_pad.poly.bottom, poly[1], placed_pad.poly.top))
         for x in placed_pad.cuts:
             frame.box(layers.LICON, Box(x, pad.contact_bottom, snap(x + cut), snap(pad.contact_bottom + cut)))
         frame.box(layers.NPC, placed_pad.npc)
@@ -401,20 +466,30 @@ def draw(cell, stages, input_port, output_port, out):
             raise LayoutError(f"{cell.name}: {stage.stage.name}'s output joint fits neither under its pad "
                               f"nor {rule('met1_space')} um clear of VGND")
         bars = []
+        stacks = []
+        line = rule("met1_width")
         for x in stage.drains:
             ends = []
             for y in (n_joint, p_joint):
                 frame.place("ViaStack", {"bottom": "li", "top": "met1", "rows": 2, "columns": 1}, x, y)
                 ends.append(joint.metals["met1"].moved(x, y))
-            bars.append(ends[0].union(ends[1]))
+            stacks += ends
+            if beside:
+                bars.append(Box(snap(x - line / 2), ends[0].bottom, snap(x + line / 2), ends[1].top))
+            else:
+                bars.append(ends[0].union(ends[1]))
             frame.box(layers.MET1, bars[-1])
-        metal += bars
+        metal += bars + stacks if beside else bars
 
-        # folded drains: the bars joined along both rows of stacks
+        # folded drains: the bars joined along both rows of stacks, or along their outer ends
         if len(bars) > 1:
             for y in (n_joint, p_joint):
                 top = joint.metals["met1"].moved(0.0, y)
-                rail = Box(bars[0].left, top.bottom, bars[-1].right, top.top)
+                rail = Box(stacks[0].left, top.bottom, stacks[-1].right, top.top)
+                if beside and y == n_joint:
+                    rail = Box(rail.left, rail.bottom, rail.right, snap(rail.bottom + line))
+                elif beside:
+                    rail = Box(rail.left, snap(rail.top - line), rail.right, rail.top)
                 frame.box(layers.MET1, rail)
                 metal.append(rail)
         bar = bars[-1]
@@ -440,18 +515,21 @@ def draw(cell, stages, input_port, output_port, out):
 
     # the pads in li: the first stretched to a track where a router's via clears the met1,
     # each later one stretched back to its landing
+    clear = metal if beside else ()
     for index, (stage, base) in enumerate(zip(placed, pads)):
         if index == 0 and cell.landings:
-            found = input_landing(base, metal, strips + pads[1:], frame.width, pad.track_y)
+            found = input_landing(base, metal, strips + pads[1:], frame.width, pad.track_y, clear)
             if found is None:
                 raise LayoutError(f"{cell.name}: no track crossing lands an mcon on the {input_port} pad "
                                   f"clear of the li1 and met1 around it")
             track, box = found
-            base = base.union(box)
+            # beside the joint the landing stays a column of its own, which keeps the pad low
+            if not beside:
+                base = base.union(box)
             frame.box(layers.LI, box)
             frame.label(layers.LI_LABEL, input_port, track, pad.track_y)
         elif index == 0:
-            track = access_track(base, metal, frame.width)
+            track = access_track(base, metal, frame.width, clear)
             if track is None:
                 raise LayoutError(f"{cell.name}: no track reaches the {input_port} pad clear of the met1")
             base = base.union(Box(snap(track - half_li), base.bottom, snap(track + half_li), base.top))
