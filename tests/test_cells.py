@@ -848,6 +848,45 @@ def test_cells_drawn_before_u5_keep_their_pins(tmp_path):
         assert inside == holds
 
 
+# the output joint beside the input pad
+
+BESIDE = ["yolk_clkinv_8"]
+
+
+def joint_nets(layout, top):
+    """A's li and poly, and Y's met1, each found from its label through the cuts."""
+    labels = texts(layout, top, layers.LI_LABEL)
+    at = lambda where: db.Region(db.Box(where.x - 1, where.y - 1, where.x + 1, where.y + 1))
+    li = region(layout, top, layers.LI)
+    a_li = li.interacting(at(labels["A"]))
+    a_poly = region(layout, top, layers.POLY).interacting(region(layout, top, layers.LICON).interacting(a_li))
+    y_met1 = region(layout, top, layers.MET1).interacting(
+        region(layout, top, layers.MCON).interacting(li.interacting(at(labels["Y"]))))
+    assert not (a_li.is_empty() or a_poly.is_empty() or y_met1.is_empty())
+    return a_li, a_poly, y_met1
+
+
+@pytest.mark.parametrize("name", BESIDE)
+def test_joint_beside_the_pad(name, tmp_path):
+    """Y's met1 stays off A's li. In the gate band it crosses A's poly only on the strip between
+    the fingers, once for each drain, and no crossing is taller than the strip (the ties of folded
+    drains cross the inner fingers). Drawn over the pad, the same cell's joint covers A's li."""
+    cell = load_cell(name)
+    assert cell.joint == "beside"
+    a_li, a_poly, y_met1 = joint_nets(*drawn(name, tmp_path))
+    assert (y_met1 & a_li).is_empty()
+    crossings = y_met1 & a_poly
+    band = db.Region(db.Box(0, round(template.NDIFF_TOP * 1000), round(template.width(cell.sites) * 1000),
+                            round(template.PDIFF_BOTTOM * 1000)))
+    assert (crossings & band).count() == cell.devices["nfet"].fingers // 2
+    for crossing in crossings.each():
+        assert crossing.bbox().height() <= round(rule("poly_width") * 1000)
+
+    over = dataclasses.replace(cell, joint="over")
+    a_li, a_poly, y_met1 = joint_nets(*drawn(name, tmp_path, over))
+    assert not (y_met1 & a_li).is_empty()
+
+
 def test_joint_beside_refuses_other_families(tmp_path):
     cell = dataclasses.replace(load_cell("yolk_clkbuf_4"), joint="beside")
     with pytest.raises(ValueError, match="joint = 'beside' is drawn for the inverter family only"):
