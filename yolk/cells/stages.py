@@ -12,7 +12,9 @@ A stage of more fingers is folded: its drains alternate with its sources,
 each drain has its own met1 joint, and the joints are tied along both rows
 of via stacks. A cell drawn with landings holds a whole mcon on a track
 crossing inside each pin, the output on a drain column that sits on a track
-and the input on its pad stretched up to the track above.
+and the input on its pad stretched up to the track above. Where no drain
+column reaches a track within the cell's sites, the output lands on a tab of
+li that reaches from the column to the nearest track.
 
 A cell drawn with its joint beside the pad moves the pad along the band until
 its li is clear of every joint, and joins the fingers with a strip of poly
@@ -203,6 +205,8 @@ class _Placed:
     origin: float = 0.0
     centre: float = 0.0
     landing: float | None = None
+    # the output lands on a tab of li beside its drain column
+    tab: bool = False
 
     @property
     def gates(self):
@@ -275,7 +279,7 @@ def _check(cell, stage):
                           f"{template.PFINGER_MAX} um (pfet) to fit the template, not {nfet.w} and {pfet.w}")
 
 
-def _fits(placed, before, last, pad, landing=False):
+def _fits(placed, before, last, pad, landing=False, tab=False):
     """Whether a stage at its origin keeps its spacings to the stage before it and to the left edge."""
     if before is None:
         diff_low, npc_low, poly_low, li_low = (template.EDGE_DIFF, rule("npc_space") / 2,
@@ -301,7 +305,7 @@ def _fits(placed, before, last, pad, landing=False):
             and placed.npc_span(pad)[0] >= npc_low - EPSILON
             and placed.poly_span(pad)[0] >= poly_low - EPSILON
             and snap(cuts[0] - rule("li_licon_enclosure_end")) >= li_low - EPSILON
-            and (not last or placed.output(landing) is not None))
+            and (not last or tab or placed.output(landing) is not None))
 
 
 def nmos_bottom(w, l, fingers, high):
@@ -376,6 +380,17 @@ def _beside(cell, stage, pad, width):
                       f"joints within {cell.sites} sites")
 
 
+def _lowest(cell, current, before, last, pad, low, width, tab=False):
+    """The lowest origin from low up the grid where the stage fits."""
+    current.origin = snap(low)
+    while not _fits(current, before, last, pad, cell.landings and not tab, tab):
+        current.origin = snap(current.origin + template.GRID)
+        if current.origin + current.n.length > width:
+            raise LayoutError(f"{cell.name}: {current.stage.name} finds no place within {cell.sites} sites "
+                              f"({width} um)")
+    return current.origin
+
+
 def _place(cell, stages, pad, width):
     placed = []
     for index, stage in enumerate(stages):
@@ -388,16 +403,50 @@ def _place(cell, stages, pad, width):
         low = template.EDGE_DIFF if before is None else before.diff_right + rule("diff_space")
         if last and before is None:
             low = max(low, rule("npc_space") / 2 + pad.npc_half - (n.gates[0].left + n.gates[-1].right) / 2)
-        current.origin = snap(low)
-        while not _fits(current, before, last, pad, cell.landings):
-            current.origin = snap(current.origin + template.GRID)
-            if current.origin + n.length > width:
-                raise LayoutError(f"{cell.name}: {stage.name} finds no place within {cell.sites} sites "
-                                  f"({width} um)")
+        _lowest(cell, current, before, last, pad, low, width)
+
+        # no drain column reaches a track within the sites: the output lands on a tab beside one
+        if last and cell.landings and _right(current, pad) > width + EPSILON:
+            _lowest(cell, current, before, last, pad, low, width, tab=True)
+            current.tab = True
         if cell.joint == "beside":
             current.centre = _beside(cell, current, pad, width)
         placed.append(current)
     return placed
+
+
+def output_landing(cell, stage, column, others, cuts, width, port):
+    """The track crossing nearest the middle of the output's drain column where a router's mcon
+    lands, on the column itself or on a tab of li beside it, and the tab.
+
+    On a tab the mcon keeps its spacing to the cell's own mcons, the tab its
+    spacing to the other nets' li, and the router's met1 its spacing to the
+    rails. The rows on the column itself are chosen as before the tabs."""
+    half_mcon, half_li = rule("mcon_size") / 2, rule("li_width") / 2
+    if stage.tab:
+        index = round((column.center_x - template.TRACK_X0) / template.TRACK_X_PITCH)
+        x = template.track_x(max(index, 0))
+    else:
+        x = stage.output(True)
+    rails = [Box(0.0, -template.RAIL_HALF, width, template.RAIL_HALF),
+             Box(0.0, HEIGHT - template.RAIL_HALF, width, HEIGHT + template.RAIL_HALF)]
+    found = []
+    for y in template.PIN_TRACKS_Y:
+        if not column.bottom + half_mcon <= y + EPSILON or not y + half_mcon <= column.top + EPSILON:
+            continue
+        mcon = Box(snap(x - half_mcon), snap(y - half_mcon), snap(x + half_mcon), snap(y + half_mcon))
+        via = mcon.grown(rule("met1_mcon_enclosure"))
+        tab = None
+        if stage.tab:
+            tab = Box(min(column.left, mcon.left), snap(y - half_li), max(column.right, mcon.right), snap(y + half_li))
+            if (any(spacing(tab, other) < rule("li_space") - EPSILON for other in others)
+                    or any(spacing(mcon, cut) < rule("mcon_space") - EPSILON for cut in cuts)
+                    or any(spacing(via, rail) < rule("met1_space") - EPSILON for rail in rails)):
+                continue
+        found.append((abs(y - column.center_y), x, y, tab))
+    if not found:
+        raise LayoutError(f"{cell.name}: no horizontal track crosses the {port} column with room for an mcon")
+    return min(found, key=lambda spot: spot[0])[1:]
 
 
 def draw(cell, stages, input_port, output_port, out):
@@ -428,6 +477,7 @@ def draw(cell, stages, input_port, output_port, out):
     metal = []
     pads = []
     strips = []
+    cuts = []
     for index, stage in enumerate(placed):
         nfet, pfet = stage.stage.nfet, stage.stage.pfet
         origin, n, p = stage.origin, stage.n, stage.p
@@ -473,6 +523,7 @@ def draw(cell, stages, input_port, output_port, out):
             for y in (n_joint, p_joint):
                 frame.place("ViaStack", {"bottom": "li", "top": "met1", "rows": 2, "columns": 1}, x, y)
                 ends.append(joint.metals["met1"].moved(x, y))
+                cuts += [box.moved(x, y) for box in joint.drawing.on(layers.MCON)]
             stacks += ends
             if beside:
                 bars.append(Box(snap(x - line / 2), ends[0].bottom, snap(x + line / 2), ends[1].top))
@@ -510,8 +561,9 @@ def draw(cell, stages, input_port, output_port, out):
             strips.append(frame.box(layers.LI, Box(strip.left, 0.0, strip.right, strip.top)))
             strip = p.li[k].moved(origin, p_bottom)
             strips.append(frame.box(layers.LI, Box(strip.left, strip.bottom, strip.right, HEIGHT)))
-        strips += [n.li[k].moved(origin, stage.n_bottom) for k in range(1, nfet.fingers + 1, 2)]
-        strips += [p.li[k].moved(origin, p_bottom) for k in range(1, nfet.fingers + 1, 2)]
+        drains = [n.li[k].moved(origin, stage.n_bottom) for k in range(1, nfet.fingers + 1, 2)]
+        drains += [p.li[k].moved(origin, p_bottom) for k in range(1, nfet.fingers + 1, 2)]
+        strips += drains
 
     # the pads in li: the first stretched to a track where a router's via clears the met1,
     # each later one stretched back to its landing
@@ -520,8 +572,8 @@ def draw(cell, stages, input_port, output_port, out):
         if index == 0 and cell.landings:
             found = input_landing(base, metal, strips + pads[1:], frame.width, pad.track_y, clear)
             if found is None:
-                raise LayoutError(f"{cell.name}: no track crossing lands an mcon on the {input_port} pad "
-                                  f"clear of the li1 and met1 around it")
+                raise LayoutError(f"{cell.name}: no track crossing within {cell.sites} sites lands an mcon on the "
+                                  f"{input_port} pad clear of the li1 and met1 around it")
             track, box = found
             # beside the joint the landing stays a column of its own, which keeps the pad low
             if not beside:
@@ -542,15 +594,13 @@ def draw(cell, stages, input_port, output_port, out):
         frame.box(layers.LI, base)
 
     drain = last.p.li[1].moved(last.origin, template.PDIFF_BOTTOM)
-    y = snap(drain.center_y)
+    x, y = last.output(cell.landings), snap(drain.center_y)
     if cell.landings:
-        half = rule("mcon_size") / 2
-        rows = [row for row in template.PIN_TRACKS_Y if drain.bottom + half <= row + EPSILON
-                and row + half <= drain.top + EPSILON]
-        if not rows:
-            raise LayoutError(f"{cell.name}: no horizontal track crosses the {output_port} column with room for an mcon")
-        y = min(rows, key=lambda row: abs(row - drain.center_y))
-    frame.label(layers.LI_LABEL, output_port, last.output(cell.landings), y)
+        others = [strip for strip in strips if strip not in drains] + pads
+        x, y, tab = output_landing(cell, last, drain, others, cuts, frame.width, output_port)
+        if tab is not None:
+            frame.box(layers.LI, tab)
+    frame.label(layers.LI_LABEL, output_port, x, y)
     return frame.write(out)
 
 
