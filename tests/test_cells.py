@@ -22,7 +22,7 @@ INVERTERS = ["yolk_clkinv_2", "yolk_clkinv_4", "yolk_clkinv_8"]
 # folded into more than two fingers, with landings on their pins
 FOLDED = ["yolk_clkinv_8", "yolk_clkbuf_16"]
 # with landings on their pins
-LANDED = FOLDED + ["yolk_clkinv_4"]
+LANDED = FOLDED + ["yolk_clkinv_2", "yolk_clkinv_4"]
 # drawn by yolk.cells.stages
 STAGED = INVERTERS + ["yolk_clkbuf_4", "yolk_clkbuf_16", "yolk_dlygate4"]
 LIBERTY = ROOT / "lib" / "yolk_tt_025C_1v80.lib"
@@ -851,7 +851,7 @@ def test_cells_drawn_before_u5_keep_their_pins(tmp_path):
 
 # the output joint beside the input pad
 
-BESIDE = ["yolk_clkinv_4", "yolk_clkinv_8"]
+BESIDE = ["yolk_clkinv_2", "yolk_clkinv_4", "yolk_clkinv_8"]
 
 
 def joint_nets(layout, top):
