@@ -185,7 +185,7 @@ cases (V1 to V5).
      - low
      - No track crossing inside the inverters' and buffers' A and Y pins holds a whole mcon, so the router adds li1 of its own to land a via.
      - No change to the cells drawn then, because a dense block of 393 cells routed clean at 40 to 85 % utilisation. Cells drawn from now on put an mcon-sized landing on a track crossing inside each signal pin.
-     - yolk_conb_1, redrawn in this release: tests/test_cells.py test_tie_pins_have_via_sites (the label sits on a crossing that holds a whole mcon with its met1 clear). yolk_clkinv_8 and yolk_clkbuf_16, drawn with ``landings = true``, in tests/test_cells.py test_landings_on_track_crossings. The earlier inverters and buffers keep their pins, in test_cells_drawn_before_u5_keep_their_pins (yolk_clkinv_4 with landings holds an mcon on its A pad and needs a fifth site).
+     - yolk_conb_1, redrawn in this release: tests/test_cells.py test_tie_pins_have_via_sites (the label sits on a crossing that holds a whole mcon with its met1 clear). yolk_clkinv_8 and yolk_clkbuf_16, drawn with ``landings = true``, in tests/test_cells.py test_landings_on_track_crossings. The earlier inverters and buffers kept their pins, in test_cells_drawn_before_u5_keep_their_pins (yolk_clkinv_4 with landings held an mcon on its A pad and needed a fifth site). yolk_clkinv_2 and yolk_clkinv_4 took landings in their four sites at 8642153, with an output tab and Y's joint beside the A pad, and the test now holds yolk_clkbuf_4.
    * - V1
      - high
      - Two poly pads of two cuts need 1.80 um in the tie's licon row against the 1.38 um of three sites.

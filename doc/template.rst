@@ -134,6 +134,18 @@ rows of via stacks, the one below the band and the one above it, so the
 output is one met1 shape. yolk_clkinv_8 folds four fingers and
 yolk_clkbuf_16's second stage eight.
 
+An inverter may instead have its joints beside the pad (``joint =
+"beside"`` in its cell file; yolk_clkinv_2, yolk_clkinv_4 and
+yolk_clkinv_8). A strip of poly 0.17 high, level with the contacts,
+joins the fingers, and the pad sits on the strip where its li1 is clear
+of every joint: between two joints over the middle fingers where it fits
+there, which adds no poly, and otherwise past the fingers, as far from
+the joint as the cell's edges allow. Each joint is then a met1 line 0.16
+wide between its two stacks, which crosses the strip and no li1 of the
+input, and folded joints are tied by met1 0.16 high along the outer ends
+of the stacks, which leaves the track at 1.53 free for a router's via on
+the pad. What it changes on each inverter is in doc/cells.rst.
+
 The 0.66 band holds the 0.655 that a poly contact needs, so the
 contacts have a window of one 0.005 grid step:
 
@@ -221,11 +233,18 @@ crossing, with its label on that crossing, so a router lands its via
 inside the pin without li1 of its own. The output's landing needs a
 drain column that lies on a vertical track, and the generator moves the
 last stage right until one does, which cost yolk_clkinv_8 and
-yolk_clkbuf_16 a site each. The input's pad is stretched up over the
-track at y 1.53 where an mcon fits clear of the other nets' li1 and
-met1. The PMOS columns then start at least 0.17 above the landing
-wherever it lies, because the columns leave no gap beside them wide
-enough for it. The cells drawn before U5 keep their pins.
+yolk_clkbuf_16 a site each. Where that move would take the cell past its
+sites, the output lands instead on a tab of li1, 0.19 high, from the
+drain column to the nearest track, with the router's mcon clear of the
+stacks' mcons and its met1 clear of the rails (yolk_clkinv_2 and
+yolk_clkinv_4, whose tab overlaps a finger by 0.015). The input's pad is
+stretched up over the track at y 1.53 where an mcon fits clear of the
+other nets' li1 and met1; beside the joints the landing is a column of
+li1 of its own that reaches up from the pad. The PMOS columns then start
+at least 0.17 above the landing wherever it lies, because the columns
+leave no gap beside them wide enough for it. Of the cells drawn before
+U5, yolk_clkinv_2 and yolk_clkinv_4 took landings with their joints
+beside the pad (8642153), and the others keep their pins.
 
 Single-cut places
 -----------------
