@@ -12,7 +12,14 @@ A stage of more fingers is folded: its drains alternate with its sources,
 each drain has its own met1 joint, and the joints are tied along both rows
 of via stacks. A cell drawn with landings holds a whole mcon on a track
 crossing inside each pin, the output on a drain column that sits on a track
-and the input on its pad stretched up to the track above.
+and the input on its pad stretched up to the track above. Where no drain
+column reaches a track within the cell's sites, the output lands on a tab of
+li that reaches from the column to the nearest track.
+
+A cell drawn with its joint beside the pad moves the pad along the band until
+its li is clear of every joint, and joins the fingers with a strip of poly
+that the joints cross instead. The joints are then single met1 lines between
+their stacks, and folded drains are tied along the outer ends of the stacks.
 
 The delay family's four stages are drawn in two pairs instead, each pair on
 one diffusion with a shared source column (draw_pairs).
@@ -89,8 +96,14 @@ def spacing(one, other):
     return math.hypot(dx, dy)
 
 
-def access_track(pad, metal, width):
-    """The vertical track nearest the pad where a router's via keeps the met1 spacing from every box in metal."""
+def overlaps(one, other):
+    return (one.left < other.right - EPSILON and other.left < one.right - EPSILON
+            and one.bottom < other.top - EPSILON and other.bottom < one.top - EPSILON)
+
+
+def access_track(pad, metal, width, clear=()):
+    """The vertical track nearest the pad where a router's via keeps the met1 spacing from every box in metal,
+    with the pad stretched to it off every box in clear."""
     landing = rule("mcon_size") / 2 + rule("met1_mcon_enclosure")
     half_li = rule("li_width") / 2
     y = pad.center_y
@@ -104,15 +117,19 @@ def access_track(pad, metal, width):
             continue
         if x - landing < template.EDGE_MET1 - EPSILON or x + landing > width - template.EDGE_MET1 + EPSILON:
             continue
+        stretched = pad.union(Box(snap(x - half_li), pad.bottom, snap(x + half_li), pad.top))
+        if any(overlaps(stretched, box) for box in clear):
+            continue
         stretch = max(0.0, pad.left - (x - half_li), (x + half_li) - pad.right)
         if best is None or stretch < best[0] - EPSILON:
             best = (stretch, x)
     return None if best is None else best[1]
 
 
-def input_landing(pad, metal, others, width, track_y):
+def input_landing(pad, metal, others, width, track_y, clear=()):
     """The vertical track nearest the pad where an mcon centred on (track, track_y) lies inside
-    the pad stretched to it, clear of every other net's li1, with its met1 clear of metal."""
+    the pad stretched to it, clear of every other net's li1 and off every box in clear, with its
+    met1 clear of metal."""
     half_li = rule("li_width") / 2
     landing = rule("mcon_size") / 2 + rule("met1_mcon_enclosure")
     best = None
@@ -129,6 +146,8 @@ def input_landing(pad, metal, others, width, track_y):
         stretch = max(0.0, pad.left - box.left, box.right - pad.right)
         if any(spacing(item, other) < rule("li_space") - EPSILON
                for item in (box, pad.union(box)) for other in others):
+            continue
+        if any(overlaps(item, other) for item in (box, pad.union(box)) for other in clear):
             continue
         if best is None or stretch < best[0] - EPSILON:
             best = (stretch, x, box)
@@ -186,6 +205,8 @@ class _Placed:
     origin: float = 0.0
     centre: float = 0.0
     landing: float | None = None
+    # the output lands on a tab of li beside its drain column
+    tab: bool = False
 
     @property
     def gates(self):
@@ -258,7 +279,7 @@ def _check(cell, stage):
                           f"{template.PFINGER_MAX} um (pfet) to fit the template, not {nfet.w} and {pfet.w}")
 
 
-def _fits(placed, before, last, pad, landing=False):
+def _fits(placed, before, last, pad, landing=False, tab=False):
     """Whether a stage at its origin keeps its spacings to the stage before it and to the left edge."""
     if before is None:
         diff_low, npc_low, poly_low, li_low = (template.EDGE_DIFF, rule("npc_space") / 2,
@@ -284,7 +305,7 @@ def _fits(placed, before, last, pad, landing=False):
             and placed.npc_span(pad)[0] >= npc_low - EPSILON
             and placed.poly_span(pad)[0] >= poly_low - EPSILON
             and snap(cuts[0] - rule("li_licon_enclosure_end")) >= li_low - EPSILON
-            and (not last or placed.output(landing) is not None))
+            and (not last or tab or placed.output(landing) is not None))
 
 
 def nmos_bottom(w, l, fingers, high):
@@ -320,6 +341,56 @@ def _devices(cell, stage, pad):
     return n, p, n_bottom
 
 
+def _right(stage, pad):
+    """How far right a stage reaches, with half of each spacing to the neighbour."""
+    return max(stage.diff_right + template.EDGE_DIFF, stage.li_span(pad)[1] + rule("li_space") / 2,
+               stage.npc_span(pad)[1] + rule("npc_space") / 2, stage.poly_span(pad)[1] + rule("poly_space") / 2)
+
+
+def _beside(cell, stage, pad, width):
+    """The centre of a pad whose li keeps clear of every joint of the stage.
+
+    Between two joints and inside the gates' span the pad adds no poly, so it
+    sits there, nearest the gates' centre. Elsewhere it needs poly of its own
+    beside the fingers anyway, and it goes as far from the joints as the
+    cell's edges allow.
+    """
+    half = rule("met1_width") / 2
+    joints = [(x - half, x + half) for x in stage.drains]
+    first, last = stage.gates
+    inside, outside = [], []
+    for step in range(round(width / template.GRID) + 1):
+        centre = snap(step * template.GRID)
+        at = pad_at(pad, centre)
+        if (at.npc.left < rule("npc_space") / 2 - EPSILON or at.npc.right > width - rule("npc_space") / 2 + EPSILON
+                or at.poly.left < rule("poly_space") / 2 - EPSILON
+                or at.poly.right > width - rule("poly_space") / 2 + EPSILON
+                or at.li.left < template.EDGE_LI - EPSILON or at.li.right > width - template.EDGE_LI + EPSILON):
+            continue
+        gap = min(max(left - at.li.right, at.li.left - right) for left, right in joints)
+        if gap <= EPSILON:
+            continue
+        within = at.poly.left >= first - EPSILON and at.poly.right <= last + EPSILON
+        (inside if within else outside).append((centre, gap))
+    if inside:
+        return min(inside, key=lambda spot: abs(spot[0] - stage.gates_centre))[0]
+    if outside:
+        return max(outside, key=lambda spot: (round(spot[1], 6), -abs(spot[0] - stage.gates_centre)))[0]
+    raise LayoutError(f"{cell.name}: no place along the band keeps the pad's li clear of {stage.stage.name}'s "
+                      f"joints within {cell.sites} sites")
+
+
+def _lowest(cell, current, before, last, pad, low, width, tab=False):
+    """The lowest origin from low up the grid where the stage fits."""
+    current.origin = snap(low)
+    while not _fits(current, before, last, pad, cell.landings and not tab, tab):
+        current.origin = snap(current.origin + template.GRID)
+        if current.origin + current.n.length > width:
+            raise LayoutError(f"{cell.name}: {current.stage.name} finds no place within {cell.sites} sites "
+                              f"({width} um)")
+    return current.origin
+
+
 def _place(cell, stages, pad, width):
     placed = []
     for index, stage in enumerate(stages):
@@ -332,14 +403,50 @@ def _place(cell, stages, pad, width):
         low = template.EDGE_DIFF if before is None else before.diff_right + rule("diff_space")
         if last and before is None:
             low = max(low, rule("npc_space") / 2 + pad.npc_half - (n.gates[0].left + n.gates[-1].right) / 2)
-        current.origin = snap(low)
-        while not _fits(current, before, last, pad, cell.landings):
-            current.origin = snap(current.origin + template.GRID)
-            if current.origin + n.length > width:
-                raise LayoutError(f"{cell.name}: {stage.name} finds no place within {cell.sites} sites "
-                                  f"({width} um)")
+        _lowest(cell, current, before, last, pad, low, width)
+
+        # no drain column reaches a track within the sites: the output lands on a tab beside one
+        if last and cell.landings and _right(current, pad) > width + EPSILON:
+            _lowest(cell, current, before, last, pad, low, width, tab=True)
+            current.tab = True
+        if cell.joint == "beside":
+            current.centre = _beside(cell, current, pad, width)
         placed.append(current)
     return placed
+
+
+def output_landing(cell, stage, column, others, cuts, width, port):
+    """The track crossing nearest the middle of the output's drain column where a router's mcon
+    lands, on the column itself or on a tab of li beside it, and the tab.
+
+    On a tab the mcon keeps its spacing to the cell's own mcons, the tab its
+    spacing to the other nets' li, and the router's met1 its spacing to the
+    rails. The rows on the column itself are chosen as before the tabs."""
+    half_mcon, half_li = rule("mcon_size") / 2, rule("li_width") / 2
+    if stage.tab:
+        index = round((column.center_x - template.TRACK_X0) / template.TRACK_X_PITCH)
+        x = template.track_x(max(index, 0))
+    else:
+        x = stage.output(True)
+    rails = [Box(0.0, -template.RAIL_HALF, width, template.RAIL_HALF),
+             Box(0.0, HEIGHT - template.RAIL_HALF, width, HEIGHT + template.RAIL_HALF)]
+    found = []
+    for y in template.PIN_TRACKS_Y:
+        if not column.bottom + half_mcon <= y + EPSILON or not y + half_mcon <= column.top + EPSILON:
+            continue
+        mcon = Box(snap(x - half_mcon), snap(y - half_mcon), snap(x + half_mcon), snap(y + half_mcon))
+        via = mcon.grown(rule("met1_mcon_enclosure"))
+        tab = None
+        if stage.tab:
+            tab = Box(min(column.left, mcon.left), snap(y - half_li), max(column.right, mcon.right), snap(y + half_li))
+            if (any(spacing(tab, other) < rule("li_space") - EPSILON for other in others)
+                    or any(spacing(mcon, cut) < rule("mcon_space") - EPSILON for cut in cuts)
+                    or any(spacing(via, rail) < rule("met1_space") - EPSILON for rail in rails)):
+                continue
+        found.append((abs(y - column.center_y), x, y, tab))
+    if not found:
+        raise LayoutError(f"{cell.name}: no horizontal track crosses the {port} column with room for an mcon")
+    return min(found, key=lambda spot: spot[0])[1:]
 
 
 def draw(cell, stages, input_port, output_port, out):
@@ -352,12 +459,12 @@ def draw(cell, stages, input_port, output_port, out):
     cut = pad.cut
     half_li = rule("li_width") / 2
     li_gap = rule("li_space")
+    beside = cell.joint == "beside"
     placed = _place(cell, stages, pad, frame.width)
 
     # the right edge, with half of each spacing to the neighbour
     last = placed[-1]
-    right = max(last.diff_right + template.EDGE_DIFF, last.li_span(pad)[1] + li_gap / 2,
-                last.npc_span(pad)[1] + rule("npc_space") / 2, last.poly_span(pad)[1] + rule("poly_space") / 2)
+    right = _right(last, pad)
     if right > frame.width + EPSILON:
         raise LayoutError(f"{cell.name}: the drawing needs {right:.3f} um, {cell.sites} sites give {frame.width}")
 
@@ -370,6 +477,7 @@ def draw(cell, stages, input_port, output_port, out):
     metal = []
     pads = []
     strips = []
+    cuts = []
     for index, stage in enumerate(placed):
         nfet, pfet = stage.stage.nfet, stage.stage.pfet
         origin, n, p = stage.origin, stage.n, stage.p
@@ -386,7 +494,14 @@ def draw(cell, stages, input_port, output_port, out):
             frame.box(layers.POLY, Box(origin + gate.left, template.NDIFF_TOP, origin + gate.right, p_bottom))
         placed_pad = pad_at(pad, stage.centre)
         poly = stage.poly_span(pad)
-        frame.box(layers.POLY, Box(poly[0], placed_pad.poly.bottom, poly[1], placed_pad.poly.top))
+        if beside:
+            # a strip as narrow as poly may be, level with the cuts, where the joints cross
+            middle = pad.contact_bottom + cut / 2
+            frame.box(layers.POLY, Box(poly[0], snap(middle - rule("poly_width") / 2), poly[1],
+                                       snap(middle + rule("poly_width") / 2)))
+            frame.box(layers.POLY, placed_pad.poly)
+        else:
+            frame.box(layers.POLY, Box(poly[0], placed_pad.poly.bottom, poly[1], placed_pad.poly.top))
         for x in placed_pad.cuts:
             frame.box(layers.LICON, Box(x, pad.contact_bottom, snap(x + cut), snap(pad.contact_bottom + cut)))
         frame.box(layers.NPC, placed_pad.npc)
@@ -401,20 +516,31 @@ def draw(cell, stages, input_port, output_port, out):
             raise LayoutError(f"{cell.name}: {stage.stage.name}'s output joint fits neither under its pad "
                               f"nor {rule('met1_space')} um clear of VGND")
         bars = []
+        stacks = []
+        line = rule("met1_width")
         for x in stage.drains:
             ends = []
             for y in (n_joint, p_joint):
                 frame.place("ViaStack", {"bottom": "li", "top": "met1", "rows": 2, "columns": 1}, x, y)
                 ends.append(joint.metals["met1"].moved(x, y))
-            bars.append(ends[0].union(ends[1]))
+                cuts += [box.moved(x, y) for box in joint.drawing.on(layers.MCON)]
+            stacks += ends
+            if beside:
+                bars.append(Box(snap(x - line / 2), ends[0].bottom, snap(x + line / 2), ends[1].top))
+            else:
+                bars.append(ends[0].union(ends[1]))
             frame.box(layers.MET1, bars[-1])
-        metal += bars
+        metal += bars + stacks if beside else bars
 
-        # folded drains: the bars joined along both rows of stacks
+        # folded drains: the bars joined along both rows of stacks, or along their outer ends
         if len(bars) > 1:
             for y in (n_joint, p_joint):
                 top = joint.metals["met1"].moved(0.0, y)
-                rail = Box(bars[0].left, top.bottom, bars[-1].right, top.top)
+                rail = Box(stacks[0].left, top.bottom, stacks[-1].right, top.top)
+                if beside and y == n_joint:
+                    rail = Box(rail.left, rail.bottom, rail.right, snap(rail.bottom + line))
+                elif beside:
+                    rail = Box(rail.left, snap(rail.top - line), rail.right, rail.top)
                 frame.box(layers.MET1, rail)
                 metal.append(rail)
         bar = bars[-1]
@@ -435,23 +561,27 @@ def draw(cell, stages, input_port, output_port, out):
             strips.append(frame.box(layers.LI, Box(strip.left, 0.0, strip.right, strip.top)))
             strip = p.li[k].moved(origin, p_bottom)
             strips.append(frame.box(layers.LI, Box(strip.left, strip.bottom, strip.right, HEIGHT)))
-        strips += [n.li[k].moved(origin, stage.n_bottom) for k in range(1, nfet.fingers + 1, 2)]
-        strips += [p.li[k].moved(origin, p_bottom) for k in range(1, nfet.fingers + 1, 2)]
+        drains = [n.li[k].moved(origin, stage.n_bottom) for k in range(1, nfet.fingers + 1, 2)]
+        drains += [p.li[k].moved(origin, p_bottom) for k in range(1, nfet.fingers + 1, 2)]
+        strips += drains
 
     # the pads in li: the first stretched to a track where a router's via clears the met1,
     # each later one stretched back to its landing
+    clear = metal if beside else ()
     for index, (stage, base) in enumerate(zip(placed, pads)):
         if index == 0 and cell.landings:
-            found = input_landing(base, metal, strips + pads[1:], frame.width, pad.track_y)
+            found = input_landing(base, metal, strips + pads[1:], frame.width, pad.track_y, clear)
             if found is None:
-                raise LayoutError(f"{cell.name}: no track crossing lands an mcon on the {input_port} pad "
-                                  f"clear of the li1 and met1 around it")
+                raise LayoutError(f"{cell.name}: no track crossing within {cell.sites} sites lands an mcon on the "
+                                  f"{input_port} pad clear of the li1 and met1 around it")
             track, box = found
-            base = base.union(box)
+            # beside the joint the landing stays a column of its own, which keeps the pad low
+            if not beside:
+                base = base.union(box)
             frame.box(layers.LI, box)
             frame.label(layers.LI_LABEL, input_port, track, pad.track_y)
         elif index == 0:
-            track = access_track(base, metal, frame.width)
+            track = access_track(base, metal, frame.width, clear)
             if track is None:
                 raise LayoutError(f"{cell.name}: no track reaches the {input_port} pad clear of the met1")
             base = base.union(Box(snap(track - half_li), base.bottom, snap(track + half_li), base.top))
@@ -464,15 +594,13 @@ def draw(cell, stages, input_port, output_port, out):
         frame.box(layers.LI, base)
 
     drain = last.p.li[1].moved(last.origin, template.PDIFF_BOTTOM)
-    y = snap(drain.center_y)
+    x, y = last.output(cell.landings), snap(drain.center_y)
     if cell.landings:
-        half = rule("mcon_size") / 2
-        rows = [row for row in template.PIN_TRACKS_Y if drain.bottom + half <= row + EPSILON
-                and row + half <= drain.top + EPSILON]
-        if not rows:
-            raise LayoutError(f"{cell.name}: no horizontal track crosses the {output_port} column with room for an mcon")
-        y = min(rows, key=lambda row: abs(row - drain.center_y))
-    frame.label(layers.LI_LABEL, output_port, last.output(cell.landings), y)
+        others = [strip for strip in strips if strip not in drains] + pads
+        x, y, tab = output_landing(cell, last, drain, others, cuts, frame.width, output_port)
+        if tab is not None:
+            frame.box(layers.LI, tab)
+    frame.label(layers.LI_LABEL, output_port, x, y)
     return frame.write(out)
 
 
