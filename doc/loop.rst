@@ -34,8 +34,8 @@ at tt plus weighted penalties:
      - 1000 ps per unit (10 ps per 0.01)
    * - a mark's relative excess (a delay or the charge past its mark)
      - 1000 ps per unit (10 ps per 1 %)
-   * - the tt ratio's two-sigma band outside 0.9 to 1.1
-     - 1000 ps per unit
+   * - each mismatch sample expected outside 0.9 to 1.1, at tt and at ss
+     - 10 ps
    * - switching energy of one rise and one fall at tt (supply and input)
      - 20 ps per fJ over the stated load in fF (1 ps per fJ at 20 fF)
    * - cell box
@@ -52,11 +52,33 @@ makes the best drive grow in proportion to the load, as the stated loads
 grow with the drive of each cell's name (10 fF for clkinv_2 up to 80 fF
 for clkbuf_16). The loop then buys no more drive than the name asks.
 
-Sigma is measured at the start, on the start's extraction, over 30
-mismatch samples at tt (one instance per sample in one deck on the
-kit's ``tt_mm`` models, ``.option seed=1``). Each evaluation scales it by
-the square root of the start's gate area over the candidate's, and the
-end point is measured again.
+Mismatch
+~~~~~~~~
+
+The mismatch term is the number of samples expected outside the window
+at both corners, for a ratio r with a normal spread sigma at each:
+
+.. math::
+
+   30 \left[ \Phi\left(\frac{r_{tt} - 1.1}{\sigma_{tt}}\right)
+   + \Phi\left(\frac{0.9 - r_{tt}}{\sigma_{tt}}\right) \right]
+   + 30 \left[ \Phi\left(\frac{r_{ss} - 1.1}{\sigma_{ss}}\right)
+   + \Phi\left(\frac{0.9 - r_{ss}}{\sigma_{ss}}\right) \right]
+
+An expected sample costs 10 ps, less than a missed locked row, because
+the mismatch rows are stretch rows. A one-stage inverter's ratio falls
+about 0.14 from tt to ss, so its tt band tends to leave the window at the
+top while its ss band leaves at the bottom. There a linear excess of the
+two-sigma bands adds up to a constant as the ratio moves (design review
+W4), and the loop would not move. The expected count has one minimum,
+where the two corners lose about as many samples each.
+
+Sigma is measured at the start at each corner, on the start's extraction,
+over 30 mismatch samples (one instance per sample in one deck on the
+kit's ``tt_mm`` and ``ss_mm`` models, ``.option seed=1``). Each
+evaluation scales both by the square root of the start's gate area over
+the candidate's, so larger devices buy fewer misses, and the end point is
+measured again at both corners.
 
 Search
 ------
