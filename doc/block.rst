@@ -41,6 +41,18 @@ outputs.
      - output
      - constant 1 and 0 from the tie cell's HI and LO
 
+A one-stage inverter's rise / fall moves with temperature much more than
+with process. On the extracted cells yolk_clkinv_4 reads 1.07 at tt
+25 C, 0.93 at ss 100 C, 1.24 at ff -40 C 1.95 V and 1.35 at ss -40 C,
+while the two-stage cells stay within 0.97 to 1.04 at all four points,
+because each stage's rise drives the other's fall (design review W2).
+The library states balance at tt and ss only. A clock output that must
+hold its duty cycle from -40 to 100 C is therefore taken through a
+buffer or through an even number of inverters of the same size, never
+through one inverter alone. clk_0 to clk_3 pass three inverters after
+the delay gate and clk_4 one after the trunk's buffer, an odd count in
+both, so this block holds their duty cycle only at tt and ss.
+
 The netlist (``block/yolk_clock_block.v``) is structural Verilog and goes in
 as ``SYNTH_NETLIST_FILES``, so Yosys only copies it. The SDC
 (``block/yolk_clock_block.sdc``) sets the 4 ns clock, a 50 ps input
