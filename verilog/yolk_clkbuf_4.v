@@ -34,7 +34,7 @@ module yolk_clkbuf_4 (
     assign X = A;
 
     specify
-        (A => X) = (0.112, 0.114);
+        (A => X) = (0.109, 0.108);
     endspecify
 endmodule
 `endcelldefine

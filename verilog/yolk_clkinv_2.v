@@ -34,7 +34,7 @@ module yolk_clkinv_2 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.051, 0.049);
+        (A => Y) = (0.049, 0.045);
     endspecify
 endmodule
 `endcelldefine

@@ -34,7 +34,7 @@ module yolk_clkinv_8 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.063, 0.060);
+        (A => Y) = (0.062, 0.058);
     endspecify
 endmodule
 `endcelldefine
