@@ -6,7 +6,10 @@ Attempt 5 keeps the sizes of attempt 4 and redraws the output joint
 strip joins the two fingers in the gate band, and the pad with A's two
 licons sits past the right finger, so Y's met1 joint crosses only the
 strip and never A's li1. The cell also gains landings on both pins and
-stays 4 sites wide.
+stays 4 sites wide. The sizing loop's run on this layout with the
+mismatch term at both corners (``python -m yolk.loop yolk_clkinv_4
+--commit`` at 3246942, Sizing loop, yolk_clkinv_4) ended where it
+started, so attempt 5 is also the loop's end point on the new joint.
 
 .. list-table::
    :header-rows: 1
