@@ -384,19 +384,19 @@ def test_buffer_landing(tmp_path):
 
 
 def test_clkbuf_4_antenna_by_hand(tmp_path):
-    """A drives one finger of 0.70 and one of 1.85, so (0.70 + 1.85) x 0.15 = 0.3825 um2 of gate.
+    """A drives one finger of 0.85 and one of 2.04, so (0.85 + 2.04) x 0.15 = 0.4335 um2 of gate.
 
-    X holds the shared drains of stage 2, 0.32 x (0.80 + 1.90) = 0.864 um2, as in yolk_clkinv_4.
+    X holds the shared drains of stage 2, 0.32 x (0.75 + 1.565) = 0.7408 um2.
     S1 is no pin and carries no figure.
     """
     spec = load_cell("yolk_clkbuf_4")
     sizes = [(device.w, device.fingers) for device in spec.devices.values()]
-    assert sizes == [(0.70, 1), (1.85, 1), (0.80, 2), (1.90, 2)]
+    assert sizes == [(0.85, 1), (2.04, 1), (0.75, 2), (1.565, 2)]
     text = lef.text(spec, cells.draw(spec, tmp_path / "yolk_clkbuf_4.gds"))
     pins = {pin: re.findall(r"ANTENNA\w+ [0-9.]+", body) for pin, body in
             re.findall(r"  PIN (\w+)\n(.*?)  END \1", text, re.DOTALL)}
-    assert pins["A"] == ["ANTENNAGATEAREA 0.382500"]
-    assert pins["X"] == ["ANTENNADIFFAREA 0.864000"]
+    assert pins["A"] == ["ANTENNAGATEAREA 0.433500"]
+    assert pins["X"] == ["ANTENNADIFFAREA 0.740800"]
     assert set(pins) == {"A", "X", "VPWR", "VGND", "VPB", "VNB"}
 
 

@@ -747,12 +747,12 @@ def test_clkinv_4_antenna_by_hand(tmp_path):
 def test_folded_antenna_by_hand(tmp_path):
     """A folded stage's drains are each inner terminal, 0.32 wide, shared by two fingers.
 
-    yolk_clkinv_8: A drives 4 x (0.795 + 1.98) x 0.15 = 1.665 um2 of gate, and Y holds
-    2 drains x 0.32 x (0.795 + 1.98) = 1.776 um2.
+    yolk_clkinv_8: A drives 4 x (0.84 + 2.02) x 0.15 = 1.716 um2 of gate, and Y holds
+    2 drains x 0.32 x (0.84 + 2.02) = 1.8304 um2.
     yolk_clkbuf_16: A drives stage 1, 2 x (0.85 + 1.87) x 0.15 = 0.816 um2, and X holds stage 2's
     4 drains x 0.32 x (0.65 + 1.20) = 2.368 um2.
     """
-    expected = {"yolk_clkinv_8": ("Y", 1.665, 1.776), "yolk_clkbuf_16": ("X", 0.816, 2.368)}
+    expected = {"yolk_clkinv_8": ("Y", 1.716, 1.8304), "yolk_clkbuf_16": ("X", 0.816, 2.368)}
     for name, (output, gate, drain) in expected.items():
         spec = load_cell(name)
         text = lef.text(spec, cells.draw(spec, tmp_path / f"{name}.gds"))
