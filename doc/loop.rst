@@ -88,8 +88,9 @@ grid and held between 0.65 (two licons per terminal) and the band's
 height. A one-stage cell tries its own finger count and one finger fewer
 and more, within one to eight, and a cell of two stages keeps its own
 counts. The loop first looks for the optimum on the schematic, where an
-evaluation takes about ten seconds, with a bounded Nelder-Mead simplex
-from the cell's own sizes for each finger count (60 evaluations in all). It then extracts the start
+evaluation took 5.8 s in the median in yolk_clkinv_2's run at 3246942,
+with a bounded Nelder-Mead simplex from the cell's own sizes for each
+finger count (at most 60 evaluations in all). It then extracts the start
 and the best schematic point and corrects the better of the two on
 extracted layouts with the same simplex, at most 20 evaluations per free
 width and 80 per cell. Evaluations are cached by their snapped widths and
@@ -100,15 +101,16 @@ stops the search, never the time. A candidate that cannot be drawn costs
 Runs
 ----
 
-The four runs behind the committed sizes were made with ``python -m
-yolk.loop CELL --commit`` at f2a729b, all four side by side on 8 cores,
-and their sizes were committed in 8609ba1. yolk_clkinv_2 and yolk_clkinv_4
-started from the sizes of an earlier run of the loop (at 137a655, with
-the energy weight fixed at 1 ps per fJ), the large drives from their
-first drawing. Each run's own report follows below, with every
-evaluation. An extracted evaluation (layout, extraction and the benches
-at two corners) took 14 to 17 s in the median with the other runs
-beside it. This is a benchmark, not a timed test.
+The sizes of yolk_clkinv_2, yolk_clkinv_4, yolk_clkinv_8 and
+yolk_clkbuf_4 come from ``python -m yolk.loop CELL --commit`` with the
+mismatch term at both corners. yolk_clkbuf_4 ran at 386fdc0 by itself
+(15 min 37 s on 8 cores). The three inverters ran at 3246942 side by
+side, on their drawing with the output joint beside the input pad
+(Cells, yolk_clkinv_4), in 5 min 32 s to 6 min 28 s. Each started from
+its committed sizes. yolk_clkbuf_16 keeps the sizes of the run at
+f2a729b, made with the earlier mismatch term at tt only. An extracted
+evaluation took 6.7 to 7.3 s in the median. These times are a
+benchmark, not a timed test.
 
 .. list-table::
    :header-rows: 1
@@ -116,70 +118,112 @@ beside it. This is a benchmark, not a timed test.
    * - cell
      - start
      - end
-     - extracted evaluations
+     - evaluations, extracted and schematic
      - tt / ss ratio at the end
-     - sigma at the start, predicted, measured at the end
+     - sigma tt / ss at the end, predicted and measured
    * - yolk_clkinv_2
-     - 1 x 0.795 / 1 x 1.975
      - 2 x 0.65 / 2 x 1.555
-     - 14 of 40
-     - 1.0418 / 0.9030
-     - 0.0355, 0.0281, 0.0282
+     - 2 x 0.735 / 2 x 1.725
+     - 25 of 40, 37
+     - 1.0665 / 0.9316
+     - 0.0268 / 0.0291, 0.0273 / 0.0300
    * - yolk_clkinv_4
      - 2 x 0.80 / 2 x 1.92
      - 2 x 0.80 / 2 x 1.92
-     - 23 of 40
-     - 1.0700 / 0.9283
-     - 0.0258, 0.0258, 0.0258
+     - 22 of 40, 33
+     - 1.0702 / 0.9284
+     - 0.0259 / 0.0287, 0.0259 / 0.0287
    * - yolk_clkinv_8
-     - 4 x 0.80 / 4 x 1.92
      - 4 x 0.795 / 4 x 1.98
-     - 25 of 40
-     - 1.0398 / 0.9005
-     - 0.0189, 0.0187, 0.0208
+     - 4 x 0.84 / 4 x 2.02
+     - 18 of 40, 39
+     - 1.0712 / 0.9313
+     - 0.0205 / 0.0226, 0.0180 / 0.0196
+   * - yolk_clkbuf_4
+     - 0.70 / 1.85, 2 x 0.80 / 2 x 1.90
+     - 0.85 / 2.04, 2 x 0.75 / 2 x 1.565
+     - 80 of 80, 55
+     - 1.0034 / 0.9960
+     - 0.0317 / 0.0417, 0.0217 / 0.0286
+
+The inverters now sit between the corners, with tt at 1.067 to 1.071
+and ss at 0.928 to 0.931, where the earlier runs had left
+yolk_clkinv_2 and yolk_clkinv_8 at the slow corner's edge (ss 0.903
+and 0.9005). yolk_clkinv_4 was already there and the loop kept its
+sizes. Its charge mark holds by 0.007 fC, and every sizing of more total
+width that the simplex tried on the extraction passed 13.5 fC. The expected misses of
+its end point, 8.6 over both corners, cost less than a missed charge
+row. The rise mark stays out of reach (its attempt records, attempts 5
+and 6).
+
+yolk_clkbuf_4 moved for delay and energy. The loop made stage 1 larger
+and stage 2's pfets narrower, which took the tt delay from 97.7 / 98.6
+to 93.4 / 93.1 ps and the energy from 127.5 to 125.4 fJ. Its input
+charge grows with stage 1, which the cost weighs only through the
+energy of the input. The gate-area rule predicts a two-stage cell's
+sigma poorly (0.0317 against 0.0217 at tt), because the small stage 1
+sets most of the spread and grew while the total gate area fell.
+
+The one-stage inverters cannot hold 30 of 30 samples at both corners
+within their charge and area. The tt ratio sits about 0.14 above ss, and
+both bands fit the window only when 2 (sigma tt + sigma ss) plus that
+shift stays under 0.2. At the end points it reads 0.250 (yolk_clkinv_2),
+0.251 (yolk_clkinv_4) and 0.215 (yolk_clkinv_8), from the measured
+sigmas above. Larger devices narrow sigma only with the square root of
+their area, and the loop found no wider sizing whose fewer expected
+misses paid for its energy and area, or for yolk_clkinv_4 its charge.
+
+Mismatch samples inside 0.9 to 1.1, out of 30, from signoff's own
+mismatch rows (its seeds, not the loop's): before, ``signoff run
+signoff/yolk.toml --only spec`` at 1df956d, which holds the sizes and
+drawings of 73d327c with the benches at 1 ps; after, the whole
+``signoff run signoff/yolk.toml`` of ``make check`` at a77f704.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt before
+     - ss before
+     - tt after
+     - ss after
+   * - yolk_clkinv_2
+     - 26
+     - 21
+     - 26
+     - 28
+   * - yolk_clkinv_4
+     - 26
+     - 28
+     - 26
+     - 28
+   * - yolk_clkinv_8
+     - 29
+     - 16
+     - 27
+     - 30
+   * - yolk_clkbuf_4
+     - 30
+     - 30
+     - 30
+     - 30
    * - yolk_clkbuf_16
-     - 2 x 0.80 / 2 x 1.90, 8 x 0.80 / 8 x 1.90
-     - 2 x 0.85 / 2 x 1.87, 8 x 0.65 / 8 x 1.20
-     - 40 of 80
-     - 1.0000 / 0.9932
-     - 0.0194, 0.0224, 0.0167
+     - 30
+     - 30
+     - 30
+     - 30
 
-yolk_clkinv_4 keeps the balance at both corners, the fall mark and the
-charge mark, and takes the rise delay from 49.10 ps (its drawing before
-the loop) to 48.76 ps. The rise mark stays out of reach, and
-marks_clkinv_4_rise stays open. What stops it is the input charge. On the
-schematic every mark holds together (2 x 0.80 / 2 x 1.99: rise 45.44 ps,
-fall 43.79 ps, 12.51 fC, ss 0.903), but the extraction adds about 1.3 fC
-of wiring charge at the same sizes. Extracted, the rise mark needs pfets
-of 2 x 2.04 (46.85 ps) and those take 13.97 fC. Of the points evaluated,
-those that hold 13.5 fC have a rise delay of 48.76 ps or more, and the
-next step up (2 x 1.925) takes 13.501 fC. The end point holds the charge
-mark by 0.02 fC. The loop does not change A's wiring, which the template
-fixes (the fingers' field poly through the band and the pad).
-
-yolk_clkinv_2 moved in two steps. The first run centred its tt ratio at
-1.041 in one finger, which brought its mismatch samples in, but left a
-sigma of 0.0355 whose two-sigma band reached 1.112. With the energy
-weighed against its 10 fF load, the second run found two fingers of
-0.65 / 1.555 in four sites (as many as the kit's clkinv_2) cheaper: a
-sigma of 0.028 and 38 ps against 50 ps of delay for 9 fJ more energy.
-The ss ratio (0.903) and yolk_clkinv_8's (0.9005) sit at the edge of
-their rows. The cost holds no margin inside a window, so a cell at the
-edge of its row is where the loop leaves it.
-
-yolk_clkbuf_16 started with its stage 2 too strong for its stage 1, with
-the fall 10 % slower than the rise. The loop made stage 1 a little
-stronger and stage 2 weaker, to rise and fall of 115 ps each, and saved
-40 fJ. Stage 2's nfets stand at the 0.65 floor. The gate-area scaling
-predicts this cell's sigma poorly (0.0224 against 0.0167 measured),
-because its two stages do not scale together.
+Over the three inverters, 65 of 90 samples held at ss before and 86
+after, while tt went from 81 to 79. yolk_clkinv_4's samples did not move,
+because its sizes did not, and the new joint moved its ratios by under
+0.001.
 
 Against signoff
 ~~~~~~~~~~~~~~~
 
-The loop's figures of the end points, read from its history, against
-``signoff run signoff/yolk.toml`` (the last step of ``make check``) at
-e80420f, which holds the same sizes:
+The loop's figures of the end points, read from its history, against the
+whole ``signoff run signoff/yolk.toml`` of ``make check`` at a77f704,
+which holds the same sizes:
 
 .. list-table::
    :header-rows: 1
@@ -188,35 +232,35 @@ e80420f, which holds the same sizes:
      - loop
      - signoff
    * - balance_clkinv_2, tt / ss
-     - 1.04177 / 0.90296
-     - 1.04177 / 0.90296
+     - 1.066472 / 0.9315827
+     - 1.066472 / 0.9315827
    * - balance_clkinv_4, tt / ss
-     - 1.06996 / 0.92829
-     - 1.06996 / 0.92829
+     - 1.070177 / 0.9283907
+     - 1.070177 / 0.9283907
    * - marks_clkinv_4 fall / rise (ps)
-     - 45.7546 / 48.7612
-     - 45.7546 / 48.7612
+     - 45.62542 / 48.63276
+     - 45.62542 / 48.63276
    * - marks_clkinv_4 charge (fC)
-     - 13.4805
-     - 13.4805
+     - 13.49256
+     - 13.49256
    * - balance_clkinv_8, tt / ss
-     - 1.03983 / 0.90049
-     - 1.03983 / 0.90049
-   * - balance_clkbuf_16, tt / ss
-     - 1.00003 / 0.99315
-     - 1.00003 / 0.99315
+     - 1.071152 / 0.9312707
+     - 1.071152 / 0.9312707
+   * - balance_clkbuf_4, tt / ss
+     - 1.003404 / 0.9959696
+     - 1.003404 / 0.9959696
 
-They agree to the digits shown, inside the 1 % that the loop's figures
-must hold. signoff draws its own mismatch samples, and its stretch rows
-read 4 of 30 outside 0.9 to 1.1 for yolk_clkinv_2 (0.9777 to 1.1793)
-and for yolk_clkinv_4 (1.0068 to 1.1570), 1 of 30 for yolk_clkinv_8
-(1.0020 to 1.1091) and none for yolk_clkbuf_16 (0.9658 to 1.0273).
-yolk_clkinv_2 and yolk_clkinv_4 had 10 of 30 outside before the loop.
+They agree to the digits shown, because the loop runs signoff's own
+benches on the same extraction. The reports of the four runs follow,
+and then yolk_clkbuf_16's report of f2a729b, made with the term at tt
+only.
 
 .. include:: loop_clkinv_2.rst
 
 .. include:: loop_clkinv_4.rst
 
 .. include:: loop_clkinv_8.rst
+
+.. include:: loop_clkbuf_4.rst
 
 .. include:: loop_clkbuf_16.rst
