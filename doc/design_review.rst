@@ -30,7 +30,7 @@ the plan that will cover it.
      - high
      - With layout junctions and a little wiring, no sizing of yolk_clkinv_4 keeps all its marks.
      - Drawn, extracted and benched in the first issue under a stated budget. Three attempts before the loop and the loop's end point are recorded in Cells, yolk_clkinv_4, and the loop's run in Sizing loop, Runs. No mark is eased.
-     - signoff spec on the extraction, in the whole signoff run of make check at 3f24adb, after the sizing loop, and again at e80420f: balance, fall delay and charge met, rise delay 48.76 ps against 46 (open in signoff/pending). The A wiring in both runs' extraction is 0.57 fF against the 0.3 fF budget (doc/cells.rst).
+     - signoff spec on the extraction, in the whole signoff run of make check at a77f704: balance, fall delay and charge met, rise delay 48.63 ps against 46, reported as out of reach with six attempt records (W7). A's wiring is 0.619 fF against the 0.3 fF budget (Cells, yolk_clkinv_4).
    * - R4
      - high
      - yolk_dlygate4 with L = 0.5 is under 500 ps and does not fit 8 sites.
@@ -70,7 +70,7 @@ the plan that will cover it.
      - high
      - A population method spends the sizing loop's evaluations on its first generation.
      - Schematic optimum first, then a bounded Nelder-Mead on extracted netlists, at most 20 evaluations per free width and 80 per cell.
-     - ``python -m yolk.loop`` (doc/loop.rst). The runs of f2a729b took 37, 33, 35 and 60 schematic and 14, 23, 25 and 40 extracted evaluations for yolk_clkinv_2, yolk_clkinv_4, yolk_clkinv_8 and yolk_clkbuf_16, against a budget of 40 extracted evaluations for each inverter and 80 for the buffer. tests/test_loop.py test_the_budget_stops_the_search.
+     - ``python -m yolk.loop`` (doc/loop.rst). The runs of f2a729b took 37, 33, 35 and 60 schematic and 14, 23, 25 and 40 extracted evaluations for yolk_clkinv_2, yolk_clkinv_4, yolk_clkinv_8 and yolk_clkbuf_16, against a budget of 40 extracted evaluations for each inverter and 80 for the buffer. The runs of 386fdc0 and 3246942 took 80 of 80 for yolk_clkbuf_4 and 25, 22 and 18 of 40 for the three inverters. tests/test_loop.py test_the_budget_stops_the_search.
 
 Second review
 -------------
@@ -142,8 +142,8 @@ plan and ran small cases on copies of the built cells (T1 to T5).
    * - T5
      - low
      - With sigma 0.029 at tt, even a tt ratio of 1.04 passes all 30 samples only about half the time, and the loop's cost never sees mismatch.
-     - The loop's cost penalises a tt ratio whose two-sigma band leaves the window.
-     - tests/test_loop.py test_mismatch_band_just_past_each_limit. The runs of f2a729b moved yolk_clkinv_2 to two fingers, with a sigma of 0.0282 against 0.0355 in one finger and a tt ratio of 1.0418. signoff's mismatch rows at e80420f read 4 of 30 outside for yolk_clkinv_2 and for yolk_clkinv_4, 1 of 30 for yolk_clkinv_8 and none for yolk_clkbuf_16, against 10 of 30 for each of the first two before the loop (doc/loop.rst).
+     - The loop's cost penalised a tt ratio whose two-sigma band left the window, and since W4 counts the samples expected outside at tt and ss.
+     - The runs of f2a729b moved yolk_clkinv_2 to two fingers, with a sigma of 0.0282 against 0.0355 in one finger, and signoff's mismatch rows at e80420f read 4 of 30 outside for yolk_clkinv_2 and yolk_clkinv_4 against 10 of 30 before. The two-sigma band was replaced by the expected count of W4, with its tests.
 
 Third review
 ------------
@@ -211,6 +211,59 @@ cases (V1 to V5).
      - A mismatch term with sigma measured only at the start and the end never buys smaller sigma.
      - Sigma scales with the square root of the gate area at each evaluation, and evaluations are cached by snapped widths.
      - tests/test_loop.py test_sigma_scales_with_the_gate_area and test_each_snapped_candidate_is_evaluated_once. Each report gives the predicted and the measured sigma at the end. In the runs of f2a729b they read 0.0281 and 0.0282 for yolk_clkinv_2, and 0.0224 and 0.0167 for yolk_clkbuf_16, whose two stages do not scale together (Sizing loop, Runs).
+
+Fourth review
+-------------
+
+After the sizing loop's first runs, the cells were measured with
+mismatch seeds other than signoff's, at five corners and beside the kit
+on one bench (W1 to W3), and one more reviewer worked cases on the
+built checkout (W4 to W7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - W1
+     - high
+     - The loop's mismatch term looked at tt only, so the one-stage inverters stopped at the slow corner's edge (ss 0.903, 0.928, 0.9005), and only 16, 23 and 18 of 30 samples held at ss.
+     - The term covers both corners, each with its own sigma measured at the start and scaled by gate area. Stretch rows mismatch_ss_CELL print the ss samples in every run.
+     - tests/test_loop.py test_mismatch_term_with_unequal_sigmas (both orders), test_mismatch_deck_at_ss, test_cost_refuses_a_missing_or_garbled_figure (a missing, nan, text, zero or negative ss sigma). The loop runs of 386fdc0 and 3246942 (Sizing loop, Runs). In signoff's mismatch_ss rows, 65 of 90 inverter samples held before (``--only spec`` at 1df956d) and 86 of 90 after (make check at a77f704).
+   * - W2
+     - high
+     - A one-stage inverter's rise / fall moves with temperature (clkinv_4 1.24 at ff -40 C, 1.35 at ss -40 C), while the two-stage cells stay within 0.97 to 1.04.
+     - Balance is stated at tt and ss, and a tree that holds its duty cycle over temperature is built from buffers or inverter pairs.
+     - The locked balance rows' corners (W5). Routed block, which says how a duty cycle over temperature is kept and that this block holds it only at tt and ss.
+   * - W3
+     - medium
+     - yolk_clkinv_4's A carries 0.125 fF to Y, about 0.45 fC of charge if it lay where Y's met1 joint crosses A's pad.
+     - The joint is a layout choice of the cell (``joint = "beside"``).
+     - The inverters are drawn with the joint beside the pad. A to Y falls to 0.084 fF, but only about 0.02 fF lay at the crossing and the pad past the finger adds field poly, so the charge moved from 13.48 to 13.49 fC (the rise mark's attempt records, attempt 5). The new joint is what fits landings in four sites under the charge mark. tests/test_cells.py test_joint_beside_the_pad, tests/test_cellspec.py test_garbled_joint.
+   * - W4
+     - high
+     - A linear excess of the two-sigma bands at both corners is flat where the tt band leaves the window at the top and the ss band at the bottom (54 ps for clkinv_2 over tt 1.044 to 1.098), so the loop would not move.
+     - The term is the expected number of failing samples, 30 [Phi((r - 1.1) / sigma) + Phi((0.9 - r) / sigma)] at tt plus the same at ss, at 10 ps each, below a missed row's 50 ps.
+     - tests/test_loop.py test_mismatch_term_by_hand, test_a_step_towards_the_centre_lowers_the_term (tt 1.09, ss 0.95, where the linear excess is equal), test_mismatch_just_past_each_limit, test_larger_devices_buy_fewer_misses. The runs at 3246942 put the three inverters at tt 1.067 to 1.071 and ss 0.928 to 0.931. 2 (sigma tt + sigma ss) plus the corner shift reads 0.250, 0.251 and 0.215 at their end points, so none holds 30 of 30 at both corners (Sizing loop, Runs).
+   * - W5
+     - high
+     - An ff / -40 C corner judges every balance row without a corners list (clkinv_4 1.234) and fails CI on the corner set's first landing.
+     - The locked balance_ and range_ rows name corners tt and ss with their reason.
+     - The lock copied at 215a2d6, signoff lock (passes). signoff prints the reason as a note on each balance row. The corner set itself is later work (plan:later:ff_n40C in signoff/pending).
+   * - W6
+     - medium
+     - The mismatch rows took 810 s of ngspice for 180 samples at tt with the benches at 0.1 ps, and the ss rows double it.
+     - The balance and marks benches step at 1 ps.
+     - benches/ at 1df956d. tests/test_second_checks.py test_bench_step_against_a_tenth_of_it (clkinv_4's balance and marks figures at 1 and 0.1 ps within 0.1 %, 0.006 % at most). The whole CI on two cores is timed in Characterisation, Run time.
+   * - W7
+     - medium
+     - At clkinv_4's widest pfets (2 x 2.04) the rise is 46.85 ps, the ss balance 0.884 and the charge 13.92 fC, so the pending reason "while balance at both corners holds" was false.
+     - The rise mark is recorded as out of reach with its attempts, and the pending reason gives these figures.
+     - Six attempt records (the rise mark's attempt records 1 to 6; attempt 6 repeats the widest pfets on the new joint, 46.74 ps, 0.885, 13.99 fC). signoff reports marks_clkinv_4_rise as unmet and recorded as out of reach (make check at a77f704), and its pending row states the figures.
 
 Found while drawing
 -------------------
