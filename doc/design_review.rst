@@ -252,7 +252,7 @@ built checkout (W4 to W7).
    * - W5
      - high
      - An ff / -40 C corner judges every balance row without a corners list (clkinv_4 1.234) and fails CI on the corner set's first landing.
-     - The locked balance_ and range_ rows name corners tt and ss with their reason.
+     - The locked ``balance_`` and ``range_`` rows name corners tt and ss with their reason.
      - The lock copied at 215a2d6, signoff lock (passes). signoff prints the reason as a note on each balance row. The corner set itself is later work (plan:later:ff_n40C in signoff/pending).
    * - W6
      - medium
