@@ -290,29 +290,38 @@ independent figure in ``tests/test_second_checks.py``:
      - the inverter sizing problem, Example 1: 132.2 / 55.82 ps
      - 5 % (a swapped edge is off by 2.4)
    * - benches/balance_clkinv_4.sp on the extraction, tt 25 C, 20 fF
-     - rise 48.85 ps, fall 45.66 ps
-     - the tt Liberty at 30 ps and 20 fF: 48.84 / 45.62 ps
+     - rise 48.72 ps, fall 45.53 ps
+     - the tt Liberty at 30 ps and 20 fF: 48.71 / 45.49 ps
      - 5 %
    * - benches/balance_dlygate4.sp on the extraction, tt 25 C, 10 fF
      - delay_ps 620.70 ps, the mean of rise and fall
      - the tt Liberty at 30 ps and 10 fF: 619.71 ps, the mean of cell_rise and cell_fall of X
      - 5 %
    * - benches/marks_clkinv_4.sp input charge, 27 C
-     - 13.48 fC
-     - Liberty rise_capacitance x 1.8 V: 13.47 fC
+     - 13.49 fC
+     - Liberty rise_capacitance x 1.8 V: 13.48 fC
      - 25 %
+   * - benches/balance_clkinv_4.sp and marks_clkinv_4.sp at their 1 ps step, on the extraction
+     - ratio 1.070011, rise 48.851 and 48.761 ps, fall 45.655 and 45.752 ps, charge 13.481 fC
+     - the same benches at 0.1 ps: 1.069959, 48.851 and 48.761 ps, 45.657 and 45.755 ps, 13.480 fC
+     - 0.1 % (0.006 % at most)
 
 The delay gate's row takes delay_dlygate4 from the sign-off of ``make
 check`` at 3929daf (its ``report.json``) and the tables that ``make``
-wrote at 3929daf, which agree within 0.16 %. The two yolk_clkinv_4 rows
-take their bench figures from the sign-off of ``make check`` at 3f24adb
-and their Liberty figures from the tables that ``make`` wrote at
-28ee9ea. The charge is marks_clkinv_4_charge of its ``report.json``.
+wrote at 3929daf, which agree within 0.16 %. The yolk_clkinv_4 rows of
+the balance bench and the charge take their bench figures from the
+sign-off of ``make check`` at a77f704 and their Liberty figures from the
+tables that ``make`` wrote at 9a6d82f. The charge is
+marks_clkinv_4_charge of its ``report.json``.
 That report gives the balance bench's ratio only, so the rise and fall
 delays are the ``rise_ps`` and ``fall_ps`` that the bench printed in the
 same run at tt (25 C) and 20 fF, in its ``run.log`` under
-``build/signoff/yolk/spec/balance_clkinv_4``. The tests themselves were
-not run for these rows.
+``build/signoff/yolk/spec/balance_clkinv_4``. The tests themselves ran
+in that ``make check`` and passed, but the figures above are the
+sign-off's, not the tests' own. The step row is the test's own pair of
+runs, printed by a short script that calls the test's deck helper on
+the extraction of ``make extract`` at 386fdc0 (the sizes and drawing of
+73d327c).
 
 Run time
 ~~~~~~~~
