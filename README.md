@@ -9,10 +9,10 @@ with our own ngspice benches against the specification in
 
 | cell | function | status |
 |---|---|---|
-| yolk_clkinv_2 | Y = !A | sized by the loop, drawn in four sites with two fingers, pin landings and Y's joint beside the A pad, and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; balance met at tt and ss, area goal met; in the routed block |
-| yolk_clkinv_4 | Y = !A | sized by the loop, drawn in four sites with pin landings and Y's joint beside the A pad, and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; balance, fall delay and charge marks met, rise delay mark open (48.76 ps against 46); in the routed block |
-| yolk_clkinv_8 | Y = !A | sized by the loop, drawn in seven sites with four folded fingers, pin landings and Y's joints beside the A pad, and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; balance met at tt and ss, area goal met; in the routed block |
-| yolk_clkbuf_4 | X = A | drawn and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; balance met at tt and ss; in the routed block |
+| yolk_clkinv_2 | Y = !A | sized by the loop (`python -m yolk.loop` at 3246942), drawn in four sites with two fingers, pin landings and Y's joint beside the A pad, and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; balance met at tt and ss, area goal met; in the routed block |
+| yolk_clkinv_4 | Y = !A | sized by the loop (`python -m yolk.loop` at 3246942, sizes kept), drawn in four sites with pin landings and Y's joint beside the A pad, and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; balance, fall delay and charge marks met, rise delay mark open, 48.63 ps against 46 (`make check` at a77f704), recorded as out of reach; in the routed block |
+| yolk_clkinv_8 | Y = !A | sized by the loop (`python -m yolk.loop` at 3246942), drawn in seven sites with four folded fingers, pin landings and Y's joints beside the A pad, and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; balance met at tt and ss, area goal met; in the routed block |
+| yolk_clkbuf_4 | X = A | sized by the loop (`python -m yolk.loop` at 386fdc0), drawn in six sites, and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; balance met at tt and ss, area goal met; in the routed block |
 | yolk_clkbuf_16 | X = A | sized by the loop, drawn in 14 sites with a folded eight-finger output stage and pin landings, and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; balance met at tt and ss, area goal met; in the routed block |
 | yolk_dlygate4 | X = A | drawn and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; delay (620.7 ps at tt, `make check` at 3929daf) and balance at tt and ss met; in the routed block |
 | yolk_conb_1 | HI = 1, LO = 0 | drawn in four sites with a pull-up that leaves the second state, and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic and Liberty clean; power-up and recovery met at tt and ss; area goal (three sites) open; in the routed block |
