@@ -409,3 +409,33 @@ a clone at 79d032e, 12 min 45 s in all) they took 103.8 and 126.4 s
 and 534.4 s for the two corners. yolk_clkbuf_16 holds 20 transistors and
 its stage 2 drives the largest loads of the grid, so its decks run
 longest.
+
+Whole CI on two cores
+~~~~~~~~~~~~~~~~~~~~~
+
+One whole ``bash .ci/run`` on a fresh clone at cc4d944, pinned to two
+cores with ``taskset -c 0,1``, with HOME an empty folder and CI=true,
+passed in 604 s (10 min 4 s) against the plan's budget of 60 minutes on
+a two-core machine. The other cores of the machine were idle but for
+short reads. This is a benchmark, not a timed test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time
+   * - pytest (982 tests)
+     - 88 s
+   * - ORFS flow of the routed block
+     - 24 s
+   * - signoff's spec check, with the mismatch rows at tt and ss
+     - 120 s
+   * - signoff's other checks, summed as signoff printed them
+     - 111 s
+
+The characterisation in that run took 32.3 s (tt) and 32.2 s (ss) of
+ngspice for yolk_clkinv_2 and 108.1 s and 94.9 s for yolk_clkbuf_16,
+the cheapest and the dearest of the timed cells. The plan (Yolk
+architecture, Budgets) gives 10 min 43 s on 8 cores for the same script
+at 73d327c, with the balance and marks benches at 0.1 ps and no
+mismatch rows at ss.
