@@ -258,7 +258,7 @@ built checkout (W4 to W7).
      - medium
      - The mismatch rows took 810 s of ngspice for 180 samples at tt with the benches at 0.1 ps, and the ss rows double it.
      - The balance and marks benches step at 1 ps.
-     - benches/ at 1df956d. tests/test_second_checks.py test_bench_step_against_a_tenth_of_it (clkinv_4's balance and marks figures at 1 and 0.1 ps within 0.1 %, 0.006 % at most). The whole CI on two cores is timed in Characterisation, Run time.
+     - benches/ at 1df956d. tests/test_second_checks.py test_bench_step_against_a_tenth_of_it (clkinv_4's balance and marks figures at 1 and 0.1 ps within 0.1 %, 0.006 % at most). One whole CI on two cores passed in 604 s at cc4d944 (Characterisation, Whole CI on two cores).
    * - W7
      - medium
      - At clkinv_4's widest pfets (2 x 2.04) the rise is 46.85 ps, the ss balance 0.884 and the charge 13.92 fC, so the pending reason "while balance at both corners holds" was false.
