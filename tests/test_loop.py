@@ -375,3 +375,11 @@ def test_a_candidate_that_cannot_be_drawn_costs_the_most(tmp_path):
 def test_evaluation_budget_default():
     assert loop.Loop("yolk_clkinv_2").budget == 40
     assert loop.Loop("yolk_clkbuf_4").budget == 80
+
+
+def test_samples_inside_count_each_limit():
+    """The report counts a sample at 0.9 or 1.1 inside, as the rows' min and max hold it, and one
+    0.0001 past either limit outside."""
+    assert loop.inside([0.9, 1.1, 1.0], 0.9, 1.1) == 3
+    assert loop.inside([0.8999, 1.1001, 1.0], 0.9, 1.1) == 1
+    assert loop.inside([1.1001, 0.8999], 0.9, 1.1) == loop.inside([0.8999, 1.1001], 0.9, 1.1) == 0

@@ -326,7 +326,8 @@ def mismatch_deck(cell, netlist, load, corner=CORNERS[0], samples=SAMPLES, seed=
         raise LoopError(f"{cell}: the mismatch deck drives one input and reads one output")
     vdd, half = f"{corner.vdd:g}", f"{corner.vdd / 2:g}"
     lines = [f"* {cell}: {samples} mismatch samples of the balance at {corner.name}",
-             f".lib {MODELS} {corner.process}_mm", f".include {netlist}", f".temp {corner.temp:g}", f".option seed={seed}",
+             f".lib {MODELS} {corner.process}_mm", f".include {netlist}", f".temp {corner.temp:g}",
+             f".option seed={seed}",
              f"vpwr VPWR 0 {vdd}", "vgnd VGND 0 0", f"vin IN 0 pwl(0 0 200p 0 250p {vdd} 1.7n {vdd} 1.75n 0)"]
     nodes = {family.inputs[0]: "IN", "VPWR": "VPWR", "VGND": "VGND", "VPB": "VPWR", "VNB": "VGND"}
     for k in range(samples):
@@ -602,7 +603,8 @@ def report(data, commit):
               "     - inside at the start", "     - inside at the end", "     - ratios at the end"]
     for corner in ("tt", "ss"):
         start_ratios, end_ratios = data["start_ratios"][corner], data["end_ratios"][corner]
-        lines += [f"   * - {corner}", f"     - {data['sigma_start'][corner]:.4f}", f"     - {final['sigma'][corner]:.4f}",
+        lines += [f"   * - {corner}", f"     - {data['sigma_start'][corner]:.4f}",
+                  f"     - {final['sigma'][corner]:.4f}",
                   f"     - {data['sigma_end'][corner]:.4f}", f"     - {inside(start_ratios, low, high)}",
                   f"     - {inside(end_ratios, low, high)}",
                   f"     - {min(end_ratios):.4f} to {max(end_ratios):.4f}"]
