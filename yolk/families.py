@@ -51,6 +51,8 @@ class Family:
     long_length: tuple[float, float] | None = None
     # stage pairs drawn on one diffusion, which share a source and so need equal widths
     shared: tuple[tuple[str, str], ...] = ()
+    # a flip-flop's state, as Liberty's ff group states it: clocked_on, next_state, clear
+    flop: dict[str, str] | None = None
 
     @property
     def ports(self):
@@ -150,6 +152,52 @@ FAMILIES = {
                 Transistor("XU", "pull.pfet", "HI", "HI", "VPWR", "VPB"),
             ),
             lef_class="CORE",
+        ),
+        # Master-slave flop with Q's inverse fed back, so Q toggles on every rising CLK. CKB and
+        # CK are both buffered in the cell, so that a slow CLK edge gives neither latch a long
+        # window in which both pass. The slave takes the master's storage node MA, which the
+        # master's keeper holds low through a reset while CLK is high, so releasing RESET_B
+        # with CLK high leaves Q low until the next rising edge.
+        Family(
+            name="divider",
+            inputs=("CLK", "RESET_B"),
+            outputs=("Q",),
+            supplies=ROW_SUPPLIES,
+            function={"Q": "IQ"},
+            transistors=(
+                # clock phases
+                Transistor("XN1", "clock.nfet", "CKB", "CLK", "VGND", "VNB"),
+                Transistor("XP1", "clock.pfet", "CKB", "CLK", "VPWR", "VPB"),
+                Transistor("XN2", "phase.nfet", "CK", "CKB", "VGND", "VNB"),
+                Transistor("XP2", "phase.pfet", "CK", "CKB", "VPWR", "VPB"),
+                # master: passes S2 while CLK is low
+                Transistor("XN3", "pass.nfet", "MA", "CKB", "S2", "VNB"),
+                Transistor("XP3", "pass.pfet", "MA", "CK", "S2", "VPB"),
+                Transistor("XN4", "nand.nfet", "MB", "MA", "N1", "VNB"),
+                Transistor("XN5", "nand.nfet", "N1", "RESET_B", "VGND", "VNB"),
+                Transistor("XP4", "nand.pfet", "MB", "MA", "VPWR", "VPB"),
+                Transistor("XP5", "nand.pfet", "MB", "RESET_B", "VPWR", "VPB"),
+                Transistor("XN6", "keep.nfet", "MA", "CK", "KN1", "VNB"),
+                Transistor("XN7", "keep.nfet", "KN1", "MB", "VGND", "VNB"),
+                Transistor("XP6", "keep.pfet", "MA", "CKB", "KP1", "VPB"),
+                Transistor("XP7", "keep.pfet", "KP1", "MB", "VPWR", "VPB"),
+                # slave: passes MA while CLK is high
+                Transistor("XN8", "pass.nfet", "S1", "CK", "MA", "VNB"),
+                Transistor("XP8", "pass.pfet", "S1", "CKB", "MA", "VPB"),
+                Transistor("XN9", "nand.nfet", "S2", "S1", "N2", "VNB"),
+                Transistor("XN10", "nand.nfet", "N2", "RESET_B", "VGND", "VNB"),
+                Transistor("XP9", "nand.pfet", "S2", "S1", "VPWR", "VPB"),
+                Transistor("XP10", "nand.pfet", "S2", "RESET_B", "VPWR", "VPB"),
+                Transistor("XN11", "keep.nfet", "S1", "CKB", "KN2", "VNB"),
+                Transistor("XN12", "keep.nfet", "KN2", "S2", "VGND", "VNB"),
+                Transistor("XP11", "keep.pfet", "S1", "CK", "KP2", "VPB"),
+                Transistor("XP12", "keep.pfet", "KP2", "S2", "VPWR", "VPB"),
+                # output
+                Transistor("XN13", "out.nfet", "Q", "S2", "VGND", "VNB"),
+                Transistor("XP13", "out.pfet", "Q", "S2", "VPWR", "VPB"),
+            ),
+            lef_class="CORE",
+            flop={"clocked_on": "CLK", "next_state": "IQN", "clear": "!RESET_B"},
         ),
         # Signoff treats ntap and ptap as wires, so the tap holds no device and
         # has no well ports of its own.
