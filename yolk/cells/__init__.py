@@ -1,8 +1,9 @@
 """Cell generators, one per family."""
 
-from yolk.cells import buffer, delay, fill, inverter, tap, tie
+from yolk.cells import buffer, delay, divider, fill, inverter, tap, tie
 
 GENERATORS = {
+    "divider": divider.draw,
     "inverter": inverter.draw,
     "buffer": buffer.draw,
     "delay": delay.draw,
