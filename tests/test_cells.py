@@ -7,7 +7,7 @@ import pytest
 
 from yolk import ROOT, cells, layers, template
 from yolk.build import build
-from yolk.cells import stages
+from yolk.cells import divider, stages
 from yolk.cells import tap as tap_family
 from yolk.cells.stages import LayoutError
 from yolk.cellspec import CELLS, CellError, Device, load_cell, shown, number_text
@@ -19,10 +19,12 @@ from yolk.views.verilog import VerilogError
 CELL_NAMES = ["yolk_clkinv_2", "yolk_clkinv_4", "yolk_clkinv_8", "yolk_clkbuf_4", "yolk_clkbuf_16", "yolk_dlygate4",
               "yolk_conb_1", "yolk_tap_1", "yolk_fill_1"]
 INVERTERS = ["yolk_clkinv_2", "yolk_clkinv_4", "yolk_clkinv_8"]
+# every drawn row cell, the divider too, which has no Liberty yet
+DRAWN = CELL_NAMES + ["yolk_clkdiv2"]
 # folded into more than two fingers, with landings on their pins
 FOLDED = ["yolk_clkinv_8", "yolk_clkbuf_16"]
 # with landings on their pins
-LANDED = FOLDED + ["yolk_clkinv_2", "yolk_clkinv_4"]
+LANDED = FOLDED + ["yolk_clkinv_2", "yolk_clkinv_4", "yolk_clkdiv2"]
 # drawn by yolk.cells.stages
 STAGED = INVERTERS + ["yolk_clkbuf_4", "yolk_clkbuf_16", "yolk_dlygate4"]
 LIBERTY = ROOT / "lib" / "yolk_tt_025C_1v80.lib"
@@ -50,7 +52,7 @@ def texts(layout, top, layer):
     return {shape.text.string: shape.text.trans.disp for shape in top.shapes(index).each() if shape.is_text()}
 
 
-@pytest.mark.parametrize("name", CELL_NAMES)
+@pytest.mark.parametrize("name", DRAWN)
 def test_outline(name, tmp_path):
     layout, top = drawn(name, tmp_path)
     width = template.width(load_cell(name).sites)
@@ -60,7 +62,7 @@ def test_outline(name, tmp_path):
         assert shapes.count() == 1 and shapes.bbox() == box
 
 
-@pytest.mark.parametrize("name", CELL_NAMES)
+@pytest.mark.parametrize("name", DRAWN)
 def test_edge_clearances(name, tmp_path):
     """Half the relaxed spacing to every cell edge, so any two cells abut in any flip."""
     layout, top = drawn(name, tmp_path)
@@ -83,7 +85,7 @@ def test_edge_clearances(name, tmp_path):
         assert (region(layout, top, layer) - allowed).is_empty(), layer
 
 
-@pytest.mark.parametrize("name", CELL_NAMES)
+@pytest.mark.parametrize("name", DRAWN)
 def test_rails(name, tmp_path):
     layout, top = drawn(name, tmp_path)
     sites = load_cell(name).sites
@@ -893,3 +895,100 @@ def test_joint_beside_refuses_other_families(tmp_path):
     with pytest.raises(ValueError, match="joint = 'beside' is drawn for the inverter family only"):
         cells.draw(cell, tmp_path / "bad.gds")
     assert not (tmp_path / "bad.gds").exists()
+
+
+# the divider
+
+def divider_cell(sites=None, landings=True, **widths):
+    """yolk_clkdiv2 with some widths changed, keyed role_side (keep_p=1.2), and enough sites."""
+    cell = load_cell("yolk_clkdiv2")
+    devices = dict(cell.devices)
+    for key, w in widths.items():
+        role, side = key.rsplit("_", 1)
+        devices[f"{role}.{side}fet"] = dataclasses.replace(devices[f"{role}.{side}fet"], w=w)
+    return dataclasses.replace(cell, devices=devices, sites=sites or cell.sites + 3, landings=landings)
+
+
+def test_divider_pads_and_contacts(tmp_path):
+    """Ten pads of two licons in the pad row, each inside npc and clear of psdm, and two licons or
+    more on every contacted terminal."""
+    layout, top = drawn("yolk_clkdiv2", tmp_path)
+    poly = region(layout, top, layers.POLY)
+    diff = region(layout, top, layers.DIFF)
+    licons = region(layout, top, layers.LICON)
+    poly_cuts = licons.interacting(poly).not_interacting(diff)
+    assert poly_cuts.count() == 20
+    row = round(template.POLYCON_LOW * 1000)
+    assert {cut.bbox().bottom for cut in poly_cuts.each()} == {row}
+    assert (poly_cuts - region(layout, top, layers.NPC)).is_empty()
+    assert poly_cuts.separation_check(region(layout, top, layers.PSDM), round(rule("polycon_psdm_space") * 1000)).is_empty()
+    diff_cuts = licons & diff
+    for strip in region(layout, top, layers.LI).each():
+        assert diff_cuts.interacting(db.Region(strip)).count() != 1
+
+
+def test_divider_transistors(tmp_path):
+    """26 gates, one per device, with the cell file's widths."""
+    cell = load_cell("yolk_clkdiv2")
+    layout, top = drawn("yolk_clkdiv2", tmp_path)
+    gates = region(layout, top, layers.POLY) & region(layout, top, layers.DIFF)
+    nwell = region(layout, top, layers.NWELL)
+    widths = sorted(round(gate.bbox().height() / 1000, 3) for gate in gates.each())
+    expected = sorted(cell.devices[transistor.role].w for transistor in FAMILIES["divider"].transistors)
+    assert widths == expected
+    assert (gates & nwell).count() == 13 and (gates - nwell).count() == 13
+
+
+@pytest.mark.parametrize("widths", [
+    {},
+    {f"{role}_n": 0.85 for role in divider.ROLES.values()},
+    {f"{role}_{side}": 0.65 for role in divider.ROLES.values() for side in "np"},
+    {"keep_p": 1.365, "nand_p": 1.365, "pass_p": 1.725, "phase_p": 1.725, "out_p": template.PFINGER_MAX,
+     "clock_p": template.PFINGER_MAX},
+    {"out_n": 0.85, "keep_n": 0.65, "pass_n": 0.75, "out_p": 1.5, "keep_p": 0.65, "pass_p": 1.2},
+])
+def test_divider_widths_at_the_limits_draw(widths, tmp_path):
+    cell = divider_cell(**widths)
+    layout, top = drawn("yolk_clkdiv2", tmp_path, cell)
+    gates = region(layout, top, layers.POLY) & region(layout, top, layers.DIFF)
+    assert gates.count() == 26
+    um = lambda value: round(value * 1000)
+    for layer, space in ((layers.DIFF, "diff_space"), (layers.POLY, "poly_space"), (layers.LI, "li_space"),
+                         (layers.MET1, "met1_space")):
+        assert region(layout, top, layer).space_check(um(rule(space))).is_empty(), space
+
+
+@pytest.mark.parametrize("widths, message", [
+    ({"keep_p": 1.37}, "keep.pfet w = 1.37 um is wider than the 1.365 um that the divider draws for this role"),
+    ({"nand_p": 1.37}, "nand.pfet w = 1.37 um is wider than the 1.365 um"),
+    ({"pass_p": 1.73}, "pass.pfet w = 1.73 um is wider than the 1.725 um"),
+    ({"phase_p": 1.73}, "phase.pfet w = 1.73 um is wider than the 1.725 um"),
+    ({"out_p": template.PFINGER_MAX + 0.005}, f"out.pfet w = {template.PFINGER_MAX + 0.005} um is wider than"),
+    ({"clock_n": 0.855}, "clock.nfet w = 0.855 um is wider than the 0.85 um"),
+    ({"nand_n": 0.645}, "nand.nfet w = 0.645 um holds 1 licon per terminal, and every terminal needs two (at least 0.65 um)"),
+    ({"keep_p": 0.645}, "keep.pfet w = 0.645 um holds 1 licon per terminal"),
+])
+def test_divider_refuses_what_it_cannot_draw(widths, message, tmp_path):
+    with pytest.raises(LayoutError, match=f"^yolk_clkdiv2: {re.escape(message)}"):
+        cells.draw(divider_cell(**widths), tmp_path / "bad.gds")
+    assert not (tmp_path / "bad.gds").exists()
+
+
+def test_divider_refuses_two_fingers(tmp_path):
+    cell = load_cell("yolk_clkdiv2")
+    devices = dict(cell.devices, **{"pass.nfet": dataclasses.replace(cell.devices["pass.nfet"], fingers=2)})
+    with pytest.raises(LayoutError, match=r"^yolk_clkdiv2: pass\.nfet is drawn as one finger of l = 0\.15 um, not 2 x 0\.15$"):
+        cells.draw(dataclasses.replace(cell, devices=devices), tmp_path / "bad.gds")
+
+
+def test_divider_refuses_too_few_sites(tmp_path):
+    cell = load_cell("yolk_clkdiv2")
+    cells.draw(cell, tmp_path / "fits.gds")
+    small = dataclasses.replace(cell, sites=cell.sites - 1)
+    with pytest.raises(LayoutError, match=rf"^yolk_clkdiv2: the drawing needs [0-9.]+ um, {cell.sites - 1} sites give "):
+        cells.draw(small, tmp_path / "small.gds")
+
+
+def test_divider_needs_landings(tmp_path):
+    with pytest.raises(LayoutError, match="landings = true"):
+        cells.draw(divider_cell(landings=False), tmp_path / "bad.gds")

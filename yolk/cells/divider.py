@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from yolk import layers, template
 from yolk.cells.frame import Frame
-from yolk.cells.stages import LayoutError
+from yolk.cells.stages import LayoutError, spacing
 from yolk.pcells.shapes import Box, cut_edges, cuts_that_fit
 from yolk.rules import rule
 from yolk.template import HEIGHT, snap
@@ -67,6 +67,10 @@ CHAINS = {
     ],
 }
 RAILS = {"n": "VGND", "p": "VPWR"}
+# roles whose P columns stand over a pad's stub, and roles whose P fingers stand over the P gate joins
+STUBBED = ("keep", "nand")
+JOINED = ("pass", "phase", "keep")
+CONTACTED = snap(2 * CUT + CUT_SPACE + 2 * rule("diff_licon_enclosure"))
 
 
 # met1 levels: the mcon rows of a landing and the line that runs along the level
@@ -83,8 +87,10 @@ LINE = {
     "Q": (2.62, 2.78),
     "P": (3.50, 3.66),
 }
-# the li track of the channel between the pad row and the PMOS columns
+# the li track of the channel between the pad row and the PMOS columns, and the top of the stubs
+# that rise from a pad to a landing on the C level
 TRACK = (snap(PAD_LI_Y[1] + LI_SPACE), snap(PAD_LI_Y[1] + LI_SPACE + LI))
+STUB_TOP = snap(LANDING["C"][1] + MCON)
 
 
 @dataclass
@@ -194,16 +200,15 @@ class Plan:
         self.pads["MB"] = pad_from_li("MB", _after(self.crossings["MAb"] + half + LI_SPACE,
                                                    x["kmd"] + poly_in - li_out))
 
-        # the NAND pair packed under MA, RESET_B and S1 pads, then S2 crossing at the right edge
-        ma_left = snap(self.pads["MB"].li.right + LI_SPACE + li_out - poly_in)
-        reset_left = snap(ma_left + PAIR + 2 * poly_in + POLY_SPACE)
-        x["nmr"] = snap(reset_left + (PAIR + 2 * poly_in - GATE - INNER - GATE) / 2)
+        # the NAND pair packed under MA, RESET_B and S1 pads; RESET_B's pad covers both of its gates
+        reset = pad_from_li("RESET_B", self.pads["MB"].li.right + 2 * LI_SPACE + PAD_LI)
+        x["nmr"] = snap(reset.poly.left + (reset.poly.width - 2 * GATE - INNER) / 2)
         x["nmd"] = _after(x["kmd"] + GATE + BREAK, x["nmr"] - GATE - INNER)
         x["nmr"] = snap(x["nmd"] + GATE + INNER)
         x["nsr"] = snap(x["nmr"] + GATE + INNER)
         centre = (x["nmr"] + x["nsr"] + GATE) / 2
         self.pads["RESET_B"] = Pad("RESET_B", snap(centre - PAIR / 2))
-        self.pads["MA"] = pad_from_poly("MA", self.pads["RESET_B"].poly.left - POLY_SPACE - PAIR - 2 * poly_in)
+        self.pads["MA"] = pad_from_li("MA", self.pads["RESET_B"].li.left - LI_SPACE - PAD_LI)
         self.pads["S1"] = pad_from_li("S1", self.pads["RESET_B"].li.right + LI_SPACE)
         x["nsd"] = snap(x["nsr"] + GATE + INNER)
         # S1's stub rises at the pad's right end, clear of RESET_B's pad, and S2's N drain rises in met1 beside it
@@ -215,6 +220,23 @@ class Plan:
                             self.pads["S1"].li.right + template.EDGE_LI)
 
 
+def finger(side, w):
+    """A finger of width w at the top of its band, as high as its licon column's li allows."""
+    count = cuts_that_fit(w, CUT, CUT_SPACE, rule("diff_licon_enclosure"))
+    reach = snap(rule("li_licon_enclosure_end") - (w - count * CUT - (count - 1) * CUT_SPACE) / 2)
+    if side == "n":
+        top = min(template.NDIFF_TOP, snap(PAD_LI_Y[0] - LI_SPACE - reach))
+    else:
+        top = min(template.PDIFF_TOP, snap(HEIGHT - LI / 2 - LI_SPACE - reach))
+    return Finger(snap(top - w), top)
+
+
+def column_bottom(side, w):
+    """Lower end of the li over a terminal's licons."""
+    span = finger(side, w)
+    return snap(licon_rows(span.bottom, span.top)[0] - rule("li_licon_enclosure_end"))
+
+
 class Devices:
     """Finger heights of every role, NMOS at the top of its band and PMOS at the top of its own."""
 
@@ -222,32 +244,37 @@ class Devices:
         self.cell = cell
         self.n = {}
         self.p = {}
-        li_end = rule("li_licon_enclosure_end")
-        n_high = snap(PAD_LI_Y[0] - LI_SPACE)
-        p_high = snap(HEIGHT - LI / 2 - LI_SPACE)
         for role in dict.fromkeys(ROLES.values()):
-            for side, limit in (("n", template.NFINGER_MAX), ("p", template.PFINGER_MAX)):
+            for side in ("n", "p"):
                 device = cell.devices[f"{role}.{side}fet"]
                 if device.fingers != 1 or abs(device.l - GATE) > EPSILON:
                     raise LayoutError(f"{cell.name}: {role}.{side}fet is drawn as one finger of l = {GATE} um, "
                                       f"not {device.fingers} x {device.l}")
-                w = device.w
-                count = cuts_that_fit(w, CUT, CUT_SPACE, rule("diff_licon_enclosure"))
+                count = cuts_that_fit(device.w, CUT, CUT_SPACE, rule("diff_licon_enclosure"))
                 if count < 2:
-                    raise LayoutError(f"{cell.name}: {role}.{side}fet w = {w} um holds {count} licon per terminal, "
-                                      f"and every terminal needs two")
-                # the li of a centred licon column reaches past the finger where it holds the cuts at its ends
-                reach = snap(li_end - (w - count * CUT - (count - 1) * CUT_SPACE) / 2)
-                if side == "n":
-                    top = min(template.NDIFF_TOP, snap(n_high - reach))
-                    bottom = snap(top - w)
-                    if bottom - reach < LI / 2 + LI_SPACE - EPSILON or bottom < template.NDIFF_BOTTOM - EPSILON:
-                        raise LayoutError(f"{cell.name}: {role}.nfet w = {w} um does not fit the NMOS band "
-                                          f"under the pad row")
-                    self.n[role] = Finger(bottom, top)
-                else:
-                    top = min(template.PDIFF_TOP, snap(p_high - reach))
-                    self.p[role] = Finger(snap(top - w), top)
+                    raise LayoutError(f"{cell.name}: {role}.{side}fet w = {device.w} um holds {count} licon per "
+                                      f"terminal, and every terminal needs two (at least {CONTACTED} um)")
+                widest = self.widest(role, side)
+                if device.w > widest + EPSILON:
+                    raise LayoutError(f"{cell.name}: {role}.{side}fet w = {device.w} um is wider than the "
+                                      f"{widest} um that the divider draws for this role")
+                (self.n if side == "n" else self.p)[role] = finger(side, device.w)
+
+    @staticmethod
+    def widest(role, side):
+        """The widest finger of a role that the floorplan holds."""
+        if side == "n":
+            limit = template.NFINGER_MAX
+        elif role in STUBBED:
+            # licons of these columns stay clear of the S1 and S2 stubs that rise from their pads below
+            limit = template.PFINGER_MAX
+            while column_bottom("p", limit) < STUB_TOP + LI_SPACE - EPSILON:
+                limit = snap(limit - template.GRID)
+        elif role in JOINED:
+            limit = snap(template.PDIFF_TOP - JOIN_Y[1] - rule("poly_diff_space"))
+        else:
+            limit = template.PFINGER_MAX
+        return limit
 
     def shared(self, one, other):
         """Length of a contacted terminal that two roles share. Where their fingers differ in width on
@@ -270,8 +297,9 @@ def licon_rows(bottom, top):
 class Layout:
     """Every shape of the cell, by layer, with the li columns of each terminal by side and net."""
 
-    def __init__(self, cell):
+    def __init__(self, cell, width):
         self.cell = cell
+        self.width = width
         self.devices = Devices(cell)
         self.plan = Plan(self.devices)
         self.shapes = Shapes()
@@ -418,7 +446,7 @@ class Layout:
         plan, x, pads, crossing = self.plan, self.plan.x, self.plan.pads, self.plan.crossings
         half = LI / 2
         landing = MCON / 2 + rule("met1_mcon_enclosure")
-        c_top = snap(LANDING["C"][1] + MCON)
+        c_top = STUB_TOP
 
         # CKB: from the clock inverter's crossing along the N level to both CKB pads
         self.crossing(crossing["CKB"])
@@ -446,6 +474,8 @@ class Layout:
         self.landing(crossing["S2a"], "C")
         self.landing(crossing["S2a"], "P")
         inner = snap((x["nsr"] + GATE + x["nsd"]) / 2)
+        column = self.column("p", inner)
+        self.li(column.left, min(column.bottom, LANDING["P"][0]), column.right, column.top)
         self.landing(inner, "P")
         drain = snap(x["nsd"] + GATE + COLUMN)
         self.landing(drain, "N")
@@ -490,22 +520,44 @@ class Layout:
         self._pins()
 
     def _pins(self):
-        """Labels on track crossings, each where a router's mcon lies inside the pin (design review U5)."""
+        """Labels on track crossings, each where a router's mcon lies inside the pin and its met1 keeps
+        the met1 spacing from the cell's own (design review U5)."""
         half_mcon = MCON / 2
-        track_y = template.PIN_TRACKS_Y[template.PIN_TRACKS_Y.index(1.53)]
+        reach = half_mcon + rule("met1_mcon_enclosure")
+        metal = self.shapes.on(layers.MET1)
+
+        def clear(x, y):
+            via = Box(x - reach, y - reach, x + reach, y + reach)
+            return all(spacing(via, box) >= rule("met1_space") - EPSILON for box in metal)
+
+        row_y = min(template.PIN_TRACKS_Y, key=lambda y: abs(y - (PAD_LI_Y[0] + PAD_LI_Y[1]) / 2))
+        tracks = [template.track_x(i) for i in range(round(self.width / template.TRACK_X_PITCH))]
         for name in ("CLK", "RESET_B"):
             pad = self.plan.pads[name]
-            tracks = [template.track_x(i) for i in range(60)
-                      if pad.li.left + half_mcon <= template.track_x(i) <= pad.li.right - half_mcon]
-            x = min(tracks, key=lambda value: abs(value - pad.li.center_x))
-            self.li(x - LI / 2, PAD_LI_Y[0], x + LI / 2, track_y + half_mcon)
-            self.shapes.labels.append((layers.LI_LABEL, name, x, track_y))
-        self.shapes.labels.append((layers.LI_LABEL, "Q", self.plan.crossings["Q"], 2.89))
+            spots = [x for x in tracks
+                     if pad.li.left + half_mcon <= x + EPSILON and x <= pad.li.right - half_mcon + EPSILON
+                     and clear(x, row_y)]
+            if not spots:
+                raise LayoutError(f"{self.cell.name}: no track crossing on the {name} pad leaves room for a via")
+            x = min(spots, key=lambda value: abs(value - pad.li.center_x))
+            self.li(x - LI / 2, PAD_LI_Y[0], x + LI / 2, row_y + half_mcon)
+            self.shapes.labels.append((layers.LI_LABEL, name, x, row_y))
 
+        # Q on its crossing, on a track as near the middle of the band as leaves room
+        column = self.column("n", self.plan.crossings["Q"])
+        spots = [(x, y) for x in tracks for y in template.PIN_TRACKS_Y
+                 if abs(x - column.center_x) <= LI / 2 - half_mcon + EPSILON and clear(x, y)]
+        if not spots:
+            raise LayoutError(f"{self.cell.name}: no track crossing on Q's column leaves room for a via")
+        x, y = min(spots, key=lambda spot: abs(spot[1] - HEIGHT / 2))
+        self.shapes.labels.append((layers.LI_LABEL, "Q", x, y))
 
 def draw(cell, out):
-    layout = Layout(cell)
+    if not cell.landings:
+        raise LayoutError(f"{cell.name}: the divider always draws landings on its pins, so its cell file "
+                          f"must say landings = true")
     frame = Frame(cell.name, cell.sites)
+    layout = Layout(cell, frame.width)
     if layout.plan.right > frame.width + EPSILON:
         raise LayoutError(f"{cell.name}: the drawing needs {layout.plan.right:.3f} um, "
                           f"{cell.sites} sites give {frame.width}")
