@@ -164,10 +164,12 @@ class Plan:
         li_out = rule("li_licon_enclosure_end")
         x = self.x
 
-        # clock inverter at the left edge, CKB crossing beside it
+        # clock inverter at the left edge; its CKB drains join in met1 over the CLK pad, because no
+        # other net passes there
         x["clk"] = snap(template.EDGE_DIFF + END)
-        self.crossings["CKB"] = snap(x["clk"] - COLUMN)
-        self.pads["CLK"] = pad_from_li("CLK", self.crossings["CKB"] + half + LI_SPACE)
+        self.bar = snap(x["clk"] - COLUMN)
+        self.pads["CLK"] = pad_from_li("CLK", rule("npc_space") / 2 + rule("npc_polycon_enclosure")
+                                       - rule("li_licon_enclosure_end"))
 
         # output stage and the slave keeper, Q crossing before them and one S2 pad over both S2 gates
         x["out"] = _after(x["clk"] + GATE + BREAK, self.pads["CLK"].li.right + LI_SPACE + half + COLUMN,
@@ -448,15 +450,18 @@ class Layout:
         landing = MCON / 2 + rule("met1_mcon_enclosure")
         c_top = STUB_TOP
 
-        # CKB: from the clock inverter's crossing along the N level to both CKB pads
-        self.crossing(crossing["CKB"])
-        self.landing(crossing["CKB"], "N")
+        # CKB: from the clock inverter's drains along the N level to both CKB pads
+        column = self.column("p", plan.bar)
+        self.li(column.left, min(column.bottom, LANDING["P"][0]), column.right, max(column.top, LANDING["P"][1] + MCON))
+        n_stack = self.landing(plan.bar, "N")
+        p_stack = self.landing(plan.bar, "P")
+        self.met1(plan.bar - rule("met1_width") / 2, n_stack.top, plan.bar + rule("met1_width") / 2, p_stack.bottom)
         ends = []
         for key in ("CKBa", "CKBb"):
             pad_met1 = self.pad_landing(pads[key])
             self.met1(pad_met1.left, LINE["N"][0], snap(pad_met1.left + rule("met1_width")), pad_met1.top)
             ends.append(pad_met1.left + rule("met1_width"))
-        self.line("N", crossing["CKB"], max(ends))
+        self.line("N", plan.bar, max(ends))
 
         # CK: the phase inverter's drain rises into the CK pad of its two gates, and a channel track
         # carries it back to the CK pad of the slave keeper and pass_m
@@ -475,7 +480,7 @@ class Layout:
         self.landing(crossing["S2a"], "P")
         inner = snap((x["nsr"] + GATE + x["nsd"]) / 2)
         column = self.column("p", inner)
-        self.li(column.left, min(column.bottom, LANDING["P"][0]), column.right, column.top)
+        self.li(column.left, min(column.bottom, LANDING["P"][0]), column.right, max(column.top, LANDING["P"][1] + MCON))
         self.landing(inner, "P")
         drain = snap(x["nsd"] + GATE + COLUMN)
         self.landing(drain, "N")
@@ -516,7 +521,7 @@ class Layout:
         self.li(rise - half, TRACK[0], p_drain + half, TRACK[1])
 
         # Q
-        self.crossing(crossing["Q"])
+        self.q_crossing = self.crossing(crossing["Q"])
         self._pins()
 
     def _pins(self):
@@ -543,13 +548,24 @@ class Layout:
             self.li(x - LI / 2, PAD_LI_Y[0], x + LI / 2, row_y + half_mcon)
             self.shapes.labels.append((layers.LI_LABEL, name, x, row_y))
 
-        # Q on its crossing, on a track as near the middle of the band as leaves room
-        column = self.column("n", self.plan.crossings["Q"])
-        spots = [(x, y) for x in tracks for y in template.PIN_TRACKS_Y
-                 if abs(x - column.center_x) <= LI / 2 - half_mcon + EPSILON and clear(x, y)]
+        # Q on a tab of li from its crossing to the nearest track crossing that leaves room
+        column = self.q_crossing
+        others = [box for box in self.shapes.on(layers.LI) if spacing(box, column) > EPSILON]
+        half_li = LI / 2
+        spots = []
+        for x in tracks:
+            for y in template.PIN_TRACKS_Y:
+                tab = Box(snap(min(column.left, x - half_li)), snap(y - half_li),
+                          snap(max(column.right, x + half_li)), snap(y + half_li))
+                if (abs(x - column.center_x) > 2 * template.TRACK_X_PITCH or tab.bottom < column.bottom - EPSILON
+                        or tab.top > column.top + EPSILON or not clear(x, y)
+                        or any(spacing(tab, other) < LI_SPACE - EPSILON for other in others)):
+                    continue
+                spots.append((abs(x - column.center_x) + abs(y - HEIGHT / 2), x, y, tab))
         if not spots:
-            raise LayoutError(f"{self.cell.name}: no track crossing on Q's column leaves room for a via")
-        x, y = min(spots, key=lambda spot: abs(spot[1] - HEIGHT / 2))
+            raise LayoutError(f"{self.cell.name}: no track crossing near Q's column leaves room for a via")
+        _, x, y, tab = min(spots, key=lambda spot: spot[0])
+        self.add(layers.LI, tab)
         self.shapes.labels.append((layers.LI_LABEL, "Q", x, y))
 
 def draw(cell, out):
