@@ -921,7 +921,8 @@ def test_divider_pads_and_contacts(tmp_path):
     row = round(template.POLYCON_LOW * 1000)
     assert {cut.bbox().bottom for cut in poly_cuts.each()} == {row}
     assert (poly_cuts - region(layout, top, layers.NPC)).is_empty()
-    assert poly_cuts.separation_check(region(layout, top, layers.PSDM), round(rule("polycon_psdm_space") * 1000)).is_empty()
+    psdm = region(layout, top, layers.PSDM)
+    assert poly_cuts.separation_check(psdm, round(rule("polycon_psdm_space") * 1000)).is_empty()
     diff_cuts = licons & diff
     for strip in region(layout, top, layers.LI).each():
         assert diff_cuts.interacting(db.Region(strip)).count() != 1
@@ -965,7 +966,8 @@ def test_divider_widths_at_the_limits_draw(widths, tmp_path):
     ({"phase_p": 1.73}, "phase.pfet w = 1.73 um is wider than the 1.725 um"),
     ({"out_p": template.PFINGER_MAX + 0.005}, f"out.pfet w = {template.PFINGER_MAX + 0.005} um is wider than"),
     ({"clock_n": 0.855}, "clock.nfet w = 0.855 um is wider than the 0.85 um"),
-    ({"nand_n": 0.645}, "nand.nfet w = 0.645 um holds 1 licon per terminal, and every terminal needs two (at least 0.65 um)"),
+    ({"nand_n": 0.645},
+     "nand.nfet w = 0.645 um holds 1 licon per terminal, and every terminal needs two (at least 0.65 um)"),
     ({"keep_p": 0.645}, "keep.pfet w = 0.645 um holds 1 licon per terminal"),
 ])
 def test_divider_refuses_what_it_cannot_draw(widths, message, tmp_path):
@@ -977,7 +979,8 @@ def test_divider_refuses_what_it_cannot_draw(widths, message, tmp_path):
 def test_divider_refuses_two_fingers(tmp_path):
     cell = load_cell("yolk_clkdiv2")
     devices = dict(cell.devices, **{"pass.nfet": dataclasses.replace(cell.devices["pass.nfet"], fingers=2)})
-    with pytest.raises(LayoutError, match=r"^yolk_clkdiv2: pass\.nfet is drawn as one finger of l = 0\.15 um, not 2 x 0\.15$"):
+    message = r"^yolk_clkdiv2: pass\.nfet is drawn as one finger of l = 0\.15 um, not 2 x 0\.15$"
+    with pytest.raises(LayoutError, match=message):
         cells.draw(dataclasses.replace(cell, devices=devices), tmp_path / "bad.gds")
 
 
@@ -985,7 +988,8 @@ def test_divider_refuses_too_few_sites(tmp_path):
     cell = load_cell("yolk_clkdiv2")
     cells.draw(cell, tmp_path / "fits.gds")
     small = dataclasses.replace(cell, sites=cell.sites - 1)
-    with pytest.raises(LayoutError, match=rf"^yolk_clkdiv2: the drawing needs [0-9.]+ um, {cell.sites - 1} sites give "):
+    message = rf"^yolk_clkdiv2: the drawing needs [0-9.]+ um, {cell.sites - 1} sites give "
+    with pytest.raises(LayoutError, match=message):
         cells.draw(small, tmp_path / "small.gds")
 
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from yolk import layers, template
 from yolk.cells.frame import Frame
-from yolk.cells.stages import LayoutError, spacing
+from yolk.cells.stages import LayoutError, pad_rows, spacing
 from yolk.pcells.shapes import Box, cut_edges, cuts_that_fit
 from yolk.rules import rule
 from yolk.template import HEIGHT, snap
@@ -27,10 +27,11 @@ PAD_LI = snap(PAIR + 2 * rule("li_licon_enclosure_end"))
 MCON = rule("mcon_size")
 MCON_PAIR = snap(2 * MCON + rule("mcon_space"))
 
-# licon row of the poly pads, their poly (end enclosure above and below the cuts) and li
+# licon row of the poly pads, their poly (end enclosure above and below the cuts) and li, as the
+# inverters draw their pads
 ROW = (template.POLYCON_LOW, snap(template.POLYCON_LOW + CUT))
 PAD_POLY_Y = (snap(ROW[0] - rule("poly_licon_enclosure_end")), snap(ROW[1] + rule("poly_licon_enclosure_end")))
-PAD_LI_Y = (ROW[0], snap(ROW[1] + 0.04))
+PAD_LI_Y = pad_rows()[1]
 NPC_Y = (snap(ROW[0] - rule("npc_polycon_enclosure")), snap(ROW[1] + rule("npc_polycon_enclosure")))
 # field poly above the pads that joins P-side gates of one net
 JOIN_Y = (snap(PAD_POLY_Y[1] + POLY_SPACE), snap(PAD_POLY_Y[1] + POLY_SPACE + rule("poly_width")))
@@ -108,7 +109,7 @@ class Shapes:
 
 @dataclass
 class Finger:
-    """One device's diffusion height and its licon rows."""
+    """Bottom and top of one device's diffusion."""
     bottom: float
     top: float
 
@@ -202,10 +203,9 @@ class Plan:
         self.pads["MB"] = pad_from_li("MB", _after(self.crossings["MAb"] + half + LI_SPACE,
                                                    x["kmd"] + poly_in - li_out))
 
-        # the NAND pair packed under MA, RESET_B and S1 pads; RESET_B's pad covers both of its gates
+        # the NAND pair under MA, RESET_B and S1 pads, RESET_B's pad centred on both of its gates
         reset = pad_from_li("RESET_B", self.pads["MB"].li.right + 2 * LI_SPACE + PAD_LI)
-        x["nmr"] = snap(reset.poly.left + (reset.poly.width - 2 * GATE - INNER) / 2)
-        x["nmd"] = _after(x["kmd"] + GATE + BREAK, x["nmr"] - GATE - INNER)
+        x["nmd"] = _after(x["kmd"] + GATE + BREAK, reset.poly.center_x - INNER / 2 - 2 * GATE - INNER)
         x["nmr"] = snap(x["nmd"] + GATE + INNER)
         x["nsr"] = snap(x["nmr"] + GATE + INNER)
         centre = (x["nmr"] + x["nsr"] + GATE) / 2
@@ -213,7 +213,7 @@ class Plan:
         self.pads["MA"] = pad_from_li("MA", self.pads["RESET_B"].li.left - LI_SPACE - PAD_LI)
         self.pads["S1"] = pad_from_li("S1", self.pads["RESET_B"].li.right + LI_SPACE)
         x["nsd"] = snap(x["nsr"] + GATE + INNER)
-        # S1's stub rises at the pad's right end, clear of RESET_B's pad, and S2's N drain rises in met1 beside it
+        # S1's stub rises clear of RESET_B's pad, and S2's N drain rises in met1 beside it
         self.s1_stub = snap(self.pads["RESET_B"].li.right + LI_SPACE + half)
         landing = rule("mcon_size") / 2 + rule("met1_mcon_enclosure")
         self.s2_riser = _after(self.s1_stub + 2 * landing + rule("met1_space"), x["nsd"] + GATE + COLUMN)
@@ -410,7 +410,6 @@ class Layout:
 
     def landing(self, x, level):
         """Two mcons one above the other, centred on x, with their met1; the li below must hold them."""
-        met1 = []
         for y in LANDING[level]:
             self.add(layers.MCON, Box(snap(x - MCON / 2), y, snap(x + MCON / 2), snap(y + MCON)))
         side, end = rule("met1_mcon_enclosure"), rule("met1_mcon_enclosure_end")
@@ -441,6 +440,12 @@ class Layout:
         self.li(p.left, PAD_LI_Y[1], p.right, p.top)
         self.li(min(n.left, pad.li.left), PAD_LI_Y[0], max(n.right, pad.li.right), PAD_LI_Y[1])
 
+    def cover(self, side, x, level):
+        """A terminal's li column stretched over the mcons of a landing on it."""
+        column = self.column(side, x)
+        self.li(column.left, min(column.bottom, LANDING[level][0]), column.right,
+                max(column.top, LANDING[level][1] + MCON))
+
     def stub(self, x, bottom, top):
         return self.li(x - LI / 2, bottom, x + LI / 2, top)
 
@@ -451,11 +456,11 @@ class Layout:
         c_top = STUB_TOP
 
         # CKB: from the clock inverter's drains along the N level to both CKB pads
-        column = self.column("p", plan.bar)
-        self.li(column.left, min(column.bottom, LANDING["P"][0]), column.right, max(column.top, LANDING["P"][1] + MCON))
+        self.cover("p", plan.bar, "P")
         n_stack = self.landing(plan.bar, "N")
         p_stack = self.landing(plan.bar, "P")
-        self.met1(plan.bar - rule("met1_width") / 2, n_stack.top, plan.bar + rule("met1_width") / 2, p_stack.bottom)
+        half_met1 = rule("met1_width") / 2
+        self.met1(plan.bar - half_met1, n_stack.top, plan.bar + half_met1, p_stack.bottom)
         ends = []
         for key in ("CKBa", "CKBb"):
             pad_met1 = self.pad_landing(pads[key])
@@ -479,14 +484,11 @@ class Layout:
         self.landing(crossing["S2a"], "C")
         self.landing(crossing["S2a"], "P")
         inner = snap((x["nsr"] + GATE + x["nsd"]) / 2)
-        column = self.column("p", inner)
-        self.li(column.left, min(column.bottom, LANDING["P"][0]), column.right, max(column.top, LANDING["P"][1] + MCON))
+        self.cover("p", inner, "P")
         self.landing(inner, "P")
-        drain = snap(x["nsd"] + GATE + COLUMN)
-        self.landing(drain, "N")
-        self.met1(plan.s2_riser - landing, LANDING["N"][0] - rule("met1_mcon_enclosure_end"),
-                  plan.s2_riser + landing, LINE["P"][1])
-        self.met1(drain - landing, LINE["N"][0], plan.s2_riser, LINE["N"][1] + 0.2)
+        n_stack = self.landing(snap(x["nsd"] + GATE + COLUMN), "N")
+        self.met1(n_stack.left, n_stack.bottom, plan.s2_riser + landing, n_stack.top)
+        self.met1(plan.s2_riser - landing, n_stack.bottom, plan.s2_riser + landing, LINE["P"][1])
         self.line("P", crossing["S2a"], plan.s2_riser)
 
         # S1: both crossings on the Q level, down to the C level at the S1 pad's stub
@@ -567,6 +569,7 @@ class Layout:
         _, x, y, tab = min(spots, key=lambda spot: spot[0])
         self.add(layers.LI, tab)
         self.shapes.labels.append((layers.LI_LABEL, "Q", x, y))
+
 
 def draw(cell, out):
     if not cell.landings:
