@@ -258,9 +258,9 @@ def summary(cells, measured, corners=CORNERS):
         for corner in corners:
             figures = measured[(cell.name, corner.name)]
             failing = figures.toggle.failing
-            lines.append(f"{cell.name:24}  {corner.name:6}  {figures.rise:7.1f}  {figures.fall:7.1f}  "
-                         f"{figures.toggle.fmax_mhz or 'none':>8}  {failing.mhz if failing else 'none':>11}  "
-                         f"{figures.energy:9.1f}  {cell.area:8.2f}")
+            fmax = f"{figures.toggle.fmax_mhz:g}" if figures.toggle.fmax_mhz else "none"
+            lines.append(f"{cell.name:24}  {corner.name:6}  {figures.rise:7.1f}  {figures.fall:7.1f}  {fmax:>8}  "
+                         f"{f'{failing.mhz:g}' if failing else 'none':>11}  {figures.energy:9.1f}  {cell.area:8.2f}")
             if failing:
                 lines.append(f"  Q at {failing.mhz:g} MHz: {' '.join(map(str, failing.levels))}")
     return "\n".join(lines)
