@@ -200,7 +200,7 @@ cases (V1 to V5).
      - medium
      - A divider bench that releases RESET_B at a fixed time lets an edge just after the release count, and past its limit a flop can divide by three, which a single toggle passes.
      - CLK held low while RESET_B rises, a fixed time before the first edge; the exact alternating pattern over 8 cycles; frequencies stepped upward.
-     - benches/toggle_clkdiv2.sp releases RESET_B 1.45 ns before the first edge with CLK low and reads Q at every edge over ten cycles of each step. tests/test_compare_divider.py test_toggle_just_past_the_limit (a divide by three at 2500 MHz, 2 % past a stand-in's limit, with the slow side on the rise and on the fall) and test_toggle_of_a_divider_that_never_divides_prints_no_figure. ``signoff sim signoff/yolk.toml toggle_clkdiv2 --schematic`` at ae0eb85 reads 3150 MHz at tt and 2500 MHz at ss. The row stays open in signoff/pending until yolk_clkdiv2 is drawn (Cells, yolk_clkdiv2 beside dfrbp_1).
+     - benches/toggle_clkdiv2.sp releases RESET_B 1.45 ns before the first edge with CLK low and reads Q at every edge over ten cycles of each step. tests/test_compare_divider.py test_toggle_just_past_the_limit (a divide by three at 2500 MHz, 2 % past a stand-in's limit, with the slow side on the rise and on the fall) and test_toggle_of_a_divider_that_never_divides_prints_no_figure. ``signoff sim signoff/yolk.toml toggle_clkdiv2 --schematic`` at 886089a reads 3150 MHz at tt and 2500 MHz at ss, and the extraction of the 28-site drawing of 94733eb 1600 and 1250 MHz (Cells, yolk_clkdiv2 beside dfrbp_1). The row stays open in signoff/pending until the drawing lands.
    * - V4
      - high
      - CTS on a block with a register bank beside hand-written leaf inverters that drive only ports exits with signal 11.
