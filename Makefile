@@ -45,8 +45,8 @@ kit-extract: venv
 	cells=$$($(PY) -m yolk.compare --cells) && $(SIGNOFF) extract $(CONFIG) $$cells
 	$(SIGNOFF) extract $(CONFIG) $$($(PY) -m yolk.compare_divider --cells)
 
-# about 3.5 minutes on 2 cores from a clean build, and 70 s more for the divider's toggle steps, nearly all
-# of the rest ngspice loading the models once per cell and corner, so it stays out of check
+# about 3.5 minutes on 2 cores from a clean build and 70 to 90 s more for the divider, nearly all of it
+# ngspice loading the models once per cell and corner and the divider's toggle steps, so it stays out of check
 compare: kit-extract
 	$(PY) -m yolk.compare
 	$(PY) -m yolk.compare_divider

@@ -11,7 +11,7 @@ vgnd VGND 0 0
 vpb VPB 0 {vdd}
 vnb VNB 0 0
 
-* clear with CLK low, then two rising edges: Q rises on the first and falls on the second
+* clear with CLK low, then two rising edges, the first to make Q rise and the second to make it fall
 vreset RESET_B 0 pwl(0 0 0.5n 0 0.55n {vdd})
 vclk CLK 0 pwl(0 0 1.5n 0 1.55n {vdd} 3n {vdd} 3.05n 0 4.5n 0 4.55n {vdd})
 cl Q 0 {cload}
