@@ -4,7 +4,7 @@ import pytest
 
 from yolk import ROOT
 from yolk.cellspec import shown
-from yolk.characterise import decks, logic, reader
+from yolk.characterise import decks, flop, logic, reader
 from yolk.characterise.decks import Corner, Point
 from yolk.characterise.run import SETTLE
 from yolk.experiment import SIZINGS
@@ -96,3 +96,44 @@ def test_bench_step_against_a_tenth_of_it(tmp_path, name, temp, names):
     exact = figures(run_deck(fine, tmp_path / "fine", name), names)
     for key in names:
         assert coarse[key] == pytest.approx(exact[key], rel=0.001), key
+
+
+DIVIDER_EXTRACTED = ROOT / "build" / "extracted" / "yolk_clkdiv2.spice"
+# the clock's 50 % time in the removal deck, in ns
+REMOVAL_EDGE = 1.0
+
+
+def removal_deck(netlist, slew, releases):
+    """A plain transient: the clock rises once, and instance k releases the clear releases[k] ns after it."""
+    ramp = slew / 0.6
+    lines = ["* yolk_clkdiv2 removal and one search step short of it", f'.lib "{MODELS}" tt', f'.include "{netlist}"',
+             ".temp 25", ".option method=gear reltol=1e-4 chgtol=1e-16", "vdd vdd 0 1.8",
+             f"vclk clk 0 pwl(0 0 {REMOVAL_EDGE - ramp / 2:.6f}n 0 {REMOVAL_EDGE + ramp / 2:.6f}n 1.8)"]
+    for k, release in enumerate(releases):
+        start = REMOVAL_EDGE + release - ramp / 2
+        lines += [f"vclr{k} clr{k} 0 pwl(0 0 {start:.7f}n 0 {start + ramp:.7f}n 1.8)",
+                  f"x{k} clk clr{k} q{k} vdd 0 vdd 0 yolk_clkdiv2", f"c{k} q{k} 0 1f"]
+    lines += [".control", "tran 1p 3n 0 50p"]
+    lines += [f"meas tran highest{k} max v(q{k}) from=0.5n to=3n" for k in range(len(releases))]
+    lines += ["print " + " ".join(f"highest{k}" for k in range(len(releases))), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_removal_against_an_independent_run(tmp_path):
+    """yolk_clkdiv2's removal at the fastest edges at tt, and one bisection step short of it, in a transient of
+    its own: released at the removal the clock edge just before leaves Q below a tenth of the supply, and one
+    step earlier it lifts Q past that."""
+    library = reader.parse(LIBERTY.read_text())
+    pin = library.one("cell", "yolk_clkdiv2").one("pin", "RESET_B")
+    [timing] = [group for group in pin.all("timing") if group.attributes["timing_type"] == "removal_rising"]
+    table = reader.table(timing.one("rise_constraint"), "removal_rising")
+    slew = float(table.slews[0])
+    removal = float(table.values[0, 0])
+    # index_2 of a constraint table is the clear's own transition
+    good, bad = flop.Search("removal", slew, float(table.loads[0])).ends
+    step = abs(good - bad) / 2 ** flop.STEPS
+
+    output = run_deck(removal_deck(extracted(DIVIDER_EXTRACTED), slew, [removal, removal - step]), tmp_path, "removal")
+    highest = figures(output, ["highest0", "highest1"])
+    assert highest["highest0"] < 0.18
+    assert highest["highest1"] >= 0.18

@@ -39,6 +39,25 @@ def _table(kind, template, slews, loads, values, digits, indent):
     return lines
 
 
+def _flop_templates(cells):
+    flops = [cell.flop for cell in cells if cell.flop]
+    lines = []
+    for rows, columns in sorted({(len(tables.clock_slews), len(tables.clear_slews)) for tables in flops}):
+        lines += [f"  lu_table_template (yolk_constraint_{rows}x{columns}) {{",
+                  "    variable_1 : related_pin_transition ;",
+                  "    variable_2 : constrained_pin_transition ;",
+                  f'    index_1 ("{", ".join(str(k + 1) for k in range(rows))}") ;',
+                  f'    index_2 ("{", ".join(str(k + 1) for k in range(columns))}") ;',
+                  "  }"]
+    for size in sorted({len(axis) for tables in flops for axis in (tables.clock_slews, tables.clear_slews)}):
+        lines += [f"  lu_table_template (yolk_pulse_{size}) {{", "    variable_1 : related_pin_transition ;",
+                  f'    index_1 ("{", ".join(str(k + 1) for k in range(size))}") ;', "  }"]
+    for size in sorted({len(tables.energy_slews) for tables in flops}):
+        lines += [f"  power_lut_template (yolk_input_energy_{size}) {{", "    variable_1 : input_transition_time ;",
+                  f'    index_1 ("{", ".join(str(k + 1) for k in range(size))}") ;', "  }"]
+    return lines
+
+
 def _templates(cells):
     sizes = sorted({(len(cell.slews), len(cell.loads)) for cell in cells if cell.timings})
     lines = []
@@ -77,8 +96,94 @@ def _related(family):
     return lines
 
 
+def _row(kind, template, axis, values, indent):
+    pad = " " * indent
+    return [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{_numbers(axis, 6)}") ;',
+            f'{pad}  values ("{_numbers(values, 6)}") ;', f"{pad}}}"]
+
+
+def _flop_cell(cell, figures):
+    """A toggling flop with an active-low clear: the ff group, its arcs, constraints and pin energy."""
+    family = FAMILIES[cell.family]
+    found = figures.flop
+    if found is None:
+        raise LibertyError(f"{cell.name}: a flop without constraints")
+    clock, clear = family.flop["clocked_on"], family.flop["clear"].lstrip("!")
+    [output] = family.outputs
+    if len(figures.leakage) != 6:
+        raise LibertyError(f"{cell.name}: {len(figures.leakage)} leakage states, where a flop with a clear has 6")
+    lines = [f"  cell ({cell.name}) {{", f"    area : {figures.area:.6f} ;",
+             f"    cell_leakage_power : {figures.cell_leakage:.6g} ;"]
+    for when, power in figures.leakage:
+        lines += ["    leakage_power () {", f"      value : {power:.6g} ;", f'      when : "{when}" ;', "    }"]
+    lines += ['    ff ("IQ", "IQN") {', *(f'      {key} : "{value}" ;' for key, value in family.flop.items()), "    }"]
+    lines += _pg_pins(family)
+
+    size = f"{len(figures.slews)}x{len(figures.loads)}"
+    constraint = f"yolk_constraint_{len(found.clock_slews)}x{len(found.clear_slews)}"
+    for pin in family.inputs:
+        if pin not in figures.capacitance:
+            raise LibertyError(f"{cell.name}: input {pin} has no measured capacitance")
+        rise, fall = figures.capacitance[pin]["rise"], figures.capacitance[pin]["fall"]
+        lines += [f"    pin ({pin}) {{", "      direction : input ;"]
+        if pin == clock:
+            lines.append("      clock : true ;")
+        lines += [f"      max_transition : {SLEW_LAST:.6f} ;",
+                  f"      capacitance : {(rise + fall) / 2:.6f} ;",
+                  f"      rise_capacitance : {rise:.6f} ;",
+                  f"      fall_capacitance : {fall:.6f} ;",
+                  *_related(family)]
+        energy = found.energy.get(pin, {})
+        if energy:
+            lines.append("      internal_power () {")
+            for edge in EDGES:
+                if edge in energy:
+                    lines += _row(f"{edge}_power", f"yolk_input_energy_{len(found.energy_slews)}",
+                                  found.energy_slews, energy[edge], 8)
+            lines.append("      }")
+        if pin == clear:
+            for kind, values in (("recovery_rising", found.recovery), ("removal_rising", found.removal)):
+                lines += ["      timing () {", f'        related_pin : "{clock}" ;', f"        timing_type : {kind} ;"]
+                lines += _table("rise_constraint", constraint, found.clock_slews, found.clear_slews, values, 6, 8)
+                lines.append("      }")
+            lines += ["      timing () {", f'        related_pin : "{clear}" ;', "        timing_type : min_pulse_width ;",
+                      *_row("fall_constraint", f"yolk_pulse_{len(found.clear_slews)}", found.clear_slews,
+                            found.clear_low, 8), "      }"]
+        if pin == clock:
+            pulse = f"yolk_pulse_{len(found.clock_slews)}"
+            lines += ["      timing () {", f'        related_pin : "{clock}" ;', "        timing_type : min_pulse_width ;",
+                      *_row("rise_constraint", pulse, found.clock_slews, found.clock_high, 8),
+                      *_row("fall_constraint", pulse, found.clock_slews, found.clock_low, 8), "      }"]
+        lines.append("    }")
+
+    lines += [f"    pin ({output}) {{", "      direction : output ;", f'      function : "{family.function[output]}" ;',
+              *_related(family), f"      max_capacitance : {figures.max_capacitance:.6f} ;",
+              f"      max_transition : {SLEW_LAST:.6f} ;"]
+    for timing in figures.timings:
+        lines += ["      timing () {", f'        related_pin : "{timing.pin}" ;',
+                  f"        timing_sense : {timing.sense} ;", f"        timing_type : {timing.type} ;"]
+        for edge in EDGES:
+            if edge in timing.fine["delay"]:
+                lines += _table(f"cell_{edge}", f"yolk_delay_{size}", figures.slews, figures.loads,
+                                timing.fine["delay"][edge], 6, 8)
+                lines += _table(f"{edge}_transition", f"yolk_delay_{size}", figures.slews, figures.loads,
+                                timing.fine["slew"][edge], 6, 8)
+        lines.append("      }")
+    for timing in figures.timings:
+        lines += ["      internal_power () {", f'        related_pin : "{timing.pin}" ;']
+        for edge in EDGES:
+            if edge in timing.fine["energy"]:
+                lines += _table(f"{edge}_power", f"yolk_energy_{size}", figures.slews, figures.loads,
+                                timing.fine["energy"][edge], 7, 8)
+        lines.append("      }")
+    lines += ["    }", "  }"]
+    return lines
+
+
 def _cell(cell, figures):
     family = FAMILIES[cell.family]
+    if family.flop:
+        return _flop_cell(cell, figures)
     lines = [f"  cell ({cell.name}) {{", f"    area : {figures.area:.6f} ;"]
     if family.transistors and len(figures.leakage) != 2 ** len(family.inputs):
         raise LibertyError(f"{cell.name}: {len(figures.leakage)} leakage states, where "
@@ -169,6 +274,7 @@ def text(corner, cells, figures):
         f"  voltage_map (VPB, {corner.vdd:.2f}) ;",
         "  voltage_map (VNB, 0.00) ;",
         *_templates(figures),
+        *_flop_templates(figures),
     ]
     for cell, found in zip(cells, figures):
         lines += _cell(cell, found)

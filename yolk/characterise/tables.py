@@ -25,6 +25,8 @@ class Timing:
     sense: str
     # kind ("delay", "slew", "energy") -> output edge -> slew x load array
     fine: dict = field(default_factory=dict)
+    # Liberty timing_type
+    type: str = "combinational"
 
 
 @dataclass
@@ -40,6 +42,8 @@ class CellFigures:
     leakage: list = field(default_factory=list)
     max_capacitance: float = 0.0
     seconds: float = 0.0
+    # constraints and input pin energy of a flop
+    flop: "FlopTables | None" = None
 
     @property
     def cell_leakage(self):
@@ -123,3 +127,28 @@ def axes(timings_found, fine_slews, fine_loads):
     if not tables:
         return list(range(0, len(fine_slews), 2)), list(range(0, len(fine_loads), 2))
     return grid.kept(fine_slews, tables, 0), grid.kept(fine_loads, tables, 1)
+
+
+@dataclass
+class FlopTables:
+    """Constraints in ns and the energy of input edges that leave Q where it is, in pJ."""
+    # constraint axes: clock and clear transition
+    clock_slews: list
+    clear_slews: list
+    # clock transition x clear transition
+    recovery: np.ndarray
+    removal: np.ndarray
+    # per clock transition, and per clear transition
+    clock_high: list
+    clock_low: list
+    clear_low: list
+    # input transition axis of the pin energies, and {pin: {edge: values}}
+    energy_slews: list = field(default_factory=list)
+    energy: dict = field(default_factory=dict)
+
+
+def largest(tables):
+    """Element-wise greatest of equally shaped tables."""
+    if not tables:
+        raise TableError("no table to choose from")
+    return np.max(np.stack([np.asarray(table, float) for table in tables]), axis=0)

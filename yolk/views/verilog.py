@@ -43,6 +43,19 @@ def expression(function, inputs, where):
     return joined.replace("~ ", "~").replace("( ", "(").replace(" )", ")")
 
 
+def _flop(cell, family):
+    """The state register of a toggling flop with an active-low clear."""
+    flop = family.flop
+    clock, clear = flop["clocked_on"], flop["clear"]
+    if flop["next_state"] != "IQN" or not clear.startswith("!"):
+        raise VerilogError(f"{cell.name} ({cell.family}): only a flop that toggles, with an active-low clear, "
+                           f"is modelled")
+    [output] = family.outputs
+    return ["", "    reg IQ;", "", f"    always @(posedge {clock} or negedge {clear[1:]})",
+            f"        if (!{clear[1:]})", "            IQ <= 1'b0;", "        else", "            IQ <= ~IQ;", "",
+            f"    assign {output} = IQ;"]
+
+
 def _header(name, ports):
     if not ports:
         return [f"module {name} ();"]
@@ -59,12 +72,44 @@ def read_library(path=LIBERTY):
         raise VerilogError(f"{shown(path)}: {error}") from None
 
 
+def _point(cell, table):
+    i = int(np.argmin(np.abs(table.slews - SPECIFY_SLEW)))
+    j = int(np.argmin(np.abs(table.loads - SPECIFY_LOAD * drive(cell.name))))
+    return i, j
+
+
+def _flop_specify(cell, family, library, where):
+    """A toggle on the rising clock with both edges, and the clear's fall alone."""
+    clock, clear = family.flop["clocked_on"], family.flop["clear"].lstrip("!")
+    [output] = family.outputs
+    arcs = {}
+    for pin, kinds in ((clock, ("cell_rise", "cell_fall")), (clear, ("cell_fall",))):
+        try:
+            tables = reader.arc_tables(library, cell.name, output, pin)
+        except reader.ReaderError as error:
+            raise VerilogError(f"{cell.name}: {where}: {error}") from None
+        if missing := [kind for kind in kinds if kind not in tables]:
+            raise VerilogError(f"{cell.name}: {where} has no {' and '.join(missing)} for {pin} to {output}")
+        arcs[pin] = [tables[kind] for kind in kinds]
+    rise, fall = arcs[clock]
+    [cleared] = arcs[clear]
+    if not all(np.array_equal(table.slews, rise.slews) and np.array_equal(table.loads, rise.loads)
+               for table in (fall, cleared)):
+        raise VerilogError(f"{cell.name}: the {clock} and {clear} tables to {output} are on different axes")
+    i, j = _point(cell, rise)
+    lines = [f"        (posedge {clock} => ({output} : {clock})) = ({rise.values[i, j]:.3f}, {fall.values[i, j]:.3f});",
+             f"        (negedge {clear} => ({output} +: {clear})) = {cleared.values[i, j]:.3f};"]
+    return ["", "    specify", *lines, "    endspecify"], (float(rise.slews[i]), float(rise.loads[j]))
+
+
 def specify(cell, family, library, where):
     """Specify lines, and the grid point (ns, pF) that their delays come from."""
     if not family.inputs or not family.outputs:
         return [], None
     if library is None:
         raise VerilogError(f"{cell.name}: no Liberty to take specify delays from")
+    if family.flop:
+        return _flop_specify(cell, family, library, where)
     lines, point = [], None
     for output in family.outputs:
         for pin in family.inputs:
@@ -77,8 +122,7 @@ def specify(cell, family, library, where):
             rise, fall = tables["cell_rise"], tables["cell_fall"]
             if not (np.array_equal(rise.slews, fall.slews) and np.array_equal(rise.loads, fall.loads)):
                 raise VerilogError(f"{cell.name}: {pin} to {output} has rise and fall tables on different axes")
-            i = int(np.argmin(np.abs(rise.slews - SPECIFY_SLEW)))
-            j = int(np.argmin(np.abs(rise.loads - SPECIFY_LOAD * drive(cell.name))))
+            i, j = _point(cell, rise)
             point = (float(rise.slews[i]), float(rise.loads[j]))
             lines.append(f"        ({pin} => {output}) = ({rise.values[i, j]:.3f}, {fall.values[i, j]:.3f});")
     return ["", "    specify", *lines, "    endspecify"], point
@@ -114,9 +158,11 @@ def text(cell, library=None, liberty=LIBERTY):
         "`endif",
     ]
 
-    if family.function:
+    if family.flop:
+        lines += _flop(cell, family)
+    elif family.function:
         lines.append("")
-    for output, function in family.function.items():
+    for output, function in family.function.items() if not family.flop else ():
         where = f"{cell.name} ({cell.family}) output {output}"
         lines.append(f"    assign {output} = {expression(function, family.inputs, where)};")
 
