@@ -163,6 +163,9 @@ def test_leakage_deck_reaches_each_state():
     assert "vclk4 clk4 0 pwl(0n 0 2n 0 2.05n 1.8 3n 1.8 3.05n 0)" in lines
     assert "vclr4 clr4 0 pwl(0n 0 1n 0 1.05n 1.8)" in lines
     assert "vclk0 clk0 0 pwl(0n 0)" in lines
+    # a long hold, because the well currents settle over microseconds
+    assert "tran 10p 20000n 0 100n" in lines
+    assert "meas tran leak3_ivpb avg i(vvpb3) from=19000n to=20000n" in lines
 
 
 # searches
@@ -178,6 +181,19 @@ def test_search_ends_bracket_the_change():
     assert Search("clear_low", 0.05, 1.5, 1).ends == slow.ends
     with pytest.raises(DeckError, match="no search of kind 'setup'"):
         Search("setup", 0.01, 0.01)
+
+
+@pytest.mark.parametrize("clock, clear", [(1.5, 0.01), (0.01, 1.5), (1.5, 1.5), (0.01, 0.01)])
+def test_search_edges_start_after_the_clear(clock, clear):
+    """The clock ramp and the earliest release both start after the clear's set-up, whichever ramp is slower."""
+    search = Search("recovery", clock, clear)
+    assert search.edge - search.clock_ramp / 2 >= flop.CLEAR_RELEASE - 1e-12
+    assert search.edge - search.span - search.clear_ramp / 2 >= flop.CLEAR_RELEASE - 1e-12
+
+
+def test_pulses_start_on_a_settled_flop():
+    for search in (Search("clock_high", 0.01, 0.05), Search("clock_low", 1.5, 0.05), Search("clear_low", 0.05, 0.01)):
+        assert search.edge - search.ramp / 2 - (flop.CLOCK_BACK + flop.SET_UP_RAMP) == pytest.approx(5.0)
 
 
 def search_text(searches, steps=flop.STEPS):
@@ -204,14 +220,14 @@ def test_search_deck_text():
     lines = text.splitlines()
     assert names == ["good0", "bad0", "atgood0", "atbad0", "good1", "bad1", "atgood1", "atbad1"]
     assert lines.count("repeat 7") == 1
-    # the longer of the two: the low pulse's set-up, 0.41 ns of widths, its ramp and the settling
-    # two end runs and one inside the loop
-    assert [line.strip() for line in lines].count("tran 1p 2.625n 0 50p") == 3
+    # the longer of the two, the low pulse: 5.95 ns of set-up and hold, 0.41 ns of widths, its ramp and
+    # 1 ns of settling; two end runs and one inside the loop
+    assert [line.strip() for line in lines].count("tran 1p 7.375n 0 50p") == 3
     # the delay that sets the recovery limit is measured once, at the end where the cell works
     assert sum(line.startswith("meas tran d0 when v(q0)=0.9 rise=1") for line in lines) == 1
     assert 'set good0 = "-4.08333e-10"' in lines and 'set bad0 = "4.08333e-10"' in lines
     assert "alter @vclr0[pwl] = [ 0 0 $&t0a 0 $&t0b 1.8 ]" in lines
-    assert "vclk1 clk1 0 pwl(0n 1.8 2.625n 1.8)" in lines
+    assert "vclk1 clk1 0 pwl(0n 1.8 7.375n 1.8)" in lines
 
 
 def read_searches(text, steps=10):

@@ -115,7 +115,7 @@ def removal_deck(netlist, slew, releases):
                   f"x{k} clk clr{k} q{k} vdd 0 vdd 0 yolk_clkdiv2", f"c{k} q{k} 0 1f"]
     lines += [".control", "tran 1p 3n 0 50p"]
     lines += [f"meas tran highest{k} max v(q{k}) from=0.5n to=3n" for k in range(len(releases))]
-    lines += ["print " + " ".join(f"highest{k}" for k in range(len(releases))), ".endc", ".end"]
+    lines += ["echo printed", "print " + " ".join(f"highest{k}" for k in range(len(releases))), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -134,6 +134,6 @@ def test_removal_against_an_independent_run(tmp_path):
     step = abs(good - bad) / 2 ** flop.STEPS
 
     output = run_deck(removal_deck(extracted(DIVIDER_EXTRACTED), slew, [removal, removal - step]), tmp_path, "removal")
-    highest = figures(output, ["highest0", "highest1"])
+    highest = figures(output, ["highest0", "highest1"], after="printed")
     assert highest["highest0"] < 0.18
     assert highest["highest1"] >= 0.18

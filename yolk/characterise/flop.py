@@ -31,12 +31,14 @@ QUIET_SETTLE = 0.8
 # largest time step of a search; the pwl corners are breakpoints, so edges keep their fine steps
 SEARCH_STEP = "50p"
 # the edges that bring a search instance to its starting state: their ramp, the clear's release,
-# the clock edge that sets Q and the clock's fall back, and the end of that set-up, in ns
+# the clock edge that sets Q and the clock's fall back, in ns
 SET_UP_RAMP = 0.05
 CLEAR_RELEASE = 0.2
 CLOCK_SET = 0.5
 CLOCK_BACK = 0.9
-SET_UP_END = 1.2
+# A pulse starts this long after the set-up edges, in ns. The flop takes about 2 ns to settle after
+# them, and at ss a clear pulse of 150 ps that clears Q 1.2 ns after the clock edge fails 5 ns after it.
+SET_UP_END = CLOCK_BACK + SET_UP_RAMP + 5.0
 # a pulse narrower than its own ramps turns back before the rail; this keeps its two middle
 # points apart, because ngspice refuses a pwl whose time does not rise
 APART = 1e-12
@@ -253,9 +255,10 @@ LEAKAGE = (
     ((0, 1, 1), (("clear", 1), ("clock", 1), ("clock", 0))),
     ((1, 1, 1), (("clear", 1), ("clock", 1))),
 )
-# set-up edges 1 ns apart, then the inputs stand still until the average is taken
-LEAKAGE_STOP = 30.0
-LEAKAGE_AVERAGE = 5.0
+# Set-up edges are 1 ns apart, and the inputs then stand still until the average is taken, in ns.
+# The well currents take microseconds to settle: at 30 ns one state still drew four times its leakage.
+LEAKAGE_STOP = 20000.0
+LEAKAGE_AVERAGE = 1000.0
 
 
 def when(names, state):
@@ -275,7 +278,7 @@ def leakage_deck(cell, family, netlist, corner, models, title):
             start = 1.0 + number
             sources[pin] += [(start, sources[pin][-1][1]), (start + SET_UP_RAMP, vdd * level)]
         lines += _instance(cell, family, names, k, vdd, _pwl(sources["clock"]), _pwl(sources["clear"]), 0.001)
-    lines += [".control", f"tran 10p {LEAKAGE_STOP:g}n 0 50p"]
+    lines += [".control", f"tran 10p {LEAKAGE_STOP:g}n 0 {LEAKAGE_AVERAGE / 10:g}n"]
     begin = LEAKAGE_STOP - LEAKAGE_AVERAGE
     for k in range(len(LEAKAGE)):
         lines += [f"meas tran leak{k}_ivpwr avg i(vvpwr{k}) from={begin:g}n to={LEAKAGE_STOP:g}n",
@@ -353,7 +356,7 @@ class Search:
     def edge(self):
         """50 % time of the clock edge (recovery, removal) or of the pulse's first edge, in ns."""
         if self.kind in ("recovery", "removal"):
-            return CLEAR_RELEASE + self.span + self.clear_ramp / 2
+            return CLEAR_RELEASE + max(self.span + self.clear_ramp / 2, self.clock_ramp / 2)
         if self.kind == "clear_low":
             return SET_UP_END + self.clear_ramp / 2
         return SET_UP_END + self.clock_ramp / 2
