@@ -75,13 +75,12 @@ def test_timing_deck_text():
                                           "/models/sky130.lib.spice", "title line")
     lines = text.splitlines()
     assert lines[:3] == ["* title line", '.lib "/models/sky130.lib.spice" tt', '.include "/cells/yolk_clkdiv2.spice"']
-    # a ramp of 0.1 ns; windows of ramp + 1.5 ns where Q moves and ramp + 0.8 ns where it stays
-    assert times == pytest.approx([0.1, 1.0, 2.6, 4.2, 5.1, 6.0, 7.6, 8.5, 10.1, 11.0, 12.6, 13.5, 15.1])
+    # a ramp of 0.1 ns; windows of ramp + 1.2 ns where Q moves and ramp + 0.6 ns where it stays
+    assert times == pytest.approx([0.1, 0.8, 2.1, 3.4, 4.1, 4.8, 6.1, 6.8, 8.1, 8.8, 10.1, 10.8, 12.1])
     assert "x0 clk0 clr0 q0 vpwr0 0 vpb0 0 yolk_clkdiv2" in lines
-    assert ("vclr0 clr0 0 pwl(0n 0 0.1n 0 0.2n 1.8 2.6n 1.8 2.7n 0 4.2n 0 4.3n 1.8 "
-            "13.5n 1.8 13.6n 0)") in lines
-    assert "meas tran p0e1_delay when v(q0)=0.9 rise=1 td=1n" in lines
-    assert "meas tran p0e11_qin integ i(vclr0) from=13.5n to=15.1n" in lines
+    assert "vclr0 clr0 0 pwl(0n 0 0.1n 0 0.2n 1.8 2.1n 1.8 2.2n 0 3.4n 0 3.5n 1.8 10.8n 1.8 10.9n 0)" in lines
+    assert "meas tran p0e1_delay when v(q0)=0.9 rise=1 td=0.8n" in lines
+    assert "meas tran p0e11_qin integ i(vclr0) from=10.8n to=12.1n" in lines
     assert "meas tran p0e0_delay when v(q0)=0.9 rise=1 td=0.1n" not in lines
     assert len(names) == len(set(names)) == 12 * 6 + 6 * 3
 
@@ -95,12 +94,12 @@ def test_read_timing_by_hand():
         assert steps[e].delay == pytest.approx(0.2 + 0.01 * e)
         assert steps[e].slew == pytest.approx(0.08)
 
-    # VPWR 2 (e + 1) fC and VPB 0.01 fC, less 1 nA and 1 pA over the window (0.9 ns where Q stays,
-    # 1.6 ns where it moves), at 1.8 V; the load's 0.01 pF x 1.8 V squared comes off where Q rises
-    assert steps[0].energy == pytest.approx(1.8 * (2 + 0.01 - 1.001e-3 * 0.9) * 1e-3)
-    assert steps[1].energy == pytest.approx(1.8 * (4 + 0.01 - 1.001e-3 * 1.6) * 1e-3 - 0.0324)
-    assert steps[2].energy == pytest.approx(1.8 * (6 + 0.01 - 1.001e-3 * 1.6) * 1e-3)
-    assert steps[4].energy == pytest.approx(1.8 * (10 + 0.01 - 1.001e-3 * 0.9) * 1e-3)
+    # VPWR 2 (e + 1) fC and VPB 0.01 fC, less 1 nA and 1 pA over the window (0.7 ns where Q stays,
+    # 1.3 ns where it moves), at 1.8 V; the load's 0.01 pF x 1.8 V squared comes off where Q rises
+    assert steps[0].energy == pytest.approx(1.8 * (2 + 0.01 - 1.001e-3 * 0.7) * 1e-3)
+    assert steps[1].energy == pytest.approx(1.8 * (4 + 0.01 - 1.001e-3 * 1.3) * 1e-3 - 0.0324)
+    assert steps[2].energy == pytest.approx(1.8 * (6 + 0.01 - 1.001e-3 * 1.3) * 1e-3)
+    assert steps[4].energy == pytest.approx(1.8 * (10 + 0.01 - 1.001e-3 * 0.7) * 1e-3)
 
     # pC, positive on a rising input
     assert steps[0].input_charge == pytest.approx(0.002)
@@ -114,9 +113,9 @@ def test_read_timing_by_hand():
      r"event 8 \(clock rise\): Q stands at 1.800 V at the end of the window, where the flop with clock 1 puts it at 0"),
     ("p0e3_end            = 1.000000e-06", "p0e3_end            = 1.000000e-01", DeckError,
      r"event 4 \(clear rise\): Q stands at 0.100 V"),
-    ("p0e5_upper           = 6.350000e-09", "p0e5_upper           = 6.250000e-09", DeckError,
+    ("p0e5_upper           = 5.150000e-09", "p0e5_upper           = 5.050000e-09", DeckError,
      "event 6 .*slew comes out at -0.02"),
-    ("p0e5_upper           = 6.350000e-09", "p0e5_upper           = 6.35000e-O9", SpiceError, "not a number"),
+    ("p0e5_upper           = 5.150000e-09", "p0e5_upper           = 5.15000e-O9", SpiceError, "not a number"),
     ("p0e11_qin            = 2.000000e-15\n", "", SpiceError, "lacks p0e11_qin"),
     ("yolk-figures\n", "", SpiceError, "marker 'yolk-figures' 0 times"),
 ])
@@ -193,7 +192,7 @@ def test_search_edges_start_after_the_clear(clock, clear):
 
 def test_pulses_start_on_a_settled_flop():
     for search in (Search("clock_high", 0.01, 0.05), Search("clock_low", 1.5, 0.05), Search("clear_low", 0.05, 0.01)):
-        assert search.edge - search.ramp / 2 - (flop.CLOCK_BACK + flop.SET_UP_RAMP) == pytest.approx(5.0)
+        assert search.edge - search.ramp / 2 - (flop.CLOCK_BACK + flop.SET_UP_RAMP) == pytest.approx(3.0)
 
 
 def search_text(searches, steps=flop.STEPS):
@@ -220,14 +219,14 @@ def test_search_deck_text():
     lines = text.splitlines()
     assert names == ["good0", "bad0", "atgood0", "atbad0", "good1", "bad1", "atgood1", "atbad1"]
     assert lines.count("repeat 7") == 1
-    # the longer of the two, the low pulse: 5.95 ns of set-up and hold, 0.41 ns of widths, its ramp and
-    # 1 ns of settling; two end runs and one inside the loop
-    assert [line.strip() for line in lines].count("tran 1p 7.375n 0 50p") == 3
+    # the longer of the two, the low pulse: 3.95 ns of set-up and hold, 0.41 ns of widths, its ramp and
+    # 0.8 ns of settling; two end runs and one inside the loop
+    assert [line.strip() for line in lines].count("tran 1p 5.175n 0 50p") == 3
     # the delay that sets the recovery limit is measured once, at the end where the cell works
     assert sum(line.startswith("meas tran d0 when v(q0)=0.9 rise=1") for line in lines) == 1
     assert 'set good0 = "-4.08333e-10"' in lines and 'set bad0 = "4.08333e-10"' in lines
     assert "alter @vclr0[pwl] = [ 0 0 $&t0a 0 $&t0b 1.8 ]" in lines
-    assert "vclk1 clk1 0 pwl(0n 1.8 7.375n 1.8)" in lines
+    assert "vclk1 clk1 0 pwl(0n 1.8 5.175n 1.8)" in lines
 
 
 def read_searches(text, steps=10):

@@ -24,10 +24,10 @@ STEPS = 10
 # the searched range reaches this far past half the ramps, in ns
 MARGIN = 0.4
 # time for the output to settle after an input ramp ends, in a search and in a timing deck, in ns
-SETTLE = 1.0
-TIMING_SETTLE = 1.5
+SETTLE = 0.8
+TIMING_SETTLE = 1.2
 # the same in a timing deck after an edge that leaves Q where it is
-QUIET_SETTLE = 0.8
+QUIET_SETTLE = 0.6
 # largest time step of a search; the pwl corners are breakpoints, so edges keep their fine steps
 SEARCH_STEP = "50p"
 # the edges that bring a search instance to its starting state: their ramp, the clear's release,
@@ -37,8 +37,8 @@ CLEAR_RELEASE = 0.2
 CLOCK_SET = 0.5
 CLOCK_BACK = 0.9
 # A pulse starts this long after the set-up edges, in ns. The flop takes about 2 ns to settle after
-# them, and at ss a clear pulse of 150 ps that clears Q 1.2 ns after the clock edge fails 5 ns after it.
-SET_UP_END = CLOCK_BACK + SET_UP_RAMP + 5.0
+# them, and at ss a clear pulse of 150 ps that clears Q 1.2 ns after the clock edge fails 2 ns after it.
+SET_UP_END = CLOCK_BACK + SET_UP_RAMP + 3.0
 # a pulse narrower than its own ramps turns back before the rail; this keeps its two middle
 # points apart, because ngspice refuses a pwl whose time does not rise
 APART = 1e-12
