@@ -82,7 +82,7 @@ def test_timing_deck_text():
     assert "meas tran p0e1_delay when v(q0)=0.9 rise=1 td=0.8n" in lines
     assert "meas tran p0e11_qin integ i(vclr0) from=10.8n to=12.1n" in lines
     assert "meas tran p0e0_delay when v(q0)=0.9 rise=1 td=0.1n" not in lines
-    assert len(names) == len(set(names)) == 12 * 6 + 6 * 3
+    assert len(names) == len(set(names)) == 12 * 4 + 6 * 3
 
 
 def test_read_timing_by_hand():
@@ -94,12 +94,11 @@ def test_read_timing_by_hand():
         assert steps[e].delay == pytest.approx(0.2 + 0.01 * e)
         assert steps[e].slew == pytest.approx(0.08)
 
-    # VPWR 2 (e + 1) fC and VPB 0.01 fC, less 1 nA and 1 pA over the window (0.7 ns where Q stays,
-    # 1.3 ns where it moves), at 1.8 V; the load's 0.01 pF x 1.8 V squared comes off where Q rises
-    assert steps[0].energy == pytest.approx(1.8 * (2 + 0.01 - 1.001e-3 * 0.7) * 1e-3)
-    assert steps[1].energy == pytest.approx(1.8 * (4 + 0.01 - 1.001e-3 * 1.3) * 1e-3 - 0.0324)
-    assert steps[2].energy == pytest.approx(1.8 * (6 + 0.01 - 1.001e-3 * 1.3) * 1e-3)
-    assert steps[4].energy == pytest.approx(1.8 * (10 + 0.01 - 1.001e-3 * 0.7) * 1e-3)
+    # VPWR 2 (e + 1) fC and VPB 0.01 fC at 1.8 V; the load's 0.01 pF x 1.8 V squared comes off where Q rises
+    assert steps[0].energy == pytest.approx(1.8 * 2.01e-3)
+    assert steps[1].energy == pytest.approx(1.8 * 4.01e-3 - 0.0324)
+    assert steps[2].energy == pytest.approx(1.8 * 6.01e-3)
+    assert steps[4].energy == pytest.approx(1.8 * 10.01e-3)
 
     # pC, positive on a rising input
     assert steps[0].input_charge == pytest.approx(0.002)

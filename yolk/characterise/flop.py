@@ -9,7 +9,7 @@ a new tran for each step.
 import re
 from dataclasses import dataclass
 
-from yolk.characterise.decks import MARKER, SETTLED, SLEW_SHARE, STANDING, START, THRESHOLDS, DeckError, _header
+from yolk.characterise.decks import MARKER, SETTLED, SLEW_SHARE, START, THRESHOLDS, DeckError, _header
 from yolk.spice import figures
 
 # an output is called high above this share of the supply and low below 1 minus it
@@ -189,10 +189,8 @@ def timing_deck(cell, family, netlist, corner, points, models, title, settle=TIM
             moving = f"vclk{k}" if event.pin == "clock" else f"vclr{k}"
             for source, short in ((f"vvpwr{k}", "qvpwr"), (f"vvpb{k}", "qvpb"), (moving, "qin")):
                 lines.append(f"meas tran {stem}_{short} integ i({source}) from={start:.6g}n to={end:.6g}n")
-            for source, short in ((f"vvpwr{k}", "ivpwr"), (f"vvpb{k}", "ivpb")):
-                lines.append(f"meas tran {stem}_{short} avg i({source}) from={end - STANDING:.6g}n to={end:.6g}n")
             lines.append(f"meas tran {stem}_end find v(q{k}) at={end - 0.001:.6g}n")
-            printed += [f"{stem}_{short}" for short in ("qvpwr", "qvpb", "qin", "ivpwr", "ivpb", "end")]
+            printed += [f"{stem}_{short}" for short in ("qvpwr", "qvpb", "qin", "end")]
     lines.append(f"echo {MARKER}")
     lines += _print(printed)
     lines += [".endc", ".end"]
@@ -235,10 +233,10 @@ def read_timing(text, names, points, corner, times):
                 if slew <= 0:
                     raise DeckError(f"{where}: the output slew comes out at {slew:.4g} ns")
 
-            # ngspice counts a source's current into its + node, so a supply that delivers reads negative
-            window = (end - start) * 1e-9
-            supplied = sum(vdd * (-values[f"{stem}_q{source}"] + values[f"{stem}_i{source}"] * window)
-                           for source in ("vpwr", "vpb"))
+            # ngspice counts a source's current into its + node, so a supply that delivers reads negative.
+            # Leakage is not taken off: over a window it is under 0.1 fJ, while the current at the end of
+            # a short window still carries the tail of the output edge, about 30 fJ at ss into 30 fF.
+            supplied = sum(-vdd * values[f"{stem}_q{source}"] for source in ("vpwr", "vpb"))
             if event.q and delay is not None:
                 supplied -= point.load * 1e-12 * vdd ** 2
             steps.append(Step(delay, slew, supplied * 1e12, -values[f"{stem}_qin"] * 1e12))
