@@ -294,8 +294,11 @@ SLEWS = [0.01, 0.1, 1.5]
 LOADS = [0.001, 0.01]
 
 
-def measured(slower_clear):
-    """Timing results over a 3 x 2 grid; slower_clear (2 or 11) is the clear event with the larger delay."""
+def measured(slower_clear, descending=False):
+    """Timing results over a 3 x 2 grid; slower_clear (2 or 11) is the clear event with the larger delay.
+
+    Charge and energy grow with the event's number, or shrink with it where descending.
+    """
     found = []
     for i, slew in enumerate(SLEWS):
         for j, load in enumerate(LOADS):
@@ -303,16 +306,17 @@ def measured(slower_clear):
             for e, event in enumerate(flop.EVENTS):
                 moves = flop.moves(e)
                 delay = 0.1 + 0.01 * i + 0.001 * j + (0.05 if e == slower_clear else 0) if moves else None
-                charge = (0.001 + 0.0001 * e) * (1 if event.rising else -1)
-                steps.append(Step(delay, 0.02 + 0.001 * e if moves else None, 0.01 + 0.001 * e, charge))
+                rank = 11 - e if descending else e
+                charge = (0.001 + 0.0001 * rank) * (1 if event.rising else -1)
+                steps.append(Step(delay, 0.02 + 0.001 * e if moves else None, 0.01 + 0.001 * rank, charge))
             found.append((Point(None, slew, load, (i, j)), steps))
     return found
 
 
-def assembled(slower_clear=11, levels=(0.3, 0.2)):
+def assembled(slower_clear=11, levels=(0.3, 0.2), descending=False):
     searches = run.searches(SLEWS)[1]
     value = {"recovery": -0.01, "removal": 0.04, "clock_high": 0.08, "clock_low": 0.1}
-    results = [[("!CLK&!RESET_B&!Q", 1.0)] * 6, measured(slower_clear),
+    results = [[("!CLK&!RESET_B&!Q", 1.0)] * 6, measured(slower_clear, descending),
                [(search, value.get(search.kind, levels[search.clock_level] + search.clear_slew))
                 for search in searches]]
     jobs = [("leakage",), ("timing",), ("search",)]
@@ -352,6 +356,15 @@ def test_constraints_and_pin_figures():
     # the energy of edges that leave Q, largest over events 4, 6, 8, 10 and over 0, 3
     assert found.energy["CLK"] == {"fall": pytest.approx([0.02] * 3)}
     assert found.energy["RESET_B"] == {"rise": pytest.approx([0.013] * 3)}
+
+
+def test_pin_figures_take_the_largest_in_either_order():
+    """The same picks with charge and energy falling with the event's number: the first of each kind wins."""
+    figures = assembled(descending=True)
+    assert figures.capacitance["CLK"] == pytest.approx({"rise": 0.002 / 1.8, "fall": 0.0017 / 1.8})
+    assert figures.capacitance["RESET_B"] == pytest.approx({"rise": 0.0021 / 1.8, "fall": 0.0019 / 1.8})
+    assert figures.flop.energy["CLK"] == {"fall": pytest.approx([0.017] * 3)}
+    assert figures.flop.energy["RESET_B"] == {"rise": pytest.approx([0.021] * 3)}
 
 
 def test_assembly_needs_every_point():
