@@ -109,6 +109,204 @@ Each Verilog model's ``specify`` block takes its rise and fall delays from
 the tt Liberty at the grid point nearest 50 ps of input transition and
 5 fF times the drive of load. The model's first line names that point.
 
+Sequential cells
+----------------
+
+yolk_clkdiv2 is a toggling flop with an active-low asynchronous clear, and
+its entries go into the same two Liberty files as the other cells. Its
+delay tables use the same 7 x 7 axes (the load axis at drive 1), with no
+midpoints added, because every extra row of the table costs a deck of
+seven 26-transistor instances at each corner.
+
+Clock-to-Q and clear arcs
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each table point gets one instance, and CLK and RESET_B take it through
+the same twelve edges, each a ramp of the point's input transition. After
+an edge that moves Q the window is the ramp plus 1.2 ns, and after one
+that leaves Q alone it is the ramp plus 0.6 ns. One deck holds the seven
+loads of one input transition, so the decks with fast edges run shortest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - input
+     - CLK after
+     - Q after
+     - gives
+   * - 1
+     - RESET_B rises
+     - 0
+     - 0
+     - RESET_B rise energy and capacitance
+   * - 2
+     - CLK rises
+     - 1
+     - 1
+     - CLK rise capacitance
+   * - 3
+     - RESET_B falls
+     - 1
+     - 0
+     - clear arc with CLK high
+   * - 4
+     - RESET_B rises
+     - 1
+     - 0
+     - RESET_B rise energy and capacitance
+   * - 5
+     - CLK falls
+     - 0
+     - 0
+     - CLK fall energy and capacitance
+   * - 6
+     - CLK rises
+     - 1
+     - 1
+     - cell_rise, rise_transition, rise_power
+   * - 7
+     - CLK falls
+     - 0
+     - 1
+     - CLK fall energy and capacitance
+   * - 8
+     - CLK rises
+     - 1
+     - 0
+     - cell_fall, fall_transition, fall_power
+   * - 9
+     - CLK falls
+     - 0
+     - 0
+     - CLK fall energy and capacitance
+   * - 10
+     - CLK rises
+     - 1
+     - 1
+     - CLK rise capacitance
+   * - 11
+     - CLK falls
+     - 0
+     - 1
+     - CLK fall energy and capacitance
+   * - 12
+     - RESET_B falls
+     - 0
+     - 0
+     - clear arc with CLK low
+
+Q must stand within 2 % of the level in the table at the end of every
+window, or the deck fails, so a flop that misses a toggle or a clear
+writes no Liberty. Delay and transition are measured as for a
+combinational cell, and so is the energy, except that no standing current
+is taken off. The windows are short, so the current at their end still
+carries the tail of the output edge (about 30 fJ at ss into 30 fF), while
+the leakage over a window is under 0.1 fJ. The clear arc (timing_type
+clear, positive_unate, cell_fall and fall_transition) takes the slower of
+edges 3 and 12 at each point, with that edge's transition, and the larger
+energy. Where an input
+has several edges of one kind, its capacitance and energy take the
+largest.
+
+A clock edge that toggles Q puts its whole energy into Q's internal_power
+related to CLK, and the CLK pin's own internal_power holds only the
+falling edge, which leaves Q where it is. In the same way the clear's
+falling edge is in Q's internal_power related to RESET_B, and its rising
+edge in the RESET_B pin's. A tool that adds pin and arc energy therefore
+counts each edge once. The pin energies are tabled against the input
+transition at the lightest load. signoff does not simulate them (its
+arcs check notes that no input sequence shows them alone).
+
+Leakage is taken in six states of CLK, RESET_B and Q (RESET_B low forces
+Q low). A transient brings each instance to its state with 50 ps edges in
+the first 4 ns and then holds the inputs for 20 us, and the supply
+current is averaged over the last 1 us. The hold is that long because the
+well currents settle slowly. Averaged from 25 to 30 ns, the state
+CLK&RESET_B&!Q drew 7.8 nW at tt against 1.8 nW in signoff's arcs check
+(``python -m yolk.characterise`` at 960fe68 merged with divlayout's
+ab3a80d).
+
+Constraints
+~~~~~~~~~~~
+
+Every constraint is found by bisection inside one ngspice process. Each
+instance of a constraint deck is one search, and each step sets every
+instance's sources from its own trial value with ``alter``, runs a new
+``tran`` and judges each instance from its ``meas`` results. A deck holds
+up to eleven searches (286 transistors), sorted by run length. The
+searched value x is a time between 50 % points, in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty
+     - x
+     - the cell works when
+     - tabled against
+   * - recovery_rising of RESET_B, related to CLK
+     - release of RESET_B after the rising CLK edge (the table holds -x)
+     - Q passes half the supply within 1.1 times the delay that it has with RESET_B released at the far end of the search, and ends above 90 %
+     - CLK and RESET_B transition
+   * - removal_rising of RESET_B, related to CLK
+     - the same
+     - Q stays below 10 % of the supply from the CLK edge to the end of the run
+     - CLK and RESET_B transition
+   * - min_pulse_width of CLK, rise_constraint
+     - width of a high CLK pulse
+     - Q is above 90 % before the next rising CLK edge and below 10 % after it
+     - CLK transition
+   * - min_pulse_width of CLK, fall_constraint
+     - width of a low CLK pulse
+     - the rising edge that ends the pulse leaves Q above 90 %
+     - CLK transition
+   * - min_pulse_width of RESET_B, fall_constraint
+     - width of a low RESET_B pulse, with Q high before it
+     - Q ends below 10 %, with CLK held low and with CLK held high (the larger width)
+     - RESET_B transition
+
+The transition axes are the first, middle and last points of the delay
+tables' axis (0.01, 0.1225 and 1.5 ns). The pin that a pulse is not tabled
+against moves with 50 ps edges. A search runs once at the end where the
+cell must work and once at the end where it must fail, and then takes 10
+bisection steps. For recovery and removal the ends lie half the mean ramp
+plus 0.4 ns either side of the CLK edge. For a pulse they are half the
+ramp plus 0.4 ns and minus half the ramp, where a pulse narrower than its
+own two ramps turns back before the rail and the narrowest one peaks at a
+quarter of the supply. One step is therefore 0.8 ps at the fastest edges
+and 3.2 ps at the slowest. The table holds the last x at which the cell
+worked. A search fails, and nothing is written, when the cell fails at
+the end where it must work (the search never passes), works at the end
+where it must fail (it never fails), or the search ends on an interval
+other than one step.
+
+Each pulse starts 3 ns after the edges that set up its state, because the
+flop keeps settling for about 2 ns after them. At ss 100 C, from CLK high
+and Q high, a clear pulse of 150 ps cleared Q when it came 1.2 ns after
+the clock edge and failed when it came 5 or 50 ns after it, and one of
+148.7 ps failed 2 ns after it (transients of our own on the extraction of
+divlayout's ab3a80d, not kept in the repository). With the pulse 0.7 ns after the set-up edges, as
+first written, the table held 133.3 ps at ss and 10 ps edges, and
+signoff's arcs check found that a pulse of 148.7 ps still failed from
+CLK high and Q high.
+
+Recovery and removal bound one window of release times from its two
+sides. Inside it the clock edge still toggles Q, but late, so the sum of
+the two is the width of that window (61.4 ps at tt with 0.01 ns edges). A
+negative recovery means that RESET_B may rise after the clock edge and
+the edge still counts.
+
+Verilog model
+~~~~~~~~~~~~~
+
+The model holds the state in a register IQ, which toggles on the rising
+CLK and clears on the falling RESET_B, and Q follows IQ. The specify block
+gives the CLK to Q rise and fall delays and the clear's fall from the tt
+Liberty at the same grid point as for the other cells, as edge paths
+(``posedge CLK => (Q : CLK)`` and ``negedge RESET_B => (Q +: RESET_B)``).
+It holds no timing checks, because signoff's liberty check compares only
+specify delays, setup and hold with the tables.
+
 Results
 -------
 
@@ -240,6 +438,105 @@ couples back through the gate into VPWR, and the rising output pays that
 charge again, so only the sum of the two is a physical energy. signoff's
 arcs check compares exactly that sum.
 
+yolk_clkdiv2's entries were written by ``python -m yolk.characterise --jobs 2
+--commit`` at a745658, which is f25cb1d of this branch merged with
+divlayout's ab3a80d (the drawn cell, 28 sites), on the
+netlist of ``signoff extract signoff/yolk.toml yolk_clkdiv2``. The same run
+rewrote every other cell's entries exactly as they were. Read from the
+tables at 30 ps of input transition and 10 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CLK to Q rise / fall (ps)
+     - rise / fall transition (ps)
+     - RESET_B to Q fall (ps)
+     - CLK / RESET_B capacitance (fF)
+     - leakage, mean of six states (nW)
+   * - tt
+     - 397.7 / 396.4
+     - 90.8 / 66.9
+     - 214.2
+     - 2.82 / 4.86
+     - 2.24
+   * - ss
+     - 608.1 / 599.4
+     - 126.0 / 99.8
+     - 298.0
+     - 2.78 / 4.79
+     - 12.63
+
+The drawn cell is much slower than its schematic, which gave 219.4 /
+228.6 ps at tt and 324.8 / 337.4 ps at ss at the same point (``python -m
+yolk.characterise yolk_clkdiv2 --jobs 1`` at 960fe68, with the schematic
+of ``yolk.views.schematic`` written into ``build/extracted``). The
+constraints with both pins at the same transition, in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transition (ns)
+     - recovery
+     - removal
+     - CLK high
+     - CLK low
+     - RESET_B low
+   * - tt
+     - 0.01
+     - -23.1
+     - 84.5
+     - 188.2
+     - 184.9
+     - 177.6
+   * - tt
+     - 0.1225
+     - -40.2
+     - 103.0
+     - 196.5
+     - 208.8
+     - 247.8
+   * - tt
+     - 1.5
+     - -29.0
+     - 225.6
+     - 398.2
+     - 556.8
+     - 749.4
+   * - ss
+     - 0.01
+     - -34.3
+     - 115.6
+     - 294.4
+     - 269.2
+     - 247.2
+   * - ss
+     - 0.1225
+     - -45.1
+     - 129.4
+     - 301.5
+     - 276.1
+     - 312.7
+   * - ss
+     - 1.5
+     - -132.1
+     - 296.5
+     - 718.3
+     - 622.0
+     - 891.0
+
+``signoff run signoff/yolk.toml --only logic,liberty,arcs,rebuilt -v`` on
+that checkout passes every yolk_clkdiv2 item at both corners: logic (19
+steps of Liberty and Verilog), liberty (pins, area, tables, senses,
+complete arcs, specify), and arcs (delays and transitions within 0.3 %,
+the clear arc against the slower of its two clock levels, leakage,
+capacitance and energy, and recovery, removal and the three pulse widths,
+each working just past its table value and disturbed 30 % short of it). Its
+rebuilt check passes all 33 items. OpenSTA 3.1.0 reads both files without
+a warning and reports recovery, removal and width checks on a netlist of
+two dividers, and Yosys reads both.
+
 In the whole ``signoff run signoff/yolk.toml`` of ``make check`` at
 e80420f, signoff's liberty and logic checks pass for every drawn cell at
 both corners. Its arcs check passes at both corners for the three
@@ -305,6 +602,10 @@ independent figure in ``tests/test_second_checks.py``:
      - ratio 1.070011, rise 48.851 and 48.761 ps, fall 45.655 and 45.752 ps, charge 13.481 fC
      - the same benches at 0.1 ps: 1.069959, 48.851 and 48.761 ps, 45.657 and 45.755 ps, 13.480 fC
      - 0.1 % (0.006 % at most)
+   * - yolk_clkdiv2's removal at tt with 0.01 ns edges, in a transient of its own on the extraction
+     - 84.5 ps, from the tt Liberty
+     - released at 84.5 ps, Q peaks at 6.0 mV; one search step (0.80 ps) earlier, it reaches 1.8 V
+     - one bisection step
 
 The delay gate's row takes delay_dlygate4 from the sign-off of ``make
 check`` at 3929daf (its ``report.json``) and the tables that ``make``
@@ -321,7 +622,9 @@ in that ``make check`` and passed, but the figures above are the
 sign-off's, not the tests' own. The step row is the test's own pair of
 runs, printed by a short script that calls the test's deck helper on
 the extraction of ``make extract`` at 386fdc0 (the sizes and drawing of
-73d327c).
+73d327c). The divider's row is the test's own run, ``python -m pytest
+tests/test_second_checks.py -k removal`` at a745658, read from its deck's
+output.
 
 Run time
 ~~~~~~~~
@@ -409,6 +712,19 @@ a clone at 79d032e, 12 min 45 s in all) they took 103.8 and 126.4 s
 and 534.4 s for the two corners. yolk_clkbuf_16 holds 20 transistors and
 its stage 2 drives the largest loads of the grid, so its decks run
 longest.
+
+The plan's budget for a sequential cell is 8 minutes of one core for
+both corners. yolk_clkdiv2 takes 237.0 s at tt and 193.3 s at ss,
+430.3 s in all, in ``python -m yolk.characterise yolk_clkdiv2 --jobs
+1`` at a745658 (one deck at a time on the extraction, with other helpers'
+runs on the machine). Each corner has one leakage deck, seven timing decks
+(one per input transition) and three constraint decks, whose bisections
+take about two thirds of the time. In the run of every cell with two
+decks at a time that wrote the tables above, the divider's decks added up
+to 229.0 s at tt and 194.8 s at ss. The same single-deck command at
+cce9675, whose decks differ only in measuring the standing current, took
+196.0 and 183.9 s, so the load of the machine moves the sum by about as
+much as the 50 s left inside the budget.
 
 Whole CI on two cores
 ~~~~~~~~~~~~~~~~~~~~~
