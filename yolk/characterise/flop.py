@@ -37,10 +37,10 @@ CLEAR_RELEASE = 0.2
 CLOCK_SET = 0.5
 CLOCK_BACK = 0.9
 # A pulse starts this long after the set-up edges, in ns. The flop takes about 2 ns to settle after
-# them, and at ss a clear pulse of 150 ps that clears Q 1.2 ns after the clock edge fails 2 ns after it.
+# them: at ss a clear pulse of about 150 ps clears Q 1.2 ns after the clock edge and fails 2 ns after it.
 SET_UP_END = CLOCK_BACK + SET_UP_RAMP + 3.0
 # a pulse narrower than its own ramps turns back before the rail; this keeps its two middle
-# points apart, because ngspice refuses a pwl whose time does not rise
+# points apart, so that the pwl's times rise strictly
 APART = 1e-12
 
 
