@@ -46,8 +46,8 @@ module yolk_clkdiv2 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q : CLK)) = (0.386, 0.388);
-        (negedge RESET_B => (Q +: RESET_B)) = 0.201;
+        (posedge CLK => (Q : CLK)) = (0.387, 0.389);
+        (negedge RESET_B => (Q +: RESET_B)) = 0.202;
     endspecify
 endmodule
 `endcelldefine
