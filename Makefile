@@ -82,6 +82,7 @@ BLOCK_FLOW = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WOR
 block: layout
 	rm -rf $(BLOCK)
 	$(PY) -m yolk.block lef $(BLOCK)/yolk12t_merged.lef
+	$(PY) -m yolk.block clocks block/yolk_clock_block.v block/yolk_clock_block.sdc
 	@start=$$(date +%s); \
 	for stage in $(BLOCK_STAGES); do \
 		echo "block: $${stage#do-}"; \

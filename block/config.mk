@@ -13,16 +13,17 @@ export VERILOG_FILES = $(BLOCK_DIR)/yolk_clock_block.v
 export SDC_FILE = $(BLOCK_DIR)/yolk_clock_block.sdc
 export POST_SYNTH_TCL = $(BLOCK_DIR)/dont_touch.tcl
 export PRE_RESIZE_TCL = $(BLOCK_DIR)/no_buffer.tcl
-export PRE_CTS_TCL = $(BLOCK_DIR)/no_buffer.tcl
+export PRE_CTS_TCL = $(BLOCK_DIR)/cts.tcl
+export POST_CTS_TCL = $(BLOCK_DIR)/cts_report.tcl
 
 # The core starts 10 sites and one row in from the die corner, so the li1 and met1
-# tracks, which count from the die origin, fall on the cells' own pin grid. It
-# holds one VDD and one VSS strap on met4 and on met5 at the kit's pitch.
-export DIE_AREA = 0 0 40.94 40.80
-export CORE_AREA = 4.60 4.08 36.34 36.72
+# tracks, which count from the die origin, fall on the cells' own pin grid. The
+# core holds straps of both supplies on met4 and met5 at the kit's pitch.
+export DIE_AREA = 0 0 51.52 48.96
+export CORE_AREA = 4.60 4.08 46.92 44.88
 
-# These steps buffer or resize for timing, which the block forbids (every instance is
-# dont_touch). The resizer has no buffer it may use either, because yolk_clkbuf_4 and
+# These steps buffer or resize for timing, which the block forbids (every hand-written
+# instance is dont_touch). The resizer has no buffer it may use either, because yolk_clkbuf_4 and
 # yolk_clkbuf_16 are kept out by their names and yolk_dlygate4 is dont-use.
 export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0

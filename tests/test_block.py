@@ -1,8 +1,11 @@
 import pytest
 
 from yolk import ROOT
-from yolk.block import BlockError, check_antennas, merge_lef, read_antennas
+from yolk.block import (BlockError, check_antennas, check_clocks, merge_lef, open_inverter_nets, read_antennas,
+                        read_clock_ports, read_netlist)
 
+CASES = ROOT / "tests" / "cases" / "block"
+SDC = CASES / "clock.sdc"
 ROW = "plan:block:antennas"
 OTHER_ROW = "plan:loop:sizing                  the sizing loop is not built yet"
 
@@ -208,3 +211,110 @@ def test_merged_lef_without_cells_fails(tmp_path):
     (tmp_path / "yolk12t.lef").write_text((ROOT / "lef" / "yolk12t.lef").read_text())
     with pytest.raises(BlockError, match="no cell LEF"):
         merge_lef(tmp_path, tmp_path / "out" / "merged.lef")
+
+
+# inverters in the clock network
+
+def test_inverter_on_a_register_passes():
+    lines, passed = check_clocks(CASES / "inverter_on_register.v", SDC)
+    assert passed
+    assert lines == ["clocks: PASS, every inverter from clk drives a cell input"]
+
+
+def test_inverter_on_a_port_only_fails_with_its_net():
+    lines, passed = check_clocks(CASES / "inverter_on_port.v", SDC)
+    assert not passed
+    assert lines[0] == "clocks: net clk_out of inverter leaf (yolk_clkinv_2) reaches no cell input"
+    assert lines[-1].startswith("clocks: FAIL: 1 inverter output nets")
+
+
+def test_inverter_chain_fails_on_its_second_net():
+    found = open_inverter_nets(read_netlist(CASES / "inverter_chain.v"), ["clk"])
+    assert found == [("clk_out", "second", "yolk_clkinv_2")]
+
+
+def test_block_netlist_passes():
+    _, passed = check_clocks(ROOT / "block" / "yolk_clock_block.v", ROOT / "block" / "yolk_clock_block.sdc")
+    assert passed
+
+
+def test_first_block_with_its_leaves_on_ports_fails(tmp_path):
+    first = (ROOT / "block" / "yolk_clock_block.v").read_text()
+    for index in range(5):
+        first = first.replace(f".CLK(clk_{index})", ".CLK(clk_in)")
+    netlist = tmp_path / "first.v"
+    netlist.write_text(first)
+    found = open_inverter_nets(read_netlist(netlist), ["clk"])
+    assert [(net, name) for net, name, _ in found] == [
+        ("clk_0", "leaf_0"), ("clk_1", "leaf_1"), ("clk_2", "leaf_2"), ("clk_3", "leaf_3"), ("clk_4", "trunk_leaf")]
+
+
+def test_bus_bits_are_nets():
+    netlist = read_netlist(ROOT / "block" / "yolk_clock_block.v")
+    assert netlist.outputs.count("div[0]") == 1
+    assert "div[19]" in netlist.outputs
+    register = next(instance for instance in netlist.instances if instance.name == "bank_19")
+    assert register.pins == {"CLK": "clk_4", "RESET_B": "rst_n", "Q": "div[19]"}
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(BlockError, match="no netlist"):
+        check_clocks(tmp_path / "nothing.v", SDC)
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(BlockError, match=r"leaf: cannot read the connection '\.Y\(clk_out'"):
+        check_clocks(CASES / "garbled.v", SDC)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("endmodule", "", "not one module"),
+    ("wire clk_in;", "", "clk_in, which is not declared"),
+    ("yolk_clkbuf_4 input_buffer", "yolk_clkbuf_4 =", "cannot read the statement"),
+    (".A(div)", ".A(div + 1)", "cannot read the net 'div \\+ 1'"),
+    ("register (", "leaf (", "instances named twice: leaf"),
+])
+def test_netlist_with_a_broken_statement_fails(tmp_path, old, new, message):
+    netlist = tmp_path / "broken.v"
+    netlist.write_text((CASES / "inverter_on_register.v").read_text().replace(old, new))
+    with pytest.raises(BlockError, match=message):
+        check_clocks(netlist, SDC)
+
+
+def test_unknown_cell_fails(tmp_path):
+    netlist = tmp_path / "unknown.v"
+    netlist.write_text((CASES / "inverter_on_port.v").read_text().replace("yolk_clkinv_2", "yolk_clkinv_3"))
+    with pytest.raises(BlockError, match="cell yolk_clkinv_3: .*cannot read the cell file"):
+        check_clocks(netlist, SDC)
+
+
+def test_pin_the_cell_lacks_fails(tmp_path):
+    netlist = tmp_path / "pins.v"
+    netlist.write_text((CASES / "inverter_on_port.v").read_text().replace(".Y(clk_out)", ".Z(clk_out)"))
+    with pytest.raises(BlockError, match="leaf \\(yolk_clkinv_2\\): pins A, Z"):
+        check_clocks(netlist, SDC)
+
+
+def test_clock_port_missing_from_the_netlist_fails(tmp_path):
+    sdc = tmp_path / "other.sdc"
+    sdc.write_text("create_clock -name clk -period 4.0 [get_ports clk_main]\n")
+    with pytest.raises(BlockError, match="no input port clk_main"):
+        check_clocks(CASES / "inverter_on_register.v", sdc)
+
+
+def test_clock_ports_read_from_braces(tmp_path):
+    sdc = tmp_path / "two.sdc"
+    sdc.write_text("create_clock -name clk -period 4.0 [get_ports {clk clk_b}]\n")
+    assert read_clock_ports(sdc) == ["clk", "clk_b"]
+
+
+def test_sdc_without_a_clock_fails(tmp_path):
+    sdc = tmp_path / "none.sdc"
+    sdc.write_text("set_load 0.005 [get_ports clk_out]\n")
+    with pytest.raises(BlockError, match="no create_clock"):
+        check_clocks(CASES / "inverter_on_register.v", sdc)
+
+
+def test_missing_sdc_fails(tmp_path):
+    with pytest.raises(BlockError, match="no SDC"):
+        check_clocks(CASES / "inverter_on_register.v", tmp_path / "nothing.sdc")

@@ -1,10 +1,4 @@
-"""The routed block's own steps: the merged LEF that ORFS reads, and the antenna report check.
-
-signoff does not judge antennas, so the block's check_antennas report is read here. Any
-violated net fails unless signoff/pending holds plan:block:antennas naming exactly that
-count ("N antenna violations"). The report file is empty when the block is clean, so the
-counts come from the same check's summary in the route log and must agree with the file.
-"""
+"""The routed block's own steps: the merged LEF, the clock network check and the antenna check."""
 
 import argparse
 import re
@@ -13,6 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from yolk import ROOT
+from yolk.cellspec import CellError, load_cell
+from yolk.families import FAMILIES
 
 PENDING = ROOT / "signoff" / "pending"
 ANTENNA_ROW = "plan:block:antennas"
@@ -71,6 +67,188 @@ def merge_lef(folder, out):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(text) + "\n")
     return cells
+
+
+# clock network
+
+_COMMENT = re.compile(r"//[^\n]*|/\*.*?\*/", re.S)
+_NAME = r"[A-Za-z_][A-Za-z0-9_$]*"
+_DECLARATION = re.compile(rf"^(input|output|wire)\s+(?:\[(\d+):(\d+)\]\s+)?({_NAME}(?:\s*,\s*{_NAME})*)$")
+_INSTANCE = re.compile(rf"^({_NAME})\s+({_NAME})\s*\((.*)\)$", re.S)
+_CONNECTION = re.compile(rf"^\.({_NAME})\s*\(\s*(.*?)\s*\)$", re.S)
+_BIT = re.compile(rf"^({_NAME})(?:\s*\[\s*(\d+)\s*\])?$")
+_CONSTANT = re.compile(r"^1'b[01]$")
+_CLOCK_PORT = re.compile(r"\bcreate_clock\b.*\[get_ports\s+\{?\s*([^\]}]+?)\s*\}?\s*\]")
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    pins: dict
+
+
+@dataclass(frozen=True)
+class Netlist:
+    module: str
+    inputs: tuple
+    outputs: tuple
+    instances: tuple
+
+
+def _bits(name, high, low):
+    if high is None:
+        return [name]
+    step = -1 if int(high) >= int(low) else 1
+    return [f"{name}[{index}]" for index in range(int(high), int(low) + step, step)]
+
+
+def read_netlist(path):
+    """One structural Verilog module of cell instances with named connections."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path}: no netlist")
+    text = _COMMENT.sub(" ", path.read_text())
+    statements = [" ".join(part.split()) for part in text.split(";")]
+    if not statements[-1].strip() == "endmodule" or not statements[0].startswith("module "):
+        raise BlockError(f"{path}: not one module from 'module' to 'endmodule'")
+    header = re.match(rf"^module\s+({_NAME})\s*\(([^()]*)\)$", statements[0])
+    if not header:
+        raise BlockError(f"{path}: cannot read the module header: {statements[0]}")
+
+    declared = {"input": [], "output": [], "wire": []}
+    instances = []
+    for statement in statements[1:-1]:
+        if not statement:
+            continue
+        if match := _DECLARATION.match(statement):
+            kind, high, low, names = match.groups()
+            for name in names.split(","):
+                declared[kind] += _bits(name.strip(), high, low)
+        elif match := _INSTANCE.match(statement):
+            instances.append(_instance(path, *match.groups()))
+        else:
+            raise BlockError(f"{path}: cannot read the statement: {statement}")
+
+    names = [instance.name for instance in instances]
+    if len(set(names)) != len(names):
+        twice = sorted({name for name in names if names.count(name) > 1})
+        raise BlockError(f"{path}: instances named twice: {', '.join(twice)}")
+    nets = set(declared["input"] + declared["output"] + declared["wire"])
+    for instance in instances:
+        for pin, net in instance.pins.items():
+            if net is not None and net not in nets:
+                raise BlockError(f"{path}: {instance.name}/{pin} is on {net}, which is not declared")
+    return Netlist(header.group(1), tuple(declared["input"]), tuple(declared["output"]), tuple(instances))
+
+
+def _instance(path, cell, name, body):
+    pins = {}
+    for part in body.split(","):
+        connection = _CONNECTION.match(part.strip())
+        if not connection:
+            raise BlockError(f"{path}: {name}: cannot read the connection '{part.strip()}'")
+        pin, net = connection.groups()
+        if pin in pins:
+            raise BlockError(f"{path}: {name}: pin {pin} is connected twice")
+        if _CONSTANT.match(net) or not net:
+            pins[pin] = None
+            continue
+        bit = _BIT.match(net)
+        if not bit:
+            raise BlockError(f"{path}: {name}/{pin}: cannot read the net '{net}'")
+        pins[pin] = net if bit.group(2) is None else f"{bit.group(1)}[{bit.group(2)}]"
+    return Instance(name, cell, pins)
+
+
+def _family(cell, folder):
+    try:
+        return FAMILIES[load_cell(cell, folder).family]
+    except CellError as error:
+        raise BlockError(f"cell {cell}: {error}") from None
+
+
+def read_clock_ports(sdc):
+    """The ports that the SDC's create_clock commands name."""
+    sdc = Path(sdc)
+    if not sdc.is_file():
+        raise BlockError(f"{sdc}: no SDC")
+    ports = []
+    for line in sdc.read_text().splitlines():
+        if line.split()[:1] == ["create_clock"]:
+            match = _CLOCK_PORT.search(line)
+            if not match:
+                raise BlockError(f"{sdc}: cannot read the clock's port in: {line.strip()}")
+            ports += match.group(1).split()
+    if not ports:
+        raise BlockError(f"{sdc}: no create_clock on a port")
+    return ports
+
+
+def open_inverter_nets(netlist, clocks, folder=None):
+    """(net, instance, cell) for every inverter in the clock network whose output reaches no cell input.
+
+    The walk goes on through every cell but a flop, so nets past the first inverter are checked too."""
+    folder = folder or ROOT / "cells"
+    families = {cell: _family(cell, folder) for cell in sorted({i.cell for i in netlist.instances})}
+    for instance in netlist.instances:
+        family = families[instance.cell]
+        if set(instance.pins) != set(family.signals) and set(instance.pins) != set(family.ports):
+            raise BlockError(f"{instance.name} ({instance.cell}): pins {', '.join(sorted(instance.pins))}, "
+                             f"while the cell has {', '.join(family.signals)}")
+
+    loads = {}
+    for instance in netlist.instances:
+        family = families[instance.cell]
+        for pin in family.inputs:
+            if instance.pins[pin] is not None:
+                loads.setdefault(instance.pins[pin], []).append(instance)
+
+    for clock in clocks:
+        if clock not in netlist.inputs:
+            raise BlockError(f"module {netlist.module}: no input port {clock}")
+    network, queue, seen = set(clocks), list(clocks), set()
+    while queue:
+        net = queue.pop(0)
+        for instance in loads.get(net, []):
+            family = families[instance.cell]
+            if family.flop or instance.name in seen:
+                continue
+            seen.add(instance.name)
+            for pin in family.outputs:
+                output = instance.pins[pin]
+                if output is not None and output not in network:
+                    network.add(output)
+                    queue.append(output)
+
+    found = []
+    for instance in netlist.instances:
+        family = families[instance.cell]
+        if instance.name not in seen or not _inverts(family):
+            continue
+        output = instance.pins[family.outputs[0]]
+        if output is not None and not loads.get(output):
+            found.append((output, instance.name, instance.cell))
+    return found
+
+
+def _inverts(family):
+    return (len(family.inputs) == 1 and len(family.outputs) == 1
+            and family.function.get(family.outputs[0], "").replace(" ", "") == f"!{family.inputs[0]}")
+
+
+def check_clocks(netlist_path, sdc, folder=None):
+    """Report lines and whether every inverter of the clock network drives a cell input."""
+    netlist = read_netlist(netlist_path)
+    clocks = read_clock_ports(sdc)
+    found = open_inverter_nets(netlist, clocks, folder)
+    lines = [f"clocks: net {net} of inverter {name} ({cell}) reaches no cell input" for net, name, cell in found]
+    if found:
+        lines.append(f"clocks: FAIL: {len(found)} inverter output nets in the clock network reach no cell input, "
+                     "and CTS stops with signal 11 on such a net")
+        return lines, False
+    lines.append(f"clocks: PASS, every inverter from {', '.join(clocks)} drives a cell input")
+    return lines, True
 
 
 # antenna report
@@ -206,6 +384,9 @@ def main(argv=None):
     antennas.add_argument("report", help="the check_antennas report file")
     antennas.add_argument("log", help="the flow log that holds the same check's summary")
     antennas.add_argument("--pending", default=str(PENDING))
+    clocks = commands.add_parser("clocks", help="check that every inverter in the clock network drives a cell input")
+    clocks.add_argument("netlist", help="the block's structural Verilog")
+    clocks.add_argument("sdc", help="the SDC whose create_clock ports root the network")
     args = parser.parse_args(argv)
 
     try:
@@ -213,7 +394,10 @@ def main(argv=None):
             cells = merge_lef(args.folder, args.out)
             print(f"yolk.block: {args.out} with the site and {len(cells)} cells")
             return 0
-        lines, passed = check_antennas(args.report, args.log, args.pending)
+        if args.command == "clocks":
+            lines, passed = check_clocks(args.netlist, args.sdc)
+        else:
+            lines, passed = check_antennas(args.report, args.log, args.pending)
     except (BlockError, OSError) as error:
         print(f"yolk.block: FAIL: {error}", file=sys.stderr)
         return 1
