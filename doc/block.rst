@@ -1,23 +1,80 @@
 Routed block
 ============
 
-The routed block, ``yolk_clock_block``, is a small clock tree built only
+The routed block, ``yolk_clock_block``, is a small clock block built only
 from Yolk cells and placed and routed by OpenROAD through
-OpenROAD-flow-scripts (ORFS) on the ``yolk12t`` site. It exists to show that
-the cells, their LEF and the site work in a real flow, and signoff's routed
-check runs DRC and LVS on its GDS.
+OpenROAD-flow-scripts (ORFS) on the ``yolk12t`` site. It shows that the
+cells, their LEF and the site work in a real flow, and signoff's routed
+check runs DRC and LVS on its GDS. It holds two kinds of clock tree: one
+written out by hand in the netlist, and one that the flow's CTS builds
+from ``yolk_clkbuf_4`` for a bank of ``yolk_clkdiv2`` dividers.
 
 The input clock enters through one ``yolk_clkbuf_4`` (``input_buffer``)
 and one ``yolk_dlygate4`` (``delay``), which drives one ``yolk_clkinv_4``.
 That drives two more ``yolk_clkinv_4``, and each of those drives two
-``yolk_clkinv_2``, one per output. Outputs clk_0 to clk_3 therefore carry
-the inverted clock, three inverting stages after the delay gate. The
-input buffer also drives a trunk of one ``yolk_clkbuf_16`` (``trunk``)
-and one ``yolk_clkinv_8`` (``trunk_leaf``), which carries the inverted
-clock to clk_4 without the delay gate. ``yolk_tap_1`` enters through
-``tapcell`` and ``yolk_fill_1`` through filler insertion, so every row
-cell drawn so far is used. One ``yolk_conb_1`` drives the two constant
-outputs.
+``yolk_clkinv_2``. Each leaf drives its own clock output (clk_0 to clk_3)
+and the clock pin of one divider (bank_0 to bank_3). The input buffer also
+drives a trunk of one ``yolk_clkbuf_16`` (``trunk``) and one
+``yolk_clkinv_8`` (``trunk_leaf``), whose net clk_4 goes to the clk_4
+output and to the other 16 dividers (bank_4 to bank_19). The netlist
+connects those 16 clock pins to clk_4 directly, and CTS puts its buffers
+in between. Every divider is cleared by the block input rst_n (active
+low) and drives one bit of the div output. One ``yolk_conb_1`` drives the
+two constant outputs. ``yolk_tap_1`` enters through ``tapcell`` and
+``yolk_fill_1`` through filler insertion, so every row cell drawn so far
+is used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - cell
+     - input
+     - output
+   * - input_buffer
+     - yolk_clkbuf_4
+     - clk
+     - clk_in
+   * - delay
+     - yolk_dlygate4
+     - clk_in
+     - clk_late
+   * - root
+     - yolk_clkinv_4
+     - clk_late
+     - clk_root
+   * - branch_west, branch_east
+     - yolk_clkinv_4
+     - clk_root
+     - clk_west, clk_east
+   * - leaf_0, leaf_1
+     - yolk_clkinv_2
+     - clk_west
+     - clk_0, clk_1
+   * - leaf_2, leaf_3
+     - yolk_clkinv_2
+     - clk_east
+     - clk_2, clk_3
+   * - trunk
+     - yolk_clkbuf_16
+     - clk_in
+     - clk_trunk
+   * - trunk_leaf
+     - yolk_clkinv_8
+     - clk_trunk
+     - clk_4
+   * - bank_0 to bank_3
+     - yolk_clkdiv2
+     - CLK on clk_0 to clk_3, RESET_B on rst_n
+     - div[0] to div[3]
+   * - bank_4 to bank_19
+     - yolk_clkdiv2
+     - CLK on clk_4 through CTS's buffers, RESET_B on rst_n
+     - div[4] to div[19]
+   * - tie
+     - yolk_conb_1
+     -
+     - tie_hi, tie_lo
 
 .. list-table::
    :header-rows: 1
@@ -28,6 +85,9 @@ outputs.
    * - clk
      - input
      - block clock, 4 ns period in the SDC
+   * - rst_n
+     - input
+     - clears every divider while low
    * - clk_0, clk_1
      - output
      - inverted clock through ``branch_west``
@@ -37,9 +97,15 @@ outputs.
    * - clk_4
      - output
      - inverted clock through ``trunk`` and ``trunk_leaf``
+   * - div[19:0]
+     - output
+     - one divider's Q each, half the clock frequency
    * - tie_hi, tie_lo
      - output
      - constant 1 and 0 from the tie cell's HI and LO
+
+Every divider's clock is an odd number of inverters away from clk, so the
+dividers toggle on the falling edge of clk. Q is low while rst_n is low.
 
 A one-stage inverter's rise / fall moves with temperature much more than
 with process. On the extracted cells yolk_clkinv_4 reads 1.07 at tt
@@ -51,28 +117,30 @@ hold its duty cycle from -40 to 100 C is therefore taken through a
 buffer or through an even number of inverters of the same size, never
 through one inverter alone. clk_0 to clk_3 pass three inverters after
 the delay gate and clk_4 one after the trunk's buffer, an odd count in
-both, so this block holds their duty cycle only at tt and ss.
+both, so this block holds their duty cycle only at tt and ss. The
+dividers use only the rising edge of their clock, so their outputs do not
+depend on it.
 
 The netlist (``block/yolk_clock_block.v``) is structural Verilog and goes in
 as ``SYNTH_NETLIST_FILES``, so Yosys only copies it. The SDC
 (``block/yolk_clock_block.sdc``) sets the 4 ns clock, a 50 ps input
-transition, 5 fF on each output and an output delay of 0.4 ns. The outputs
-rise from the falling clock edge and are captured at the next rising one, so
-the paths have half a period, and the delay gate alone takes about 0.6 ns
-of it. With a 2 ns clock the worst slack is -0.23 ns and the total negative
-slack -0.93 ns, from ``make block`` on a copy taken at 9275200 whose SDC
-sets a 2.0 ns period (``6_finish.rpt``). The SDC also propagates the clock
-from the start, because the buffer and inverter tree is the clock tree and
-CTS is left out. With an ideal clock, STA checked no pin's slew at all, its
-slew-limit query returned an unset value, and ORFS's stage report failed in
-some runs (2 of 6 runs of ``make block`` on 2 cores, with a "domain error"
-in ``report_metrics``). With the clock propagated, the limit reads 1.5 ns in
-every run (6 of 6).
+transition on clk and rst_n, 5 fF on each output and an output delay of
+0.4 ns. rst_n has an input delay of 0.4 ns, so the dividers' recovery and
+removal are timed against it. The clock outputs rise from the falling clock
+edge and are captured at the next rising one, so the paths have half a
+period, and the delay gate alone takes about 0.6 ns of it. The SDC also
+propagates the clock from the start, because the hand-written tree is in
+place before CTS. With an ideal clock, STA checked no pin's slew at all,
+its slew-limit query returned an unset value, and ORFS's stage report
+failed in some runs (2 of 6 runs of ``make block`` on 2 cores, with a
+"domain error" in ``report_metrics``, at 9275200). With the clock
+propagated, the limit read 1.5 ns in every run (6 of 6).
 
 Running the flow
 ----------------
 
-``make block`` writes the merged LEF, then runs ORFS one stage at a time::
+``make block`` writes the merged LEF and checks the clock network (below),
+then runs ORFS one stage at a time::
 
    make -C $FLOW_HOME DESIGN_CONFIG=$PWD/block/config.mk WORK_HOME=$PWD/build/block STAGE
 
@@ -86,6 +154,34 @@ name and the log's last lines. The final database and GDS are copied to
 ``build/block/6_final.odb`` and ``build/block/6_final.gds``, where
 signoff's ``[routed]`` entry reads them. The target ends with the antenna
 check below. ``make check`` runs it before the sign-off.
+
+The clock network check
+-----------------------
+
+CTS follows the clock through buffers and inverters, and on this OpenROAD
+(26Q2) it stops with signal 11 (in ``TritonCTS::separateMacroRegSinks``)
+at an inverter whose output net holds no cell input, such as a leaf that
+drives only a port. Every net that an inverter drives in the clock network
+must therefore end on at least one cell input. ``python -m yolk.block
+clocks NETLIST SDC`` checks this before the flow runs. It reads the clock
+ports from the SDC's ``create_clock`` commands and the block's structural
+Verilog, and it finds each cell's inputs, outputs and function from its
+family (``cells/CELL.toml`` and ``yolk/families.py``). From the clock
+ports it walks through every cell that is not a flop, so a net behind the
+first inverter is checked too, and it stops at the dividers' clock pins.
+Each inverter whose output net reaches no cell input is named with its
+net, for example::
+
+   clocks: net clk_4 of inverter trunk_leaf (yolk_clkinv_8) reaches no cell input
+
+and the target stops. A missing file, a statement it cannot read, an
+undeclared net, a cell without a cell file, a pin the cell does not have
+or an SDC with no clock port fails the check as well. The first block, whose
+five leaf inverters drove only ports, fails on all five nets. The
+netlists of ``tests/cases/block`` cover one net that breaks the rule, one
+that just meets it (one divider on the leaf), an inverter chain whose
+second net breaks it, an inverter behind a divider's Q (outside the clock
+network, so it passes) and a garbled netlist.
 
 The platform
 ------------
@@ -129,19 +225,22 @@ both antenna repairs are off.
 
 The core starts 10 sites and one row in from the die corner. The li1 and
 met1 tracks count from the die origin, so this keeps them on the cells' own
-pin grid. The core holds one VDD and one VSS strap on met4 and on met5 at
-the kit's pitch (27.14 and 27.2 um per pair). A core under about 29 um
-would lose the VSS strap.
+pin grid. The straps on met4 and met5 follow the kit's pitch (27.14 and
+27.2 um per pair), which gives this core two VSS straps and one VDD strap
+on each layer. A core under about 29 um would lose the VSS strap.
 
 What the flow may not change
 ----------------------------
 
 The block exists to exercise our cells, so no step may resize, buffer or
-remove them. A hook after synthesis (``block/dont_touch.tcl``) connects the
-supplies and then marks every instance and every signal net ``dont_touch``.
-The supplies come first because ``global_connect`` skips an instance once it
-is ``dont_touch``. VDD and VSS stay free, because ``pdngen`` must add pins to
-them.
+remove the hand-written ones. A hook after synthesis
+(``block/dont_touch.tcl``) connects the supplies and then marks every
+instance and every signal net ``dont_touch``, except the dividers and the
+nets on their clock pins, which CTS must rebuild. The supplies come first
+because ``global_connect`` skips an instance once it is ``dont_touch``.
+VDD and VSS stay free, because ``pdngen`` must add pins to them. The
+dividers need no protection of their own. Each drives an output, so the
+flow keeps it, and the library has no other divider to size it to.
 
 The facts below come from short OpenROAD scripts (OpenROAD 26Q2) run on
 copies of the block's databases after ``make block``, at 53e2eb5 and, where
@@ -175,17 +274,41 @@ the resizer alike. With the string ``dlygate``, CTS built its trees from
 ``yolk_dlygate4``. With a string that matches no cell, the resizer
 counted ``yolk_clkbuf_4`` as a data buffer, and CTS still ran with the delay
 gate dont-use and took ``yolk_clkbuf_4``.
+These probes ran on the first block, before the bank.
 
-The block's own tree stays out of CTS. It is written out in the netlist, every instance
-in it is ``dont_touch``, and CTS crashes on it. CTS follows the clock through
-buffers and inverters, and it stops with signal 11 (in
-``TritonCTS::separateMacroRegSinks``) at a leaf inverter whose output net
-ends on a port and holds no cell input. On the placed block it crashed with
-every buffer list tried (the inferred one, ``yolk_clkbuf_4``,
-``yolk_dlygate4`` and both), and with the delay gate dont-use once a clock
-buffer string that matches no cell gave the resizer a buffer. On the copy with flip-flops it crashed with
-flip-flops on two of the four leaf nets, and it finished with flip-flops on
-all four.
+CTS now runs, with two hooks. ``block/cts.tcl``, before CTS, sets
+``set_cts_config -clock_buffer_string yolk_clkbuf_4``, and CTS reports
+``yolk_clkbuf_4`` as its root, sink and only clock buffer. It also passes
+every ``dont_touch`` net to ``-skip_nets``, except the clock port's own
+net. Without the skip list, CTS tries to rebuild every net of the
+hand-written tree that has two sinks or more and stops with ODB-0370
+("Attempt to disconnect term A of dont_touch instance trunk"). A skipped
+net is still walked through, but a skipped root is not: with clk in the
+list, CTS found no clock net at all. ``block/cts_report.tcl``, after CTS,
+writes CTS's own summary (``report_cts``) and the latency of each
+divider's clock pin to the reports folder (Results).
+
+Three runs on copies of the block at 3a52691 with the stand-in views
+(Results) show what the netlist must keep:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change to the block
+     - CTS
+   * - bank_3 moved to clk_2, so leaf_3 drives only its port, and the skip list left out
+     - signal 11 in ``TritonCTS::separateMacroRegSinks``
+   * - the same with the skip list
+     - clk_3 skipped, trees built on clk_4 and clk_2, then ODB-0370 on
+       ``branch_west`` while balancing the latency of the two trees
+   * - trunk_leaf made a ``yolk_clkbuf_4`` and bank_4 to bank_19 moved to
+       clk_trunk, beside trunk_leaf's input
+     - ODB-0370 on trunk_leaf, whose input CTS tried to move
+
+So the dividers that CTS clocks sit on one net below the clock, and that
+net feeds no hand-written cell. A second CTS tree under the same clock, for
+example behind the glitch-free mux, needs the hand-written nets above it
+left free for CTS's latency buffers, or latency balancing turned off.
 
 .. list-table::
    :header-rows: 1
@@ -195,9 +318,13 @@ all four.
    * - ``DONT_USE_CELLS`` (platform)
      - ``yolk_tap_1``, ``yolk_fill_1`` and ``yolk_dlygate4`` are not
        chosen by any repair step or by CTS
-   * - ``block/no_buffer.tcl`` before resize and CTS
-     - ``repair_design`` and ``clock_tree_synthesis`` are reported in the
-       stage log and left out. Without it, both steps stop with RSZ-0022
+   * - ``block/no_buffer.tcl`` before resizing
+     - ``repair_design`` is reported in the stage log and left out.
+       Without it, the step stops with RSZ-0022
+   * - ``block/cts.tcl`` before CTS
+     - ``yolk_clkbuf_4`` as the clock buffer, the hand-written nets skipped
+   * - ``block/cts_report.tcl`` after CTS
+     - ``4_cts_tree.rpt`` and ``4_cts_clocks.rpt`` in the reports folder
    * - ``REMOVE_ABC_BUFFERS = 1``
      - the floorplan runs ``remove_buffers``, which keeps the
        ``dont_touch`` buffers, instead of ``repair_timing``
@@ -215,13 +342,23 @@ position.
 Results
 -------
 
-All figures below come from the ``make block`` step of ``make check`` at
-commit e80420f, with the trunk on clk_4 and every cell at the sizing
-loop's sizes, read from the flow's ``6_report.json``, ``6_finish.rpt``,
-``5_2_route.log`` and ``6_final.def`` under ``build/block``. The flow
-time is read from the time stamps of the merged LEF and of the last
-stage's log, because the target prints its own count to the console
-only.
+No layout or Liberty of ``yolk_clkdiv2`` exists yet, so the figures below
+come from a run with stand-in views of the divider that are not committed:
+a LEF abstract of 23 sites (10.58 x 4.08 um) with CLK, RESET_B and Q on
+li1 track crossings and li1 and met1 obstructions over most of the cell, a
+GDS with its outline, rails and pin shapes only, and a Liberty cell with
+an ``ff`` group (clocked on CLK, next state IQN, clear on !RESET_B), a
+clock-to-Q arc of about 0.2 ns and 2.5 fF on CLK. The run was
+
+::
+
+   make -o layout block ADDITIONAL_LIBS=build/standin/yolk_clkdiv2.lib ADDITIONAL_GDS=build/standin/yolk_clkdiv2.gds
+
+at 3a52691, with the stand-in LEF copied into ``lef/`` for the run. The
+figures are read from ``4_cts_tree.rpt``, ``4_cts_clocks.rpt``,
+``6_report.json``, ``5_2_route.log`` and ``6_final.def`` under
+``build/block``. They must be read again once the divider's own views are
+merged.
 
 .. list-table::
    :header-rows: 1
@@ -229,93 +366,69 @@ only.
    * - item
      - value
    * - die
-     - 40.94 x 40.80 um (1670.35 um\ :sup:`2`)
+     - 51.52 x 48.96 um (2522.42 um\ :sup:`2`)
    * - core
-     - 31.74 x 32.64 um, 8 rows of 69 sites (1035.99 um\ :sup:`2`)
+     - 42.32 x 40.80 um, 10 rows of 92 sites (1726.66 um\ :sup:`2`)
    * - utilisation
-     - 14.3 % (148.27 um\ :sup:`2` of logic and tap cells over the core)
+     - 61.4 % (1060.39 um\ :sup:`2` of logic and tap cells over the core)
+   * - instances
+     - 35 logic cells (3 of them CTS's buffers), 18 ``yolk_tap_1``,
+       355 ``yolk_fill_1``
    * - signal wiring
-     - 140 um (met1 39 um, met2 75 um, met3 25 um), 37 vias
+     - 700 um (met1 275 um, met2 303 um, met3 99 um, met4 21 um), 197 vias
    * - flow time
-     - 50 s from ``synth`` to ``gds``, ``NUM_CORES = 2``
+     - 30 s from ``synth`` to ``gds``, ``NUM_CORES = 2``, as the target
+       prints it
+
+CTS builds one tree, on clk_4, for the 16 dividers bank_4 to bank_19. It
+reports one root, 3 buffers inserted (all ``yolk_clkbuf_4``: one at the
+root and one for each half of the bank), 3 clock subnets, 16 sinks and a
+path depth of 2 buffers to every sink. The four leaf nets hold one sink
+each, which CTS leaves alone, and it skips the hand-written nets.
+
+The latency of each divider's clock pin is the time from the clock edge at
+clk to the rising edge at CLK, read by STA after CTS with wires estimated
+from placement.
 
 .. list-table::
    :header-rows: 1
 
-   * - cell
-     - instances
-   * - yolk_clkbuf_4
-     - 1 (input_buffer)
-   * - yolk_dlygate4
-     - 1 (delay)
-   * - yolk_clkinv_4
-     - 3 (root, branch_west, branch_east)
-   * - yolk_clkinv_2
-     - 4 (leaf_0 to leaf_3)
-   * - yolk_clkbuf_16
-     - 1 (trunk)
-   * - yolk_clkinv_8
-     - 1 (trunk_leaf)
-   * - yolk_conb_1
-     - 1 (tie)
-   * - yolk_tap_1
-     - 10
-   * - yolk_fill_1
-     - 473
+   * - dividers
+     - clocked by
+     - latency
+     - skew
+   * - bank_4 to bank_19
+     - CTS's tree below trunk_leaf
+     - 0.395 to 0.399 ns
+     - 0.004 ns
+   * - bank_0 to bank_3
+     - the hand-written leaves
+     - 0.845 to 0.850 ns
+     - 0.004 ns
+   * - all 20
+     -
+     - 0.395 to 0.850 ns
+     - 0.455 ns
 
-Taps. ``tapcell -distance 14`` places tap columns at x = 18.40 um and
-x = 32.20 um, 13.80 um and 27.60 um into the core. The bottom and top rows
-hold both columns, and the six rows between them hold one each, in
-turn (18.40 in rows 2, 4 and 6, counting the bottom row as 0, and 32.20 in
-rows 1, 3 and 5), like the kit's checkerboard. The clock cells sit
-between x = 5.98 and 32.20 um. The input buffer, the delay gate and the
-trunk lie in row 3, with trunk_leaf ending against the tap at 32.20. The
-yolk_clkinv_4 tree takes rows 1, 2 and 4, and the leaves sit two in row 0
-and two in row 7. The four-site tie sits in row 2 at x = 10.12 um, left
-of root.
+The insertion delay of CTS's tree is therefore about 0.40 ns, of which the
+input buffer, the trunk and trunk_leaf take about 0.19 ns and CTS's two
+levels of ``yolk_clkbuf_4`` the rest. The hand-written path holds the
+delay gate (0.60 ns), so its dividers are clocked 0.455 ns later. That is
+the design, not a fault of the tree. The flow's own skew report finds no
+launch and capture pair, because no divider feeds another.
 
-Detailed routing. The router reported no violation after its first
-iteration. The final DRC report (``5_route_drc.rpt``) is empty.
+Detailed routing. The router reported 3 violations after one iteration and
+none after the last. The final DRC report (``5_route_drc.rpt``) is empty.
 
 Antennas. The flow's ``check_antennas`` after detailed routing found 0 net
 and 0 pin violations, and its report file (``drt_antennas.log``) is empty.
-No violation is listed, so ``plan:block:antennas`` has left
-``signoff/pending``.
 
-Timing at tt. The flow times with our tt Liberty,
-``lib/yolk_tt_025C_1v80.lib``, and the parasitics that OpenRCX extracts
-from the routed block with the kit's rules (``rcx_patterns.rules``). The
-tree's paths are reported as clock-to-output paths against the output
-delay.
-
-.. list-table::
-   :header-rows: 1
-
-   * - check
-     - path
-     - arrival after the clock edge
-     - slack
-   * - max
-     - clk falling to clk_0 rising (input_buffer, delay, root, branch_west, leaf_0)
-     - 0.84 ns
-     - 0.76 ns
-   * - min
-     - clk rising to clk_4 falling (input_buffer, trunk, trunk_leaf)
-     - 0.19 ns
-     - 0.59 ns
-
-The input buffer takes 0.09 ns of each path and the delay gate 0.61 ns.
-On the trunk, yolk_clkbuf_16 takes 0.08 ns and yolk_clkinv_8 0.02 ns.
-The worst negative slack and the total negative slack are 0, and no
-slew, capacitance or fanout limit is broken. The flow's report rounds to
-10 ps.
-A picture of the routed block, rendered by the flow, is at
-``build/block/reports/yolk12t/yolk_clock_block/base/final_all.webp.png``.
-
-Sign-off. The whole ``signoff run signoff/yolk.toml`` of that ``make
-check`` reads 495 routed instances and finds ``uses/`` passed for all
-nine drawn cells, LVS matched (35 devices), and no violation in Magic's
-or KLayout's DRC. The two cells that are not drawn yet are open items.
+Sign-off. ``signoff run signoff/yolk.toml --only routed -v`` on that run
+reads 408 routed instances and passes ``uses/`` for the nine drawn cells,
+with no violation in Magic's or KLayout's DRC. Both say nothing of the
+divider, whose stand-in GDS holds no device. LVS fails, because there is
+no schematic of ``yolk_clkdiv2`` yet, and the two sequential cells are
+open items.
 
 The antenna check
 -----------------

@@ -205,7 +205,7 @@ cases (V1 to V5).
      - high
      - CTS on a block with a register bank beside hand-written leaf inverters that drive only ports exits with signal 11.
      - Every inverter output net of the clock network ends on a cell input, checked by the block script before CTS.
-     - Not built yet (the register bank comes with yolk_clkdiv2). The crash is reproduced in Routed block, What the flow may not change.
+     - ``python -m yolk.block clocks`` in ``make block`` before the flow, and tests/test_block.py (a leaf on a port only fails with its net named, a leaf on one divider passes, an inverter chain fails on its second net, the first block fails on its five leaves, a missing or garbled netlist fails). The block's leaves each clock one divider and trunk_leaf clocks the 16 that CTS buffers. Routed block, The clock network check, and What the flow may not change, where the crash is reproduced at 3a52691 with stand-in views of the divider.
    * - V5
      - medium
      - A mismatch term with sigma measured only at the start and the end never buys smaller sigma.
