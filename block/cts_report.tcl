@@ -38,9 +38,14 @@ foreach clock [all_clocks] {
   }
   set latencies [dict create]
   puts $report "clock [get_name $clock], period [get_property $clock period] ns"
-  puts $report [format "%-12s %-10s %-28s %s" register "clock net" driver "latency (ns)"]
+  puts $report [format "%-12s %-24s %-36s %s" register "clock net" driver "latency (ns)"]
+  set names {}
   foreach pin [all_registers -clock $clock -clock_pins] {
-    set iterm [[ord::get_db_block] findITerm [get_full_name $pin]]
+    lappend names [get_full_name $pin]
+  }
+  foreach name [lsort -dictionary $names] {
+    set pin [get_pins $name]
+    set iterm [[ord::get_db_block] findITerm $name]
     set net [$iterm getNet]
     set driver ""
     foreach other [$net getITerms] {
@@ -54,7 +59,7 @@ foreach clock [all_clocks] {
     dict lappend latencies $group $latency
     dict lappend latencies all $latency
     set driven_by [expr { $driver == "" ? "port" : "[$driver getName] ([[$driver getMaster] getName])" }]
-    puts $report [format "%-12s %-10s %-28s %.3f" [[$iterm getInst] getName] [$net getName] $driven_by $latency]
+    puts $report [format "%-12s %-24s %-36s %.3f" [[$iterm getInst] getName] [$net getName] $driven_by $latency]
   }
   puts $report ""
   puts $report [format "%-14s %6s %8s %8s %8s" group pins min max skew]
