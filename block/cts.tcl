@@ -1,4 +1,5 @@
-# CTS builds from yolk_clkbuf_4 only
+# CTS builds from yolk_clkbuf_4 only. The string also makes yolk_clkbuf_16 the resizer's
+# buffer in this step, without which CTS stops with RSZ-0022 (no buffers found).
 set_cts_config -clock_buffer_string yolk_clkbuf_4
 
 # CTS would rebuild the hand-written tree's nets too, so every dont_touch net is skipped.

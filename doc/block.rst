@@ -273,14 +273,21 @@ each of the seven clock nets from ``clk_root`` down. ``set_cts_config
 the resizer alike. With the string ``dlygate``, CTS built its trees from
 ``yolk_dlygate4``. With a string that matches no cell, the resizer
 counted ``yolk_clkbuf_4`` as a data buffer, and CTS still ran with the delay
-gate dont-use and took ``yolk_clkbuf_4``.
-These probes ran on the first block, before the bank.
+gate dont-use and took ``yolk_clkbuf_4``. These probes ran on the first
+block, before the bank.
 
 CTS now runs, with two hooks. ``block/cts.tcl``, before CTS, sets
 ``set_cts_config -clock_buffer_string yolk_clkbuf_4``, and CTS reports
-``yolk_clkbuf_4`` as its root, sink and only clock buffer. It also passes
-every ``dont_touch`` net to ``-skip_nets``, except the clock port's own
-net. Without the skip list, CTS tries to rebuild every net of the
+``yolk_clkbuf_4`` as its root, sink and only clock buffer. The same string
+leaves ``yolk_clkbuf_16`` outside the clock buffers, so the resizer lists
+it as its buffer and its hold buffer within the CTS step
+(``report_buffers`` on the placed block). Without the string, CTS stops
+with RSZ-0022, because the resizer has no buffer at all. The step's timing
+repair is off and ``-repair_clock_nets`` added nothing, so the routed block
+holds no ``yolk_clkbuf_16`` but the trunk.
+
+``block/cts.tcl`` also passes every ``dont_touch`` net to ``-skip_nets``,
+except the clock port's own net. Without the skip list, CTS tries to rebuild every net of the
 hand-written tree that has two sinks or more and stops with ODB-0370
 ("Attempt to disconnect term A of dont_touch instance trunk"). A skipped
 net is still walked through, but a skipped root is not: with clk in the
@@ -308,7 +315,7 @@ Three runs on copies of the block at 3a52691 with the stand-in views
 So the dividers that CTS clocks sit on one net below the clock, and that
 net feeds no hand-written cell. A second CTS tree under the same clock, for
 example behind the glitch-free mux, needs the hand-written nets above it
-left free for CTS's latency buffers, or latency balancing turned off.
+left free for CTS's latency buffers.
 
 .. list-table::
    :header-rows: 1
