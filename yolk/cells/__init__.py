@@ -1,11 +1,12 @@
 """Cell generators, one per family."""
 
-from yolk.cells import buffer, delay, fill, inverter, tap, tie
+from yolk.cells import buffer, delay, divider, fill, inverter, tap, tie
 
 GENERATORS = {
     "inverter": inverter.draw,
     "buffer": buffer.draw,
     "delay": delay.draw,
+    "divider": divider.draw,
     "tie": tie.draw,
     "tap": tap.draw,
     "fill": fill.draw,
