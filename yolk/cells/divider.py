@@ -59,6 +59,12 @@ LAYERS = {
     "npc": layers.NPC, "li": layers.LI, "mcon": layers.MCON, "met1": layers.MET1,
 }
 
+# A lane's tab may sit off its li column, so that tabs on neighbouring lanes
+# clear each other without pushing the columns apart; a pad's column to its
+# lane may leave from either end of the pad.
+TAB_SHIFT = snap(MCON + rule("mcon_space") / 2 - LI_HALF)
+COLUMN_SHIFT = snap(Pad().li_half - LI_HALF)
+
 # transistors of each column, NMOS then PMOS, left to right
 COLUMNS = {
     "c1": ("XN1", "XP1"), "c2": ("XN2", "XP2"), "p": ("XN3", "XP3"), "s1": ("XN9", "XP9"),
@@ -228,6 +234,8 @@ class Plan:
     strip: list = field(default_factory=list)
     bridges: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
+    # (anchor, anchor, (bottom, top), net) joined in li
+    joins: list = field(default_factory=list)
     pads: list = field(default_factory=list)
     mb_li: list = field(default_factory=list)
 
@@ -355,7 +363,7 @@ class Builder:
         self.plan.strip.append((island, anchor, half))
         return anchor
 
-    def pad(self, island, up=None, tongue=False, lane0=False):
+    def pad(self, island, up=None, tongue=False, lane0=False, column=0.0, shift=0.0):
         """Two poly licons in the band's row, their li and npc, and the way the net leaves them."""
         geometry, pad = self.geometry, self.geometry.pad
         net = self.plan.islands[island]
@@ -369,13 +377,12 @@ class Builder:
         self.plan.pads.append(anchor)
         if up:
             y = geometry.lanes[up]
-            anchor.add("li", -LI_HALF, pad.rows[0], LI_HALF, y + LI_HALF, net)
+            anchor.add("li", column - LI_HALF, pad.rows[0], column + LI_HALF, y + LI_HALF, net)
             if up == "L1" and net == "MB":
-                anchor.add("li", -LI_HALF, y - LI_HALF, LI_HALF, y + LI_HALF, net)
-                self.plan.mb_li.append(anchor)
+                self.plan.mb_li.append((anchor, column))
             else:
-                tab(anchor, geometry, net, up)
-                self.plan.junctions.append((anchor, up, net))
+                tab(anchor, geometry, net, up, column + shift)
+                self.plan.junctions.append((anchor, up, net, column + shift))
         if tongue:
             # down over the uncontacted node beside the gate to the lane over the NMOS row
             x = pad.li_half - LI_HALF
@@ -393,7 +400,7 @@ class Builder:
                 anchor.add("mcon", left, y - MCON_HALF, left + MCON, y + MCON_HALF, anchor.name)
             end = half + rule("met1_mcon_enclosure_end")
             anchor.add("met1", -end, y - geometry.landing, end, y + geometry.landing, net)
-            self.plan.junctions.append((anchor, "L0", net))
+            self.plan.junctions.append((anchor, "L0", net, 0.0))
         return anchor
 
     def landing(self, net, pin, y, reach=None):
@@ -426,35 +433,35 @@ def build_plan(cell):
         p_anchor, p_finger = strips["p"][0]
         anchor.add("li", -LI_HALF, n_finger.li[0], LI_HALF, p_finger.li[1], net)
 
-    def junction(anchor, net, lane):
-        tab(anchor, geometry, net, lane)
-        plan.junctions.append((anchor, lane, net))
+    def junction(anchor, net, lane, shift=0.0):
+        tab(anchor, geometry, net, lane, shift)
+        plan.junctions.append((anchor, lane, net, shift))
 
     # clock phases: CKB from CLK, CK from CKB
     t0, strips = builder.gap("t0", n=("start", "CKB", "through"), p=("start", "CKB", "through"), right="c1")
     through(t0, strips, "CKB")
-    junction(t0, "CKB", "L1")
+    junction(t0, "CKB", "L1", TAB_SHIFT)
     builder.column("c1", "CLK", "CLK")
     clk = builder.pad("CLK")
     builder.landing("CLK", "CLK", geometry.pad.track_y, reach=geometry.pad.rows)
     builder.gap("t1", n=("VGND", "rail"), p=("VPWR", "rail"), right="c2")
     builder.column("c2", "CKB1", "CKB1")
-    builder.pad("CKB1", up="L1")
+    builder.pad("CKB1", up="L1", column=-COLUMN_SHIFT, shift=TAB_SHIFT)
     t2, strips = builder.gap("t2", n=("end", "CK", "through"), p=("end", "CK", "through"))
     through(t2, strips, "CK")
-    junction(t2, "CK", "L2")
+    junction(t2, "CK", "L2", TAB_SHIFT)
 
     # master's pass gate, then the slave's NAND and the master's NAND with one RESET_B pad
     t3, strips = builder.gap("t3", n=("start", "MA", "through"), p=("start", "MA", "through"), right="p")
     through(t3, strips, "MA")
     blob(t3, geometry, "MA", "LP")
-    plan.junctions.append((t3, "LP", "MA"))
+    plan.junctions.append((t3, "LP", "MA", 0.0))
     builder.column("p", "CKB1", "CK1")
     builder.descent("CK1")
     builder.pad("CK1", up="L2")
     t4, strips = builder.gap("t4", n=("S2", "through"), p=("S2", "through"), right="s1")
     through(t4, strips, "S2")
-    junction(t4, "S2", "L3")
+    junction(t4, "S2", "L3", TAB_SHIFT)
     builder.column("s1", "S1", "S1")
     builder.pad("S1", tongue=True)
     builder.gap("t5", n=("N2", "inner"), p=("VPWR", "rail"), right="r1")
@@ -469,17 +476,19 @@ def build_plan(cell):
     p_anchor, p_finger = strips["p"][0]
     y = geometry.lanes["L1"]
     t6b.add("li", -LI_HALF, y - LI_HALF, LI_HALF, p_finger.li[1], "MB")
-    plan.mb_li.append(t6b)
+    plan.mb_li.append((t6b, 0.0))
     builder.column("r2", "RB", "RB")
     builder.gap("t7", n=("N1", "inner"), p=("VPWR", "rail"), right="m")
     builder.column("m", "MA", "MA")
     builder.pad("MA", lane0=True)
     t8, strips = builder.gap("t8", n=("end", "MB", "through"), p=("end", "MB", "through"))
     through(t8, strips, "MB")
+    plan.mb_li.append((t8, 0.0))
+    mb = builder.pad("MB")
+    plan.joins.append((t8, mb, geometry.pad.rows, "MB"))
 
     # master's keeper, slave's pass gate and keeper, and the output
     builder.gap("t9", n=("start", "VGND", "rail"), p=("start", "VPWR", "rail"), right="mb")
-    builder.pad("MB", up="L1")
     builder.column("mb", "MB", "MB")
     builder.gap("t10", n=("KN1", "inner"), p=("KP1", "inner"), right="b1")
     builder.pad("CK2", up="L2")
@@ -488,20 +497,20 @@ def build_plan(cell):
     through(t11, strips, "MA")
     junction(t11, "MA", "L0")
     blob(t11, geometry, "MA", "LP")
-    plan.junctions.append((t11, "LP", "MA"))
+    plan.junctions.append((t11, "LP", "MA", 0.0))
     builder.column("b2", "CK2", "CKB2")
     t12, strips = builder.gap("t12", n=("S1", "through"), p=("S1", "through"), right="a")
     through(t12, strips, "S1")
     blob(t12, geometry, "S1", "LN")
-    plan.junctions.append((t12, "LN", "S1"))
+    plan.junctions.append((t12, "LN", "S1", 0.0))
     builder.descent("CKB2")
     builder.column("a", "CKB2", "CK3")
     builder.pad("CKB2", up="L1")
     builder.descent("CK3")
     builder.pad("CK3", up="L2")
     builder.gap("t13", n=("KN2", "inner"), p=("KP2", "inner"), right="s2a")
-    builder.pad("S2", up="L3")
     builder.column("s2a", "S2", "S2")
+    builder.pad("S2", up="L3")
     builder.gap("t14", n=("VGND", "rail"), p=("VPWR", "rail"), right="s2b")
     builder.column("s2b", "S2", "S2")
     t15, strips = builder.gap("t15", n=("end", "Q", "through"), p=("end", "Q", "through"))
@@ -515,7 +524,7 @@ def place(plan):
     shapes = []
     previous = 0.0
     for anchor in plan.anchors:
-        x = previous
+        x = 0.0 if anchor.track else previous
         for part in anchor.parts:
             margin = EDGES.get(part.layer)
             if margin is not None:
@@ -528,14 +537,47 @@ def place(plan):
                     x = max(x, box.right + space - part.box.left)
         for other, distance in anchor.after:
             x = max(x, other.x + distance)
-        x = snap_up(x)
+        x = _clear_of_own_net(anchor, shapes, snap_up(x))
         if anchor.track:
-            index = math.ceil((x - template.TRACK_X0) / template.TRACK_X_PITCH - EPSILON)
-            x = template.track_x(max(index, 0))
+            # the track nearest the shape that the landing joins, on the free side of every other net
+            index = max(math.ceil((x - template.TRACK_X0) / template.TRACK_X_PITCH - EPSILON), 0)
+            nearest = round((previous - template.TRACK_X0) / template.TRACK_X_PITCH)
+            x = template.track_x(max(index, nearest))
         anchor.x = x
         shapes += [(part.layer, part.box.moved(x, 0.0), part.net) for part in anchor.parts]
-        previous = x
+        # a landing snapped to its track holds back only what comes near it
+        if not anchor.track:
+            previous = x
     return shapes
+
+
+def _clear_of_own_net(anchor, shapes, x):
+    """Moves the anchor right until none of its li or met1 nearly meets a shape of its own net.
+
+    Two shapes of one net closer than the spacing would need a filler, and one
+    that meets a shape along less than the width leaves a notch.
+    """
+    moved = True
+    while moved:
+        moved = False
+        for part in anchor.parts:
+            if part.layer not in ("li", "met1"):
+                continue
+            space = SPACING[(part.layer, part.layer)]
+            box = part.box.moved(x, 0.0)
+            for layer, other, net in shapes:
+                if layer != part.layer or net != part.net:
+                    continue
+                dx = max(other.left - box.right, box.left - other.right)
+                dy = max(other.bottom - box.top, box.bottom - other.top)
+                if (dx < space - EPSILON and dy < space - EPSILON and (dx > EPSILON or dy > EPSILON)
+                        and max(dx, dy) > -rule(f"{part.layer}_width") + EPSILON and not (dx < -EPSILON and dy < -EPSILON)):
+                    x = snap_up(other.right + space - part.box.left)
+                    moved = True
+                    break
+            if moved:
+                break
+    return x
 
 
 def _npc(boxes):
@@ -587,10 +629,8 @@ def shapes_of(plan):
 
     # met1 lanes between the junctions of each net
     lanes = {}
-    for junction in plan.junctions:
-        anchor, lane, net = junction[:3]
-        x = anchor.x + (junction[3] if len(junction) > 3 else 0.0)
-        lanes.setdefault((lane, net), []).append(x)
+    for anchor, lane, net, shift in plan.junctions:
+        lanes.setdefault((lane, net), []).append(anchor.x + shift)
     for (lane, net), xs in lanes.items():
         if len(xs) > 1:
             y = geometry.lanes[lane]
@@ -606,13 +646,17 @@ def shapes_of(plan):
     # MB along the lowest lane's height in li, from the PMOS drain past its NMOS drain to its pad
     if plan.mb_li:
         y = geometry.lanes["L1"]
-        xs = [anchor.x for anchor in plan.mb_li]
+        xs = [anchor.x + column for anchor, column in plan.mb_li]
         drawn.append((layers.LI, Box(snap(min(xs) - LI_HALF), snap(y - LI_HALF), snap(max(xs) + LI_HALF),
                                      snap(y + LI_HALF)), "MB"))
 
+    for one, other, (bottom, top), net in plan.joins:
+        drawn.append((layers.LI, Box(snap(min(one.x, other.x)), bottom, snap(max(one.x, other.x)), top), net))
+
     labels = []
     for pin, (anchor, y, source, joint, net) in plan.pins.items():
-        drawn.append((layers.LI, Box(snap(source.x), joint[0], snap(anchor.x + LI_HALF), joint[1]), net))
+        drawn.append((layers.LI, Box(snap(min(source.x, anchor.x - LI_HALF)), joint[0],
+                                     snap(max(source.x, anchor.x + LI_HALF)), joint[1]), net))
         labels.append((pin, anchor.x, y))
     return filled(drawn), labels
 
@@ -620,7 +664,8 @@ def shapes_of(plan):
 def filled(drawn):
     """Gaps narrower than the spacing between two shapes of one net, filled along their common side."""
     extra = []
-    for layer, space in ((layers.LI, rule("li_space")), (layers.MET1, rule("met1_space"))):
+    for layer, space, width in ((layers.LI, rule("li_space"), rule("li_width")),
+                                (layers.MET1, rule("met1_space"), rule("met1_width"))):
         boxes = [(box, net) for shape_layer, box, net in drawn if shape_layer == layer]
         for index, (one, net) in enumerate(boxes):
             for other, other_net in boxes[index + 1:]:
@@ -628,12 +673,21 @@ def filled(drawn):
                     continue
                 dx = max(other.left - one.right, one.left - other.right)
                 dy = max(other.bottom - one.top, one.bottom - other.top)
+                # a filler narrower than the layer's width takes the whole side of the narrower shape
                 if 0 < dx < space - EPSILON and dy < -EPSILON:
                     left, right = (one.right, other.left) if one.right <= other.left else (other.right, one.left)
-                    extra.append((layer, Box(left, max(one.bottom, other.bottom), right, min(one.top, other.top)), net))
+                    bottom, top = max(one.bottom, other.bottom), min(one.top, other.top)
+                    if top - bottom < width - EPSILON:
+                        narrow = min(one, other, key=lambda box: box.height)
+                        bottom, top = narrow.bottom, narrow.top
+                    extra.append((layer, Box(left, bottom, right, top), net))
                 elif 0 < dy < space - EPSILON and dx < -EPSILON:
                     low, high = (one.top, other.bottom) if one.top <= other.bottom else (other.top, one.bottom)
-                    extra.append((layer, Box(max(one.left, other.left), low, min(one.right, other.right), high), net))
+                    left, right = max(one.left, other.left), min(one.right, other.right)
+                    if right - left < width - EPSILON:
+                        narrow = min(one, other, key=lambda box: box.width)
+                        left, right = narrow.left, narrow.right
+                    extra.append((layer, Box(left, low, right, high), net))
     return drawn + extra
 
 
