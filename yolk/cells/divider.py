@@ -121,8 +121,10 @@ class Geometry:
         self.landing = landing
         self.line = rule("met1_width") / 2
 
-        # a router's via on an input pad sits on the track above the cuts
-        self.keep = (snap(pad.track_y - landing), snap(pad.track_y + landing))
+        # a router's via on a pin, with the wider met1 enclosure on every side
+        via = MCON_HALF + rule("met1_mcon_enclosure_end")
+        self.via = via
+        self.keep = (snap(pad.track_y - via), snap(pad.track_y + via))
         lane0 = snap(sum(pad.rows) / 2)
         step = snap(landing + rule("met1_space") + self.line)
         lane1 = snap(self.keep[1] + rule("met1_space") + self.line)
@@ -237,7 +239,8 @@ class Plan:
     # (anchor, anchor, (bottom, top), net) joined in li
     joins: list = field(default_factory=list)
     pads: list = field(default_factory=list)
-    mb_li: list = field(default_factory=list)
+    # net -> (anchor, dx) joined by li at the lowest lane's height
+    links: dict = field(default_factory=dict)
 
 
 class Builder:
@@ -378,11 +381,8 @@ class Builder:
         if up:
             y = geometry.lanes[up]
             anchor.add("li", column - LI_HALF, pad.rows[0], column + LI_HALF, y + LI_HALF, net)
-            if up == "L1" and net == "MB":
-                self.plan.mb_li.append((anchor, column))
-            else:
-                tab(anchor, geometry, net, up, column + shift)
-                self.plan.junctions.append((anchor, up, net, column + shift))
+            tab(anchor, geometry, net, up, column + shift)
+            self.plan.junctions.append((anchor, up, net, column + shift))
         if tongue:
             # down over the uncontacted node beside the gate to the lane over the NMOS row
             x = pad.li_half - LI_HALF
@@ -412,8 +412,7 @@ class Builder:
         low = min(y - LI_HALF, reach[0]) if reach else y - LI_HALF
         high = max(y + LI_HALF, reach[1]) if reach else y + LI_HALF
         anchor.add("li", -LI_HALF, low, LI_HALF, high, net)
-        anchor.add("met1", -geometry.landing, y - geometry.landing, geometry.landing, y + geometry.landing,
-                   net, drawn=False)
+        anchor.add("met1", -geometry.via, y - geometry.via, geometry.via, y + geometry.via, net, drawn=False)
         joint = reach if reach else (snap(y - LI_HALF), snap(y + LI_HALF))
         self.plan.pins[pin] = (anchor, y, source, joint, net)
         return anchor
@@ -440,13 +439,13 @@ def build_plan(cell):
     # clock phases: CKB from CLK, CK from CKB
     t0, strips = builder.gap("t0", n=("start", "CKB", "through"), p=("start", "CKB", "through"), right="c1")
     through(t0, strips, "CKB")
-    junction(t0, "CKB", "L1", TAB_SHIFT)
     builder.column("c1", "CLK", "CLK")
-    clk = builder.pad("CLK")
+    builder.pad("CLK")
     builder.landing("CLK", "CLK", geometry.pad.track_y, reach=geometry.pad.rows)
     builder.gap("t1", n=("VGND", "rail"), p=("VPWR", "rail"), right="c2")
     builder.column("c2", "CKB1", "CKB1")
-    builder.pad("CKB1", up="L1", column=-COLUMN_SHIFT, shift=TAB_SHIFT)
+    ckb = builder.pad("CKB1", up="L1", column=-COLUMN_SHIFT, shift=TAB_SHIFT)
+    plan.links["CKB"] = [(t0, 0.0), (ckb, -COLUMN_SHIFT)]
     t2, strips = builder.gap("t2", n=("end", "CK", "through"), p=("end", "CK", "through"))
     through(t2, strips, "CK")
     junction(t2, "CK", "L2", TAB_SHIFT)
@@ -476,14 +475,14 @@ def build_plan(cell):
     p_anchor, p_finger = strips["p"][0]
     y = geometry.lanes["L1"]
     t6b.add("li", -LI_HALF, y - LI_HALF, LI_HALF, p_finger.li[1], "MB")
-    plan.mb_li.append((t6b, 0.0))
+    plan.links["MB"] = [(t6b, 0.0)]
     builder.column("r2", "RB", "RB")
     builder.gap("t7", n=("N1", "inner"), p=("VPWR", "rail"), right="m")
     builder.column("m", "MA", "MA")
     builder.pad("MA", lane0=True)
     t8, strips = builder.gap("t8", n=("end", "MB", "through"), p=("end", "MB", "through"))
     through(t8, strips, "MB")
-    plan.mb_li.append((t8, 0.0))
+    plan.links["MB"].append((t8, 0.0))
     mb = builder.pad("MB")
     plan.joins.append((t8, mb, geometry.pad.rows, "MB"))
 
@@ -643,12 +642,12 @@ def shapes_of(plan):
         bottom, top = max(one.li[0], other.li[0]), min(one.li[1], other.li[1])
         drawn.append((layers.LI, Box(snap(first.x - LI_HALF), bottom, snap(second.x + LI_HALF), top), net))
 
-    # MB along the lowest lane's height in li, from the PMOS drain past its NMOS drain to its pad
-    if plan.mb_li:
-        y = geometry.lanes["L1"]
-        xs = [anchor.x + column for anchor, column in plan.mb_li]
+    # short links in li at the lowest lane's height
+    y = geometry.lanes["L1"]
+    for net, ends in plan.links.items():
+        xs = [anchor.x + dx for anchor, dx in ends]
         drawn.append((layers.LI, Box(snap(min(xs) - LI_HALF), snap(y - LI_HALF), snap(max(xs) + LI_HALF),
-                                     snap(y + LI_HALF)), "MB"))
+                                     snap(y + LI_HALF)), net))
 
     for one, other, (bottom, top), net in plan.joins:
         drawn.append((layers.LI, Box(snap(min(one.x, other.x)), bottom, snap(max(one.x, other.x)), top), net))
