@@ -43,6 +43,9 @@ foreach clock [all_clocks] {
   foreach pin [all_registers -clock $clock -clock_pins] {
     lappend names [get_full_name $pin]
   }
+  if { $names == {} } {
+    error "yolk12t: STA finds no register clock pin on clock [get_name $clock], so no latency can be read"
+  }
   foreach name [lsort -dictionary $names] {
     set pin [get_pins $name]
     set iterm [[ord::get_db_block] findITerm $name]
