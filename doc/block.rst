@@ -223,6 +223,16 @@ it would replace the block's one dont_touch tie by one tie per load, and
 each tie pin drives a single output anyway. There is no antenna diode, so
 both antenna repairs are off.
 
+The dividers set the core's size. ``tapcell -distance 14`` places tap
+columns 13.8 um apart, every other one in each inner row and all of them in
+the bottom and top rows. A segment between two taps of an inner row holds
+59 sites, room for one 34-site divider, and the bottom and top rows hold
+none. The core of 150 sites by 12 rows gives exactly two segments of 59
+sites or more in each of its ten inner rows, one for each of the 20
+dividers. A core of 112 sites by 12 rows left five dividers without a
+place (DPL-0036 in detailed placement). A divider of 29
+sites or fewer would fit two to a segment.
+
 The core starts 10 sites and one row in from the die corner. The li1 and
 met1 tracks count from the die origin, so this keeps them on the cells' own
 pin grid. The straps on met4 and met5 follow the kit's pitch (27.14 and
@@ -295,8 +305,11 @@ list, CTS found no clock net at all. ``block/cts_report.tcl``, after CTS,
 writes CTS's own summary (``report_cts``) and the latency of each
 divider's clock pin to the reports folder (Results).
 
-Three runs on copies of the block at 3a52691 with the stand-in views
-(Results) show what the netlist must keep:
+Three runs on copies of the block at 3a52691, before the divider's layout
+was merged, show what the netlist must keep. They read a stand-in abstract
+of the divider (23 sites, CLK, RESET_B and Q on li1) and the stand-in
+Liberty cell of Results, on a core of 92 sites by 10 rows.
+
 
 .. list-table::
    :header-rows: 1
@@ -343,29 +356,32 @@ left free for CTS's latency buffers.
        ``SKIP_LAST_GASP``
      - no timing repair after CTS or global routing
 
-``OR_SEED`` is 42, and two runs of ``make block`` at 212c1b6 placed every instance at the same
-position.
+``OR_SEED`` is 42. Two runs of ``make block`` at 212c1b6 placed every
+instance at the same position, and two runs of the flow at 2c51d61 with the
+stand-in views placed and routed the block identically.
 
 Results
 -------
 
-No layout or Liberty of ``yolk_clkdiv2`` exists yet, so the figures below
-come from a run with stand-in views of the divider that are not committed:
-a LEF abstract of 23 sites (10.58 x 4.08 um) with CLK, RESET_B and Q on
-li1 track crossings and li1 and met1 obstructions over most of the cell, a
-GDS with its outline, rails and pin shapes only, and a Liberty cell with
-an ``ff`` group (clocked on CLK, next state IQN, clear on !RESET_B), a
-clock-to-Q arc of about 0.2 ns and 2.5 fF on CLK. The run was
+The figures below come from
 
 ::
 
-   make -o layout block ADDITIONAL_LIBS=build/standin/yolk_clkdiv2.lib ADDITIONAL_GDS=build/standin/yolk_clkdiv2.gds
+   make -o layout block ADDITIONAL_LIBS=build/standin/yolk_clkdiv2.lib
 
-at 3a52691, with the stand-in LEF copied into ``lef/`` for the run. The
-figures are read from ``4_cts_tree.rpt``, ``4_cts_clocks.rpt``,
+at b28cdb5, which holds the layout, LEF and schematic of ``yolk_clkdiv2``
+from the divsafe branch (5777188, 34 sites). There is no Liberty of the
+divider yet, so ``make block`` stops in ``layout``, where the Verilog view
+needs the cell in the tt Liberty, and the run above skips that step and
+reads a stand-in Liberty cell that is not committed. It has an ``ff`` group
+(clocked on CLK, next state IQN, clear on !RESET_B), a clock-to-Q arc of
+about 0.2 ns and 2.5 fF on CLK. Without any Liberty of the divider CTS
+still builds the same tree, but STA sees no register, and
+``block/cts_report.tcl`` stops the flow because it cannot read a latency.
+The figures are read from ``4_cts_tree.rpt``, ``4_cts_clocks.rpt``,
 ``6_report.json``, ``5_2_route.log`` and ``6_final.def`` under
-``build/block``. They must be read again once the divider's own views are
-merged.
+``build/block``, and the latencies must be read again with the divider's
+characterised Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -373,25 +389,28 @@ merged.
    * - item
      - value
    * - die
-     - 51.52 x 48.96 um (2522.42 um\ :sup:`2`)
+     - 78.20 x 57.12 um (4466.78 um\ :sup:`2`)
    * - core
-     - 42.32 x 40.80 um, 10 rows of 92 sites (1726.66 um\ :sup:`2`)
+     - 69.00 x 48.96 um, 12 rows of 150 sites (3378.24 um\ :sup:`2`)
    * - utilisation
-     - 61.4 % (1060.39 um\ :sup:`2` of logic and tap cells over the core)
+     - 44.5 % (1503.32 um\ :sup:`2` of logic and tap cells over the core)
    * - instances
-     - 35 logic cells (3 of them CTS's buffers), 18 ``yolk_tap_1``,
-       355 ``yolk_fill_1``
+     - 36 logic cells (4 of them CTS's), 28 ``yolk_tap_1``,
+       999 ``yolk_fill_1``
    * - signal wiring
-     - 700 um (met1 275 um, met2 303 um, met3 99 um, met4 21 um), 197 vias
+     - 999 um (met1 258 um, met2 565 um, met3 148 um, met4 26 um), 210 vias
    * - flow time
-     - 30 s from ``synth`` to ``gds``, ``NUM_CORES = 2``, as the target
+     - 33 s from ``synth`` to ``gds``, ``NUM_CORES = 2``, as the target
        prints it
 
 CTS builds one tree, on clk_4, for the 16 dividers bank_4 to bank_19. It
 reports one root, 3 buffers inserted (all ``yolk_clkbuf_4``: one at the
-root and one for each half of the bank), 3 clock subnets, 16 sinks and a
-path depth of 2 buffers to every sink. The four leaf nets hold one sink
-each, which CTS leaves alone, and it skips the hand-written nets.
+root and one for each half of the bank), 3 clock subnets, 16 sinks and 2
+buffers on the path to every sink. It also adds one dummy load
+(``clkload0``, a ``yolk_clkbuf_4`` whose output is left open) on the half
+that clocks 7 dividers (the other half clocks 9). The
+four leaf nets hold one sink each, which CTS leaves alone, and it skips the
+hand-written nets.
 
 The latency of each divider's clock pin is the time from the clock edge at
 clk to the rising edge at CLK, read by STA after CTS with wires estimated
@@ -406,36 +425,36 @@ from placement.
      - skew
    * - bank_4 to bank_19
      - CTS's tree below trunk_leaf
-     - 0.395 to 0.399 ns
-     - 0.004 ns
+     - 0.418 to 0.429 ns
+     - 0.011 ns
    * - bank_0 to bank_3
      - the hand-written leaves
-     - 0.845 to 0.850 ns
+     - 0.842 to 0.847 ns
      - 0.004 ns
    * - all 20
      -
-     - 0.395 to 0.850 ns
-     - 0.455 ns
+     - 0.418 to 0.847 ns
+     - 0.429 ns
 
-The insertion delay of CTS's tree is therefore about 0.40 ns, of which the
+The insertion delay of CTS's tree is therefore about 0.42 ns, of which the
 input buffer, the trunk and trunk_leaf take about 0.19 ns and CTS's two
 levels of ``yolk_clkbuf_4`` the rest. The hand-written path holds the
-delay gate (0.60 ns), so its dividers are clocked 0.455 ns later. That is
+delay gate (0.60 ns), so its dividers are clocked 0.43 ns later. That is
 the design, not a fault of the tree. The flow's own skew report finds no
 launch and capture pair, because no divider feeds another.
 
-Detailed routing. The router reported 3 violations after one iteration and
-none after the last. The final DRC report (``5_route_drc.rpt``) is empty.
+Detailed routing. The router reported no violation after its first
+iteration, and the final DRC report (``5_route_drc.rpt``) is empty.
 
 Antennas. The flow's ``check_antennas`` after detailed routing found 0 net
 and 0 pin violations, and its report file (``drt_antennas.log``) is empty.
 
 Sign-off. ``signoff run signoff/yolk.toml --only routed -v`` on that run
-reads 408 routed instances and passes ``uses/`` for the nine drawn cells,
-with no violation in Magic's or KLayout's DRC. Both say nothing of the
-divider, whose stand-in GDS holds no device. LVS fails, because there is
-no schematic of ``yolk_clkdiv2`` yet, and the two sequential cells are
-open items.
+reads 1063 routed instances and passes ``uses/`` for all ten drawn cells,
+``yolk_clkdiv2`` among them. LVS matches 571 devices, and neither Magic's
+nor KLayout's DRC finds a violation. The check is open only for
+``yolk_clkmux2_gf``, which is not drawn yet and stands in
+``signoff/pending``.
 
 The antenna check
 -----------------
