@@ -3,10 +3,10 @@
 from yolk.cells import buffer, delay, divider, fill, inverter, tap, tie
 
 GENERATORS = {
+    "divider": divider.draw,
     "inverter": inverter.draw,
     "buffer": buffer.draw,
     "delay": delay.draw,
-    "divider": divider.draw,
     "tie": tie.draw,
     "tap": tap.draw,
     "fill": fill.draw,

@@ -1,755 +1,589 @@
-"""Divider family: a master-slave toggle flop drawn as one row of single-finger devices.
+"""Divider family: a master-slave toggle flop with its own clock phases."""
 
-Every device column has its own poly pad in the band's licon row. A column whose
-NMOS and PMOS gates belong to different clock phases splits in the band: the
-NMOS half joins a pad in the band, the PMOS half joins a horizontal strip of
-poly under the raised PMOS fingers, which drops to a pad of its own. Nets run
-in met1 lanes (one in the band, three between the band and the PMOS fingers,
-one over each diffusion row) and reach them through vertical li1 columns, so
-every shape is placed left to right at the least distance its rules allow.
-"""
-
-import math
 from dataclasses import dataclass, field
-
-import klayout.db as db
 
 from yolk import layers, template
 from yolk.cells.frame import Frame
-from yolk.cells.stages import LayoutError, Pad, nmos_bottom, snap_up
-from yolk.families import FAMILIES
+from yolk.cells.stages import LayoutError, spacing
 from yolk.pcells.shapes import Box, cut_edges, cuts_that_fit
 from yolk.rules import rule
 from yolk.template import HEIGHT, snap
 
 EPSILON = 1e-9
+GATE = 0.15
 
 CUT = rule("licon_size")
 CUT_SPACE = rule("licon_space")
-LI_HALF = rule("li_width") / 2
+END = snap(max(rule("diff_gate_extension"), rule("licon_gate_space") + CUT + rule("diff_licon_enclosure_end")))
+INNER = snap(2 * rule("licon_gate_space") + CUT)
+OPEN = rule("poly_space")
+COLUMN = snap(rule("licon_gate_space") + CUT / 2)
+BREAK = snap(2 * END + rule("diff_space"))
+LI = rule("li_width")
+LI_SPACE = rule("li_space")
+POLY_SPACE = rule("poly_space")
+PAIR = snap(2 * CUT + CUT_SPACE)
+PAD_LI = snap(PAIR + 2 * rule("li_licon_enclosure_end"))
 MCON = rule("mcon_size")
-MCON_HALF = MCON / 2
-MCON_PITCH = MCON + rule("mcon_space")
-ENDCAP = rule("poly_endcap")
+MCON_PAIR = snap(2 * MCON + rule("mcon_space"))
 
-# spacing between shapes of two different nets, by layer pair
-SPACING = {
-    ("diff", "diff"): rule("diff_space"),
-    ("poly", "poly"): rule("poly_space"),
-    ("li", "li"): rule("li_space"),
-    ("met1", "met1"): rule("met1_space"),
-    ("mcon", "mcon"): rule("mcon_space"),
-    ("licon", "licon"): CUT_SPACE,
-    ("pcon", "pcon"): CUT_SPACE,
-    ("licon", "poly"): rule("licon_gate_space"),
-    ("poly", "licon"): rule("licon_gate_space"),
+# licon row of the poly pads, their poly (end enclosure above and below the cuts) and li
+ROW = (template.POLYCON_LOW, snap(template.POLYCON_LOW + CUT))
+PAD_POLY_Y = (snap(ROW[0] - rule("poly_licon_enclosure_end")), snap(ROW[1] + rule("poly_licon_enclosure_end")))
+PAD_LI_Y = (ROW[0], snap(ROW[1] + 0.04))
+NPC_Y = (snap(ROW[0] - rule("npc_polycon_enclosure")), snap(ROW[1] + rule("npc_polycon_enclosure")))
+# field poly above the pads that joins P-side gates of one net
+JOIN_Y = (snap(PAD_POLY_Y[1] + POLY_SPACE), snap(PAD_POLY_Y[1] + POLY_SPACE + rule("poly_width")))
+
+# device roles of each column, N side and P side
+ROLES = {
+    "out": "out", "ksd": "keep", "ksc": "keep", "pm": "pass", "clk": "clock", "ph": "phase",
+    "ps": "pass", "kmc": "keep", "kmd": "keep", "nmd": "nand", "nmr": "nand", "nsr": "nand", "nsd": "nand",
 }
-
-# half of each spacing to the cell edges, so that any two cells abut
-EDGES = {
-    "diff": template.EDGE_DIFF,
-    "poly": rule("poly_space") / 2,
-    "npc": rule("npc_space") / 2,
-    "li": template.EDGE_LI,
-    "met1": template.EDGE_MET1,
+# gate nets, N side and P side
+GATES = {
+    "out": ("S2", "S2"), "ksd": ("S2", "S2"), "ksc": ("CKB", "CK"), "pm": ("CKB", "CK"),
+    "clk": ("CLK", "CLK"), "ph": ("CKB", "CKB"), "ps": ("CK", "CKB"), "kmc": ("CK", "CKB"),
+    "kmd": ("MB", "MB"), "nmd": ("MA", "MA"), "nmr": ("RESET_B", "RESET_B"),
+    "nsr": ("RESET_B", "RESET_B"), "nsd": ("S1", "S1"),
 }
-
-LAYERS = {
-    "diff": layers.DIFF, "poly": layers.POLY, "licon": layers.LICON, "pcon": layers.LICON,
-    "npc": layers.NPC, "li": layers.LI, "mcon": layers.MCON, "met1": layers.MET1,
+# diffusion chains left to right: terminal, column, terminal, ... (None for a terminal without contacts)
+CHAINS = {
+    "n": [
+        ["Q", "out", "VGND", "ksd", None, "ksc", "S1"],
+        ["S2", "pm", "MA"],
+        ["CKB", "clk", "VGND"],
+        ["VGND", "ph", "CK"],
+        ["S1", "ps", "MA", "kmc", None, "kmd", "VGND"],
+        ["MB", "nmd", None, "nmr", "VGND", "nsr", None, "nsd", "S2"],
+    ],
+    "p": [
+        ["Q", "out", "VPWR", "ksd", None, "ksc", "S1"],
+        ["S2", "pm", "MA"],
+        ["CKB", "clk", "VPWR"],
+        ["VPWR", "ph", "CK"],
+        ["S1", "ps", "MA", "kmc", None, "kmd", "VPWR"],
+        ["VPWR", "nmd", "MB", "nmr", "VPWR", "nsr", "S2", "nsd", "VPWR"],
+    ],
 }
+RAILS = {"n": "VGND", "p": "VPWR"}
+# roles whose P columns stand over a pad's stub, and roles whose P fingers stand over the P gate joins
+STUBBED = ("keep", "nand")
+JOINED = ("pass", "phase", "keep")
+CONTACTED = snap(2 * CUT + CUT_SPACE + 2 * rule("diff_licon_enclosure"))
 
-# A lane's tab may sit off its li column, so that tabs on neighbouring lanes
-# clear each other without pushing the columns apart; a pad's column to its
-# lane may leave from either end of the pad.
-TAB_SHIFT = snap(MCON + rule("mcon_space") / 2 - LI_HALF)
-COLUMN_SHIFT = snap(Pad().li_half - LI_HALF)
 
-# transistors of each column, NMOS then PMOS, left to right
-COLUMNS = {
-    "c1": ("XN1", "XP1"), "c2": ("XN2", "XP2"), "p": ("XN3", "XP3"), "s1": ("XN9", "XP9"),
-    "r1": ("XN10", "XP10"), "r2": ("XN5", "XP5"), "m": ("XN4", "XP4"), "mb": ("XN7", "XP7"),
-    "b1": ("XN6", "XP6"), "b2": ("XN8", "XP8"), "a": ("XN11", "XP11"), "s2a": ("XN12", "XP12"),
-    "s2b": ("XN13", "XP13"),
+# met1 levels: the mcon rows of a landing and the line that runs along the level
+LANDING = {
+    "N": (0.48, 0.86),
+    "C": (1.81, 2.19),
+    "Q": (2.55, 2.93),
+    "P": (3.03, 3.41),
 }
+LINE = {
+    "N": (0.47, 0.63),
+    "R": (1.35, 1.51),
+    "C": (1.95, 2.11),
+    "Q": (2.62, 2.78),
+    "P": (3.50, 3.66),
+}
+# the li track of the channel between the pad row and the PMOS columns, and the top of the stubs
+# that rise from a pad to a landing on the C level
+TRACK = (snap(PAD_LI_Y[1] + LI_SPACE), snap(PAD_LI_Y[1] + LI_SPACE + LI))
+STUB_TOP = snap(LANDING["C"][1] + MCON)
 
 
 @dataclass
-class Part:
-    layer: str
-    box: Box
-    net: str
-    drawn: bool = True
+class Shapes:
+    boxes: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+
+    def add(self, layer, box):
+        self.boxes.append((layer, box))
+        return box
+
+    def on(self, layer):
+        return [box for shape_layer, box in self.boxes if shape_layer == layer]
 
 
 @dataclass
-class Anchor:
-    name: str
-    parts: list = field(default_factory=list)
-    track: bool = False
-    after: list = field(default_factory=list)
-    x: float = 0.0
-
-    def add(self, layer, left, bottom, right, top, net, drawn=True):
-        self.parts.append(Part(layer, Box(snap(left), snap(bottom), snap(right), snap(top)), net, drawn))
-
-
-@dataclass(frozen=True)
 class Finger:
-    """One finger's diffusion, licon rows and li strip, in y."""
-    w: float
-    l: float
+    """One device's diffusion height and its licon rows."""
     bottom: float
     top: float
-    cuts: tuple
-    li: tuple
-
-
-class Geometry:
-    """The y plan of the template and the lanes, from the rule table."""
-
-    def __init__(self):
-        pad = Pad()
-        self.pad = pad
-        self.band = (snap(pad.contact_bottom - rule("poly_licon_enclosure")),
-                     snap(pad.contact_bottom + CUT + rule("poly_licon_enclosure")))
-        self.strip = (snap(self.band[1] + rule("poly_space")),
-                      snap(self.band[1] + rule("poly_space") + rule("poly_width")))
-        self.npc = (snap(pad.contact_bottom - rule("npc_polycon_enclosure")),
-                    snap(pad.contact_bottom + CUT + rule("npc_polycon_enclosure")))
-        landing = MCON_HALF + rule("met1_mcon_enclosure")
-        self.landing = landing
-        self.line = rule("met1_width") / 2
-
-        # a router's via on a pin, with the wider met1 enclosure on every side
-        via = MCON_HALF + rule("met1_mcon_enclosure_end")
-        self.via = via
-        self.keep = (snap(pad.track_y - via), snap(pad.track_y + via))
-        lane0 = snap(sum(pad.rows) / 2)
-        step = snap(landing + rule("met1_space") + self.line)
-        lane1 = snap(self.keep[1] + rule("met1_space") + self.line)
-        self.lanes = {"L0": lane0, "L1": lane1, "L2": snap(lane1 + step), "L3": snap(lane1 + 2 * step)}
-
-        # two mcons stacked on a strip next to each rail's met1
-        low = snap(template.RAIL_HALF + rule("met1_space"))
-        high = snap(HEIGHT - template.RAIL_HALF - rule("met1_space"))
-        end = rule("met1_mcon_enclosure_end")
-        self.blobs = {
-            "LN": (low, snap(low + end), snap(low + end + MCON_PITCH), snap(low + 2 * end + MCON_PITCH + MCON)),
-            "LP": (snap(high - 2 * end - MCON_PITCH - MCON), snap(high - end - MCON_PITCH - MCON),
-                   snap(high - end - MCON), high),
-        }
-        self.lanes["LN"] = snap((self.blobs["LN"][0] + self.blobs["LN"][3]) / 2)
-        self.lanes["LP"] = snap((self.blobs["LP"][0] + self.blobs["LP"][3]) / 2)
-
-        # li of any terminal that is not a rail keeps its spacing to the rails' li
-        self.n_li_top = snap(pad.rows[0] - rule("li_space"))
-        self.p_li_top = snap(HEIGHT - LI_HALF - rule("li_space"))
-        self.p_cut_top = snap(self.p_li_top - rule("li_licon_enclosure_end"))
-        self.p_diff_low = snap(self.strip[1] + rule("poly_diff_space"))
-
-    def nfinger(self, cell, role, device):
-        w, l = device.w, device.l
-        fit = cuts_that_fit(w, CUT, CUT_SPACE, rule("diff_licon_enclosure"))
-        if fit < 2 or w > template.NFINGER_MAX + EPSILON:
-            low = snap(2 * CUT + CUT_SPACE + 2 * rule("diff_licon_enclosure"))
-            raise LayoutError(f"{cell.name}: {role}.w = {w} is outside the {low} to {template.NFINGER_MAX} um "
-                              f"that the NMOS band draws with two licons on every terminal")
-        bottom = nmos_bottom(w, l, 1, self.n_li_top)
-        cuts = tuple(cut_edges(bottom, w, fit, CUT, CUT_SPACE, rule("diff_licon_enclosure")))
-        end = rule("li_licon_enclosure_end")
-        return Finger(w, l, bottom, snap(bottom + w), cuts, (snap(cuts[0] - end), snap(cuts[-1] + CUT + end)))
-
-    def pfinger(self, cell, role, device):
-        """A PMOS finger as high as its licons allow, which leaves room for the lanes under it."""
-        w, l = device.w, device.l
-        enclosure = rule("diff_licon_enclosure")
-        fit = cuts_that_fit(w, CUT, CUT_SPACE, enclosure)
-        highest = snap(template.PDIFF_TOP - self.p_diff_low)
-        if fit < 2 or w > highest + EPSILON:
-            low = snap(2 * CUT + CUT_SPACE + 2 * enclosure)
-            raise LayoutError(f"{cell.name}: {role}.w = {w} is outside the {low} to {highest} um that the PMOS "
-                              f"band draws above the poly strip of the clock phases")
-        span = snap(fit * CUT + (fit - 1) * CUT_SPACE)
-        first = snap(self.p_cut_top - span)
-        top = min(template.PDIFF_TOP, snap(first - enclosure + w))
-        bottom = snap(top - w)
-        if first < bottom + enclosure - EPSILON:
-            first = snap(bottom + enclosure + (w - 2 * enclosure - span) / 2)
-        cuts = tuple(snap(first + k * (CUT + CUT_SPACE)) for k in range(fit))
-        end = rule("li_licon_enclosure_end")
-        return Finger(w, l, bottom, top, cuts, (snap(cuts[0] - end), snap(cuts[-1] + CUT + end)))
-
-
-# parts of the anchors
-
-def licons(anchor, finger, net):
-    for y in finger.cuts:
-        anchor.add("licon", -CUT / 2, y, CUT / 2, y + CUT, f"{anchor.name}.{net}")
-
-
-def terminal(anchor, finger, net, segment, rail=None):
-    """A licon column on a finger's terminal, with its li strip, reaching the rail's li where it is one."""
-    licons(anchor, finger, net)
-    edge = CUT / 2 + rule("diff_licon_enclosure_end")
-    anchor.add("diff", -edge, finger.bottom, edge, finger.top, segment)
-    bottom, top = finger.li
-    if rail == "low":
-        bottom = 0.0
-    elif rail == "high":
-        top = HEIGHT
-    anchor.add("li", -LI_HALF, bottom, LI_HALF, top, net)
-
-
-def tab(anchor, geometry, net, lane, dx=0.0):
-    """Two mcons side by side on a tab of li, and the lane's met1 over them."""
-    y = geometry.lanes[lane]
-    half = MCON + rule("mcon_space") / 2
-    anchor.add("li", dx - half, y - LI_HALF, dx + half, y + LI_HALF, net)
-    for left in (dx - half, dx + half - MCON):
-        anchor.add("mcon", left, y - MCON_HALF, left + MCON, y + MCON_HALF, anchor.name)
-    end = half + rule("met1_mcon_enclosure_end")
-    anchor.add("met1", dx - end, y - geometry.landing, dx + end, y + geometry.landing, net)
-
-
-def blob(anchor, geometry, net, lane):
-    """Two mcons stacked on a vertical li column, and the met1 over them."""
-    low, first, second, high = geometry.blobs[lane]
-    for y in (first, second):
-        anchor.add("mcon", -MCON_HALF, y, MCON_HALF, y + MCON, anchor.name)
-    anchor.add("met1", -geometry.landing, low, geometry.landing, high, net)
 
 
 @dataclass
+class Pad:
+    """A poly contact of two licons in the pad row, with its li and npc."""
+    net: str
+    cut: float
+
+    @property
+    def cuts(self):
+        return [self.cut, snap(self.cut + CUT + CUT_SPACE)]
+
+    @property
+    def poly(self):
+        return Box(snap(self.cut - rule("poly_licon_enclosure")), PAD_POLY_Y[0],
+                   snap(self.cut + PAIR + rule("poly_licon_enclosure")), PAD_POLY_Y[1])
+
+    @property
+    def li(self):
+        return Box(snap(self.cut - rule("li_licon_enclosure_end")), PAD_LI_Y[0],
+                   snap(self.cut + PAIR + rule("li_licon_enclosure_end")), PAD_LI_Y[1])
+
+    @property
+    def npc(self):
+        return Box(snap(self.cut - rule("npc_polycon_enclosure")), NPC_Y[0],
+                   snap(self.cut + PAIR + rule("npc_polycon_enclosure")), NPC_Y[1])
+
+
+def pad_from_li(net, left):
+    return Pad(net, snap(left + rule("li_licon_enclosure_end")))
+
+
+def pad_from_poly(net, left):
+    return Pad(net, snap(left + rule("poly_licon_enclosure")))
+
+
+def _after(*lows):
+    return snap(max(lows))
+
+
 class Plan:
-    cell: object
-    geometry: Geometry
-    anchors: list = field(default_factory=list)
-    # (anchor, lane, net) for each lane junction
-    junctions: list = field(default_factory=list)
-    # diffusion segments: id -> (row, finger)
-    segments: dict = field(default_factory=dict)
-    # poly islands: name -> net
-    islands: dict = field(default_factory=dict)
-    # (island, anchor, half) that lie in the band or in the strip row
-    band: list = field(default_factory=list)
-    strip: list = field(default_factory=list)
-    bridges: list = field(default_factory=list)
-    pins: dict = field(default_factory=dict)
-    # (anchor, anchor, (bottom, top), net) joined in li
-    joins: list = field(default_factory=list)
-    pads: list = field(default_factory=list)
-    # net -> (anchor, dx) joined by li at the lowest lane's height
-    links: dict = field(default_factory=dict)
+    """Columns, pads and li crossings of the pad row, left to right."""
+
+    def __init__(self, devices):
+        self.x = {}
+        self.pads = {}
+        # li columns that join an N drain to its P drain through the pad row, by name, at their centre
+        self.crossings = {}
+        half = LI / 2
+        poly_in = rule("poly_licon_enclosure")
+        li_out = rule("li_licon_enclosure_end")
+        x = self.x
+
+        # clock inverter at the left edge; its CKB drains join in met1 over the CLK pad, because no
+        # other net passes there
+        x["clk"] = snap(template.EDGE_DIFF + END)
+        self.bar = snap(x["clk"] - COLUMN)
+        self.pads["CLK"] = pad_from_li("CLK", rule("npc_space") / 2 + rule("npc_polycon_enclosure")
+                                       - rule("li_licon_enclosure_end"))
+
+        # output stage and the slave keeper, Q crossing before them and one S2 pad over both S2 gates
+        x["out"] = _after(x["clk"] + GATE + BREAK, self.pads["CLK"].li.right + LI_SPACE + half + COLUMN,
+                          self.pads["CLK"].poly.right + POLY_SPACE)
+        self.crossings["Q"] = snap(x["out"] - COLUMN)
+        x["ksd"] = snap(x["out"] + GATE + devices.shared("out", "keep"))
+        self.pads["S2"] = pad_from_li("S2", self.crossings["Q"] + half + LI_SPACE)
+        x["ksc"] = _after(x["ksd"] + GATE + OPEN, self.pads["S2"].poly.right + POLY_SPACE)
+
+        # S1 crosses beside the keeper, CKB pad after it, then pass_m between its two crossings
+        self.crossings["S1a"] = snap(x["ksc"] + GATE + COLUMN)
+        self.pads["CKBa"] = pad_from_li("CKB", self.crossings["S1a"] + half + LI_SPACE)
+        x["pm"] = _after(x["ksc"] + GATE + BREAK, self.pads["CKBa"].li.right + LI_SPACE + half + COLUMN)
+        self.crossings["S2a"] = snap(x["pm"] - COLUMN)
+        self.crossings["MAa"] = snap(x["pm"] + GATE + COLUMN)
+        self.pads["CKa"] = pad_from_li("CK", _after(self.crossings["MAa"] + half + LI_SPACE,
+                                                    x["pm"] + GATE + POLY_SPACE - poly_in + li_out))
+
+        # phase inverter, its CK drain rising into the CK pad of pass_s and the master keeper
+        self.pads["CKBb"] = pad_from_li("CKB", self.pads["CKa"].li.right + LI_SPACE)
+        x["ph"] = _after(x["pm"] + GATE + BREAK, self.pads["CKBb"].li.right + LI_SPACE + half - GATE - COLUMN,
+                         self.pads["CKBb"].poly.right - GATE)
+        self.crossings["CK"] = snap(x["ph"] + GATE + COLUMN)
+        self.pads["CKb"] = pad_from_poly("CK", x["ph"] + GATE + POLY_SPACE)
+        x["ps"] = _after(x["ph"] + GATE + BREAK, self.pads["CKb"].li.right + LI_SPACE + half + COLUMN)
+        self.crossings["S1b"] = snap(x["ps"] - COLUMN)
+        x["kmc"] = snap(x["ps"] + GATE + devices.shared("pass", "keep"))
+        self.crossings["MAb"] = snap((x["ps"] + GATE + x["kmc"]) / 2)
+        x["kmd"] = snap(x["kmc"] + GATE + OPEN)
+        self.pads["MB"] = pad_from_li("MB", _after(self.crossings["MAb"] + half + LI_SPACE,
+                                                   x["kmd"] + poly_in - li_out))
+
+        # the NAND pair packed under MA, RESET_B and S1 pads; RESET_B's pad covers both of its gates
+        reset = pad_from_li("RESET_B", self.pads["MB"].li.right + 2 * LI_SPACE + PAD_LI)
+        x["nmr"] = snap(reset.poly.left + (reset.poly.width - 2 * GATE - INNER) / 2)
+        x["nmd"] = _after(x["kmd"] + GATE + BREAK, x["nmr"] - GATE - INNER)
+        x["nmr"] = snap(x["nmd"] + GATE + INNER)
+        x["nsr"] = snap(x["nmr"] + GATE + INNER)
+        centre = (x["nmr"] + x["nsr"] + GATE) / 2
+        self.pads["RESET_B"] = Pad("RESET_B", snap(centre - PAIR / 2))
+        self.pads["MA"] = pad_from_li("MA", self.pads["RESET_B"].li.left - LI_SPACE - PAD_LI)
+        self.pads["S1"] = pad_from_li("S1", self.pads["RESET_B"].li.right + LI_SPACE)
+        x["nsd"] = snap(x["nsr"] + GATE + INNER)
+        # S1's stub rises at the pad's right end, clear of RESET_B's pad, and S2's N drain rises in met1 beside it
+        self.s1_stub = snap(self.pads["RESET_B"].li.right + LI_SPACE + half)
+        landing = rule("mcon_size") / 2 + rule("met1_mcon_enclosure")
+        self.s2_riser = _after(self.s1_stub + 2 * landing + rule("met1_space"), x["nsd"] + GATE + COLUMN)
+        self.right = _after(self.s2_riser + landing + template.EDGE_MET1,
+                            self.pads["S1"].npc.right + rule("npc_space") / 2,
+                            self.pads["S1"].li.right + template.EDGE_LI)
 
 
-class Builder:
-    """Walks the column plan left to right, keeping track of each row's diffusion segment."""
+def finger(side, w):
+    """A finger of width w at the top of its band, as high as its licon column's li allows."""
+    count = cuts_that_fit(w, CUT, CUT_SPACE, rule("diff_licon_enclosure"))
+    reach = snap(rule("li_licon_enclosure_end") - (w - count * CUT - (count - 1) * CUT_SPACE) / 2)
+    if side == "n":
+        top = min(template.NDIFF_TOP, snap(PAD_LI_Y[0] - LI_SPACE - reach))
+    else:
+        top = min(template.PDIFF_TOP, snap(HEIGHT - LI / 2 - LI_SPACE - reach))
+    return Finger(snap(top - w), top)
+
+
+def column_bottom(side, w):
+    """Lower end of the li over a terminal's licons."""
+    span = finger(side, w)
+    return snap(licon_rows(span.bottom, span.top)[0] - rule("li_licon_enclosure_end"))
+
+
+class Devices:
+    """Finger heights of every role, NMOS at the top of its band and PMOS at the top of its own."""
 
     def __init__(self, cell):
         self.cell = cell
-        self.geometry = Geometry()
-        self.plan = Plan(cell, self.geometry)
-        family = FAMILIES[cell.family]
-        self.transistors = {t.name: t for t in family.transistors}
-        self.fingers = {}
-        for name, transistor in self.transistors.items():
-            device = cell.devices[transistor.role]
-            if device.fingers != 1:
-                raise LayoutError(f"{cell.name}: {transistor.role} is drawn with one finger, not {device.fingers}")
-            if name.startswith("XN"):
-                self.fingers[name] = self.geometry.nfinger(cell, transistor.role, device)
+        self.n = {}
+        self.p = {}
+        for role in dict.fromkeys(ROLES.values()):
+            for side in ("n", "p"):
+                device = cell.devices[f"{role}.{side}fet"]
+                if device.fingers != 1 or abs(device.l - GATE) > EPSILON:
+                    raise LayoutError(f"{cell.name}: {role}.{side}fet is drawn as one finger of l = {GATE} um, "
+                                      f"not {device.fingers} x {device.l}")
+                count = cuts_that_fit(device.w, CUT, CUT_SPACE, rule("diff_licon_enclosure"))
+                if count < 2:
+                    raise LayoutError(f"{cell.name}: {role}.{side}fet w = {device.w} um holds {count} licon per "
+                                      f"terminal, and every terminal needs two (at least {CONTACTED} um)")
+                widest = self.widest(role, side)
+                if device.w > widest + EPSILON:
+                    raise LayoutError(f"{cell.name}: {role}.{side}fet w = {device.w} um is wider than the "
+                                      f"{widest} um that the divider draws for this role")
+                (self.n if side == "n" else self.p)[role] = finger(side, device.w)
+
+    @staticmethod
+    def widest(role, side):
+        """The widest finger of a role that the floorplan holds."""
+        if side == "n":
+            limit = template.NFINGER_MAX
+        elif role in STUBBED:
+            # licons of these columns stay clear of the S1 and S2 stubs that rise from their pads below
+            limit = template.PFINGER_MAX
+            while column_bottom("p", limit) < STUB_TOP + LI_SPACE - EPSILON:
+                limit = snap(limit - template.GRID)
+        elif role in JOINED:
+            limit = snap(template.PDIFF_TOP - JOIN_Y[1] - rule("poly_diff_space"))
+        else:
+            limit = template.PFINGER_MAX
+        return limit
+
+    def shared(self, one, other):
+        """Length of a contacted terminal that two roles share. Where their fingers differ in width on
+        either side, the diffusion steps in the middle and each gate keeps its full overhang."""
+        if all(abs(getattr(self, side)[one].top - getattr(self, side)[other].top) < EPSILON
+               and abs(getattr(self, side)[one].bottom - getattr(self, side)[other].bottom) < EPSILON
+               for side in ("n", "p")):
+            return INNER
+        return snap(max(INNER, 2 * rule("diff_gate_extension")))
+
+    def finger(self, side, column):
+        return (self.n if side == "n" else self.p)[ROLES[column]]
+
+
+def licon_rows(bottom, top):
+    count = cuts_that_fit(top - bottom, CUT, CUT_SPACE, rule("diff_licon_enclosure"))
+    return cut_edges(bottom, top - bottom, count, CUT, CUT_SPACE, rule("diff_licon_enclosure"))
+
+
+class Layout:
+    """Every shape of the cell, by layer, with the li columns of each terminal by side and net."""
+
+    def __init__(self, cell, width):
+        self.cell = cell
+        self.width = width
+        self.devices = Devices(cell)
+        self.plan = Plan(self.devices)
+        self.shapes = Shapes()
+        self.columns = {}
+        self._diffusion()
+        self._poly()
+        self._routes()
+
+    def add(self, layer, box):
+        return self.shapes.add(layer, box)
+
+    # diffusion, licons and the li columns of the terminals
+    def _diffusion(self):
+        x = self.plan.x
+        li_end = rule("li_licon_enclosure_end")
+        for side, chains in CHAINS.items():
+            for chain in chains:
+                names = chain[1::2]
+                terminals = chain[0::2]
+                fingers = [self.devices.finger(side, name) for name in names]
+                # each device's box runs to the middle of a shared terminal, to the end of an outer one
+                for index, name in enumerate(names):
+                    left = x[name] - END if index == 0 else (x[names[index - 1]] + GATE + x[name]) / 2
+                    right = (x[name] + GATE + END if index == len(names) - 1
+                             else (x[name] + GATE + x[names[index + 1]]) / 2)
+                    finger = fingers[index]
+                    self.add(layers.DIFF, Box(snap(left), finger.bottom, snap(right), finger.top))
+                for index, net in enumerate(terminals):
+                    if net is None:
+                        continue
+                    if index == 0:
+                        centre, span = x[names[0]] - COLUMN, fingers[0]
+                    elif index == len(names):
+                        centre, span = x[names[-1]] + GATE + COLUMN, fingers[-1]
+                    else:
+                        centre = (x[names[index - 1]] + GATE + x[names[index]]) / 2
+                        one, other = fingers[index - 1], fingers[index]
+                        span = Finger(max(one.bottom, other.bottom), min(one.top, other.top))
+                    ys = licon_rows(span.bottom, span.top)
+                    left = snap(centre - CUT / 2)
+                    for y in ys:
+                        self.add(layers.LICON, Box(left, y, snap(left + CUT), snap(y + CUT)))
+                    strip = Box(snap(centre - LI / 2), snap(ys[0] - li_end), snap(centre + LI / 2),
+                                snap(ys[-1] + CUT + li_end))
+                    if net == RAILS[side]:
+                        strip = strip.union(Box(strip.left, 0.0 if side == "n" else strip.bottom, strip.right,
+                                                strip.top if side == "n" else HEIGHT))
+                    self.columns.setdefault((side, net), []).append(self.add(layers.LI, strip))
+
+    def column(self, side, x):
+        """The li column of a terminal whose centre is x."""
+        for (column_side, _), boxes in self.columns.items():
+            for box in boxes:
+                if column_side == side and abs(box.center_x - x) < EPSILON:
+                    return box
+        raise LayoutError(f"{self.cell.name}: no {side.upper()} terminal column at x = {x}")
+
+    # gates, pads, the strips that join N gates along the pad row and the P gates above it
+    def _poly(self):
+        x = self.plan.x
+        pads = self.plan.pads
+        for name in ROLES:
+            n, p = self.devices.finger("n", name), self.devices.finger("p", name)
+            bottom = snap(n.bottom - rule("poly_endcap"))
+            top = snap(p.top + rule("poly_endcap"))
+            if GATES[name][0] == GATES[name][1]:
+                self.add(layers.POLY, Box(x[name], bottom, snap(x[name] + GATE), top))
             else:
-                self.fingers[name] = self.geometry.pfinger(cell, transistor.role, device)
-        self.segment = {"n": 0, "p": 0}
-        self.last = {"n": None, "p": None}
-        self.gates = {}
+                self.add(layers.POLY, Box(x[name], bottom, snap(x[name] + GATE), PAD_POLY_Y[1]))
+                self.add(layers.POLY, Box(x[name], JOIN_Y[0], snap(x[name] + GATE), top))
 
-    def anchor(self, name, **options):
-        anchor = Anchor(name, **options)
-        self.plan.anchors.append(anchor)
-        return anchor
-
-    def new_segment(self, row, finger):
-        self.segment[row] += 1
-        key = f"{row}{self.segment[row]}"
-        self.plan.segments[key] = (row, finger)
-        return key
-
-    def current(self, row):
-        return f"{row}{self.segment[row]}"
-
-    # terminals between columns
-
-    def gap(self, name, n=None, p=None, right=None):
-        """Terminals between the last column and the column named right.
-
-        Each row takes (net, kind) with kind rail, through, plain or inner (no
-        contact), or ('end', net, kind) / ('start', net, kind) where that row's
-        diffusion stops or starts here. Where a shared terminal joins fingers of
-        different widths the diffusion breaks and both sides are contacted.
-        """
-        geometry = self.geometry
-        first = self.anchor(name)
-        second = None
-        strips = {}
-        for row, spec in (("n", n), ("p", p)):
-            if spec is None:
-                continue
-            place, net, kind = spec if len(spec) == 3 else ("shared",) + tuple(spec)
-            left = self.last[row]
-            following = COLUMNS[right][0 if row == "n" else 1] if right else None
-            left_finger = self.fingers[left] if left else None
-            right_finger = self.fingers[following] if following else None
-            rail = None
-            if kind == "rail":
-                rail = "low" if row == "n" else "high"
-            if kind == "inner":
-                if abs(left_finger.w - right_finger.w) > EPSILON:
-                    raise LayoutError(f"{self.cell.name}: {left} and {following} share an uncontacted node, so "
-                                      f"they need equal widths")
-                continue
-            if place == "shared" and abs(left_finger.w - right_finger.w) < EPSILON:
-                terminal(first, left_finger, net, self.current(row), rail)
-                strips[row] = [(first, left_finger)]
-                continue
-            pieces = []
-            if place in ("shared", "end"):
-                terminal(first, left_finger, net, self.current(row), rail)
-                pieces.append((first, left_finger))
-            if place in ("shared", "start"):
-                target = first
-                if place == "shared":
-                    second = second or self.anchor(f"{name}.next")
-                    target = second
-                key = self.new_segment(row, right_finger)
-                terminal(target, right_finger, net, key, rail)
-                pieces.append((target, right_finger))
-            if place == "shared" and kind != "rail":
-                self.plan.bridges.append((row, net, pieces))
-            strips[row] = pieces
-        return first, strips
-
-    def column(self, name, n_island, p_island):
-        """A gate column: straight where both halves are one island, split in the band where not."""
-        nfet, pfet = COLUMNS[name]
-        n, p = self.fingers[nfet], self.fingers[pfet]
-        if abs(n.l - p.l) > EPSILON and n_island == p_island:
-            raise LayoutError(f"{self.cell.name}: {self.transistors[nfet].role} and {self.transistors[pfet].role} "
-                              f"share a gate column, so they need equal lengths")
-        anchor = self.anchor(name)
-        geometry = self.geometry
-        for row, finger, transistor in (("n", n, nfet), ("p", p, pfet)):
-            before = self.gates.get(row)
-            if before is not None:
-                anchor.after.append((before, (self.fingers[self.last[row]].l + finger.l) / 2 + rule("poly_space")))
-            anchor.add("diff", -finger.l / 2, finger.bottom, finger.l / 2, finger.top, self.current(row))
-            self.last[row] = transistor
-            self.gates[row] = anchor
-        if n_island == p_island:
-            anchor.add("poly", -n.l / 2, n.bottom - ENDCAP, n.l / 2, p.top + ENDCAP, n_island)
-            self.plan.band.append((n_island, anchor, n.l / 2))
-        else:
-            anchor.add("poly", -n.l / 2, n.bottom - ENDCAP, n.l / 2, geometry.band[1], n_island)
-            anchor.add("poly", -p.l / 2, geometry.strip[0], p.l / 2, p.top + ENDCAP, p_island)
-            self.plan.band.append((n_island, anchor, n.l / 2))
-            self.plan.strip.append((p_island, anchor, p.l / 2))
-        return anchor
-
-    def descent(self, island):
-        """Poly from an island's strip under the PMOS fingers down into its band."""
-        geometry = self.geometry
-        anchor = self.anchor(f"{island}.descent")
-        half = rule("poly_width") / 2
-        anchor.add("poly", -half, geometry.band[0], half, geometry.strip[1], island)
-        self.plan.band.append((island, anchor, half))
-        self.plan.strip.append((island, anchor, half))
-        return anchor
-
-    def pad(self, island, up=None, tongue=False, lane0=False, column=0.0, shift=0.0):
-        """Two poly licons in the band's row, their li and npc, and the way the net leaves them."""
-        geometry, pad = self.geometry, self.geometry.pad
-        net = self.plan.islands[island]
-        anchor = self.anchor(f"{island}.pad")
-        for x in pad.cuts(0.0):
-            anchor.add("pcon", x, pad.contact_bottom, x + CUT, pad.contact_bottom + CUT, f"{island}.pad")
-        anchor.add("poly", -pad.poly_half, geometry.band[0], pad.poly_half, geometry.band[1], island)
-        anchor.add("li", -pad.li_half, pad.rows[0], pad.li_half, pad.rows[1], net)
-        anchor.add("npc", -pad.npc_half, geometry.npc[0], pad.npc_half, geometry.npc[1], island, drawn=False)
-        self.plan.band.append((island, anchor, pad.poly_half))
-        self.plan.pads.append(anchor)
-        if up:
-            y = geometry.lanes[up]
-            anchor.add("li", column - LI_HALF, pad.rows[0], column + LI_HALF, y + LI_HALF, net)
-            tab(anchor, geometry, net, up, column + shift)
-            self.plan.junctions.append((anchor, up, net, column + shift))
-        if tongue:
-            # down over the uncontacted node beside the gate to the lane over the NMOS row
-            x = pad.li_half - LI_HALF
-            low, first, second, high = geometry.blobs["LN"]
-            anchor.add("li", x - LI_HALF, snap(first - rule("li_licon_enclosure_end") / 2), x + LI_HALF,
-                       pad.rows[1], net)
-            for y in (first, second):
-                anchor.add("mcon", x - MCON_HALF, y, x + MCON_HALF, y + MCON, anchor.name)
-            anchor.add("met1", x - geometry.landing, low, x + geometry.landing, high, net)
-            self.plan.junctions.append((anchor, "LN", net, x))
-        if lane0:
-            y = geometry.lanes["L0"]
-            half = MCON + rule("mcon_space") / 2
-            for left in (-half, half - MCON):
-                anchor.add("mcon", left, y - MCON_HALF, left + MCON, y + MCON_HALF, anchor.name)
-            end = half + rule("met1_mcon_enclosure_end")
-            anchor.add("met1", -end, y - geometry.landing, end, y + geometry.landing, net)
-            self.plan.junctions.append((anchor, "L0", net, 0.0))
-        return anchor
-
-    def landing(self, net, pin, y, reach=None):
-        """An mcon-sized li landing on a track crossing, joined to the shape before it, and room for a
-        router's via on it."""
-        geometry = self.geometry
-        source = self.plan.anchors[-1]
-        anchor = self.anchor(f"{pin}.landing", track=True)
-        low = min(y - LI_HALF, reach[0]) if reach else y - LI_HALF
-        high = max(y + LI_HALF, reach[1]) if reach else y + LI_HALF
-        anchor.add("li", -LI_HALF, low, LI_HALF, high, net)
-        anchor.add("met1", -geometry.via, y - geometry.via, geometry.via, y + geometry.via, net, drawn=False)
-        joint = reach if reach else (snap(y - LI_HALF), snap(y + LI_HALF))
-        self.plan.pins[pin] = (anchor, y, source, joint, net)
-        return anchor
-
-
-def build_plan(cell):
-    builder = Builder(cell)
-    geometry = builder.geometry
-    plan = builder.plan
-    plan.islands.update({
-        "CLK": "CLK", "CKB1": "CKB", "CK1": "CK", "S1": "S1", "RB": "RESET_B", "MA": "MA", "MB": "MB",
-        "CK2": "CK", "CKB2": "CKB", "CK3": "CK", "S2": "S2",
-    })
-    def through(anchor, strips, net):
-        """li from the NMOS strip up to the PMOS strip of one terminal."""
-        n_anchor, n_finger = strips["n"][0]
-        p_anchor, p_finger = strips["p"][0]
-        anchor.add("li", -LI_HALF, n_finger.li[0], LI_HALF, p_finger.li[1], net)
-
-    def junction(anchor, net, lane, shift=0.0):
-        tab(anchor, geometry, net, lane, shift)
-        plan.junctions.append((anchor, lane, net, shift))
-
-    # clock phases: CKB from CLK, CK from CKB
-    t0, strips = builder.gap("t0", n=("start", "CKB", "through"), p=("start", "CKB", "through"), right="c1")
-    through(t0, strips, "CKB")
-    builder.column("c1", "CLK", "CLK")
-    builder.pad("CLK")
-    builder.landing("CLK", "CLK", geometry.pad.track_y, reach=geometry.pad.rows)
-    builder.gap("t1", n=("VGND", "rail"), p=("VPWR", "rail"), right="c2")
-    builder.column("c2", "CKB1", "CKB1")
-    ckb = builder.pad("CKB1", up="L1", column=-COLUMN_SHIFT, shift=TAB_SHIFT)
-    plan.links["CKB"] = [(t0, 0.0), (ckb, -COLUMN_SHIFT)]
-    t2, strips = builder.gap("t2", n=("end", "CK", "through"), p=("end", "CK", "through"))
-    through(t2, strips, "CK")
-    junction(t2, "CK", "L2", TAB_SHIFT)
-
-    # master's pass gate, then the slave's NAND and the master's NAND with one RESET_B pad
-    t3, strips = builder.gap("t3", n=("start", "MA", "through"), p=("start", "MA", "through"), right="p")
-    through(t3, strips, "MA")
-    blob(t3, geometry, "MA", "LP")
-    plan.junctions.append((t3, "LP", "MA", 0.0))
-    builder.column("p", "CKB1", "CK1")
-    builder.descent("CK1")
-    builder.pad("CK1", up="L2")
-    t4, strips = builder.gap("t4", n=("S2", "through"), p=("S2", "through"), right="s1")
-    through(t4, strips, "S2")
-    junction(t4, "S2", "L3", TAB_SHIFT)
-    builder.column("s1", "S1", "S1")
-    builder.pad("S1", tongue=True)
-    builder.gap("t5", n=("N2", "inner"), p=("VPWR", "rail"), right="r1")
-    builder.column("r1", "RB", "RB")
-    builder.pad("RB")
-    builder.landing("RESET_B", "RESET_B", geometry.pad.track_y, reach=geometry.pad.rows)
-    t6, strips = builder.gap("t6", n=("VGND", "rail"), p=("end", "S2", "plain"), right="r2")
-    p_anchor, p_finger = strips["p"][0]
-    t6.add("li", -LI_HALF, geometry.lanes["L3"], LI_HALF, p_finger.li[1], "S2")
-    junction(t6, "S2", "L3")
-    t6b, strips = builder.gap("t6b", p=("start", "MB", "plain"), right="r2")
-    p_anchor, p_finger = strips["p"][0]
-    y = geometry.lanes["L1"]
-    t6b.add("li", -LI_HALF, y - LI_HALF, LI_HALF, p_finger.li[1], "MB")
-    plan.links["MB"] = [(t6b, 0.0)]
-    builder.column("r2", "RB", "RB")
-    builder.gap("t7", n=("N1", "inner"), p=("VPWR", "rail"), right="m")
-    builder.column("m", "MA", "MA")
-    builder.pad("MA", lane0=True)
-    t8, strips = builder.gap("t8", n=("end", "MB", "through"), p=("end", "MB", "through"))
-    through(t8, strips, "MB")
-    plan.links["MB"].append((t8, 0.0))
-    mb = builder.pad("MB")
-    plan.joins.append((t8, mb, geometry.pad.rows, "MB"))
-
-    # master's keeper, slave's pass gate and keeper, and the output
-    builder.gap("t9", n=("start", "VGND", "rail"), p=("start", "VPWR", "rail"), right="mb")
-    builder.column("mb", "MB", "MB")
-    builder.gap("t10", n=("KN1", "inner"), p=("KP1", "inner"), right="b1")
-    builder.pad("CK2", up="L2")
-    builder.column("b1", "CK2", "CKB2")
-    t11, strips = builder.gap("t11", n=("MA", "through"), p=("MA", "through"), right="b2")
-    through(t11, strips, "MA")
-    junction(t11, "MA", "L0")
-    blob(t11, geometry, "MA", "LP")
-    plan.junctions.append((t11, "LP", "MA", 0.0))
-    builder.column("b2", "CK2", "CKB2")
-    t12, strips = builder.gap("t12", n=("S1", "through"), p=("S1", "through"), right="a")
-    through(t12, strips, "S1")
-    blob(t12, geometry, "S1", "LN")
-    plan.junctions.append((t12, "LN", "S1", 0.0))
-    builder.descent("CKB2")
-    builder.column("a", "CKB2", "CK3")
-    builder.pad("CKB2", up="L1")
-    builder.descent("CK3")
-    builder.pad("CK3", up="L2")
-    builder.gap("t13", n=("KN2", "inner"), p=("KP2", "inner"), right="s2a")
-    builder.column("s2a", "S2", "S2")
-    builder.pad("S2", up="L3")
-    builder.gap("t14", n=("VGND", "rail"), p=("VPWR", "rail"), right="s2b")
-    builder.column("s2b", "S2", "S2")
-    t15, strips = builder.gap("t15", n=("end", "Q", "through"), p=("end", "Q", "through"))
-    through(t15, strips, "Q")
-    builder.landing("Q", "Q", geometry.pad.track_y)
-    return plan
-
-
-def place(plan):
-    """Each anchor as far left as every spacing to the shapes placed before it allows."""
-    shapes = []
-    previous = 0.0
-    for anchor in plan.anchors:
-        x = 0.0 if anchor.track else previous
-        for part in anchor.parts:
-            margin = EDGES.get(part.layer)
-            if margin is not None:
-                x = max(x, margin - part.box.left)
-            for layer, box, net in shapes:
-                space = SPACING.get((part.layer, layer))
-                if space is None or net == part.net:
-                    continue
-                if part.box.bottom < box.top + space - EPSILON and box.bottom < part.box.top + space - EPSILON:
-                    x = max(x, box.right + space - part.box.left)
-        for other, distance in anchor.after:
-            x = max(x, other.x + distance)
-        x = _clear_of_own_net(anchor, shapes, snap_up(x))
-        if anchor.track:
-            # the track nearest the shape that the landing joins, on the free side of every other net
-            index = max(math.ceil((x - template.TRACK_X0) / template.TRACK_X_PITCH - EPSILON), 0)
-            nearest = round((previous - template.TRACK_X0) / template.TRACK_X_PITCH)
-            x = template.track_x(max(index, nearest))
-        anchor.x = x
-        shapes += [(part.layer, part.box.moved(x, 0.0), part.net) for part in anchor.parts]
-        # a landing snapped to its track holds back only what comes near it
-        if not anchor.track:
-            previous = x
-    return shapes
-
-
-def _clear_of_own_net(anchor, shapes, x):
-    """Moves the anchor right until none of its li or met1 nearly meets a shape of its own net.
-
-    Two shapes of one net closer than the spacing would need a filler, and one
-    that meets a shape along less than the width leaves a notch.
-    """
-    moved = True
-    while moved:
-        moved = False
-        for part in anchor.parts:
-            if part.layer not in ("li", "met1"):
-                continue
-            space = SPACING[(part.layer, part.layer)]
-            box = part.box.moved(x, 0.0)
-            for layer, other, net in shapes:
-                if layer != part.layer or net != part.net:
-                    continue
-                dx = max(other.left - box.right, box.left - other.right)
-                dy = max(other.bottom - box.top, box.bottom - other.top)
-                if (dx < space - EPSILON and dy < space - EPSILON and (dx > EPSILON or dy > EPSILON)
-                        and max(dx, dy) > -rule(f"{part.layer}_width") + EPSILON and not (dx < -EPSILON and dy < -EPSILON)):
-                    x = snap_up(other.right + space - part.box.left)
-                    moved = True
-                    break
-            if moved:
-                break
-    return x
-
-
-def _npc(boxes):
-    merged = []
-    for box in sorted(boxes, key=lambda b: b.left):
-        if merged and box.left - merged[-1].right < rule("npc_space") - EPSILON:
-            merged[-1] = merged[-1].union(box)
-        else:
-            merged.append(box)
-    return merged
-
-
-def _span(entries, bottom, top):
-    """One rect over the members of each island, from the leftmost to the rightmost."""
-    spans = {}
-    for island, anchor, half in entries:
-        left, right = snap(anchor.x - half), snap(anchor.x + half)
-        if island in spans:
-            old = spans[island]
-            spans[island] = (min(old[0], left), max(old[1], right))
-        else:
-            spans[island] = (left, right)
-    return {island: Box(left, bottom, right, top) for island, (left, right) in spans.items()}
-
-
-def shapes_of(plan):
-    """Every drawn box of the plan as (layer, box), with the pin labels."""
-    geometry = plan.geometry
-    drawn = []
-    npc = []
-    diffusion = {}
-    for anchor in plan.anchors:
-        for part in anchor.parts:
-            box = part.box.moved(anchor.x, 0.0)
-            if part.layer == "npc":
+        # each pad and the gates that it drives along the row
+        served = {"CLK": ["clk"], "S2": ["out", "ksd"], "CKBa": ["ksc", "pm"], "CKa": [], "CKBb": ["ph"],
+                  "CKb": ["ps", "kmc"], "MB": ["kmd"], "MA": ["nmd"], "RESET_B": ["nmr", "nsr"], "S1": ["nsd"]}
+        for key, pad in pads.items():
+            span = pad.poly
+            for name in served[key]:
+                span = span.union(Box(x[name], PAD_POLY_Y[0], snap(x[name] + GATE), PAD_POLY_Y[1]))
+            self.add(layers.POLY, span)
+            for left in pad.cuts:
+                self.add(layers.LICON, Box(left, ROW[0], snap(left + CUT), ROW[1]))
+            self.add(layers.LI, pad.li)
+        npc = []
+        for pad in sorted(pads.values(), key=lambda pad: pad.cut):
+            box = pad.npc
+            if npc and box.left - npc[-1].right < rule("npc_space") - EPSILON:
+                npc[-1] = npc[-1].union(box)
+            else:
                 npc.append(box)
-            elif part.layer == "diff":
-                diffusion[part.net] = diffusion[part.net].union(box) if part.net in diffusion else box
-            elif part.drawn:
-                drawn.append((LAYERS[part.layer], box, part.net))
-    drawn += [(layers.DIFF, box, segment) for segment, box in diffusion.items()]
-    drawn += [(layers.NPC, box, None) for box in _npc(npc)]
+        for box in npc:
+            self.add(layers.NPC, box)
 
-    # poly in the band and in the strip row under the PMOS fingers
-    drawn += [(layers.POLY, box, island) for island, box in _span(plan.band, *geometry.band).items()]
-    strips = _span(plan.strip, *geometry.strip)
-    drawn += [(layers.POLY, box, island) for island, box in strips.items()
-              if sum(1 for entry in plan.strip if entry[0] == island) > 1]
+        # P gates of the clock columns: pass_m and the slave keeper down to the CK pad, pass_s and
+        # the master keeper across to the phase inverter
+        drop = pads["CKa"].poly.left
+        self.add(layers.POLY, Box(x["ksc"], JOIN_Y[0], snap(drop + rule("poly_width")), JOIN_Y[1]))
+        self.add(layers.POLY, Box(drop, PAD_POLY_Y[1], snap(drop + rule("poly_width")), JOIN_Y[1]))
+        self.add(layers.POLY, Box(x["ph"], JOIN_Y[0], snap(x["kmc"] + GATE), JOIN_Y[1]))
 
-    # met1 lanes between the junctions of each net
-    lanes = {}
-    for anchor, lane, net, shift in plan.junctions:
-        lanes.setdefault((lane, net), []).append(anchor.x + shift)
-    for (lane, net), xs in lanes.items():
-        if len(xs) > 1:
-            y = geometry.lanes[lane]
-            drawn.append((layers.MET1, Box(snap(min(xs)), snap(y - geometry.line), snap(max(xs)),
-                                           snap(y + geometry.line)), net))
+    # li and met1
+    def li(self, left, bottom, right, top):
+        return self.add(layers.LI, Box(snap(left), snap(bottom), snap(right), snap(top)))
 
-    # li between the two sides of a terminal split by a width step
-    for row, net, pieces in plan.bridges:
-        (first, one), (second, other) = pieces
-        bottom, top = max(one.li[0], other.li[0]), min(one.li[1], other.li[1])
-        drawn.append((layers.LI, Box(snap(first.x - LI_HALF), bottom, snap(second.x + LI_HALF), top), net))
+    def met1(self, left, bottom, right, top):
+        return self.add(layers.MET1, Box(snap(left), snap(bottom), snap(right), snap(top)))
 
-    # short links in li at the lowest lane's height
-    y = geometry.lanes["L1"]
-    for net, ends in plan.links.items():
-        xs = [anchor.x + dx for anchor, dx in ends]
-        drawn.append((layers.LI, Box(snap(min(xs) - LI_HALF), snap(y - LI_HALF), snap(max(xs) + LI_HALF),
-                                     snap(y + LI_HALF)), net))
+    def landing(self, x, level):
+        """Two mcons one above the other, centred on x, with their met1; the li below must hold them."""
+        met1 = []
+        for y in LANDING[level]:
+            self.add(layers.MCON, Box(snap(x - MCON / 2), y, snap(x + MCON / 2), snap(y + MCON)))
+        side, end = rule("met1_mcon_enclosure"), rule("met1_mcon_enclosure_end")
+        low, high = LANDING[level][0], snap(LANDING[level][1] + MCON)
+        return self.met1(x - MCON / 2 - side, low - end, x + MCON / 2 + side, high + end)
 
-    for one, other, (bottom, top), net in plan.joins:
-        drawn.append((layers.LI, Box(snap(min(one.x, other.x)), bottom, snap(max(one.x, other.x)), top), net))
+    def pad_landing(self, pad):
+        """Two mcons side by side on a pad's li, with their met1."""
+        left = snap(pad.li.left + (PAD_LI - MCON_PAIR) / 2)
+        bottom = snap((PAD_LI_Y[0] + PAD_LI_Y[1] - MCON) / 2)
+        for x in (left, snap(left + MCON_PAIR - MCON)):
+            self.add(layers.MCON, Box(x, bottom, snap(x + MCON), snap(bottom + MCON)))
+        side, end = rule("met1_mcon_enclosure"), rule("met1_mcon_enclosure_end")
+        return self.met1(left - end, bottom - side, left + MCON_PAIR + end, bottom + MCON + side)
 
-    labels = []
-    for pin, (anchor, y, source, joint, net) in plan.pins.items():
-        drawn.append((layers.LI, Box(snap(min(source.x, anchor.x - LI_HALF)), joint[0],
-                                     snap(max(source.x, anchor.x + LI_HALF)), joint[1]), net))
-        labels.append((pin, anchor.x, y))
-    return filled(drawn), labels
+    def line(self, level, left, right):
+        return self.met1(left, LINE[level][0], right, LINE[level][1])
 
+    def crossing(self, x):
+        """An N terminal's li column carried up through the pad row to its P terminal."""
+        n, p = self.column("n", x), self.column("p", x)
+        return self.li(n.left, n.bottom, n.right, p.top)
 
-def filled(drawn):
-    """Gaps narrower than the spacing between two shapes of one net, filled along their common side."""
-    extra = []
-    for layer, space, width in ((layers.LI, rule("li_space"), rule("li_width")),
-                                (layers.MET1, rule("met1_space"), rule("met1_width"))):
-        boxes = [(box, net) for shape_layer, box, net in drawn if shape_layer == layer]
-        for index, (one, net) in enumerate(boxes):
-            for other, other_net in boxes[index + 1:]:
-                if net != other_net:
+    def own_pad(self, x, pad):
+        """An N and a P terminal column joined through the li of the pad beside them."""
+        n, p = self.column("n", x), self.column("p", x)
+        self.li(n.left, n.bottom, n.right, PAD_LI_Y[0])
+        self.li(p.left, PAD_LI_Y[1], p.right, p.top)
+        self.li(min(n.left, pad.li.left), PAD_LI_Y[0], max(n.right, pad.li.right), PAD_LI_Y[1])
+
+    def stub(self, x, bottom, top):
+        return self.li(x - LI / 2, bottom, x + LI / 2, top)
+
+    def _routes(self):
+        plan, x, pads, crossing = self.plan, self.plan.x, self.plan.pads, self.plan.crossings
+        half = LI / 2
+        landing = MCON / 2 + rule("met1_mcon_enclosure")
+        c_top = STUB_TOP
+
+        # CKB: from the clock inverter's drains along the N level to both CKB pads
+        column = self.column("p", plan.bar)
+        self.li(column.left, min(column.bottom, LANDING["P"][0]), column.right, max(column.top, LANDING["P"][1] + MCON))
+        n_stack = self.landing(plan.bar, "N")
+        p_stack = self.landing(plan.bar, "P")
+        self.met1(plan.bar - rule("met1_width") / 2, n_stack.top, plan.bar + rule("met1_width") / 2, p_stack.bottom)
+        ends = []
+        for key in ("CKBa", "CKBb"):
+            pad_met1 = self.pad_landing(pads[key])
+            self.met1(pad_met1.left, LINE["N"][0], snap(pad_met1.left + rule("met1_width")), pad_met1.top)
+            ends.append(pad_met1.left + rule("met1_width"))
+        self.line("N", plan.bar, max(ends))
+
+        # CK: the phase inverter's drain rises into the CK pad of its two gates, and a channel track
+        # carries it back to the CK pad of the slave keeper and pass_m
+        self.own_pad(crossing["CK"], pads["CKb"])
+        rise = snap(max(pads["CKa"].li.left + half, crossing["MAa"] + 2 * half + LI_SPACE))
+        self.stub(rise, PAD_LI_Y[1], TRACK[1])
+        self.li(rise - half, TRACK[0], crossing["CK"] + half, TRACK[1])
+
+        # S2: pad up to the C level, across to pass_m's crossing, then along the P level to the NAND
+        self.crossing(crossing["S2a"])
+        rise = snap(pads["S2"].li.center_x)
+        self.stub(rise, PAD_LI_Y[1], c_top)
+        self.landing(rise, "C")
+        self.line("C", rise, crossing["S2a"])
+        self.landing(crossing["S2a"], "C")
+        self.landing(crossing["S2a"], "P")
+        inner = snap((x["nsr"] + GATE + x["nsd"]) / 2)
+        column = self.column("p", inner)
+        self.li(column.left, min(column.bottom, LANDING["P"][0]), column.right, max(column.top, LANDING["P"][1] + MCON))
+        self.landing(inner, "P")
+        drain = snap(x["nsd"] + GATE + COLUMN)
+        self.landing(drain, "N")
+        self.met1(plan.s2_riser - landing, LANDING["N"][0] - rule("met1_mcon_enclosure_end"),
+                  plan.s2_riser + landing, LINE["P"][1])
+        self.met1(drain - landing, LINE["N"][0], plan.s2_riser, LINE["N"][1] + 0.2)
+        self.line("P", crossing["S2a"], plan.s2_riser)
+
+        # S1: both crossings on the Q level, down to the C level at the S1 pad's stub
+        for key in ("S1a", "S1b"):
+            self.crossing(crossing[key])
+            self.landing(crossing[key], "Q")
+        self.line("Q", crossing["S1a"], plan.s1_stub)
+        self.stub(plan.s1_stub, PAD_LI_Y[1], c_top)
+        stub_met1 = self.landing(plan.s1_stub, "C")
+        self.met1(stub_met1.left, stub_met1.top, stub_met1.right, LINE["Q"][1])
+
+        # MA: both crossings on the C level, down to the MA pad
+        for key in ("MAa", "MAb"):
+            self.crossing(crossing[key])
+            self.landing(crossing[key], "C")
+        pad_met1 = self.pad_landing(pads["MA"])
+        drop = snap(pad_met1.left + rule("met1_width"))
+        self.met1(pad_met1.left, pad_met1.bottom, drop, LINE["C"][1])
+        self.line("C", crossing["MAa"], drop)
+
+        # MB: pad to the N drain in met1, and the P drain along the channel track to the pad's stub
+        pad_met1 = self.pad_landing(pads["MB"])
+        n_drain = snap(x["nmd"] - COLUMN)
+        self.landing(n_drain, "N")
+        self.met1(pad_met1.left, LINE["N"][0], snap(pad_met1.left + rule("met1_width")), pad_met1.top)
+        self.line("N", pad_met1.left, n_drain)
+        p_drain = snap(x["nmd"] + GATE + (x["nmr"] - x["nmd"] - GATE) / 2)
+        column = self.column("p", p_drain)
+        self.li(column.left, TRACK[0], column.right, column.top)
+        rise = snap(max(pads["MB"].li.left + half, crossing["MAb"] + 2 * half + LI_SPACE))
+        self.stub(rise, PAD_LI_Y[1], TRACK[1])
+        self.li(rise - half, TRACK[0], p_drain + half, TRACK[1])
+
+        # Q
+        self.q_crossing = self.crossing(crossing["Q"])
+        self._pins()
+
+    def _pins(self):
+        """Labels on track crossings, each where a router's mcon lies inside the pin and its met1 keeps
+        the met1 spacing from the cell's own (design review U5)."""
+        half_mcon = MCON / 2
+        reach = half_mcon + rule("met1_mcon_enclosure")
+        metal = self.shapes.on(layers.MET1)
+
+        def clear(x, y):
+            via = Box(x - reach, y - reach, x + reach, y + reach)
+            return all(spacing(via, box) >= rule("met1_space") - EPSILON for box in metal)
+
+        row_y = min(template.PIN_TRACKS_Y, key=lambda y: abs(y - (PAD_LI_Y[0] + PAD_LI_Y[1]) / 2))
+        tracks = [template.track_x(i) for i in range(round(self.width / template.TRACK_X_PITCH))]
+        for name in ("CLK", "RESET_B"):
+            pad = self.plan.pads[name]
+            spots = [x for x in tracks
+                     if pad.li.left + half_mcon <= x + EPSILON and x <= pad.li.right - half_mcon + EPSILON
+                     and clear(x, row_y)]
+            if not spots:
+                raise LayoutError(f"{self.cell.name}: no track crossing on the {name} pad leaves room for a via")
+            x = min(spots, key=lambda value: abs(value - pad.li.center_x))
+            self.li(x - LI / 2, PAD_LI_Y[0], x + LI / 2, row_y + half_mcon)
+            self.shapes.labels.append((layers.LI_LABEL, name, x, row_y))
+
+        # Q on a tab of li from its crossing to the nearest track crossing that leaves room
+        column = self.q_crossing
+        others = [box for box in self.shapes.on(layers.LI) if spacing(box, column) > EPSILON]
+        half_li = LI / 2
+        spots = []
+        for x in tracks:
+            for y in template.PIN_TRACKS_Y:
+                tab = Box(snap(min(column.left, x - half_li)), snap(y - half_li),
+                          snap(max(column.right, x + half_li)), snap(y + half_li))
+                if (abs(x - column.center_x) > 2 * template.TRACK_X_PITCH or tab.bottom < column.bottom - EPSILON
+                        or tab.top > column.top + EPSILON or not clear(x, y)
+                        or any(spacing(tab, other) < LI_SPACE - EPSILON for other in others)):
                     continue
-                dx = max(other.left - one.right, one.left - other.right)
-                dy = max(other.bottom - one.top, one.bottom - other.top)
-                # a filler narrower than the layer's width takes the whole side of the narrower shape
-                if 0 < dx < space - EPSILON and dy < -EPSILON:
-                    left, right = (one.right, other.left) if one.right <= other.left else (other.right, one.left)
-                    bottom, top = max(one.bottom, other.bottom), min(one.top, other.top)
-                    if top - bottom < width - EPSILON:
-                        narrow = min(one, other, key=lambda box: box.height)
-                        bottom, top = narrow.bottom, narrow.top
-                    extra.append((layer, Box(left, bottom, right, top), net))
-                elif 0 < dy < space - EPSILON and dx < -EPSILON:
-                    low, high = (one.top, other.bottom) if one.top <= other.bottom else (other.top, one.bottom)
-                    left, right = max(one.left, other.left), min(one.right, other.right)
-                    if right - left < width - EPSILON:
-                        narrow = min(one, other, key=lambda box: box.width)
-                        left, right = narrow.left, narrow.right
-                    extra.append((layer, Box(left, low, right, high), net))
-    return drawn + extra
-
-
-def _region(boxes):
-    region = db.Region()
-    for box in boxes:
-        region.insert(db.Box(round(box.left * 1000), round(box.bottom * 1000), round(box.right * 1000),
-                             round(box.top * 1000)))
-    return region.merged()
-
-
-CHECKED = (
-    (layers.DIFF, "diff_space"), (layers.POLY, "poly_space"), (layers.NPC, "npc_space"),
-    (layers.LICON, "licon_space"), (layers.LI, "li_space"), (layers.MCON, "mcon_space"),
-    (layers.MET1, "met1_space"),
-)
-
-
-def verify(cell, drawn):
-    """Spacing and width of every drawn layer, so that a plan that cannot hold its rules is never written."""
-    by_layer = {}
-    for layer, box in drawn:
-        by_layer.setdefault(layer, []).append(box)
-    for layer, name in CHECKED:
-        region = _region(by_layer.get(layer, []))
-        errors = region.space_check(round(rule(name) * 1000))
-        if not errors.is_empty():
-            pair = next(iter(errors.each()))
-            where = pair.first.p1
-            raise LayoutError(f"{cell.name}: the drawing breaks {name} near ({where.x / 1000:.3f}, "
-                              f"{where.y / 1000:.3f})")
-    for layer, name in ((layers.LI, "li_width"), (layers.MET1, "met1_width")):
-        errors = _region(by_layer.get(layer, [])).width_check(round(rule(name) * 1000))
-        if not errors.is_empty():
-            where = next(iter(errors.each())).first.p1
-            raise LayoutError(f"{cell.name}: the drawing breaks {name} near ({where.x / 1000:.3f}, "
-                              f"{where.y / 1000:.3f})")
-
-
-def sites_needed(drawn):
-    right = 0.0
-    for layer, box, net in drawn:
-        name = next((key for key, value in LAYERS.items() if value == layer), None)
-        right = max(right, box.right + EDGES.get(name, 0.0))
-    return math.ceil(right / template.SITE_WIDTH - 1e-6)
-
+                spots.append((abs(x - column.center_x) + abs(y - HEIGHT / 2), x, y, tab))
+        if not spots:
+            raise LayoutError(f"{self.cell.name}: no track crossing near Q's column leaves room for a via")
+        _, x, y, tab = min(spots, key=lambda spot: spot[0])
+        self.add(layers.LI, tab)
+        self.shapes.labels.append((layers.LI_LABEL, "Q", x, y))
 
 def draw(cell, out):
-    plan = build_plan(cell)
-    place(plan)
-    drawn, labels = shapes_of(plan)
-    needed = sites_needed(drawn)
-    if needed > cell.sites:
-        raise LayoutError(f"{cell.name}: the drawing needs {needed} sites, the cell file gives {cell.sites}")
-
+    if not cell.landings:
+        raise LayoutError(f"{cell.name}: the divider always draws landings on its pins, so its cell file "
+                          f"must say landings = true")
     frame = Frame(cell.name, cell.sites)
+    layout = Layout(cell, frame.width)
+    if layout.plan.right > frame.width + EPSILON:
+        raise LayoutError(f"{cell.name}: the drawing needs {layout.plan.right:.3f} um, "
+                          f"{cell.sites} sites give {frame.width}")
     frame.boundary()
     frame.rails()
     frame.wells()
     frame.body_labels()
-    for layer, box, net in drawn:
+    for layer, box in layout.shapes.boxes:
         frame.box(layer, box)
-    verify(cell, frame.drawing.shapes)
-    for pin, x, y in labels:
-        frame.label(layers.LI_LABEL, pin, x, y)
+    for layer, text, x, y in layout.shapes.labels:
+        frame.label(layer, text, x, y)
     return frame.write(out)
+
