@@ -19,8 +19,8 @@ export POST_CTS_TCL = $(BLOCK_DIR)/cts_report.tcl
 # The core starts 10 sites and one row in from the die corner, so the li1 and met1
 # tracks, which count from the die origin, fall on the cells' own pin grid. The
 # core holds straps of both supplies on met4 and met5 at the kit's pitch.
-export DIE_AREA = 0 0 78.20 57.12
-export CORE_AREA = 4.60 4.08 73.60 53.04
+export DIE_AREA = 0 0 59.80 53.04
+export CORE_AREA = 4.60 4.08 55.20 48.96
 
 # These steps buffer or resize for timing, which the block forbids (every hand-written
 # instance is dont_touch). The resizer has no buffer it may use either, because yolk_clkbuf_4 and
