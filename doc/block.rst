@@ -226,12 +226,13 @@ both antenna repairs are off.
 The dividers set the core's size. ``tapcell -distance 14`` places tap
 columns 13.8 um apart, every other one in each inner row and all of them in
 the bottom and top rows. A segment between two taps of an inner row holds
-59 sites, room for one 34-site divider, and the bottom and top rows hold
-none. The core of 150 sites by 12 rows gives exactly two segments of 59
-sites or more in each of its ten inner rows, one for each of the 20
-dividers. A core of 112 sites by 12 rows left five dividers without a
-place (DPL-0036 in detailed placement). A divider of 29
-sites or fewer would fit two to a segment.
+59 sites, room for two 28-site dividers, and the shorter segments at the
+row ends and in the bottom and top rows hold one. The core of 110 sites by
+11 rows holds 20 dividers at 55.5 % utilisation. The first clean divider
+(the divsafe branch at 5777188, 34 sites) fitted once in a segment, so the
+bottom and top rows held none, a core of 112 sites by 12 rows left five
+dividers without a place (DPL-0036 in detailed placement), and 150 sites by
+12 rows placed all 20 at 44.5 %.
 
 The core starts 10 sites and one row in from the die corner. The li1 and
 met1 tracks count from the die origin, so this keeps them on the cells' own
@@ -369,18 +370,18 @@ The figures below come from
 
    make -o layout block ADDITIONAL_LIBS=build/standin/yolk_clkdiv2.lib
 
-at b28cdb5, which holds the layout, LEF and schematic of ``yolk_clkdiv2``
-from the divsafe branch (5777188, 34 sites). There is no Liberty of the
+at 425df30, which holds the layout, LEF and schematic of ``yolk_clkdiv2``
+from the divlayout branch (368a429, 28 sites). There is no Liberty of the
 divider yet, so ``make block`` stops in ``layout``, where the Verilog view
-needs the cell in the tt Liberty, and the run above skips that step and
-reads a stand-in Liberty cell that is not committed. It has an ``ff`` group
+needs the cell in the tt Liberty. The run above skips that step and reads
+a stand-in Liberty cell that is not committed. It has an ``ff`` group
 (clocked on CLK, next state IQN, clear on !RESET_B), a clock-to-Q arc of
-about 0.2 ns and 2.5 fF on CLK. Without any Liberty of the divider CTS
+about 0.2 ns and 2.5 fF on CLK. Without any Liberty of the divider, CTS
 still builds the same tree, but STA sees no register, and
 ``block/cts_report.tcl`` stops the flow because it cannot read a latency.
 The figures are read from ``4_cts_tree.rpt``, ``4_cts_clocks.rpt``,
 ``6_report.json``, ``5_2_route.log`` and ``6_final.def`` under
-``build/block``, and the latencies must be read again with the divider's
+``build/block``. The latencies must be read again with the divider's
 characterised Liberty.
 
 .. list-table::
@@ -389,16 +390,16 @@ characterised Liberty.
    * - item
      - value
    * - die
-     - 78.20 x 57.12 um (4466.78 um\ :sup:`2`)
+     - 59.80 x 53.04 um (3171.79 um\ :sup:`2`)
    * - core
-     - 69.00 x 48.96 um, 12 rows of 150 sites (3378.24 um\ :sup:`2`)
+     - 50.60 x 44.88 um, 11 rows of 110 sites (2270.93 um\ :sup:`2`)
    * - utilisation
-     - 44.5 % (1503.32 um\ :sup:`2` of logic and tap cells over the core)
+     - 55.5 % (1261.21 um\ :sup:`2` of logic and tap cells over the core)
    * - instances
-     - 36 logic cells (4 of them CTS's), 28 ``yolk_tap_1``,
-       999 ``yolk_fill_1``
+     - 36 logic cells (4 of them CTS's), 19 ``yolk_tap_1``,
+       538 ``yolk_fill_1``
    * - signal wiring
-     - 999 um (met1 258 um, met2 565 um, met3 148 um, met4 26 um), 210 vias
+     - 818 um (met1 94 um, met2 458 um, met3 236 um, met4 29 um), 218 vias
    * - flow time
      - 33 s from ``synth`` to ``gds``, ``NUM_CORES = 2``, as the target
        prints it
@@ -406,11 +407,10 @@ characterised Liberty.
 CTS builds one tree, on clk_4, for the 16 dividers bank_4 to bank_19. It
 reports one root, 3 buffers inserted (all ``yolk_clkbuf_4``: one at the
 root and one for each half of the bank), 3 clock subnets, 16 sinks and 2
-buffers on the path to every sink. It also adds one dummy load
-(``clkload0``, a ``yolk_clkbuf_4`` whose output is left open) on the half
-that clocks 7 dividers (the other half clocks 9). The
-four leaf nets hold one sink each, which CTS leaves alone, and it skips the
-hand-written nets.
+buffers on the path to every sink. The halves clock 9 and 7 dividers, and
+CTS adds one dummy load (``clkload0``, a ``yolk_clkbuf_4`` whose output is
+left open) to the half of 7. The four leaf nets hold one sink each, which
+CTS leaves alone, and it skips the hand-written nets.
 
 The latency of each divider's clock pin is the time from the clock edge at
 clk to the rising edge at CLK, read by STA after CTS with wires estimated
@@ -425,32 +425,33 @@ from placement.
      - skew
    * - bank_4 to bank_19
      - CTS's tree below trunk_leaf
-     - 0.418 to 0.429 ns
-     - 0.011 ns
+     - 0.409 to 0.414 ns
+     - 0.005 ns
    * - bank_0 to bank_3
      - the hand-written leaves
-     - 0.842 to 0.847 ns
-     - 0.004 ns
+     - 0.854 to 0.857 ns
+     - 0.003 ns
    * - all 20
      -
-     - 0.418 to 0.847 ns
-     - 0.429 ns
+     - 0.409 to 0.857 ns
+     - 0.448 ns
 
-The insertion delay of CTS's tree is therefore about 0.42 ns, of which the
-input buffer, the trunk and trunk_leaf take about 0.19 ns and CTS's two
+The insertion delay of CTS's tree is therefore about 0.41 ns, of which the
+input buffer, the trunk and trunk_leaf take about 0.20 ns and CTS's two
 levels of ``yolk_clkbuf_4`` the rest. The hand-written path holds the
-delay gate (0.60 ns), so its dividers are clocked 0.43 ns later. That is
+delay gate (0.61 ns), so its dividers are clocked 0.45 ns later. That is
 the design, not a fault of the tree. The flow's own skew report finds no
 launch and capture pair, because no divider feeds another.
 
-Detailed routing. The router reported no violation after its first
-iteration, and the final DRC report (``5_route_drc.rpt``) is empty.
+Detailed routing. The router reported 4 violations after its first
+iteration, 11 after its second and none after its third, and the final
+DRC report (``5_route_drc.rpt``) is empty.
 
 Antennas. The flow's ``check_antennas`` after detailed routing found 0 net
 and 0 pin violations, and its report file (``drt_antennas.log``) is empty.
 
 Sign-off. ``signoff run signoff/yolk.toml --only routed -v`` on that run
-reads 1063 routed instances and passes ``uses/`` for all ten drawn cells,
+reads 593 routed instances and passes ``uses/`` for all ten drawn cells,
 ``yolk_clkdiv2`` among them. LVS matches 571 devices, and neither Magic's
 nor KLayout's DRC finds a violation. The check is open only for
 ``yolk_clkmux2_gf``, which is not drawn yet and stands in
