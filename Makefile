@@ -95,6 +95,7 @@ block: layout
 	echo "block: flow took $$(( $$(date +%s) - start )) s"
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/
 	$(PY) -m yolk.block antennas $(BLOCK_REPORTS)/drt_antennas.log $(BLOCK_LOGS)/5_2_route.log
+	$(PY) -m yolk.block latency $(BLOCK_REPORTS)/4_cts_clocks.rpt $(BLOCK_REPORTS)/4_cts_latency.rpt
 
 signoff: layout lib
 	$(SIGNOFF) run $(CONFIG)

@@ -30,15 +30,15 @@ proc inversions { iterm } {
 }
 
 # A pin's rising edge follows the clock's falling edge when an odd count of inverters lies between them.
+# The tree is cts where CTS drives the pin and hand where a dont_touch cell does.
 set report [open $::env(REPORTS_DIR)/4_cts_clocks.rpt w]
 foreach clock [all_clocks] {
   set waveform {}
   foreach time [$clock waveform] {
     lappend waveform [sta::time_sta_ui $time]
   }
-  set latencies [dict create]
-  puts $report "clock [get_name $clock], period [get_property $clock period] ns"
-  puts $report [format "%-12s %-24s %-36s %s" register "clock net" driver "latency (ns)"]
+  puts $report "clock [get_name $clock] period [get_property $clock period]"
+  puts $report [format "%-12s %-24s %-20s %-16s %-5s %s" register "clock_net" driver driver_cell tree latency_ns]
   set names {}
   foreach pin [all_registers -clock $clock -clock_pins] {
     lappend names [get_full_name $pin]
@@ -58,19 +58,17 @@ foreach clock [all_clocks] {
     }
     set edge [lindex $waveform [expr { [inversions $iterm] % 2 }]]
     set latency [expr { [get_property $pin arrival_max_rise] - $edge }]
-    set group [expr { $driver != "" && ![$driver isDoNotTouch] ? "cts" : "hand-written" }]
-    dict lappend latencies $group $latency
-    dict lappend latencies all $latency
-    set driven_by [expr { $driver == "" ? "port" : "[$driver getName] ([[$driver getMaster] getName])" }]
-    puts $report [format "%-12s %-24s %-36s %.3f" [[$iterm getInst] getName] [$net getName] $driven_by $latency]
-  }
-  puts $report ""
-  puts $report [format "%-14s %6s %8s %8s %8s" group pins min max skew]
-  foreach group [lsort [dict keys $latencies]] {
-    set values [lsort -real [dict get $latencies $group]]
-    set low [lindex $values 0]
-    set high [lindex $values end]
-    puts $report [format "%-14s %6d %8.3f %8.3f %8.3f" $group [llength $values] $low $high [expr { $high - $low }]]
+    if { $driver == "" } {
+      set tree hand
+      set driver_name -
+      set driver_cell port
+    } else {
+      set tree [expr { [$driver isDoNotTouch] ? "hand" : "cts" }]
+      set driver_name [$driver getName]
+      set driver_cell [[$driver getMaster] getName]
+    }
+    puts $report [format "%-12s %-24s %-20s %-16s %-5s %.4f" [[$iterm getInst] getName] [$net getName] \
+      $driver_name $driver_cell $tree $latency]
   }
   puts $report ""
 }

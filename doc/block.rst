@@ -153,7 +153,8 @@ which leaves the synthesis result older than its inputs, so a plain
 name and the log's last lines. The final database and GDS are copied to
 ``build/block/6_final.odb`` and ``build/block/6_final.gds``, where
 signoff's ``[routed]`` entry reads them. The target ends with the antenna
-check below. ``make check`` runs it before the sign-off.
+check below and with the latency summary of CTS's tree. ``make check`` runs
+it before the sign-off.
 
 The clock network check
 -----------------------
@@ -303,8 +304,15 @@ hand-written tree that has two sinks or more and stops with ODB-0370
 ("Attempt to disconnect term A of dont_touch instance trunk"). A skipped
 net is still walked through, but a skipped root is not: with clk in the
 list, CTS found no clock net at all. ``block/cts_report.tcl``, after CTS,
-writes CTS's own summary (``report_cts``) and the latency of each
-divider's clock pin to the reports folder (Results).
+writes CTS's own summary (``report_cts``) to ``4_cts_tree.rpt`` and the
+latency of each divider's clock pin to ``4_cts_clocks.rpt``, with the
+tree that clocks it (``cts`` where CTS's buffer drives the pin, ``hand``
+where a ``dont_touch`` cell does). ``python -m yolk.block latency`` reads
+that file at the end of ``make block`` and writes the least and greatest
+latency and the skew of each tree and of the whole clock to
+``4_cts_latency.rpt``. A missing report, a line it cannot read or a report
+without registers fails it, and so does the Tcl step when STA sees no
+register on a clock.
 
 Three runs on copies of the block at 3a52691, before the divider's layout
 was merged, show what the netlist must keep. They read a stand-in abstract
@@ -345,7 +353,8 @@ left free for CTS's latency buffers.
    * - ``block/cts.tcl`` before CTS
      - ``yolk_clkbuf_4`` as the clock buffer, the hand-written nets skipped
    * - ``block/cts_report.tcl`` after CTS
-     - ``4_cts_tree.rpt`` and ``4_cts_clocks.rpt`` in the reports folder
+     - ``4_cts_tree.rpt`` and ``4_cts_clocks.rpt`` in the reports folder,
+       summarised in ``4_cts_latency.rpt`` by ``make block``
    * - ``REMOVE_ABC_BUFFERS = 1``
      - the floorplan runs ``remove_buffers``, which keeps the
        ``dont_touch`` buffers, instead of ``repair_timing``
@@ -380,7 +389,7 @@ a stand-in Liberty cell that is not committed. It has an ``ff`` group
 about 0.2 ns and 2.5 fF on CLK. Without any Liberty of the divider, CTS
 still builds the same tree, but STA sees no register, and
 ``block/cts_report.tcl`` stops the flow because it cannot read a latency.
-The figures are read from ``4_cts_tree.rpt``, ``4_cts_clocks.rpt``,
+The figures are read from ``4_cts_tree.rpt``, ``4_cts_latency.rpt``,
 ``6_report.json``, ``5_2_route.log`` and ``6_final.def`` under
 ``build/block``. The latencies must be read again with the divider's
 characterised Liberty.

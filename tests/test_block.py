@@ -1,8 +1,8 @@
 import pytest
 
 from yolk import ROOT
-from yolk.block import (BlockError, check_antennas, check_clocks, merge_lef, open_inverter_nets, read_antennas,
-                        read_clock_ports, read_netlist)
+from yolk.block import (BlockError, check_antennas, check_clocks, check_latencies, latency_summary, merge_lef,
+                        open_inverter_nets, read_antennas, read_clock_ports, read_latencies, read_netlist)
 
 CASES = ROOT / "tests" / "cases" / "block"
 SDC = CASES / "clock.sdc"
@@ -318,3 +318,80 @@ def test_sdc_without_a_clock_fails(tmp_path):
 def test_missing_sdc_fails(tmp_path):
     with pytest.raises(BlockError, match="no SDC"):
         check_clocks(CASES / "inverter_on_register.v", tmp_path / "nothing.sdc")
+
+
+# clock latency after CTS
+
+LATENCY_HEADER = "register     clock_net                driver               driver_cell      tree  latency_ns"
+
+
+def latency_report(folder, rows, clock="clk"):
+    """A CTS latency report; rows are (register, tree, latency)."""
+    lines = [f"clock {clock} period 4.000000", LATENCY_HEADER]
+    for register, tree, latency in rows:
+        driver = "leaf_0       yolk_clkinv_2" if tree == "hand" else "clkbuf_1_0   yolk_clkbuf_4"
+        lines.append(f"{register:<12} clk_net      {driver}    {tree:<5} {latency}")
+    path = folder / "4_cts_clocks.rpt"
+    path.write_text("\n".join(lines) + "\n\n")
+    return path
+
+
+BANK = [("bank_0", "hand", "0.8572"), ("bank_4", "cts", "0.4091"), ("bank_5", "cts", "0.4140")]
+
+
+def test_latency_summary_by_tree(tmp_path):
+    summary = latency_summary(read_latencies(latency_report(tmp_path, BANK)))
+    assert [row[:3] for row in summary] == [("clk", "cts", 2), ("clk", "hand", 1), ("clk", "all", 3)]
+    cts, hand, whole = summary
+    assert cts[3:] == pytest.approx((0.4091, 0.4140, 0.0049))
+    assert hand[3:] == pytest.approx((0.8572, 0.8572, 0.0))
+    assert whole[3:] == pytest.approx((0.4091, 0.8572, 0.4481))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_latency_least_and_greatest_in_either_order(tmp_path, order):
+    rows = [("bank_4", "cts", "0.4091"), ("bank_5", "cts", "0.4140"), ("bank_6", "cts", "0.4102")][::order]
+    cts, whole = latency_summary(read_latencies(latency_report(tmp_path, rows)))
+    assert cts[3:] == pytest.approx((0.4091, 0.4140, 0.0049))
+    assert whole[1:3] == ("all", 3)
+
+
+def test_latency_table_lines(tmp_path):
+    lines = check_latencies(latency_report(tmp_path, BANK))
+    assert lines[1].split() == ["clk", "cts", "2", "0.409", "0.414", "0.005"]
+    assert lines[3].split() == ["clk", "all", "3", "0.409", "0.857", "0.448"]
+
+
+def test_latencies_of_two_clocks_stay_apart(tmp_path):
+    first = latency_report(tmp_path, BANK).read_text()
+    second = latency_report(tmp_path, [("bank_9", "cts", "0.5000")], clock="clk_b").read_text()
+    path = tmp_path / "two.rpt"
+    path.write_text(first + second)
+    summary = latency_summary(read_latencies(path))
+    assert [(clock, tree) for clock, tree, *_ in summary][-2:] == [("clk_b", "cts"), ("clk_b", "all")]
+    assert summary[2][4] == pytest.approx(0.8572)
+
+
+def test_missing_latency_report_fails(tmp_path):
+    with pytest.raises(BlockError, match="no CTS latency report"):
+        read_latencies(tmp_path / "4_cts_clocks.rpt")
+
+
+def test_latency_report_without_registers_fails(tmp_path):
+    with pytest.raises(BlockError, match="lists no register clock pin"):
+        read_latencies(latency_report(tmp_path, []))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("0.4140", "n/a", "cannot read the latency 'n/a'"),
+    (" cts   0.4140", " tree  0.4140", "cannot read the line: bank_5"),
+    (LATENCY_HEADER + "\n", "", "cannot read the line: bank_0"),
+    ("clock clk period 4.000000\n", "", "cannot read the line: register"),
+])
+def test_garbled_latency_report_fails(tmp_path, old, new, message):
+    path = latency_report(tmp_path, BANK)
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(BlockError, match=message):
+        read_latencies(path)

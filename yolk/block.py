@@ -251,6 +251,70 @@ def check_clocks(netlist_path, sdc, folder=None):
     return lines, True
 
 
+# clock latency after CTS
+
+_CLOCK_LINE = re.compile(r"^clock (\S+) period ([0-9.]+)$")
+_LATENCY_HEADER = ["register", "clock_net", "driver", "driver_cell", "tree", "latency_ns"]
+TREES = ("cts", "hand")
+
+
+@dataclass(frozen=True)
+class Latency:
+    clock: str
+    register: str
+    net: str
+    driver: str
+    tree: str
+    latency: float
+
+
+def read_latencies(path):
+    """Every register clock pin of the CTS latency report, by clock."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path}: no CTS latency report")
+    rows, clock, header = [], None, False
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        words = raw.split()
+        if not words:
+            continue
+        if match := _CLOCK_LINE.match(raw.strip()):
+            clock, header = match.group(1), False
+        elif words == _LATENCY_HEADER and clock is not None:
+            header = True
+        elif header and len(words) == 6 and words[4] in TREES:
+            try:
+                latency = float(words[5])
+            except ValueError:
+                raise BlockError(f"{path}:{number}: cannot read the latency '{words[5]}'") from None
+            rows.append(Latency(clock, words[0], words[1], f"{words[2]} ({words[3]})", words[4], latency))
+        else:
+            raise BlockError(f"{path}:{number}: cannot read the line: {raw.strip()}")
+    if not rows:
+        raise BlockError(f"{path}: lists no register clock pin")
+    return rows
+
+
+def latency_summary(rows):
+    """(clock, tree, pins, least, greatest, skew) for each tree of each clock and for the clock as a whole."""
+    summary = []
+    for clock in dict.fromkeys(row.clock for row in rows):
+        ours = [row for row in rows if row.clock == clock]
+        for tree in TREES + ("all",):
+            values = [row.latency for row in ours if tree in ("all", row.tree)]
+            if values:
+                summary.append((clock, tree, len(values), min(values), max(values), max(values) - min(values)))
+    return summary
+
+
+def check_latencies(path):
+    """The summary table of the CTS latency report."""
+    lines = [f"{'clock':<8} {'tree':<6} {'pins':>5} {'least (ns)':>11} {'greatest (ns)':>14} {'skew (ns)':>10}"]
+    for clock, tree, pins, least, greatest, skew in latency_summary(read_latencies(path)):
+        lines.append(f"{clock:<8} {tree:<6} {pins:>5} {least:>11.3f} {greatest:>14.3f} {skew:>10.3f}")
+    return lines
+
+
 # antenna report
 
 _NET = re.compile(r"^Net:\s+(\S+)$")
@@ -387,12 +451,20 @@ def main(argv=None):
     clocks = commands.add_parser("clocks", help="check that every inverter in the clock network drives a cell input")
     clocks.add_argument("netlist", help="the block's structural Verilog")
     clocks.add_argument("sdc", help="the SDC whose create_clock ports root the network")
+    latency = commands.add_parser("latency", help="summarise the CTS latency report by tree")
+    latency.add_argument("report", help="4_cts_clocks.rpt of the CTS step")
+    latency.add_argument("out", help="the summary to write")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "lef":
             cells = merge_lef(args.folder, args.out)
             print(f"yolk.block: {args.out} with the site and {len(cells)} cells")
+            return 0
+        if args.command == "latency":
+            lines = check_latencies(args.report)
+            Path(args.out).write_text("\n".join(lines) + "\n")
+            print("\n".join(lines))
             return 0
         if args.command == "clocks":
             lines, passed = check_clocks(args.netlist, args.sdc)
