@@ -379,9 +379,10 @@ The figures below come from
 
    make -o layout block ADDITIONAL_LIBS=build/standin/yolk_clkdiv2.lib
 
-at f96aaf2, which holds the layout, LEF and schematic of ``yolk_clkdiv2``
-from the divlayout branch (94733eb, 28 sites). A run at 425df30, with the
-divider of 368a429 and the same LEF, gave the same figures but the flow time. There is no Liberty of the
+at 40d26f2, which holds the layout, LEF and schematic of ``yolk_clkdiv2``
+from the divlayout branch (94733eb, 28 sites). Runs at f96aaf2 and at
+425df30 (the divider of 368a429, with the same LEF) gave the same figures
+but the flow time. There is no Liberty of the
 divider yet, so ``make block`` stops in ``layout``, where the Verilog view
 needs the cell in the tt Liberty. The run above skips that step and reads
 a stand-in Liberty cell that is not committed. It has an ``ff`` group
@@ -411,8 +412,8 @@ characterised Liberty.
    * - signal wiring
      - 818 um (met1 94 um, met2 458 um, met3 236 um, met4 29 um), 218 vias
    * - flow time
-     - 29 s from ``synth`` to ``gds`` (33 s at 425df30), ``NUM_CORES = 2``,
-       as the target prints it
+     - 37 s from ``synth`` to ``gds`` (29 s at f96aaf2, 33 s at 425df30),
+       ``NUM_CORES = 2``, as the target prints it
 
 CTS builds one tree, on clk_4, for the 16 dividers bank_4 to bank_19. It
 reports one root, 3 buffers inserted (all ``yolk_clkbuf_4``: one at the
