@@ -229,7 +229,7 @@ columns 13.8 um apart, every other one in each inner row and all of them in
 the bottom and top rows. A segment between two taps of an inner row holds
 59 sites, room for two 28-site dividers, and the shorter segments at the
 row ends and in the bottom and top rows hold one. The core of 110 sites by
-11 rows holds 20 dividers at 55.5 % utilisation. The first clean divider
+11 rows holds 20 dividers at 55.4 % utilisation. The first clean divider
 (the divsafe branch at 5777188, 34 sites) fitted once in a segment, so the
 bottom and top rows held none, a core of 112 sites by 12 rows left five
 dividers without a place (DPL-0036 in detailed placement), and 150 sites by
@@ -315,9 +315,10 @@ without registers fails it, and so does the Tcl step when STA sees no
 register on a clock.
 
 Three runs on copies of the block at 3a52691, before the divider's layout
-was merged, show what the netlist must keep. They read a stand-in abstract
-of the divider (23 sites, CLK, RESET_B and Q on li1) and the stand-in
-Liberty cell of Results, on a core of 92 sites by 10 rows.
+was merged, show what the netlist must keep. They read stand-in views of
+the divider that were never committed (a LEF abstract of 23 sites with
+CLK, RESET_B and Q on li1, and a Liberty cell with an ``ff`` group and a
+clock-to-Q arc of about 0.2 ns), on a core of 92 sites by 10 rows.
 
 
 .. list-table::
@@ -373,27 +374,13 @@ stand-in views placed and routed the block identically.
 Results
 -------
 
-The figures below come from
-
-::
-
-   make -o layout block ADDITIONAL_LIBS=build/standin/yolk_clkdiv2.lib
-
-at 40d26f2, which holds the layout, LEF and schematic of ``yolk_clkdiv2``
-from the divlayout branch (94733eb, 28 sites). Runs at f96aaf2 and at
-425df30 (the divider of 368a429, with the same LEF) gave the same figures
-but the flow time. There is no Liberty of the
-divider yet, so ``make block`` stops in ``layout``, where the Verilog view
-needs the cell in the tt Liberty. The run above skips that step and reads
-a stand-in Liberty cell that is not committed. It has an ``ff`` group
-(clocked on CLK, next state IQN, clear on !RESET_B), a clock-to-Q arc of
-about 0.2 ns and 2.5 fF on CLK. Without any Liberty of the divider, CTS
-still builds the same tree, but STA sees no register, and
-``block/cts_report.tcl`` stops the flow because it cannot read a latency.
-The figures are read from ``4_cts_tree.rpt``, ``4_cts_latency.rpt``,
-``6_report.json``, ``5_2_route.log`` and ``6_final.def`` under
-``build/block``. The latencies must be read again with the divider's
-characterised Liberty.
+All figures below come from ``make block`` at 3825e2e, which holds the
+layout, LEF and schematic of ``yolk_clkdiv2`` from the divlayout branch
+(94733eb, 28 sites) and its Liberty from the divchar branch (0cbc372,
+characterised on divlayout's ab3a80d). They are read from
+``4_cts_tree.rpt``, ``4_cts_latency.rpt``, ``6_report.json``,
+``6_finish.rpt``, ``5_2_route.log`` and ``6_final.def`` under
+``build/block``.
 
 .. list-table::
    :header-rows: 1
@@ -405,25 +392,27 @@ characterised Liberty.
    * - core
      - 50.60 x 44.88 um, 11 rows of 110 sites (2270.93 um\ :sup:`2`)
    * - utilisation
-     - 55.5 % (1261.21 um\ :sup:`2` of logic and tap cells over the core)
+     - 55.4 % (1257.46 um\ :sup:`2` of logic and tap cells over the core)
    * - instances
      - 36 logic cells (4 of them CTS's), 19 ``yolk_tap_1``,
-       538 ``yolk_fill_1``
+       540 ``yolk_fill_1``
    * - signal wiring
-     - 818 um (met1 94 um, met2 458 um, met3 236 um, met4 29 um), 218 vias
+     - 807 um (met1 93 um, met2 467 um, met3 231 um, met4 14 um), 218 vias
    * - flow time
-     - 37 s from ``synth`` to ``gds`` (29 s at f96aaf2, 33 s at 425df30),
-       ``NUM_CORES = 2``, as the target prints it
+     - 34 s from ``synth`` to ``gds``, ``NUM_CORES = 2``, as the target
+       prints it
 
 CTS builds one tree, on clk_4, for the 16 dividers bank_4 to bank_19. It
 reports one root, 3 buffers inserted (all ``yolk_clkbuf_4``: one at the
 root and one for each half of the bank), 3 clock subnets, 16 sinks and 2
 buffers on the path to every sink. The halves clock 9 and 7 dividers, and
-CTS adds one dummy load (``clkload0``, a ``yolk_clkbuf_4`` whose output is
-left open) to the half of 7. The four leaf nets hold one sink each, which
-CTS leaves alone, and it skips the hand-written nets.
+CTS adds one dummy load (``clkload0``, a ``yolk_clkinv_2`` whose output
+drives nothing) to the half of 7. That inverter is CTS's own and comes
+after the clock network check, so the rule above does not apply to it. The
+four leaf nets hold one sink each, which CTS leaves alone, and it skips the
+hand-written nets.
 
-The latency of each divider's clock pin is the time from the clock edge at
+The latency of a divider's clock pin is the time from the clock edge at
 clk to the rising edge at CLK, read by STA after CTS with wires estimated
 from placement.
 
@@ -436,34 +425,59 @@ from placement.
      - skew
    * - bank_4 to bank_19
      - CTS's tree below trunk_leaf
-     - 0.409 to 0.414 ns
-     - 0.005 ns
+     - 0.417 to 0.419 ns
+     - 0.002 ns
    * - bank_0 to bank_3
      - the hand-written leaves
-     - 0.854 to 0.857 ns
-     - 0.003 ns
+     - 0.854 to 0.858 ns
+     - 0.004 ns
    * - all 20
      -
-     - 0.409 to 0.857 ns
-     - 0.448 ns
+     - 0.417 to 0.858 ns
+     - 0.441 ns
 
-The insertion delay of CTS's tree is therefore about 0.41 ns, of which the
+The insertion delay of CTS's tree is therefore about 0.42 ns, of which the
 input buffer, the trunk and trunk_leaf take about 0.20 ns and CTS's two
 levels of ``yolk_clkbuf_4`` the rest. The hand-written path holds the
-delay gate (0.61 ns), so its dividers are clocked 0.45 ns later. That is
+delay gate (0.61 ns), so its dividers are clocked 0.44 ns later. That is
 the design, not a fault of the tree. The flow's own skew report finds no
 launch and capture pair, because no divider feeds another.
 
-Detailed routing. The router reported 4 violations after its first
-iteration, 11 after its second and none after its third, and the final
-DRC report (``5_route_drc.rpt``) is empty.
+Timing at tt. The flow times with our tt Liberty and the parasitics that
+OpenRCX extracts from the routed block with the kit's rules.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - worst endpoint
+     - slack
+   * - setup
+     - div[1] (bank_1, clocked by a leaf)
+     - 0.37 ns
+   * - hold
+     - clk_4
+     - 0.59 ns
+   * - recovery
+     - bank_8/RESET_B
+     - 2.04 ns
+   * - removal
+     - bank_1/RESET_B
+     - 1.47 ns
+
+The worst negative slack and the total negative slack are 0, and no slew,
+capacitance or fanout limit is broken.
+
+Detailed routing. The router reported 6, 15 and 6 violations after its
+first three iterations and none after the fourth, and the final DRC report
+(``5_route_drc.rpt``) is empty.
 
 Antennas. The flow's ``check_antennas`` after detailed routing found 0 net
 and 0 pin violations, and its report file (``drt_antennas.log``) is empty.
 
 Sign-off. ``signoff run signoff/yolk.toml --only routed -v`` on that run
-reads 593 routed instances and passes ``uses/`` for all ten drawn cells,
-``yolk_clkdiv2`` among them. LVS matches 571 devices, and neither Magic's
+reads 595 routed instances and passes ``uses/`` for all ten drawn cells,
+``yolk_clkdiv2`` among them. LVS matches 569 devices, and neither Magic's
 nor KLayout's DRC finds a violation. The check is open only for
 ``yolk_clkmux2_gf``, which is not drawn yet and stands in
 ``signoff/pending``.
