@@ -227,9 +227,9 @@ both antenna repairs are off.
 The dividers set the core's size. ``tapcell -distance 14`` places tap
 columns 13.8 um apart, every other one in each inner row and all of them in
 the bottom and top rows. A segment between two taps of an inner row holds
-59 sites, room for two 28-site dividers, and the shorter segments at the
-row ends and in the bottom and top rows hold one. The core of 110 sites by
-11 rows holds 20 dividers at 55.4 % utilisation. The first clean divider
+59 sites, room for two 28-site dividers, and most of the shorter
+segments, at the row ends and in the bottom and top rows, hold one. The
+core of 110 sites by 11 rows holds 20 dividers at 55.4 % utilisation. The first clean divider
 (the divsafe branch at 5777188, 34 sites) fitted once in a segment, so the
 bottom and top rows held none, a core of 112 sites by 12 rows left five
 dividers without a place (DPL-0036 in detailed placement), and 150 sites by
