@@ -400,7 +400,7 @@ characterised on divlayout's ab3a80d). They are read from
      - 807 um (met1 93 um, met2 467 um, met3 231 um, met4 14 um), 218 vias
    * - flow time
      - 34 s from ``synth`` to ``gds``, ``NUM_CORES = 2``, as the target
-       prints it
+       prints it (28 s within ``make check`` at 6483aa0 on two cores)
 
 CTS builds one tree, on clk_4, for the 16 dividers bank_4 to bank_19. It
 reports one root, 3 buffers inserted (all ``yolk_clkbuf_4``: one at the
