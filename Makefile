@@ -84,6 +84,7 @@ BLOCK_FLOW = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WOR
 block: layout
 	rm -rf $(BLOCK)
 	$(PY) -m yolk.block lef $(BLOCK)/yolk12t_merged.lef
+	$(PY) -m yolk.block clocks block/yolk_clock_block.v block/yolk_clock_block.sdc
 	@start=$$(date +%s); \
 	for stage in $(BLOCK_STAGES); do \
 		echo "block: $${stage#do-}"; \
@@ -96,6 +97,7 @@ block: layout
 	echo "block: flow took $$(( $$(date +%s) - start )) s"
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/
 	$(PY) -m yolk.block antennas $(BLOCK_REPORTS)/drt_antennas.log $(BLOCK_LOGS)/5_2_route.log
+	$(PY) -m yolk.block latency $(BLOCK_REPORTS)/4_cts_clocks.rpt $(BLOCK_REPORTS)/4_cts_latency.rpt
 
 signoff: layout lib
 	$(SIGNOFF) run $(CONFIG)
