@@ -60,7 +60,7 @@ the plan that will cover it.
      - high
      - Characterising the sequential cells one deck per bisection step takes hours.
      - 3 x 3 constraint tables, bisection inside one ngspice process, decks of at most about 300 transistors.
-     - The characteriser splits every table into decks of at most 300 transistors and runs them in one pool (doc/characterisation.rst). Constraint tables come with the sequential cells (build step 6).
+     - The characteriser splits every table into decks of at most 300 transistors and runs them in one pool. yolk_clkdiv2's recovery, removal and pulse widths are 3 x 3 (pulse widths 3 x 1) bisections of ten steps, up to eleven searches in one deck and one ngspice process (Characterisation, Sequential cells). Its two corners took 430.3 s of ngspice on one core, inside the 480 s budget. tests/test_flop.py covers a search that never passes or never fails within its count.
    * - R10
      - high
      - A tapless clkmux2_gf wider than about 64 sites leaves diffusion beyond Magic's latch-up reach.
@@ -200,7 +200,7 @@ cases (V1 to V5).
      - medium
      - A divider bench that releases RESET_B at a fixed time lets an edge just after the release count, and past its limit a flop can divide by three, which a single toggle passes.
      - CLK held low while RESET_B rises, a fixed time before the first edge; the exact alternating pattern over 8 cycles; frequencies stepped upward.
-     - benches/toggle_clkdiv2.sp releases RESET_B 1.45 ns before the first edge with CLK low and reads Q at every edge over ten cycles of each step. tests/test_compare_divider.py test_toggle_just_past_the_limit (a divide by three at 2500 MHz, 2 % past a stand-in's limit, with the slow side on the rise and on the fall) and test_toggle_of_a_divider_that_never_divides_prints_no_figure. ``signoff sim signoff/yolk.toml toggle_clkdiv2 --schematic`` at 886089a reads 3150 MHz at tt and 2500 MHz at ss, and the extraction of the 28-site drawing of 94733eb 1600 and 1250 MHz (Cells, yolk_clkdiv2 beside dfrbp_1). The row stays open in signoff/pending until the drawing lands.
+     - benches/toggle_clkdiv2.sp releases RESET_B 1.45 ns before the first edge with CLK low and reads Q at every edge over ten cycles of each step. tests/test_compare_divider.py test_toggle_just_past_the_limit (a divide by three at 2500 MHz, 2 % past a stand-in's limit, with the slow side on the rise and on the fall) and test_toggle_of_a_divider_that_never_divides_prints_no_figure. ``signoff sim signoff/yolk.toml toggle_clkdiv2 --schematic`` at 886089a reads 3150 MHz at tt and 2500 MHz at ss, and the extraction of the 28-site drawing of 94733eb 1600 and 1250 MHz (Cells, yolk_clkdiv2 beside dfrbp_1). In ``make check`` at 1f16c82 toggle_clkdiv2 reads 1250 MHz at its worse corner and passes.
    * - V4
      - high
      - CTS on a block with a register bank beside hand-written leaf inverters that drive only ports exits with signal 11.
@@ -290,3 +290,12 @@ Found while drawing
    * - signoff's area rows measure the bounding box of every layer, so a one-site cell reads 3.83 um2 against its 1.8773 um2 row although its own lvs figure is 1.8768 um2.
      - None in the layout. A 'tool:' row in signoff/pending.
      - tests/test_cells.py test_outline holds the cell box to sites x 0.46 x 4.08.
+   * - The divider's slave first took the master's NAND output. A reset holds that node high, so with CLK high the slave passed it on and Q rose as soon as RESET_B was released, before any clock edge (found by working through the states of the schematic before it was committed, and shown since by the test in the next column).
+     - The slave takes the master's storage node MA, which the clocked keeper holds low through a reset while CLK is high.
+     - tests/test_divider_reset.py: on the extraction at tt and ss, a release with CLK high and one with CLK low leave Q low until the next rising edge, and the first topology (tests/cases/divider/slave_from_nand.spice) sets Q on the release with CLK high. signoff logic passes on yolk_clkdiv2 at tt and ss (``make check`` at 1f16c82).
+   * - The drawn divider is slower than its schematic, CLK to Q 400.9 / 397.9 ps against 220.7 / 228.9 ps at tt into 10 fF, from 22.5 fF of wiring, most of it on the two clock phases that run the width of the cell.
+     - Recorded. The toggle row still holds with margin (1600 MHz at tt, 1250 MHz at ss, against 800).
+     - Cells, yolk_clkdiv2 beside dfrbp_1. pex figure yolk_clkdiv2.wiring_fF 22.49 (``make check`` at 1f16c82).
+   * - The kit's dfrbp_1 wired as a divider fails at 1250 MHz at ss on our toggle bench (it divides by four there), so the plan's figure, divides at 1.25 GHz and fails at 1.43 GHz, does not hold on this bench, whose steps are 1000, 1250 and 1600 MHz.
+     - Recorded beside our cell's figures.
+     - Cells, yolk_clkdiv2 beside dfrbp_1.
