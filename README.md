@@ -29,7 +29,7 @@ The last cell of the plan, clkmux2_gf, is not drawn yet and stands in
 |---|---|
 | `make` | creates the virtual environment `.venv`, draws the layouts into `build/gds/`, extracts them, characterises them and refreshes the committed views (`schematics/`, `lef/`, `lib/`, then `verilog/` from the tt Liberty) |
 | `make check` | runs the tests (`pytest`), our two checks on the drawn layers, licon.9 (`python -m yolk.checks.licon9 build/gds`) and the cut count of every connection (`python -m yolk.checks.cuts build/gds`), the routed block (`make block`) and the whole sign-off, `signoff run signoff/yolk.toml`, on layouts, Liberty and views built into `build/` |
-| `make block` | places and routes the clock block of `block/` with OpenROAD-flow-scripts on our `yolk12t` platform into `build/block/`, then reads its antenna report (doc/block.rst) |
+| `make block` | checks that every inverter net of the block's clock network ends on a cell input (`python -m yolk.block clocks`), places and routes the clock block of `block/` with OpenROAD-flow-scripts on our `yolk12t` platform into `build/block/`, with the register bank's clock tree built by CTS, then reads its antenna report (doc/block.rst) |
 | `make experiment` | the inverter experiment at schematic level (doc/inverter_experiment.rst) |
 | `make extract` | `signoff extract` of the drawn cells, the extracted netlists in `build/extracted/` |
 | `make compare` | extracts every cell of `yolk/compare.py` (ours, the kit's cell of the same name and, for our inverters and buffers, the kit's nearest clock inverters and buffers) and runs `python -m yolk.compare`, the tables in `build/compare/kit.rst` (doc/cells.rst) |
