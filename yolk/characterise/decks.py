@@ -88,7 +88,7 @@ def max_ramp():
     return SLEW_LAST / SLEW_SHARE
 
 
-def _supply(port, k):
+def supply_node(port, k):
     """Node of a supply port of instance k; VPWR and VPB get their own sources to measure."""
     if port in ("VPWR", "VPB"):
         return f"{port.lower()}{k}"
@@ -111,7 +111,7 @@ def _ports(family, point, k):
         elif port in family.outputs:
             nodes.append(f"other{k}_{port.lower()}")
         else:
-            nodes.append(_supply(port, k))
+            nodes.append(supply_node(port, k))
     return nodes
 
 
@@ -244,7 +244,7 @@ def leakage_deck(cell, family, netlist, corner, states, models, title, first=0):
                 nodes.append(f"out{k}_{port.lower()}")
                 levels.append((f"out{k}_{port.lower()}", corner.vdd * evaluate(family.function[port], state)))
             else:
-                nodes.append(_supply(port, k))
+                nodes.append(supply_node(port, k))
         lines += [f"vvpwr{k} vpwr{k} 0 {corner.vdd:g}", f"vvpb{k} vpb{k} 0 {corner.vdd:g}",
                   f"x{k} {' '.join(nodes)} {cell}"]
         names.append(f"leak{k}")

@@ -9,7 +9,8 @@ a new tran for each step.
 import re
 from dataclasses import dataclass
 
-from yolk.characterise.decks import MARKER, SETTLED, SLEW_SHARE, START, THRESHOLDS, DeckError, _header
+from yolk.characterise.decks import (MARKER, SETTLED, SLEW_SHARE, START, THRESHOLDS, DeckError, _header,
+                                     supply_node)
 from yolk.spice import figures
 
 # an output is called high above this share of the supply and low below 1 minus it
@@ -142,17 +143,9 @@ def _sequence(pin, ramp, vdd, times):
     return _pwl(points)
 
 
-def _supply(port, k):
-    if port in ("VPWR", "VPB"):
-        return f"{port.lower()}{k}"
-    if port in ("VGND", "VNB"):
-        return "0"
-    raise DeckError(f"no supply rule for port {port}")
-
-
 def _nodes(family, names, k):
     nodes = {names.clock: f"clk{k}", names.clear: f"clr{k}", names.output: f"q{k}"}
-    return [nodes[port] if port in nodes else _supply(port, k) for port in family.ports]
+    return [nodes[port] if port in nodes else supply_node(port, k) for port in family.ports]
 
 
 def _instance(cell, family, names, k, vdd, clock, clear, load):
