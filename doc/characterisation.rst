@@ -755,3 +755,8 @@ the cheapest and the dearest of the timed cells. The plan (Yolk
 architecture, Budgets) gives 10 min 43 s on 8 cores for the same script
 at 73d327c, with the balance and marks benches at 0.1 ps and no
 mismatch rows at ss.
+
+With yolk_clkdiv2 and the block's register bank added, ``taskset -c 6,7
+make check`` at 6483aa0 took 771 s on two cores. That run is make check
+alone, without .ci/run's set-up, and its clone had no lock beside it, so
+signoff's lock check was not applicable there.
