@@ -35,6 +35,13 @@ PAD_LI_Y = pad_rows()[1]
 NPC_Y = (snap(ROW[0] - rule("npc_polycon_enclosure")), snap(ROW[1] + rule("npc_polycon_enclosure")))
 # field poly above the pads that joins P-side gates of one net
 JOIN_Y = (snap(PAD_POLY_Y[1] + POLY_SPACE), snap(PAD_POLY_Y[1] + POLY_SPACE + rule("poly_width")))
+# second licon row, one poly spacing above the first, which fits only where an nsdm notch lifts psdm
+UPPER = (snap(JOIN_Y[0] + rule("poly_licon_enclosure_end")), snap(JOIN_Y[0] + rule("poly_licon_enclosure_end") + CUT))
+UPPER_POLY_Y = (JOIN_Y[0], snap(UPPER[1] + rule("poly_licon_enclosure_end")))
+UPPER_LI_Y = (snap((UPPER[0] + UPPER[1] - LI) / 2), snap((UPPER[0] + UPPER[1] + LI) / 2))
+UPPER_NPC_Y = (snap(UPPER[0] - rule("npc_polycon_enclosure")), snap(UPPER[1] + rule("npc_polycon_enclosure")))
+NARROW_LI_Y = (snap(UPPER[0] - rule("li_licon_enclosure_end")), snap(UPPER[1] + rule("li_licon_enclosure_end")))
+NOTCH_TOP = snap(UPPER[1] + rule("polycon_psdm_space"))
 
 # device roles of each column, N side and P side
 ROLES = {
@@ -71,6 +78,7 @@ RAILS = {"n": "VGND", "p": "VPWR"}
 # roles whose P columns stand over a pad's stub, and roles whose P fingers stand over the P gate joins
 STUBBED = ("keep", "nand")
 JOINED = ("pass", "phase", "keep")
+NOTCHED = ("pass", "phase")
 CONTACTED = snap(2 * CUT + CUT_SPACE + 2 * rule("diff_licon_enclosure"))
 
 
@@ -88,9 +96,7 @@ LINE = {
     "Q": (2.62, 2.78),
     "P": (3.50, 3.66),
 }
-# the li track of the channel between the pad row and the PMOS columns, and the top of the stubs
-# that rise from a pad to a landing on the C level
-TRACK = (snap(PAD_LI_Y[1] + LI_SPACE), snap(PAD_LI_Y[1] + LI_SPACE + LI))
+# top of the stubs that rise from a pad to a landing on the C level
 STUB_TOP = snap(LANDING["C"][1] + MCON)
 
 
@@ -116,36 +122,54 @@ class Finger:
 
 @dataclass
 class Pad:
-    """A poly contact of two licons in the pad row, with its li and npc."""
+    """A poly contact of two licons in the lower or the upper licon row, with its li and npc."""
     net: str
     cut: float
+    upper: bool = False
+    # li flush with the cuts along x, for an upper pad that needs no mcons
+    narrow: bool = False
 
     @property
     def cuts(self):
         return [self.cut, snap(self.cut + CUT + CUT_SPACE)]
 
     @property
+    def row(self):
+        return UPPER if self.upper else ROW
+
+    @property
     def poly(self):
-        return Box(snap(self.cut - rule("poly_licon_enclosure")), PAD_POLY_Y[0],
-                   snap(self.cut + PAIR + rule("poly_licon_enclosure")), PAD_POLY_Y[1])
+        rows = UPPER_POLY_Y if self.upper else PAD_POLY_Y
+        return Box(snap(self.cut - rule("poly_licon_enclosure")), rows[0],
+                   snap(self.cut + PAIR + rule("poly_licon_enclosure")), rows[1])
 
     @property
     def li(self):
-        return Box(snap(self.cut - rule("li_licon_enclosure_end")), PAD_LI_Y[0],
-                   snap(self.cut + PAIR + rule("li_licon_enclosure_end")), PAD_LI_Y[1])
+        if self.narrow:
+            return Box(self.cut, NARROW_LI_Y[0], snap(self.cut + PAIR), NARROW_LI_Y[1])
+        rows = UPPER_LI_Y if self.upper else PAD_LI_Y
+        return Box(snap(self.cut - rule("li_licon_enclosure_end")), rows[0],
+                   snap(self.cut + PAIR + rule("li_licon_enclosure_end")), rows[1])
 
     @property
     def npc(self):
-        return Box(snap(self.cut - rule("npc_polycon_enclosure")), NPC_Y[0],
-                   snap(self.cut + PAIR + rule("npc_polycon_enclosure")), NPC_Y[1])
+        rows = UPPER_NPC_Y if self.upper else NPC_Y
+        return Box(snap(self.cut - rule("npc_polycon_enclosure")), rows[0],
+                   snap(self.cut + PAIR + rule("npc_polycon_enclosure")), rows[1])
+
+    @property
+    def notch(self):
+        """The nsdm that replaces psdm around an upper pad, as far from its cuts as licon.9 asks."""
+        space = rule("polycon_psdm_space")
+        return Box(snap(self.cut - space), template.IMPLANT_EDGE, snap(self.cut + PAIR + space), NOTCH_TOP)
 
 
-def pad_from_li(net, left):
-    return Pad(net, snap(left + rule("li_licon_enclosure_end")))
+def pad_from_li(net, left, upper=False, narrow=False):
+    return Pad(net, snap(left + (0 if narrow else rule("li_licon_enclosure_end"))), upper, narrow)
 
 
-def pad_from_poly(net, left):
-    return Pad(net, snap(left + rule("poly_licon_enclosure")))
+def pad_from_poly(net, left, upper=False):
+    return Pad(net, snap(left + rule("poly_licon_enclosure")), upper)
 
 
 def _after(*lows):
@@ -161,8 +185,6 @@ class Plan:
         # li columns that join an N drain to its P drain through the pad row, by name, at their centre
         self.crossings = {}
         half = LI / 2
-        poly_in = rule("poly_licon_enclosure")
-        li_out = rule("li_licon_enclosure_end")
         x = self.x
 
         # clock inverter at the left edge; its CKB drains join in met1 over the CLK pad, because no
@@ -186,13 +208,13 @@ class Plan:
         x["pm"] = _after(x["ksc"] + GATE + BREAK, self.pads["CKBa"].li.right + LI_SPACE + half + COLUMN)
         self.crossings["S2a"] = snap(x["pm"] - COLUMN)
         self.crossings["MAa"] = snap(x["pm"] + GATE + COLUMN)
-        self.pads["CKa"] = pad_from_li("CK", _after(self.crossings["MAa"] + half + LI_SPACE,
-                                                    x["pm"] + GATE + POLY_SPACE - poly_in + li_out))
 
-        # phase inverter, its CK drain rising into the CK pad of pass_s and the master keeper
-        self.pads["CKBb"] = pad_from_li("CKB", self.pads["CKa"].li.right + LI_SPACE)
+        # the phase inverter's CKB pad and, above it in the notch, the CK pad of pass_m and the slave
+        # keeper, whose li runs right to the P side of the phase inverter's CK drain
+        self.pads["CKBb"] = pad_from_li("CKB", self.crossings["MAa"] + half + LI_SPACE)
+        self.pads["CKa"] = pad_from_li("CK", self.crossings["MAa"] + half + LI_SPACE, upper=True, narrow=True)
         x["ph"] = _after(x["pm"] + GATE + BREAK, self.pads["CKBb"].li.right + LI_SPACE + half - GATE - COLUMN,
-                         self.pads["CKBb"].poly.right - GATE)
+                         self.pads["CKBb"].poly.right - GATE, self.pads["CKa"].poly.right + POLY_SPACE)
         self.crossings["CK"] = snap(x["ph"] + GATE + COLUMN)
         self.pads["CKb"] = pad_from_poly("CK", x["ph"] + GATE + POLY_SPACE)
         x["ps"] = _after(x["ph"] + GATE + BREAK, self.pads["CKb"].li.right + LI_SPACE + half + COLUMN)
@@ -200,21 +222,22 @@ class Plan:
         x["kmc"] = snap(x["ps"] + GATE + devices.shared("pass", "keep"))
         self.crossings["MAb"] = snap((x["ps"] + GATE + x["kmc"]) / 2)
         x["kmd"] = snap(x["kmc"] + GATE + OPEN)
-        self.pads["MB"] = pad_from_li("MB", _after(self.crossings["MAb"] + half + LI_SPACE,
-                                                   x["kmd"] + poly_in - li_out))
 
-        # the NAND pair under MA, RESET_B and S1 pads, RESET_B's pad centred on both of its gates
-        reset = pad_from_li("RESET_B", self.pads["MB"].li.right + 2 * LI_SPACE + PAD_LI)
-        x["nmd"] = _after(x["kmd"] + GATE + BREAK, reset.poly.center_x - INNER / 2 - 2 * GATE - INNER)
+        # MB's pad in the notch beside the master keeper's data gate, MA's pad beyond that gate in the
+        # lower row, and RESET_B's over both of its gates
+        self.pads["MB"] = pad_from_poly("MB", x["kmd"], upper=True)
+        self.pads["MA"] = pad_from_poly("MA", x["kmd"] + GATE + POLY_SPACE)
+        x["nmd"] = _after(x["kmd"] + GATE + BREAK, self.pads["MB"].poly.right + POLY_SPACE)
         x["nmr"] = snap(x["nmd"] + GATE + INNER)
         x["nsr"] = snap(x["nmr"] + GATE + INNER)
-        centre = (x["nmr"] + x["nsr"] + GATE) / 2
-        self.pads["RESET_B"] = Pad("RESET_B", snap(centre - PAIR / 2))
-        self.pads["MA"] = pad_from_li("MA", self.pads["RESET_B"].li.left - LI_SPACE - PAD_LI)
-        self.pads["S1"] = pad_from_li("S1", self.pads["RESET_B"].li.right + LI_SPACE)
+        self.pads["RESET_B"] = Pad("RESET_B", _after(
+            pad_from_poly("RESET_B", x["nmd"] + GATE + POLY_SPACE).cut,
+            pad_from_li("RESET_B", self.pads["MA"].li.right + LI_SPACE).cut))
+        self.pads["S1"] = Pad("S1", _after(pad_from_li("S1", self.pads["RESET_B"].li.right + LI_SPACE).cut,
+                                           pad_from_poly("S1", x["nsr"] + GATE + POLY_SPACE).cut))
         x["nsd"] = snap(x["nsr"] + GATE + INNER)
         # S1's stub rises clear of RESET_B's pad, and S2's N drain rises in met1 beside it
-        self.s1_stub = snap(self.pads["RESET_B"].li.right + LI_SPACE + half)
+        self.s1_stub = _after(self.pads["RESET_B"].li.right + LI_SPACE + half, self.pads["S1"].li.left + half)
         landing = rule("mcon_size") / 2 + rule("met1_mcon_enclosure")
         self.s2_riser = _after(self.s1_stub + 2 * landing + rule("met1_space"), x["nsd"] + GATE + COLUMN)
         self.right = _after(self.s2_riser + landing + template.EDGE_MET1,
@@ -271,6 +294,11 @@ class Devices:
             # licons of these columns stay clear of the S1 and S2 stubs that rise from their pads below
             limit = template.PFINGER_MAX
             while column_bottom("p", limit) < STUB_TOP + LI_SPACE - EPSILON:
+                limit = snap(limit - template.GRID)
+        elif role in NOTCHED:
+            # psdm keeps its enclosure above the notch, and the licons stay clear of the narrow CK pad
+            limit = snap(template.PDIFF_TOP - NOTCH_TOP - rule("psdm_pdiff_enclosure"))
+            while column_bottom("p", limit) < NARROW_LI_Y[1] + LI_SPACE - EPSILON:
                 limit = snap(limit - template.GRID)
         elif role in JOINED:
             limit = snap(template.PDIFF_TOP - JOIN_Y[1] - rule("poly_diff_space"))
@@ -379,26 +407,28 @@ class Layout:
         for key, pad in pads.items():
             span = pad.poly
             for name in served[key]:
-                span = span.union(Box(x[name], PAD_POLY_Y[0], snap(x[name] + GATE), PAD_POLY_Y[1]))
+                span = span.union(Box(x[name], span.bottom, snap(x[name] + GATE), span.top))
             self.add(layers.POLY, span)
             for left in pad.cuts:
-                self.add(layers.LICON, Box(left, ROW[0], snap(left + CUT), ROW[1]))
+                self.add(layers.LICON, Box(left, pad.row[0], snap(left + CUT), pad.row[1]))
             self.add(layers.LI, pad.li)
+
+        # npc of pads closer than its spacing merges into one box
         npc = []
         for pad in sorted(pads.values(), key=lambda pad: pad.cut):
             box = pad.npc
-            if npc and box.left - npc[-1].right < rule("npc_space") - EPSILON:
-                npc[-1] = npc[-1].union(box)
-            else:
-                npc.append(box)
+            near = [other for other in npc if spacing(box, other) < rule("npc_space") - EPSILON]
+            for other in near:
+                npc.remove(other)
+                box = box.union(other)
+            npc.append(box)
         for box in npc:
             self.add(layers.NPC, box)
+        self.notches = [pad.notch for pad in pads.values() if pad.upper]
 
-        # P gates of the clock columns: pass_m and the slave keeper down to the CK pad, pass_s and
-        # the master keeper across to the phase inverter
-        drop = pads["CKa"].poly.left
-        self.add(layers.POLY, Box(x["ksc"], JOIN_Y[0], snap(drop + rule("poly_width")), JOIN_Y[1]))
-        self.add(layers.POLY, Box(drop, PAD_POLY_Y[1], snap(drop + rule("poly_width")), JOIN_Y[1]))
+        # P gates of the clock columns: pass_m and the slave keeper across to the upper CK pad, pass_s
+        # and the master keeper across to the phase inverter
+        self.add(layers.POLY, Box(x["ksc"], JOIN_Y[0], pads["CKa"].poly.left, JOIN_Y[1]))
         self.add(layers.POLY, Box(x["ph"], JOIN_Y[0], snap(x["kmc"] + GATE), JOIN_Y[1]))
 
     # li and met1
@@ -419,7 +449,7 @@ class Layout:
     def pad_landing(self, pad):
         """Two mcons side by side on a pad's li, with their met1."""
         left = snap(pad.li.left + (PAD_LI - MCON_PAIR) / 2)
-        bottom = snap((PAD_LI_Y[0] + PAD_LI_Y[1] - MCON) / 2)
+        bottom = snap((pad.li.bottom + pad.li.top - MCON) / 2)
         for x in (left, snap(left + MCON_PAIR - MCON)):
             self.add(layers.MCON, Box(x, bottom, snap(x + MCON), snap(bottom + MCON)))
         side, end = rule("met1_mcon_enclosure"), rule("met1_mcon_enclosure_end")
@@ -468,12 +498,10 @@ class Layout:
             ends.append(pad_met1.left + rule("met1_width"))
         self.line("N", plan.bar, max(ends))
 
-        # CK: the phase inverter's drain rises into the CK pad of its two gates, and a channel track
-        # carries it back to the CK pad of the slave keeper and pass_m
+        # CK: the phase inverter's drain rises into the CK pad of its two gates, and the upper pad's li
+        # reaches its P side over the phase inverter's gate
         self.own_pad(crossing["CK"], pads["CKb"])
-        rise = snap(max(pads["CKa"].li.left + half, crossing["MAa"] + 2 * half + LI_SPACE))
-        self.stub(rise, PAD_LI_Y[1], TRACK[1])
-        self.li(rise - half, TRACK[0], crossing["CK"] + half, TRACK[1])
+        self.li(pads["CKa"].li.left, UPPER_LI_Y[0], crossing["CK"] + half, UPPER_LI_Y[1])
 
         # S2: pad up to the C level, across to pass_m's crossing, then along the P level to the NAND
         self.crossing(crossing["S2a"])
@@ -500,16 +528,14 @@ class Layout:
         stub_met1 = self.landing(plan.s1_stub, "C")
         self.met1(stub_met1.left, stub_met1.top, stub_met1.right, LINE["Q"][1])
 
-        # MA: both crossings on the C level, down to the MA pad
+        # MA: both crossings on the C level, and the MA pad's li along the lower row to the second
         for key in ("MAa", "MAb"):
             self.crossing(crossing[key])
             self.landing(crossing[key], "C")
-        pad_met1 = self.pad_landing(pads["MA"])
-        drop = snap(pad_met1.left + rule("met1_width"))
-        self.met1(pad_met1.left, pad_met1.bottom, drop, LINE["C"][1])
-        self.line("C", crossing["MAa"], drop)
+        self.line("C", crossing["MAa"], crossing["MAb"])
+        self.li(crossing["MAb"] - half, PAD_LI_Y[0], pads["MA"].li.left, PAD_LI_Y[1])
 
-        # MB: pad to the N drain in met1, and the P drain along the channel track to the pad's stub
+        # MB: upper pad to the N drain in met1, and its li across the MA gate to the P drain
         pad_met1 = self.pad_landing(pads["MB"])
         n_drain = snap(x["nmd"] - COLUMN)
         self.landing(n_drain, "N")
@@ -517,10 +543,8 @@ class Layout:
         self.line("N", pad_met1.left, n_drain)
         p_drain = snap(x["nmd"] + GATE + (x["nmr"] - x["nmd"] - GATE) / 2)
         column = self.column("p", p_drain)
-        self.li(column.left, TRACK[0], column.right, column.top)
-        rise = snap(max(pads["MB"].li.left + half, crossing["MAb"] + 2 * half + LI_SPACE))
-        self.stub(rise, PAD_LI_Y[1], TRACK[1])
-        self.li(rise - half, TRACK[0], p_drain + half, TRACK[1])
+        self.li(column.left, UPPER_LI_Y[0], column.right, column.top)
+        self.li(pads["MB"].li.right, UPPER_LI_Y[0], p_drain + half, UPPER_LI_Y[1])
 
         # Q
         self.q_crossing = self.crossing(crossing["Q"])
@@ -580,9 +604,15 @@ def draw(cell, out):
     if layout.plan.right > frame.width + EPSILON:
         raise LayoutError(f"{cell.name}: the drawing needs {layout.plan.right:.3f} um, "
                           f"{cell.sites} sites give {frame.width}")
+    # psdm beside a notch stays as wide as its own rule inside the cell, so any neighbour abuts
+    margin = rule("psdm_width")
+    for notch in layout.notches:
+        if notch.left < margin - EPSILON or notch.right > frame.width - margin + EPSILON:
+            raise LayoutError(f"{cell.name}: the nsdm notch at x {notch.left} to {notch.right} um comes "
+                              f"within {margin} um of a cell edge")
     frame.boundary()
     frame.rails()
-    frame.wells()
+    frame.wells(notches=layout.notches)
     frame.body_labels()
     for layer, box in layout.shapes.boxes:
         frame.box(layer, box)

@@ -53,12 +53,20 @@ class Frame:
             self.label(layers.MET1_LABEL, name, self.width / 2, y)
 
     # N-well over the upper half, implants by halves inside the cell box
-    def wells(self, implant_edge=template.IMPLANT_EDGE, swapped=False):
+    def wells(self, implant_edge=template.IMPLANT_EDGE, swapped=False, notches=()):
+        """Notches are boxes standing on the implant edge where the lower implant reaches up into
+        the upper one, away from the cell edges."""
         self.box(layers.NWELL, Box(-template.WELL_OVERHANG, template.WELL_EDGE,
                                    self.width + template.WELL_OVERHANG, template.WELL_TOP))
         lower, upper = (layers.PSDM, layers.NSDM) if swapped else (layers.NSDM, layers.PSDM)
         self.box(lower, Box(0.0, 0.0, self.width, implant_edge))
-        self.box(upper, Box(0.0, implant_edge, self.width, HEIGHT))
+        left = 0.0
+        for notch in sorted(notches, key=lambda notch: notch.left):
+            self.box(lower, notch)
+            self.box(upper, Box(left, implant_edge, notch.left, HEIGHT))
+            self.box(upper, Box(notch.left, notch.top, notch.right, HEIGHT))
+            left = notch.right
+        self.box(upper, Box(left, implant_edge, self.width, HEIGHT))
 
     def body_labels(self):
         self.label(layers.NWELL_LABEL, "VPB", self.width / 2, snap((template.WELL_EDGE + HEIGHT) / 2))
