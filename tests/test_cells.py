@@ -910,17 +910,18 @@ def divider_cell(sites=None, landings=True, **widths):
 
 
 def test_divider_pads_and_contacts(tmp_path):
-    """Ten pads of two licons, eight in the lower row and two in the upper one, each inside npc and
-    clear of psdm, and two licons or more on every contacted terminal."""
+    """Nine pads of two licons, seven in the lower row, MB's in the upper row and CK's standing on the
+    upper row, each inside npc and clear of psdm, and two licons or more on every contacted terminal."""
     layout, top = drawn("yolk_clkdiv2", tmp_path)
     poly = region(layout, top, layers.POLY)
     diff = region(layout, top, layers.DIFF)
     licons = region(layout, top, layers.LICON)
     poly_cuts = licons.interacting(poly).not_interacting(diff)
-    assert poly_cuts.count() == 20
+    assert poly_cuts.count() == 18
     rows = [cut.bbox().bottom for cut in poly_cuts.each()]
-    assert rows.count(round(template.POLYCON_LOW * 1000)) == 16
-    assert rows.count(round(divider.UPPER[0] * 1000)) == 4
+    assert rows.count(round(template.POLYCON_LOW * 1000)) == 14
+    assert rows.count(round(divider.UPPER[0] * 1000)) == 3
+    assert rows.count(round((divider.UPPER[0] + divider.CUT + divider.CUT_SPACE) * 1000)) == 1
     assert (poly_cuts - region(layout, top, layers.NPC)).is_empty()
     psdm = region(layout, top, layers.PSDM)
     assert poly_cuts.separation_check(psdm, round(rule("polycon_psdm_space") * 1000)).is_empty()
@@ -945,9 +946,9 @@ def test_divider_transistors(tmp_path):
     {},
     {f"{role}_n": 0.85 for role in divider.ROLES.values()},
     {f"{role}_{side}": 0.65 for role in divider.ROLES.values() for side in "np"},
-    {"keep_p": 1.365, "nand_p": 1.365, "pass_p": 1.365, "phase_p": 1.365, "out_p": template.PFINGER_MAX,
+    {"keep_p": 1.365, "nand_p": 1.365, "pass_p": 1.04, "phase_p": 1.04, "out_p": template.PFINGER_MAX,
      "clock_p": template.PFINGER_MAX},
-    {"out_n": 0.85, "keep_n": 0.65, "pass_n": 0.75, "out_p": 1.5, "keep_p": 0.65, "pass_p": 1.2},
+    {"out_n": 0.85, "keep_n": 0.65, "pass_n": 0.75, "out_p": 1.5, "keep_p": 0.65, "pass_p": 0.8},
 ])
 def test_divider_widths_at_the_limits_draw(widths, tmp_path):
     cell = divider_cell(**widths)
@@ -963,8 +964,8 @@ def test_divider_widths_at_the_limits_draw(widths, tmp_path):
 @pytest.mark.parametrize("widths, message", [
     ({"keep_p": 1.37}, "keep.pfet w = 1.37 um is wider than the 1.365 um that the divider draws for this role"),
     ({"nand_p": 1.37}, "nand.pfet w = 1.37 um is wider than the 1.365 um"),
-    ({"pass_p": 1.37}, "pass.pfet w = 1.37 um is wider than the 1.365 um"),
-    ({"phase_p": 1.37}, "phase.pfet w = 1.37 um is wider than the 1.365 um"),
+    ({"pass_p": 1.045}, "pass.pfet w = 1.045 um is wider than the 1.04 um"),
+    ({"phase_p": 1.045}, "phase.pfet w = 1.045 um is wider than the 1.04 um"),
     ({"out_p": template.PFINGER_MAX + 0.005}, f"out.pfet w = {template.PFINGER_MAX + 0.005} um is wider than"),
     ({"clock_n": 0.855}, "clock.nfet w = 0.855 um is wider than the 0.85 um"),
     ({"nand_n": 0.645},
@@ -977,7 +978,7 @@ def test_divider_refuses_what_it_cannot_draw(widths, message, tmp_path):
     assert not (tmp_path / "bad.gds").exists()
 
 
-@pytest.mark.parametrize("widths", [{}, {"pass_p": 1.365, "phase_p": 1.365, "keep_p": 1.365, "nand_p": 1.365}])
+@pytest.mark.parametrize("widths", [{}, {"pass_p": 1.04, "phase_p": 1.04, "keep_p": 1.365, "nand_p": 1.365}])
 def test_divider_notches(widths, tmp_path):
     """nsdm reaches up into psdm only around the upper pads, away from the cell edges, with both implants
     at their width and spacing and psdm's enclosure of every pdiff kept."""
@@ -993,12 +994,13 @@ def test_divider_notches(widths, tmp_path):
     assert nsdm.space_check(um(rule("nsdm_space"))).is_empty()
     assert psdm.space_check(um(rule("psdm_space"))).is_empty()
     edge = um(template.IMPLANT_EDGE)
+    space = rule("polycon_psdm_space")
     raised = nsdm - db.Region(db.Box(0, 0, width, edge))
     assert raised.count() == 2
     for notch in raised.each():
         box = notch.bbox()
         assert box.left >= um(rule("psdm_width")) and box.right <= width - um(rule("psdm_width"))
-        assert box.top == um(divider.NOTCH_TOP)
+        assert box.top in (um(divider.UPPER[1] + space), um(divider.UPPER[1] + divider.CUT + divider.CUT_SPACE + space))
     pdiff = region(layout, top, layers.DIFF) & region(layout, top, layers.NWELL)
     assert (pdiff.sized(um(rule("psdm_pdiff_enclosure"))) - psdm).is_empty()
     poly_cuts = region(layout, top, layers.LICON).not_interacting(region(layout, top, layers.DIFF))

@@ -37,11 +37,7 @@ NPC_Y = (snap(ROW[0] - rule("npc_polycon_enclosure")), snap(ROW[1] + rule("npc_p
 JOIN_Y = (snap(PAD_POLY_Y[1] + POLY_SPACE), snap(PAD_POLY_Y[1] + POLY_SPACE + rule("poly_width")))
 # second licon row, one poly spacing above the first, which fits only where an nsdm notch lifts psdm
 UPPER = (snap(JOIN_Y[0] + rule("poly_licon_enclosure_end")), snap(JOIN_Y[0] + rule("poly_licon_enclosure_end") + CUT))
-UPPER_POLY_Y = (JOIN_Y[0], snap(UPPER[1] + rule("poly_licon_enclosure_end")))
 UPPER_LI_Y = (snap((UPPER[0] + UPPER[1] - LI) / 2), snap((UPPER[0] + UPPER[1] + LI) / 2))
-UPPER_NPC_Y = (snap(UPPER[0] - rule("npc_polycon_enclosure")), snap(UPPER[1] + rule("npc_polycon_enclosure")))
-NARROW_LI_Y = (snap(UPPER[0] - rule("li_licon_enclosure_end")), snap(UPPER[1] + rule("li_licon_enclosure_end")))
-NOTCH_TOP = snap(UPPER[1] + rule("polycon_psdm_space"))
 
 # device roles of each column, N side and P side
 ROLES = {
@@ -122,54 +118,70 @@ class Finger:
 
 @dataclass
 class Pad:
-    """A poly contact of two licons in the lower or the upper licon row, with its li and npc."""
+    """A poly contact of two licons, with its li and npc. Its cuts stand side by side from cut along x
+    with their lower edges at row, or one above the other when it is tall. A wide or tall pad's li
+    reaches past the cuts along x, a narrow pad's li along y."""
     net: str
     cut: float
-    upper: bool = False
-    # li flush with the cuts along x, for an upper pad that needs no mcons
-    narrow: bool = False
+    row: float = ROW[0]
+    form: str = "wide"
+
+    @property
+    def upper(self):
+        return self.row > ROW[0] + EPSILON
 
     @property
     def cuts(self):
-        return [self.cut, snap(self.cut + CUT + CUT_SPACE)]
+        step = snap(CUT + CUT_SPACE)
+        if self.form == "tall":
+            return [Box(self.cut, snap(self.row + i * step), snap(self.cut + CUT), snap(self.row + i * step + CUT))
+                    for i in range(2)]
+        return [Box(snap(self.cut + i * step), self.row, snap(self.cut + i * step + CUT), snap(self.row + CUT))
+                for i in range(2)]
 
     @property
-    def row(self):
-        return UPPER if self.upper else ROW
+    def span(self):
+        cuts = self.cuts
+        return cuts[0].union(cuts[1])
+
+    def around(self, x, y):
+        span = self.span
+        return Box(snap(span.left - x), snap(span.bottom - y), snap(span.right + x), snap(span.top + y))
 
     @property
     def poly(self):
-        rows = UPPER_POLY_Y if self.upper else PAD_POLY_Y
-        return Box(snap(self.cut - rule("poly_licon_enclosure")), rows[0],
-                   snap(self.cut + PAIR + rule("poly_licon_enclosure")), rows[1])
+        return self.around(rule("poly_licon_enclosure"), rule("poly_licon_enclosure_end"))
 
     @property
     def li(self):
-        if self.narrow:
-            return Box(self.cut, NARROW_LI_Y[0], snap(self.cut + PAIR), NARROW_LI_Y[1])
-        rows = UPPER_LI_Y if self.upper else PAD_LI_Y
-        return Box(snap(self.cut - rule("li_licon_enclosure_end")), rows[0],
-                   snap(self.cut + PAIR + rule("li_licon_enclosure_end")), rows[1])
+        if self.form == "wide" and not self.upper:
+            return Box(snap(self.cut - rule("li_licon_enclosure_end")), PAD_LI_Y[0],
+                       snap(self.cut + PAIR + rule("li_licon_enclosure_end")), PAD_LI_Y[1])
+        if self.form == "wide":
+            return self.around(rule("li_licon_enclosure_end"), (LI - CUT) / 2)
+        if self.form == "tall":
+            return self.around(rule("li_licon_enclosure_end"), 0)
+        return self.around(0, rule("li_licon_enclosure_end"))
 
     @property
     def npc(self):
-        rows = UPPER_NPC_Y if self.upper else NPC_Y
-        return Box(snap(self.cut - rule("npc_polycon_enclosure")), rows[0],
-                   snap(self.cut + PAIR + rule("npc_polycon_enclosure")), rows[1])
+        return self.around(rule("npc_polycon_enclosure"), rule("npc_polycon_enclosure"))
 
     @property
     def notch(self):
         """The nsdm that replaces psdm around an upper pad, as far from its cuts as licon.9 asks."""
         space = rule("polycon_psdm_space")
-        return Box(snap(self.cut - space), template.IMPLANT_EDGE, snap(self.cut + PAIR + space), NOTCH_TOP)
+        span = self.span
+        return Box(snap(span.left - space), template.IMPLANT_EDGE, snap(span.right + space), snap(span.top + space))
 
 
-def pad_from_li(net, left, upper=False, narrow=False):
-    return Pad(net, snap(left + (0 if narrow else rule("li_licon_enclosure_end"))), upper, narrow)
+def pad_from_li(net, left, row=ROW[0], form="wide"):
+    reach = 0 if form == "narrow" else rule("li_licon_enclosure_end")
+    return Pad(net, snap(left + reach), row, form)
 
 
-def pad_from_poly(net, left, upper=False):
-    return Pad(net, snap(left + rule("poly_licon_enclosure")), upper)
+def pad_from_poly(net, left, row=ROW[0]):
+    return Pad(net, snap(left + rule("poly_licon_enclosure")), row)
 
 
 def _after(*lows):
@@ -204,17 +216,15 @@ class Plan:
 
         # S1 crosses beside the keeper, CKB pad after it, then pass_m between its two crossings
         self.crossings["S1a"] = snap(x["ksc"] + GATE + COLUMN)
-        self.pads["CKBa"] = pad_from_li("CKB", self.crossings["S1a"] + half + LI_SPACE)
+        self.pads["CKBa"] = pad_from_li("CKB", self.crossings["S1a"] + half + LI_SPACE, form="narrow")
         x["pm"] = _after(x["ksc"] + GATE + BREAK, self.pads["CKBa"].li.right + LI_SPACE + half + COLUMN)
         self.crossings["S2a"] = snap(x["pm"] - COLUMN)
         self.crossings["MAa"] = snap(x["pm"] + GATE + COLUMN)
 
-        # the phase inverter's CKB pad and, above it in the notch, the CK pad of pass_m and the slave
-        # keeper, whose li runs right to the P side of the phase inverter's CK drain
-        self.pads["CKBb"] = pad_from_li("CKB", self.crossings["MAa"] + half + LI_SPACE)
-        self.pads["CKa"] = pad_from_li("CK", self.crossings["MAa"] + half + LI_SPACE, upper=True, narrow=True)
-        x["ph"] = _after(x["pm"] + GATE + BREAK, self.pads["CKBb"].li.right + LI_SPACE + half - GATE - COLUMN,
-                         self.pads["CKBb"].poly.right - GATE, self.pads["CKa"].poly.right + POLY_SPACE)
+        # the CK pad of pass_m and the slave keeper stands tall in a notch beside pass_m, and its li
+        # runs right to the P side of the phase inverter's CK drain
+        self.pads["CKa"] = pad_from_li("CK", self.crossings["MAa"] + half + LI_SPACE, UPPER[0], "tall")
+        x["ph"] = _after(x["pm"] + GATE + BREAK, self.pads["CKa"].poly.right + POLY_SPACE)
         self.crossings["CK"] = snap(x["ph"] + GATE + COLUMN)
         self.pads["CKb"] = pad_from_poly("CK", x["ph"] + GATE + POLY_SPACE)
         x["ps"] = _after(x["ph"] + GATE + BREAK, self.pads["CKb"].li.right + LI_SPACE + half + COLUMN)
@@ -225,7 +235,7 @@ class Plan:
 
         # MB's pad in the notch beside the master keeper's data gate, MA's pad beyond that gate in the
         # lower row, and RESET_B's over both of its gates
-        self.pads["MB"] = pad_from_poly("MB", x["kmd"], upper=True)
+        self.pads["MB"] = pad_from_poly("MB", x["kmd"], UPPER[0])
         self.pads["MA"] = pad_from_poly("MA", x["kmd"] + GATE + POLY_SPACE)
         x["nmd"] = _after(x["kmd"] + GATE + BREAK, self.pads["MB"].poly.right + POLY_SPACE)
         x["nmr"] = snap(x["nmd"] + GATE + INNER)
@@ -289,21 +299,23 @@ class Devices:
     def widest(role, side):
         """The widest finger of a role that the floorplan holds."""
         if side == "n":
-            limit = template.NFINGER_MAX
-        elif role in STUBBED:
-            # licons of these columns stay clear of the S1 and S2 stubs that rise from their pads below
-            limit = template.PFINGER_MAX
-            while column_bottom("p", limit) < STUB_TOP + LI_SPACE - EPSILON:
-                limit = snap(limit - template.GRID)
+            return template.NFINGER_MAX
+        if role in STUBBED:
+            # licons of these columns stay clear of the S1 and S2 stubs that rise from their pads below,
+            # and psdm keeps its enclosure above MB's notch
+            column, diffusion = STUB_TOP + LI_SPACE, pad_from_poly("MB", 0.0, UPPER[0]).notch.top
         elif role in NOTCHED:
-            # psdm keeps its enclosure above the notch, and the licons stay clear of the narrow CK pad
-            limit = snap(template.PDIFF_TOP - NOTCH_TOP - rule("psdm_pdiff_enclosure"))
-            while column_bottom("p", limit) < NARROW_LI_Y[1] + LI_SPACE - EPSILON:
-                limit = snap(limit - template.GRID)
-        elif role in JOINED:
-            limit = snap(template.PDIFF_TOP - JOIN_Y[1] - rule("poly_diff_space"))
+            # psdm keeps its enclosure above the tall CK pad's notch, and the licons stay clear of its li
+            tall = pad_from_li("CK", 0.0, UPPER[0], "tall")
+            column, diffusion = tall.li.top + LI_SPACE, tall.notch.top
         else:
-            limit = template.PFINGER_MAX
+            column, diffusion = 0.0, 0.0
+        diffusion += rule("psdm_pdiff_enclosure")
+        if role in JOINED:
+            diffusion = max(diffusion, JOIN_Y[1] + rule("poly_diff_space"))
+        limit = template.PFINGER_MAX
+        while column_bottom("p", limit) < column - EPSILON or finger("p", limit).bottom < diffusion - EPSILON:
+            limit = snap(limit - template.GRID)
         return limit
 
     def shared(self, one, other):
@@ -402,15 +414,15 @@ class Layout:
                 self.add(layers.POLY, Box(x[name], JOIN_Y[0], snap(x[name] + GATE), top))
 
         # each pad and the gates that it drives along the row
-        served = {"CLK": ["clk"], "S2": ["out", "ksd"], "CKBa": ["ksc", "pm"], "CKa": [], "CKBb": ["ph"],
+        served = {"CLK": ["clk"], "S2": ["out", "ksd"], "CKBa": ["ksc", "pm"], "CKa": [],
                   "CKb": ["ps", "kmc"], "MB": ["kmd"], "MA": ["nmd"], "RESET_B": ["nmr", "nsr"], "S1": ["nsd"]}
         for key, pad in pads.items():
             span = pad.poly
             for name in served[key]:
                 span = span.union(Box(x[name], span.bottom, snap(x[name] + GATE), span.top))
             self.add(layers.POLY, span)
-            for left in pad.cuts:
-                self.add(layers.LICON, Box(left, pad.row[0], snap(left + CUT), pad.row[1]))
+            for cut in pad.cuts:
+                self.add(layers.LICON, cut)
             self.add(layers.LI, pad.li)
 
         # npc of pads closer than its spacing merges into one box
@@ -429,6 +441,9 @@ class Layout:
         # P gates of the clock columns: pass_m and the slave keeper across to the upper CK pad, pass_s
         # and the master keeper across to the phase inverter
         self.add(layers.POLY, Box(x["ksc"], JOIN_Y[0], pads["CKa"].poly.left, JOIN_Y[1]))
+
+        # the phase inverter's gate takes CKB from pass_m's N gate along the lower row, under the CK pad
+        self.add(layers.POLY, Box(x["pm"], ROW[0], x["ph"], ROW[1]))
         self.add(layers.POLY, Box(x["ph"], JOIN_Y[0], snap(x["kmc"] + GATE), JOIN_Y[1]))
 
     # li and met1
@@ -485,18 +500,17 @@ class Layout:
         landing = MCON / 2 + rule("met1_mcon_enclosure")
         c_top = STUB_TOP
 
-        # CKB: from the clock inverter's drains along the N level to both CKB pads
+        # CKB: from the clock inverter's drains along the N level to a column that hangs from the CKB
+        # pad into the diffusion break between the slave keeper and pass_m
         self.cover("p", plan.bar, "P")
         n_stack = self.landing(plan.bar, "N")
         p_stack = self.landing(plan.bar, "P")
         half_met1 = rule("met1_width") / 2
         self.met1(plan.bar - half_met1, n_stack.top, plan.bar + half_met1, p_stack.bottom)
-        ends = []
-        for key in ("CKBa", "CKBb"):
-            pad_met1 = self.pad_landing(pads[key])
-            self.met1(pad_met1.left, LINE["N"][0], snap(pad_met1.left + rule("met1_width")), pad_met1.top)
-            ends.append(pad_met1.left + rule("met1_width"))
-        self.line("N", plan.bar, max(ends))
+        drop = snap(pads["CKBa"].li.center_x)
+        self.stub(drop, LANDING["N"][0], pads["CKBa"].li.bottom)
+        self.landing(drop, "N")
+        self.line("N", plan.bar, drop)
 
         # CK: the phase inverter's drain rises into the CK pad of its two gates, and the upper pad's li
         # reaches its P side over the phase inverter's gate
