@@ -910,8 +910,8 @@ def divider_cell(sites=None, landings=True, **widths):
 
 
 def test_divider_pads_and_contacts(tmp_path):
-    """Nine pads of two licons, seven in the lower row, MB's in the upper row and CK's standing on the
-    upper row, each inside npc and clear of psdm, and two licons or more on every contacted terminal."""
+    """Nine pads of two licons: five in the lower row, two standing on it, MB's in the upper row and one
+    standing on that, each inside npc and clear of psdm, and two licons or more on every contacted terminal."""
     layout, top = drawn("yolk_clkdiv2", tmp_path)
     poly = region(layout, top, layers.POLY)
     diff = region(layout, top, layers.DIFF)
@@ -919,9 +919,11 @@ def test_divider_pads_and_contacts(tmp_path):
     poly_cuts = licons.interacting(poly).not_interacting(diff)
     assert poly_cuts.count() == 18
     rows = [cut.bbox().bottom for cut in poly_cuts.each()]
-    assert rows.count(round(template.POLYCON_LOW * 1000)) == 14
+    step = divider.CUT + divider.CUT_SPACE
+    assert rows.count(round(template.POLYCON_LOW * 1000)) == 12
+    assert rows.count(round((template.POLYCON_LOW + step) * 1000)) == 2
     assert rows.count(round(divider.UPPER[0] * 1000)) == 3
-    assert rows.count(round((divider.UPPER[0] + divider.CUT + divider.CUT_SPACE) * 1000)) == 1
+    assert rows.count(round((divider.UPPER[0] + step) * 1000)) == 1
     assert (poly_cuts - region(layout, top, layers.NPC)).is_empty()
     psdm = region(layout, top, layers.PSDM)
     assert poly_cuts.separation_check(psdm, round(rule("polycon_psdm_space") * 1000)).is_empty()
@@ -996,11 +998,13 @@ def test_divider_notches(widths, tmp_path):
     edge = um(template.IMPLANT_EDGE)
     space = rule("polycon_psdm_space")
     raised = nsdm - db.Region(db.Box(0, 0, width, edge))
-    assert raised.count() == 2
+    assert raised.count() == 4
+    step = divider.CUT + divider.CUT_SPACE
+    tops = {um(top + step + space) for top in (divider.ROW[1], divider.UPPER[1])} | {um(divider.UPPER[1] + space)}
     for notch in raised.each():
         box = notch.bbox()
         assert box.left >= um(rule("psdm_width")) and box.right <= width - um(rule("psdm_width"))
-        assert box.top in (um(divider.UPPER[1] + space), um(divider.UPPER[1] + divider.CUT + divider.CUT_SPACE + space))
+        assert box.top in tops
     pdiff = region(layout, top, layers.DIFF) & region(layout, top, layers.NWELL)
     assert (pdiff.sized(um(rule("psdm_pdiff_enclosure"))) - psdm).is_empty()
     poly_cuts = region(layout, top, layers.LICON).not_interacting(region(layout, top, layers.DIFF))

@@ -33,11 +33,13 @@ ROW = (template.POLYCON_LOW, snap(template.POLYCON_LOW + CUT))
 PAD_POLY_Y = (snap(ROW[0] - rule("poly_licon_enclosure_end")), snap(ROW[1] + rule("poly_licon_enclosure_end")))
 PAD_LI_Y = pad_rows()[1]
 NPC_Y = (snap(ROW[0] - rule("npc_polycon_enclosure")), snap(ROW[1] + rule("npc_polycon_enclosure")))
-# field poly above the pads that joins P-side gates of one net
-JOIN_Y = (snap(PAD_POLY_Y[1] + POLY_SPACE), snap(PAD_POLY_Y[1] + POLY_SPACE + rule("poly_width")))
 # second licon row, one poly spacing above the first, which fits only where an nsdm notch lifts psdm
-UPPER = (snap(JOIN_Y[0] + rule("poly_licon_enclosure_end")), snap(JOIN_Y[0] + rule("poly_licon_enclosure_end") + CUT))
+UPPER = (snap(PAD_POLY_Y[1] + POLY_SPACE + rule("poly_licon_enclosure_end")),
+         snap(PAD_POLY_Y[1] + POLY_SPACE + rule("poly_licon_enclosure_end") + CUT))
 UPPER_LI_Y = (snap((UPPER[0] + UPPER[1] - LI) / 2), snap((UPPER[0] + UPPER[1] + LI) / 2))
+# field poly that joins P-side gates of one net, one poly spacing above a tall pad of the lower row
+TALL_TOP = snap(ROW[1] + CUT_SPACE + CUT + rule("poly_licon_enclosure_end"))
+JOIN_Y = (snap(TALL_TOP + POLY_SPACE), snap(TALL_TOP + POLY_SPACE + rule("poly_width")))
 
 # device roles of each column, N side and P side
 ROLES = {
@@ -119,8 +121,8 @@ class Finger:
 @dataclass
 class Pad:
     """A poly contact of two licons, with its li and npc. Its cuts stand side by side from cut along x
-    with their lower edges at row, or one above the other when it is tall. A wide or tall pad's li
-    reaches past the cuts along x, a narrow pad's li along y."""
+    with their lower edges at row, or one above the other when it is tall, and its li reaches past
+    them along x."""
     net: str
     cut: float
     row: float = ROW[0]
@@ -129,6 +131,10 @@ class Pad:
     @property
     def upper(self):
         return self.row > ROW[0] + EPSILON
+
+    @property
+    def notched(self):
+        return self.span.top + rule("polycon_psdm_space") > template.IMPLANT_EDGE + EPSILON
 
     @property
     def cuts(self):
@@ -159,9 +165,7 @@ class Pad:
                        snap(self.cut + PAIR + rule("li_licon_enclosure_end")), PAD_LI_Y[1])
         if self.form == "wide":
             return self.around(rule("li_licon_enclosure_end"), (LI - CUT) / 2)
-        if self.form == "tall":
-            return self.around(rule("li_licon_enclosure_end"), 0)
-        return self.around(0, rule("li_licon_enclosure_end"))
+        return self.around(rule("li_licon_enclosure_end"), 0)
 
     @property
     def npc(self):
@@ -169,19 +173,18 @@ class Pad:
 
     @property
     def notch(self):
-        """The nsdm that replaces psdm around an upper pad, as far from its cuts as licon.9 asks."""
+        """The nsdm that replaces psdm around the pad, as far from its cuts as licon.9 asks."""
         space = rule("polycon_psdm_space")
         span = self.span
         return Box(snap(span.left - space), template.IMPLANT_EDGE, snap(span.right + space), snap(span.top + space))
 
 
 def pad_from_li(net, left, row=ROW[0], form="wide"):
-    reach = 0 if form == "narrow" else rule("li_licon_enclosure_end")
-    return Pad(net, snap(left + reach), row, form)
+    return Pad(net, snap(left + rule("li_licon_enclosure_end")), row, form)
 
 
-def pad_from_poly(net, left, row=ROW[0]):
-    return Pad(net, snap(left + rule("poly_licon_enclosure")), row)
+def pad_from_poly(net, left, row=ROW[0], form="wide"):
+    return Pad(net, snap(left + rule("poly_licon_enclosure")), row, form)
 
 
 def _after(*lows):
@@ -216,7 +219,7 @@ class Plan:
 
         # S1 crosses beside the keeper, CKB pad after it, then pass_m between its two crossings
         self.crossings["S1a"] = snap(x["ksc"] + GATE + COLUMN)
-        self.pads["CKBa"] = pad_from_li("CKB", self.crossings["S1a"] + half + LI_SPACE, form="narrow")
+        self.pads["CKBa"] = pad_from_li("CKB", self.crossings["S1a"] + half + LI_SPACE, form="tall")
         x["pm"] = _after(x["ksc"] + GATE + BREAK, self.pads["CKBa"].li.right + LI_SPACE + half + COLUMN)
         self.crossings["S2a"] = snap(x["pm"] - COLUMN)
         self.crossings["MAa"] = snap(x["pm"] + GATE + COLUMN)
@@ -226,7 +229,7 @@ class Plan:
         self.pads["CKa"] = pad_from_li("CK", self.crossings["MAa"] + half + LI_SPACE, UPPER[0], "tall")
         x["ph"] = _after(x["pm"] + GATE + BREAK, self.pads["CKa"].poly.right + POLY_SPACE)
         self.crossings["CK"] = snap(x["ph"] + GATE + COLUMN)
-        self.pads["CKb"] = pad_from_poly("CK", x["ph"] + GATE + POLY_SPACE)
+        self.pads["CKb"] = pad_from_poly("CK", x["ph"] + GATE + POLY_SPACE, form="tall")
         x["ps"] = _after(x["ph"] + GATE + BREAK, self.pads["CKb"].li.right + LI_SPACE + half + COLUMN)
         self.crossings["S1b"] = snap(x["ps"] - COLUMN)
         x["kmc"] = snap(x["ps"] + GATE + devices.shared("pass", "keep"))
@@ -436,7 +439,7 @@ class Layout:
             npc.append(box)
         for box in npc:
             self.add(layers.NPC, box)
-        self.notches = [pad.notch for pad in pads.values() if pad.upper]
+        self.notches = [pad.notch for pad in pads.values() if pad.notched]
 
         # P gates of the clock columns: pass_m and the slave keeper across to the upper CK pad, pass_s
         # and the master keeper across to the phase inverter
