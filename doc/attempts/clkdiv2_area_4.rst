@@ -1,29 +1,37 @@
 clkdiv2_area, attempt 4
 =======================
 
-Attempt 4 keeps attempt 1's order of columns and adds a second licon
-row for poly contacts above the first. A poly licon must keep 0.13 um
-from psdm (licon.9), and psdm starts at y 1.63 across the cell, so the
-second row only fits where nsdm reaches up into the PMOS band. Two such
-notches are drawn, each 0.13 past its pad's cuts and far from the cell
-edges, which keep the template's implant edge. The upper row then holds
-the pads that cost attempt 1 its width:
+Attempt 4 keeps attempt 1's order of columns and gives the poly
+contacts a second licon row. A poly licon must keep 0.13 um from psdm
+(licon.9), and psdm starts at y 1.63 across the cell, so a cut above
+the first row only fits where nsdm reaches up into the PMOS band. Each
+such pad gets a notch of nsdm that runs 0.13 past its cuts on either
+side and above, well inside the cell, whose edges keep the template's
+implant edge for abutment. With the notches, the pads that cost attempt
+1 its width move out of the first row or shrink along it:
 
-* The CK pad of pass_m and the slave keeper, whose P gates already
-  joined at that height, stands in a notch right of pass_m's MA
-  crossing. Its two cuts sit one above the other (y 1.925 and 2.285)
-  with li 0.37 wide, and a strip of li runs from it over the phase
-  inverter's gate to the P side of that inverter's CK drain, so the
-  li track and the pad of attempt 1 are gone.
+* The CK pad of pass_m and the slave keeper stands right of pass_m's MA
+  crossing with its two cuts one above the other (y 1.925 and 2.285),
+  so its li is only 0.37 wide. A strip of li runs from it over the phase
+  inverter's gate to the P side of that inverter's CK drain, which
+  replaces attempt 1's li track.
 * MB's pad sits in the upper row beside the master keeper's data gate.
   Its li reaches the NAND's MB P drain over the MA gate, and its met1
   drops to the N level for the N drain. The MA pad is then joined to
-  pass_s's MA crossing along the lower row in li, so it needs no met1.
-* The CKB pad of the slave keeper and pass_m is narrow (li flush with
-  the cuts along x and 0.10 past them along y) and takes CKB from the N
-  level through a column of li that hangs into the diffusion break
-  below it. The phase inverter's gate takes CKB from pass_m's N gate
-  along the lower row, under the CK pad, so its own pad is gone.
+  pass_s's MA crossing along the lower row in li.
+* The CKB pad of the slave keeper and pass_m and the CK pad of pass_s
+  and the master keeper stand on the lower row (cuts at y 1.325 and
+  1.685). The CKB pad takes CKB from the N level through a column of li
+  that hangs into the diffusion break below it, and the phase inverter's
+  CK drain rises into the CK pad.
+* The phase inverter's gate takes CKB from pass_m's N gate along the
+  lower row, under the CK pad, so its own pad is gone.
+* The field poly that joins the P gates of the four clocked columns
+  moves up to y 2.185 to 2.355, one poly spacing above the pads that
+  stand on the lower row.
+
+The attempt was drawn in three steps, each clean in the checks of the
+last row below.
 
 .. list-table::
    :header-rows: 1
@@ -32,50 +40,43 @@ the pads that cost attempt 1 its width:
      - value
      - run
    * - width the drawing needs (um)
-     - 11.015
-     - ``python -m yolk.build yolk_clkdiv2`` at 0ab5e7c with sites = 23, which stops with "the drawing needs 11.015 um, 23 sites give 10.58"
-   * - sites
-     - 24 (11.04 um)
-     - the cell file at 0ab5e7c
-   * - the same with the CK and MB pads side by side in the upper row and the CKB pads as before
+     - 10.495, 23 sites (10.58 um)
+     - ``yolk.cells.divider.Plan`` at 158eab7, and the cell file there
+   * - first step: CK and MB pads in the upper row with their cuts side by side
      - 11.475 um, 25 sites
-     - 92b39a6, clean in the same checks as below
+     - 92b39a6
+   * - second step: the CK pad tall, the CKB pad narrow, the phase inverter's pad gone
+     - 11.015 um, 24 sites
+     - 0ab5e7c
    * - pads
-     - nine of two cuts: seven in the lower row, MB's in the upper row, CK's standing on the upper row
-     - ``yolk.cells.divider.Plan`` at 0ab5e7c
+     - nine of two cuts: five in the lower row, two standing on it, MB's in the upper row and CK's standing on that
+     - ``yolk.cells.divider.Plan`` at 158eab7
    * - notches (x, top of nsdm, um)
-     - 4.765 to 5.195 up to 2.585 (CK), 7.68 to 8.47 up to 2.225 (MB)
+     - 3.195 to 3.625 up to 1.985 (CKB), 4.605 to 5.035 up to 2.585 (CK of pass_m), 5.525 to 5.955 up to 1.985 (CK of pass_s), 7.16 to 7.95 up to 2.225 (MB)
      - the same
    * - li1 crossing the lower row, y = 1.43 (um)
-     - 6.98 in 12 shapes, against 8.575 in attempt 1
-     - the li1 of build/gds/yolk_clkdiv2.gds built at 0ab5e7c
+     - 6.46 in 12 shapes, against 8.575 in attempt 1
+     - the li1 of build/gds/yolk_clkdiv2.gds built at 158eab7
    * - wiring on the extraction (fF)
-     - 19.96, against 22.49 for the 28-site drawing
-     - the pex item of ``signoff run signoff/yolk.toml --only drc,lvs,abutment,lef,pex,original -v`` at 0ab5e7c, and ``--only pex`` on a worktree of d638eff
+     - 19.50, against 22.49 for the 28-site drawing
+     - the pex item of the sign-off run below, and ``signoff run signoff/yolk.toml --only pex`` on a worktree of d638eff
    * - balance, tt and ss
-     - 1.014 and 1.021, against 1.008 and 1.015 for the 28-site drawing
-     - ``signoff extract signoff/yolk.toml yolk_clkdiv2``, then ``signoff sim signoff/yolk.toml balance_clkdiv2 --corner tt`` and ``--corner ss``, at 0ab5e7c and on the worktree of d638eff
+     - 1.008 and 1.015, as the 28-site drawing (1.008 and 1.015)
+     - ``signoff extract signoff/yolk.toml yolk_clkdiv2``, then ``signoff sim signoff/yolk.toml balance_clkdiv2 --corner tt`` and ``--corner ss``, at 158eab7 and on the worktree of d638eff
    * - toggle at ss (MHz)
      - 1250, as the 28-site drawing
      - ``signoff sim signoff/yolk.toml toggle_clkdiv2 --corner ss`` on the same extractions
    * - widest pass and phase PMOS (um)
      - 1.04, against 1.725 in attempt 1 and 1.365 at 92b39a6
-     - ``yolk.cells.divider.Devices.widest`` at 0ab5e7c
+     - ``yolk.cells.divider.Devices.widest`` at 158eab7
    * - clean
-     - drc, lvs, abutment, lef, pex and original for yolk_clkdiv2, licon.9 (least gap 0.13 um) and cuts (58 connections on 161 cuts)
-     - ``python -m yolk.build yolk_clkdiv2 --commit``, then ``signoff run signoff/yolk.toml --only drc,lvs,abutment,lef,pex,original -v``, ``python -m yolk.checks.licon9 build/gds`` and ``python -m yolk.checks.cuts build/gds`` at 0ab5e7c
+     - drc, lvs, abutment, lef, pex and original for yolk_clkdiv2, the area goal, licon.9 (least gap 0.13 um) and cuts (58 connections on 159 cuts)
+     - ``python -m yolk.build yolk_clkdiv2 --commit``, then ``signoff run signoff/yolk.toml --only drc,lvs,abutment,lef,pex,original -v``, ``signoff run signoff/yolk.toml --only lvs,goals -v``, ``python -m yolk.checks.licon9 build/gds`` and ``python -m yolk.checks.cuts build/gds`` at 158eab7
 
-The tall CK pad is what costs the sizing. Its notch must reach 0.13
-above the upper cut, and psdm must enclose every P finger above it by
-0.145, so pass_m's and the phase inverter's PMOS stop at 1.04 um (a
-three-cut finger between 1.04 and 1.085 sits lower in the band, because
-its li must keep clear of the VPWR rail). The 25-site drawing at 92b39a6
-puts the CK pad's cuts side by side in the upper row and keeps 1.365.
-
-The gaps between gate columns show where the 11.015 um go. Each gap is
-measured from one gate's left edge to the next, and the least gap is
-what the devices alone need (a diffusion break, a shared terminal or an
-uncontacted one), from ``yolk.cells.divider.Plan`` at 0ab5e7c:
+The gaps between gate columns show where the 10.495 um go. Each gap runs
+from one gate's left edge to the next, and the least gap is what the
+devices alone need (a diffusion break, a shared terminal or an
+uncontacted one), from ``yolk.cells.divider.Plan`` at 158eab7:
 
 .. list-table::
    :header-rows: 1
@@ -85,31 +86,34 @@ uncontacted one), from ``yolk.cells.divider.Plan`` at 0ab5e7c:
      - devices alone (um)
      - what holds the rest
    * - slave keeper and pass_m
-     - 1.57
+     - 1.41
      - 1.09
-     - S1's crossing, the narrow CKB pad and S2's crossing, each 0.19 of li1 from the next
+     - S1's crossing, the tall CKB pad and S2's crossing, each 0.19 of li1 from the next
    * - pass_m and the phase inverter
      - 1.165
      - 1.09
-     - MA's crossing and the CK pad's poly, 0.23 from the inverter's gate
+     - MA's crossing and the tall CK pad's poly, 0.23 from the inverter's gate
    * - the phase inverter and pass_s
-     - 1.525
+     - 1.165
      - 1.09
-     - the CK pad of pass_s and the master keeper, 0.23 of poly from the inverter's gate, and S1's crossing
+     - the tall CK pad of pass_s, 0.23 of poly from the inverter's gate, and S1's crossing
    * - the last gate and the right edge
      - 0.775
      - 0.62
      - the S1 pad's npc, 0.145 from the edge, with the pad 0.23 of poly from the RESET_B gate beside it
 
-Every other pair of columns stands at its least gap. Together that is 1.145 um over the 9.87 um that the devices need in
-this order, and 23 sites would need 0.435 of it. The upper row cannot
-take these pads. The crossings run through both rows, and the field
-poly that joins the P gates of the four clocked columns lies at the
-upper row's height between the slave keeper and pass_m and between the
-phase inverter and the master keeper, so a pad of another net cannot
-stand there. A pad that carries a met1 landing needs two mcons side by
-side on li 0.73 um wide, so only pads reached in li (CK, and CKB through
-its hanging column) can be narrow or tall. The one such pad left is the
-CK pad of pass_s and the master keeper. The generator of 0ab5e7c with
-that pad made narrow computes 10.915 um (not drawn), 0.335 short of 23
-sites, so this order does not reach the goal with two licon rows.
+Every other pair of columns stands at its least gap, so the drawing holds
+0.625 um over the 9.87 um that the devices need in this order, and 0.085
+um of the 23 sites is left over.
+
+The tall CK pad of pass_m is what costs the sizing. Its notch reaches
+0.13 above the upper cut, and psdm must enclose every P finger above it
+by 0.145, so the PMOS of pass_m and the phase inverter stop at 1.04 um.
+A finger of three cuts between 1.04 and 1.085 um would fit the notch but
+sits lower in the band, because its li keeps clear of the VPWR rail's.
+The same limit holds for pass_s, which has the same role. The pads
+that stand on the lower row lift psdm only to y 1.985, which the keep,
+pass and phase fingers beside them clear at their limits. At every
+PMOS role's limit and every NMOS at 0.85 um the cell needs 10.715 um (24
+sites), because pass and keep then differ and their shared MA terminal
+grows to 0.54 um.
