@@ -910,8 +910,9 @@ def divider_cell(sites=None, landings=True, **widths):
 
 
 def test_divider_pads_and_contacts(tmp_path):
-    """Nine pads of two licons: five in the lower row, two standing on it, MB's in the upper row and one
-    standing on that, each inside npc and clear of psdm, and two licons or more on every contacted terminal."""
+    """Nine pads of two licons: five in the lower row, two standing on it, MB's in the upper row and the
+    tall CK pad above the CKB strip, each inside npc and clear of psdm, and two licons or more on every
+    contacted terminal."""
     layout, top = drawn("yolk_clkdiv2", tmp_path)
     poly = region(layout, top, layers.POLY)
     diff = region(layout, top, layers.DIFF)
@@ -922,8 +923,9 @@ def test_divider_pads_and_contacts(tmp_path):
     step = divider.CUT + divider.CUT_SPACE
     assert rows.count(round(template.POLYCON_LOW * 1000)) == 12
     assert rows.count(round((template.POLYCON_LOW + step) * 1000)) == 2
-    assert rows.count(round(divider.UPPER[0] * 1000)) == 3
-    assert rows.count(round((divider.UPPER[0] + step) * 1000)) == 1
+    assert rows.count(round(divider.UPPER[0] * 1000)) == 2
+    assert rows.count(round(divider.CK_ROW * 1000)) == 1
+    assert rows.count(round((divider.CK_ROW + step) * 1000)) == 1
     assert (poly_cuts - region(layout, top, layers.NPC)).is_empty()
     psdm = region(layout, top, layers.PSDM)
     assert poly_cuts.separation_check(psdm, round(rule("polycon_psdm_space") * 1000)).is_empty()
@@ -948,7 +950,7 @@ def test_divider_transistors(tmp_path):
     {},
     {f"{role}_n": 0.85 for role in divider.ROLES.values()},
     {f"{role}_{side}": 0.65 for role in divider.ROLES.values() for side in "np"},
-    {"keep_p": 1.365, "nand_p": 1.365, "pass_p": 1.04, "phase_p": 1.04, "out_p": template.PFINGER_MAX,
+    {"keep_p": 1.365, "nand_p": 1.365, "pass_p": 1.285, "phase_p": 1.285, "out_p": template.PFINGER_MAX,
      "clock_p": template.PFINGER_MAX},
     {"out_n": 0.85, "keep_n": 0.65, "pass_n": 0.75, "out_p": 1.5, "keep_p": 0.65, "pass_p": 0.8},
 ])
@@ -966,8 +968,8 @@ def test_divider_widths_at_the_limits_draw(widths, tmp_path):
 @pytest.mark.parametrize("widths, message", [
     ({"keep_p": 1.37}, "keep.pfet w = 1.37 um is wider than the 1.365 um that the divider draws for this role"),
     ({"nand_p": 1.37}, "nand.pfet w = 1.37 um is wider than the 1.365 um"),
-    ({"pass_p": 1.045}, "pass.pfet w = 1.045 um is wider than the 1.04 um"),
-    ({"phase_p": 1.045}, "phase.pfet w = 1.045 um is wider than the 1.04 um"),
+    ({"pass_p": 1.29}, "pass.pfet w = 1.29 um is wider than the 1.285 um"),
+    ({"phase_p": 1.29}, "phase.pfet w = 1.29 um is wider than the 1.285 um"),
     ({"out_p": template.PFINGER_MAX + 0.005}, f"out.pfet w = {template.PFINGER_MAX + 0.005} um is wider than"),
     ({"clock_n": 0.855}, "clock.nfet w = 0.855 um is wider than the 0.85 um"),
     ({"nand_n": 0.645},
@@ -980,7 +982,7 @@ def test_divider_refuses_what_it_cannot_draw(widths, message, tmp_path):
     assert not (tmp_path / "bad.gds").exists()
 
 
-@pytest.mark.parametrize("widths", [{}, {"pass_p": 1.04, "phase_p": 1.04, "keep_p": 1.365, "nand_p": 1.365}])
+@pytest.mark.parametrize("widths", [{}, {"pass_p": 1.285, "phase_p": 1.285, "keep_p": 1.365, "nand_p": 1.365}])
 def test_divider_notches(widths, tmp_path):
     """nsdm reaches up into psdm only around the upper pads, away from the cell edges, with both implants
     at their width and spacing and psdm's enclosure of every pdiff kept."""
@@ -1000,7 +1002,8 @@ def test_divider_notches(widths, tmp_path):
     raised = nsdm - db.Region(db.Box(0, 0, width, edge))
     assert raised.count() == 4
     step = divider.CUT + divider.CUT_SPACE
-    tops = {um(top + step + space) for top in (divider.ROW[1], divider.UPPER[1])} | {um(divider.UPPER[1] + space)}
+    tops = {um(divider.ROW[1] + step + space), um(divider.CK_ROW + divider.CUT + step + space),
+            um(divider.UPPER[1] + space)}
     for notch in raised.each():
         box = notch.bbox()
         assert box.left >= um(rule("psdm_width")) and box.right <= width - um(rule("psdm_width"))

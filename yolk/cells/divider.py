@@ -37,6 +37,10 @@ NPC_Y = (snap(ROW[0] - rule("npc_polycon_enclosure")), snap(ROW[1] + rule("npc_p
 UPPER = (snap(PAD_POLY_Y[1] + POLY_SPACE + rule("poly_licon_enclosure_end")),
          snap(PAD_POLY_Y[1] + POLY_SPACE + rule("poly_licon_enclosure_end") + CUT))
 UPPER_LI_Y = (snap((UPPER[0] + UPPER[1] - LI) / 2), snap((UPPER[0] + UPPER[1] + LI) / 2))
+# the strip that carries CKB from pass_m's N gate to the phase inverter's, as low as poly.4 allows, and
+# the lower cut of the tall CK pad one poly spacing above it
+STRIP_Y = (PAD_POLY_Y[0], snap(PAD_POLY_Y[0] + rule("poly_width")))
+CK_ROW = snap(STRIP_Y[1] + POLY_SPACE + rule("poly_licon_enclosure_end"))
 # field poly that joins P-side gates of one net, one poly spacing above a tall pad of the lower row
 TALL_TOP = snap(ROW[1] + CUT_SPACE + CUT + rule("poly_licon_enclosure_end"))
 JOIN_Y = (snap(TALL_TOP + POLY_SPACE), snap(TALL_TOP + POLY_SPACE + rule("poly_width")))
@@ -226,7 +230,7 @@ class Plan:
 
         # the CK pad of pass_m and the slave keeper stands tall in a notch beside pass_m, and its li
         # runs right to the P side of the phase inverter's CK drain
-        self.pads["CKa"] = pad_from_li("CK", self.crossings["MAa"] + half + LI_SPACE, UPPER[0], "tall")
+        self.pads["CKa"] = pad_from_li("CK", self.crossings["MAa"] + half + LI_SPACE, CK_ROW, "tall")
         x["ph"] = _after(x["pm"] + GATE + BREAK, self.pads["CKa"].poly.right + POLY_SPACE)
         self.crossings["CK"] = snap(x["ph"] + GATE + COLUMN)
         self.pads["CKb"] = pad_from_poly("CK", x["ph"] + GATE + POLY_SPACE, form="tall")
@@ -309,7 +313,7 @@ class Devices:
             column, diffusion = STUB_TOP + LI_SPACE, pad_from_poly("MB", 0.0, UPPER[0]).notch.top
         elif role in NOTCHED:
             # psdm keeps its enclosure above the tall CK pad's notch, and the licons stay clear of its li
-            tall = pad_from_li("CK", 0.0, UPPER[0], "tall")
+            tall = pad_from_li("CK", 0.0, CK_ROW, "tall")
             column, diffusion = tall.li.top + LI_SPACE, tall.notch.top
         else:
             column, diffusion = 0.0, 0.0
@@ -446,7 +450,7 @@ class Layout:
         self.add(layers.POLY, Box(x["ksc"], JOIN_Y[0], pads["CKa"].poly.left, JOIN_Y[1]))
 
         # the phase inverter's gate takes CKB from pass_m's N gate along the lower row, under the CK pad
-        self.add(layers.POLY, Box(x["pm"], ROW[0], x["ph"], ROW[1]))
+        self.add(layers.POLY, Box(x["pm"], STRIP_Y[0], x["ph"], STRIP_Y[1]))
         self.add(layers.POLY, Box(x["ph"], JOIN_Y[0], snap(x["kmc"] + GATE), JOIN_Y[1]))
 
     # li and met1
