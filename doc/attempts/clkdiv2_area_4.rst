@@ -11,7 +11,7 @@ implant edge for abutment. With the notches, the pads that cost attempt
 1 its width move out of the first row or shrink along it:
 
 * The CK pad of pass_m and the slave keeper stands right of pass_m's MA
-  crossing with its two cuts one above the other (y 1.925 and 2.285),
+  crossing with its two cuts one above the other (y 1.725 and 2.085),
   so its li is only 0.37 wide. A strip of li runs from it over the phase
   inverter's gate to the P side of that inverter's CK drain, which
   replaces attempt 1's li track.
@@ -24,14 +24,15 @@ implant edge for abutment. With the notches, the pads that cost attempt
   1.685). The CKB pad takes CKB from the N level through a column of li
   that hangs into the diffusion break below it, and the phase inverter's
   CK drain rises into the CK pad.
-* The phase inverter's gate takes CKB from pass_m's N gate along the
-  lower row, under the CK pad, so its own pad is gone.
+* The phase inverter's gate takes CKB from pass_m's N gate through a
+  strip of poly under the CK pad (y 1.225 to 1.395, as low as poly.4
+  allows above the NMOS), so its own pad is gone.
 * The field poly that joins the P gates of the four clocked columns
   moves up to y 2.185 to 2.355, one poly spacing above the pads that
   stand on the lower row.
 
-The attempt was drawn in three steps, each clean in the checks of the
-last row below.
+The attempt was drawn in steps, each clean in the checks of the last
+row below.
 
 .. list-table::
    :header-rows: 1
@@ -41,42 +42,45 @@ last row below.
      - run
    * - width the drawing needs (um)
      - 10.495, 23 sites (10.58 um)
-     - ``yolk.cells.divider.Plan`` at 158eab7, and the cell file there
+     - ``yolk.cells.divider.Plan`` at 3cc1262, and the cell file there
    * - first step: CK and MB pads in the upper row with their cuts side by side
      - 11.475 um, 25 sites
      - 92b39a6
-   * - second step: the CK pad tall, the CKB pad narrow, the phase inverter's pad gone
+   * - second step: the CK pad tall in the upper row, the CKB pad narrow, the phase inverter's pad gone
      - 11.015 um, 24 sites
      - 0ab5e7c
+   * - third step: the CKB pad and the CK pad of pass_s tall on the lower row, the P gate joins above them
+     - 10.495 um, 23 sites, pass and phase PMOS up to 1.04 um
+     - 158eab7
    * - pads
-     - nine of two cuts: five in the lower row, two standing on it, MB's in the upper row and CK's standing on that
-     - ``yolk.cells.divider.Plan`` at 158eab7
+     - nine of two cuts: five in the lower row, two standing on it, MB's in the upper row and pass_m's CK pad standing from y 1.725
+     - ``yolk.cells.divider.Plan`` at 3cc1262
    * - notches (x, top of nsdm, um)
-     - 3.195 to 3.625 up to 1.985 (CKB), 4.605 to 5.035 up to 2.585 (CK of pass_m), 5.525 to 5.955 up to 1.985 (CK of pass_s), 7.16 to 7.95 up to 2.225 (MB)
+     - 3.195 to 3.625 up to 1.985 (CKB), 4.605 to 5.035 up to 2.385 (CK of pass_m), 5.525 to 5.955 up to 1.985 (CK of pass_s), 7.16 to 7.95 up to 2.225 (MB)
      - the same
    * - li1 crossing the lower row, y = 1.43 (um)
      - 6.46 in 12 shapes, against 8.575 in attempt 1
-     - the li1 of build/gds/yolk_clkdiv2.gds built at 158eab7
+     - the li1 of build/gds/yolk_clkdiv2.gds built at 3cc1262
    * - wiring on the extraction (fF)
-     - 19.50, against 22.49 for the 28-site drawing
+     - 19.51, against 22.49 for the 28-site drawing
      - the pex item of the sign-off run below, and ``signoff run signoff/yolk.toml --only pex`` on a worktree of d638eff
    * - balance, tt and ss
      - 1.008 and 1.015, as the 28-site drawing (1.008 and 1.015)
-     - ``signoff extract signoff/yolk.toml yolk_clkdiv2``, then ``signoff sim signoff/yolk.toml balance_clkdiv2 --corner tt`` and ``--corner ss``, at 158eab7 and on the worktree of d638eff
+     - ``signoff extract signoff/yolk.toml yolk_clkdiv2``, then ``signoff sim signoff/yolk.toml balance_clkdiv2 --corner tt`` and ``--corner ss``, at 3cc1262 and on the worktree of d638eff
    * - toggle at ss (MHz)
      - 1250, as the 28-site drawing
      - ``signoff sim signoff/yolk.toml toggle_clkdiv2 --corner ss`` on the same extractions
    * - widest pass and phase PMOS (um)
-     - 1.04, against 1.725 in attempt 1 and 1.365 at 92b39a6
-     - ``yolk.cells.divider.Devices.widest`` at 158eab7
+     - 1.285, against 1.725 in attempt 1
+     - ``yolk.cells.divider.Devices.widest`` at 3cc1262
    * - clean
      - drc, lvs, abutment, lef, pex and original for yolk_clkdiv2, the area goal, licon.9 (least gap 0.13 um) and cuts (58 connections on 159 cuts)
-     - ``python -m yolk.build yolk_clkdiv2 --commit``, then ``signoff run signoff/yolk.toml --only drc,lvs,abutment,lef,pex,original -v``, ``signoff run signoff/yolk.toml --only lvs,goals -v``, ``python -m yolk.checks.licon9 build/gds`` and ``python -m yolk.checks.cuts build/gds`` at 158eab7
+     - ``python -m yolk.build yolk_clkdiv2 --commit``, then ``signoff run signoff/yolk.toml --only drc,lvs,abutment,lef,pex,original -v``, ``signoff run signoff/yolk.toml --only lvs,goals -v``, ``python -m yolk.checks.licon9 build/gds`` and ``python -m yolk.checks.cuts build/gds`` at 3cc1262
 
 The gaps between gate columns show where the 10.495 um go. Each gap runs
 from one gate's left edge to the next, and the least gap is what the
 devices alone need (a diffusion break, a shared terminal or an
-uncontacted one), from ``yolk.cells.divider.Plan`` at 158eab7:
+uncontacted one), from ``yolk.cells.divider.Plan`` at 3cc1262:
 
 .. list-table::
    :header-rows: 1
@@ -107,13 +111,13 @@ Every other pair of columns stands at its least gap, so the drawing holds
 um of the 23 sites is left over.
 
 The tall CK pad of pass_m is what costs the sizing. Its notch reaches
-0.13 above the upper cut, and psdm must enclose every P finger above it
-by 0.145, so the PMOS of pass_m and the phase inverter stop at 1.04 um.
-A finger of three cuts between 1.04 and 1.085 um would fit the notch but
-sits lower in the band, because its li keeps clear of the VPWR rail's.
-The same limit holds for pass_s, which has the same role. The pads
-that stand on the lower row lift psdm only to y 1.985, which the keep,
-pass and phase fingers beside them clear at their limits. At every
+0.13 above the upper cut, to y 2.385, and psdm must enclose every P
+finger above it by 0.145, so the PMOS of pass_m and the phase inverter
+stop at 1.285 um. At 158eab7 the pad's cuts stood at 1.925 and 2.285,
+above a CKB strip at the lower row's height, and the limit was 1.04 um.
+The same limit holds for pass_s, which has the same role. The pads that
+stand on the lower row lift psdm only to y 1.985, which the keep, pass
+and phase fingers beside them clear at their limits. At every
 PMOS role's limit and every NMOS at 0.85 um the cell needs 10.715 um (24
 sites), because pass and keep then differ and their shared MA terminal
 grows to 0.54 um.
