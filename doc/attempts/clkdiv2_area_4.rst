@@ -25,8 +25,8 @@ implant edge for abutment. With the notches, the pads that cost attempt
   that hangs into the diffusion break below it, and the phase inverter's
   CK drain rises into the CK pad.
 * The phase inverter's gate takes CKB from pass_m's N gate through a
-  strip of poly under the CK pad (y 1.225 to 1.395, as low as poly.4
-  allows above the NMOS), so its own pad is gone.
+  strip of poly under the CK pad (y 1.225 to 1.395, level with the
+  bottom of the lower pads' poly), so its own pad is gone.
 * The field poly that joins the P gates of the four clocked columns
   moves up to y 2.185 to 2.355, one poly spacing above the pads that
   stand on the lower row.

@@ -32,13 +32,12 @@ MCON_PAIR = snap(2 * MCON + rule("mcon_space"))
 ROW = (template.POLYCON_LOW, snap(template.POLYCON_LOW + CUT))
 PAD_POLY_Y = (snap(ROW[0] - rule("poly_licon_enclosure_end")), snap(ROW[1] + rule("poly_licon_enclosure_end")))
 PAD_LI_Y = pad_rows()[1]
-NPC_Y = (snap(ROW[0] - rule("npc_polycon_enclosure")), snap(ROW[1] + rule("npc_polycon_enclosure")))
 # second licon row, one poly spacing above the first, which fits only where an nsdm notch lifts psdm
 UPPER = (snap(PAD_POLY_Y[1] + POLY_SPACE + rule("poly_licon_enclosure_end")),
          snap(PAD_POLY_Y[1] + POLY_SPACE + rule("poly_licon_enclosure_end") + CUT))
 UPPER_LI_Y = (snap((UPPER[0] + UPPER[1] - LI) / 2), snap((UPPER[0] + UPPER[1] + LI) / 2))
-# the strip that carries CKB from pass_m's N gate to the phase inverter's, as low as poly.4 allows, and
-# the lower cut of the tall CK pad one poly spacing above it
+# the strip that carries CKB from pass_m's N gate to the phase inverter's, level with the bottom of the
+# lower pads' poly, and the lower cut of the tall CK pad one poly spacing above it
 STRIP_Y = (PAD_POLY_Y[0], snap(PAD_POLY_Y[0] + rule("poly_width")))
 CK_ROW = snap(STRIP_Y[1] + POLY_SPACE + rule("poly_licon_enclosure_end"))
 # field poly that joins P-side gates of one net, one poly spacing above a tall pad of the lower row
