@@ -299,3 +299,6 @@ Found while drawing
    * - The kit's dfrbp_1 wired as a divider fails at 1250 MHz at ss on our toggle bench (it divides by four there), so the plan's figure, divides at 1.25 GHz and fails at 1.43 GHz, does not hold on this bench, whose steps are 1000, 1250 and 1600 MHz.
      - Recorded beside our cell's figures.
      - Cells, yolk_clkdiv2 beside dfrbp_1.
+   * - A flop of 26 devices does not fit 23 sites with every poly contact in the one licon row between the bands: ten two-cut pads and six li1 crossings of that row take 12.62 um against 10.58, so the first clean drawing took 28 sites.
+     - A second row of poly contacts above the first, each pad in a local nsdm notch of the PMOS band that keeps licon.9 and psdm.5a, and pads reached only through li drawn with their two cuts one above the other.
+     - yolk_clkdiv2 in 23 sites (Cells, yolk_clkdiv2, and the attempt records clkdiv2_area_1 to _4). tests/test_cells.py checks the notches' implants. The area goal passes in ``signoff run signoff/yolk.toml --only lvs,goals`` (43.166 um2).

@@ -46,8 +46,8 @@ module yolk_clkdiv2 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q : CLK)) = (0.387, 0.389);
-        (negedge RESET_B => (Q +: RESET_B)) = 0.202;
+        (posedge CLK => (Q : CLK)) = (0.377, 0.379);
+        (negedge RESET_B => (Q +: RESET_B)) = 0.198;
     endspecify
 endmodule
 `endcelldefine
