@@ -7,7 +7,7 @@ import pytest
 
 from yolk import ROOT, cells, layers, template
 from yolk.build import build
-from yolk.cells import stages
+from yolk.cells import divider, stages
 from yolk.cells import tap as tap_family
 from yolk.cells.stages import LayoutError
 from yolk.cellspec import CELLS, CellError, Device, load_cell, shown, number_text
@@ -15,9 +15,12 @@ from yolk.families import FAMILIES, NFET, PFET
 from yolk.views import lef
 from yolk.rules import rule
 from yolk.views.verilog import VerilogError
+from yolk.pcells.shapes import Box, cuts_that_fit
 
 CELL_NAMES = ["yolk_clkinv_2", "yolk_clkinv_4", "yolk_clkinv_8", "yolk_clkbuf_4", "yolk_clkbuf_16", "yolk_dlygate4",
               "yolk_conb_1", "yolk_tap_1", "yolk_fill_1"]
+# drawn, but with no Liberty yet
+DRAWN = CELL_NAMES + ["yolk_clkdiv2"]
 INVERTERS = ["yolk_clkinv_2", "yolk_clkinv_4", "yolk_clkinv_8"]
 # folded into more than two fingers, with landings on their pins
 FOLDED = ["yolk_clkinv_8", "yolk_clkbuf_16"]
@@ -50,7 +53,7 @@ def texts(layout, top, layer):
     return {shape.text.string: shape.text.trans.disp for shape in top.shapes(index).each() if shape.is_text()}
 
 
-@pytest.mark.parametrize("name", CELL_NAMES)
+@pytest.mark.parametrize("name", DRAWN)
 def test_outline(name, tmp_path):
     layout, top = drawn(name, tmp_path)
     width = template.width(load_cell(name).sites)
@@ -60,7 +63,7 @@ def test_outline(name, tmp_path):
         assert shapes.count() == 1 and shapes.bbox() == box
 
 
-@pytest.mark.parametrize("name", CELL_NAMES)
+@pytest.mark.parametrize("name", DRAWN)
 def test_edge_clearances(name, tmp_path):
     """Half the relaxed spacing to every cell edge, so any two cells abut in any flip."""
     layout, top = drawn(name, tmp_path)
@@ -83,7 +86,7 @@ def test_edge_clearances(name, tmp_path):
         assert (region(layout, top, layer) - allowed).is_empty(), layer
 
 
-@pytest.mark.parametrize("name", CELL_NAMES)
+@pytest.mark.parametrize("name", DRAWN)
 def test_rails(name, tmp_path):
     layout, top = drawn(name, tmp_path)
     sites = load_cell(name).sites
@@ -893,3 +896,173 @@ def test_joint_beside_refuses_other_families(tmp_path):
     with pytest.raises(ValueError, match="joint = 'beside' is drawn for the inverter family only"):
         cells.draw(cell, tmp_path / "bad.gds")
     assert not (tmp_path / "bad.gds").exists()
+
+
+# the divider
+
+DIVIDER = "yolk_clkdiv2"
+ROLES = ("clock", "phase", "pass", "nand", "keep", "out")
+
+
+def divider_with(sites=None, **changes):
+    cell = restaged(load_cell(DIVIDER), **changes)
+    return dataclasses.replace(cell, sites=sites) if sites else cell
+
+
+@pytest.mark.parametrize("name", ["CLK", "RESET_B", "Q"])
+def test_divider_pins_hold_a_via(name, tmp_path):
+    """The label sits on a track crossing, a whole mcon fits the pin there, and a router's via
+    with 0.08 of met1 on every side keeps the met1 spacing."""
+    layout, top = drawn(DIVIDER, tmp_path)
+    where = texts(layout, top, layers.LI_LABEL)[name]
+    sites = load_cell(DIVIDER).sites
+    assert where.x in {round(template.track_x(i) * 1000) for i in range(sites)}
+    assert where.y in {round(y * 1000) for y in template.PIN_TRACKS_Y}
+    cut = round(rule("mcon_size") / 2 * 1000)
+    assert (db.Region(db.Box(where.x - cut, where.y - cut, where.x + cut, where.y + cut))
+            - pin_shapes(layout, top, name)).is_empty()
+    half = round((rule("mcon_size") / 2 + rule("met1_mcon_enclosure_end")) * 1000)
+    via = db.Region(db.Box(where.x - half, where.y - half, where.x + half, where.y + half))
+    assert (via.sized(round(rule("met1_space") * 1000) - 1) & region(layout, top, layers.MET1)).is_empty()
+
+
+def test_divider_contacts(tmp_path):
+    """Eleven poly islands with two poly licons each inside npc, and every contacted terminal with as
+    many licons as fit its finger; a terminal without licons lies between two gates."""
+    layout, top = drawn(DIVIDER, tmp_path)
+    licons, poly = region(layout, top, layers.LICON), region(layout, top, layers.POLY)
+    diff = region(layout, top, layers.DIFF)
+    assert poly.count() == 11
+    poly_cuts = licons.not_interacting(diff)
+    assert poly_cuts.count() == 22
+    assert all(poly_cuts.interacting(db.Region(island)).count() == 2 for island in poly.each())
+    assert (poly_cuts - region(layout, top, layers.NPC)).is_empty()
+    for piece in (diff - poly).each():
+        inside = licons.interacting(db.Region(piece)).count()
+        height = piece.bbox().height() / 1000
+        if inside:
+            assert inside == cuts_that_fit(height, rule("licon_size"), rule("licon_space"),
+                                           rule("diff_licon_enclosure")) >= 2
+        else:
+            assert (poly & diff).interacting(db.Region(piece)).count() == 2
+
+
+def test_divider_spacings(tmp_path):
+    layout, top = drawn(DIVIDER, tmp_path)
+    um = lambda value: round(value * 1000)
+    for layer, space in ((layers.DIFF, "diff_space"), (layers.POLY, "poly_space"), (layers.NPC, "npc_space"),
+                         (layers.LICON, "licon_space"), (layers.LI, "li_space"), (layers.MCON, "mcon_space"),
+                         (layers.MET1, "met1_space")):
+        assert region(layout, top, layer).space_check(um(rule(space))).is_empty(), space
+
+
+def test_divider_poly_contacts_clear_psdm(tmp_path):
+    layout, top = drawn(DIVIDER, tmp_path)
+    poly_cuts = region(layout, top, layers.LICON).not_interacting(region(layout, top, layers.DIFF))
+    psdm = region(layout, top, layers.PSDM)
+    assert (poly_cuts & psdm).is_empty()
+    assert poly_cuts.separation_check(psdm, round(rule("polycon_psdm_space") * 1000)).is_empty()
+
+
+def test_divider_antenna_by_hand(tmp_path):
+    """CLK drives one column of 0.65 and 1.0 um, RESET_B two, each 0.15 long. Q holds the end
+    terminals of the output column, 0.325 um wide (0.075 to the gate, the 0.17 cut and 0.08 past
+    it), across 0.65 and 1.3 um."""
+    spec = load_cell(DIVIDER)
+    text = lef.text(spec, cells.draw(spec, tmp_path / f"{DIVIDER}.gds"))
+    pins = {pin: re.findall(r"ANTENNA\w+ [0-9.]+", body) for pin, body in
+            re.findall(r"  PIN (\w+)\n(.*?)  END \1", text, re.DOTALL)}
+    assert pins["CLK"] == ["ANTENNAGATEAREA 0.247500"]
+    assert pins["RESET_B"] == ["ANTENNAGATEAREA 0.495000"]
+    assert pins["Q"] == ["ANTENNADIFFAREA 0.633750"]
+
+
+@pytest.mark.parametrize("role", ROLES)
+@pytest.mark.parametrize("member, widths", [("nfet", (0.65, 0.85)), ("pfet", (0.65, 1.725))])
+def test_divider_draws_each_width_at_its_limits(role, member, widths, tmp_path):
+    for w in widths:
+        drawn(DIVIDER, tmp_path, divider_with(sites=40, **{f"{role}_{member}": {"w": w}}))
+
+
+@pytest.mark.parametrize("role", ROLES)
+@pytest.mark.parametrize("member, w, limits", [
+    ("nfet", 0.645, "0.65 to 0.85"), ("nfet", 0.855, "0.65 to 0.85"),
+    ("pfet", 0.645, "0.65 to 1.725"), ("pfet", 1.73, "0.65 to 1.725"),
+])
+def test_divider_refuses_a_width_past_its_limits(role, member, w, limits, tmp_path):
+    bad = divider_with(sites=40, **{f"{role}_{member}": {"w": w}})
+    with pytest.raises(LayoutError, match=rf"^yolk_clkdiv2: {role}\.{member}\.w = {w} is outside the {limits} um"):
+        cells.draw(bad, tmp_path / "bad.gds")
+    assert not (tmp_path / "bad.gds").exists()
+
+
+def test_divider_draws_unequal_neighbours(tmp_path):
+    """Shared terminals between fingers of different widths break the diffusion and join in li."""
+    cell = divider_with(sites=40, pass_nfet={"w": 0.85}, keep_nfet={"w": 0.7}, pass_pfet={"w": 1.5},
+                        keep_pfet={"w": 0.65}, nand_pfet={"w": 1.1}, clock_pfet={"w": 1.2})
+    layout, top = drawn(DIVIDER, tmp_path, cell)
+    for layer, space in ((layers.DIFF, "diff_space"), (layers.POLY, "poly_space"), (layers.LI, "li_space"),
+                         (layers.MET1, "met1_space")):
+        assert region(layout, top, layer).space_check(round(rule(space) * 1000)).is_empty(), space
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"keep_pfet": {"fingers": 2}}, "keep.pfet is drawn with one finger, not 2"),
+    ({"nand_nfet": {"l": 0.18}}, "nand.nfet and nand.pfet share a gate column, so they need equal lengths"),
+])
+def test_divider_refuses_what_it_cannot_draw(changes, message, tmp_path):
+    with pytest.raises(LayoutError, match=f"^yolk_clkdiv2: {message}"):
+        cells.draw(divider_with(**changes), tmp_path / "bad.gds")
+
+
+def test_divider_split_halves_take_their_own_lengths(tmp_path):
+    drawn(DIVIDER, tmp_path, divider_with(sites=40, pass_nfet={"l": 0.18}))
+
+
+def test_divider_refuses_too_few_sites(tmp_path):
+    cell = load_cell(DIVIDER)
+    drawn(DIVIDER, tmp_path, cell)
+    small = dataclasses.replace(cell, sites=cell.sites - 1)
+    with pytest.raises(LayoutError, match=rf"^yolk_clkdiv2: the drawing needs {cell.sites} sites, "
+                                          rf"the cell file gives {cell.sites - 1}$"):
+        cells.draw(small, tmp_path / "small.gds")
+    assert not (tmp_path / "small.gds").exists()
+
+
+def boxes(layer, *spans):
+    return [(layer, Box(left, 0.0, right, 1.0)) for left, right in spans]
+
+
+@pytest.mark.parametrize("layer, space", [(layers.LI, "li_space"), (layers.MET1, "met1_space"),
+                                          (layers.POLY, "poly_space"), (layers.DIFF, "diff_space")])
+def test_divider_check_of_spacing(layer, space):
+    cell, gap = load_cell(DIVIDER), rule(space)
+    divider.verify(cell, boxes(layer, (0.0, 0.3), (0.3 + gap, 0.6 + gap)))
+    narrow = round(gap - 0.005, 3)
+    for spans in (((0.0, 0.3), (0.3 + narrow, 0.6 + narrow)), ((0.3 + narrow, 0.6 + narrow), (0.0, 0.3))):
+        with pytest.raises(LayoutError, match=f"breaks {space}"):
+            divider.verify(cell, boxes(layer, *spans))
+
+
+@pytest.mark.parametrize("layer, width", [(layers.LI, "li_width"), (layers.MET1, "met1_width")])
+def test_divider_check_of_width(layer, width):
+    cell = load_cell(DIVIDER)
+    divider.verify(cell, boxes(layer, (0.0, rule(width))))
+    with pytest.raises(LayoutError, match=f"breaks {width}"):
+        divider.verify(cell, boxes(layer, (0.0, round(rule(width) - 0.005, 3))))
+
+
+def test_divider_check_refuses_an_empty_drawing():
+    with pytest.raises(LayoutError, match="no shape to check"):
+        divider.verify(load_cell(DIVIDER), [])
+
+
+def test_divider_sites_from_the_rightmost_shape():
+    """Half the spacing past the rightmost shape of any layer, in both orders."""
+    li = (layers.LI, Box(0.0, 0.0, 1.0, 1.0), "A")
+    diff = (layers.DIFF, Box(0.0, 0.0, 0.8, 1.0), "n1")
+    for shapes in ([li, diff], [diff, li]):
+        assert divider.sites_needed(shapes) == 3
+    wide = (layers.DIFF, Box(0.0, 0.0, 1.24, 1.0), "n1")
+    for shapes in ([li, wide], [wide, li]):
+        assert divider.sites_needed(shapes) == 4

@@ -1,13 +1,4 @@
-"""Divider family: a master-slave toggle flop drawn as one row of single-finger devices.
-
-Every device column has its own poly pad in the band's licon row. A column whose
-NMOS and PMOS gates belong to different clock phases splits in the band: the
-NMOS half joins a pad in the band, the PMOS half joins a horizontal strip of
-poly under the raised PMOS fingers, which drops to a pad of its own. Nets run
-in met1 lanes (one in the band, three between the band and the PMOS fingers,
-one over each diffusion row) and reach them through vertical li1 columns, so
-every shape is placed left to right at the least distance its rules allow.
-"""
+"""Divider family: the toggle flop as one row of single-finger columns, placed left to right."""
 
 import math
 from dataclasses import dataclass, field
@@ -32,7 +23,7 @@ MCON_HALF = MCON / 2
 MCON_PITCH = MCON + rule("mcon_space")
 ENDCAP = rule("poly_endcap")
 
-# spacing between shapes of two different nets, by layer pair
+# spacing between shapes of two nets, by layer pair
 SPACING = {
     ("diff", "diff"): rule("diff_space"),
     ("poly", "poly"): rule("poly_space"),
@@ -134,13 +125,13 @@ class Geometry:
         low = snap(template.RAIL_HALF + rule("met1_space"))
         high = snap(HEIGHT - template.RAIL_HALF - rule("met1_space"))
         end = rule("met1_mcon_enclosure_end")
-        self.blobs = {
+        self.stacks = {
             "LN": (low, snap(low + end), snap(low + end + MCON_PITCH), snap(low + 2 * end + MCON_PITCH + MCON)),
             "LP": (snap(high - 2 * end - MCON_PITCH - MCON), snap(high - end - MCON_PITCH - MCON),
                    snap(high - end - MCON), high),
         }
-        self.lanes["LN"] = snap((self.blobs["LN"][0] + self.blobs["LN"][3]) / 2)
-        self.lanes["LP"] = snap((self.blobs["LP"][0] + self.blobs["LP"][3]) / 2)
+        self.lanes["LN"] = snap((self.stacks["LN"][0] + self.stacks["LN"][3]) / 2)
+        self.lanes["LP"] = snap((self.stacks["LP"][0] + self.stacks["LP"][3]) / 2)
 
         # li of any terminal that is not a rail keeps its spacing to the rails' li
         self.n_li_top = snap(pad.rows[0] - rule("li_space"))
@@ -162,23 +153,33 @@ class Geometry:
 
     def pfinger(self, cell, role, device):
         """A PMOS finger as high as its licons allow, which leaves room for the lanes under it."""
-        w, l = device.w, device.l
+        finger = self._pfinger(device.w, device.l)
+        if finger is None:
+            low, high = self.prange()
+            raise LayoutError(f"{cell.name}: {role}.w = {device.w} is outside the {low} to {high} um that the "
+                              f"PMOS band draws above the poly strip of the clock phases")
+        return finger
+
+    def _pfinger(self, w, l):
         enclosure = rule("diff_licon_enclosure")
         fit = cuts_that_fit(w, CUT, CUT_SPACE, enclosure)
-        highest = snap(template.PDIFF_TOP - self.p_diff_low)
-        if fit < 2 or w > highest + EPSILON:
-            low = snap(2 * CUT + CUT_SPACE + 2 * enclosure)
-            raise LayoutError(f"{cell.name}: {role}.w = {w} is outside the {low} to {highest} um that the PMOS "
-                              f"band draws above the poly strip of the clock phases")
+        if fit < 2:
+            return None
         span = snap(fit * CUT + (fit - 1) * CUT_SPACE)
         first = snap(self.p_cut_top - span)
         top = min(template.PDIFF_TOP, snap(first - enclosure + w))
         bottom = snap(top - w)
-        if first < bottom + enclosure - EPSILON:
-            first = snap(bottom + enclosure + (w - 2 * enclosure - span) / 2)
+        if bottom < self.p_diff_low - EPSILON or first < bottom + enclosure - EPSILON:
+            return None
         cuts = tuple(snap(first + k * (CUT + CUT_SPACE)) for k in range(fit))
         end = rule("li_licon_enclosure_end")
         return Finger(w, l, bottom, top, cuts, (snap(cuts[0] - end), snap(cuts[-1] + CUT + end)))
+
+    def prange(self):
+        """The narrowest and the widest PMOS finger that the band draws."""
+        widths = [snap(k * template.GRID) for k in range(1, round(template.PFINGER_MAX / template.GRID) + 1)]
+        drawn = [w for w in widths if self._pfinger(w, 0.15) is not None]
+        return drawn[0], drawn[-1]
 
 
 # parts of the anchors
@@ -212,9 +213,9 @@ def tab(anchor, geometry, net, lane, dx=0.0):
     anchor.add("met1", dx - end, y - geometry.landing, dx + end, y + geometry.landing, net)
 
 
-def blob(anchor, geometry, net, lane):
+def stack(anchor, geometry, net, lane):
     """Two mcons stacked on a vertical li column, and the met1 over them."""
-    low, first, second, high = geometry.blobs[lane]
+    low, first, second, high = geometry.stacks[lane]
     for y in (first, second):
         anchor.add("mcon", -MCON_HALF, y, MCON_HALF, y + MCON, anchor.name)
     anchor.add("met1", -geometry.landing, low, geometry.landing, high, net)
@@ -222,24 +223,22 @@ def blob(anchor, geometry, net, lane):
 
 @dataclass
 class Plan:
-    cell: object
     geometry: Geometry
     anchors: list = field(default_factory=list)
-    # (anchor, lane, net) for each lane junction
+    # (anchor, lane, net, dx) for each lane junction
     junctions: list = field(default_factory=list)
-    # diffusion segments: id -> (row, finger)
-    segments: dict = field(default_factory=dict)
-    # poly islands: name -> net
+    # poly island -> net
     islands: dict = field(default_factory=dict)
-    # (island, anchor, half) that lie in the band or in the strip row
+    # (island, anchor, half width) of the poly in the band and in the strip row
     band: list = field(default_factory=list)
     strip: list = field(default_factory=list)
+    # (row, net, [(anchor, finger), (anchor, finger)]) of a terminal split by a width step
     bridges: list = field(default_factory=list)
+    # pin -> (landing anchor, y, anchor joined, (bottom, top) of the joint, net)
     pins: dict = field(default_factory=dict)
     # (anchor, anchor, (bottom, top), net) joined in li
     joins: list = field(default_factory=list)
-    pads: list = field(default_factory=list)
-    # net -> (anchor, dx) joined by li at the lowest lane's height
+    # net -> [(anchor, dx)] joined in li at the lowest lane's height
     links: dict = field(default_factory=dict)
 
 
@@ -249,7 +248,7 @@ class Builder:
     def __init__(self, cell):
         self.cell = cell
         self.geometry = Geometry()
-        self.plan = Plan(cell, self.geometry)
+        self.plan = Plan(self.geometry)
         family = FAMILIES[cell.family]
         self.transistors = {t.name: t for t in family.transistors}
         self.fingers = {}
@@ -270,11 +269,9 @@ class Builder:
         self.plan.anchors.append(anchor)
         return anchor
 
-    def new_segment(self, row, finger):
+    def new_segment(self, row):
         self.segment[row] += 1
-        key = f"{row}{self.segment[row]}"
-        self.plan.segments[key] = (row, finger)
-        return key
+        return self.current(row)
 
     def current(self, row):
         return f"{row}{self.segment[row]}"
@@ -289,7 +286,6 @@ class Builder:
         diffusion stops or starts here. Where a shared terminal joins fingers of
         different widths the diffusion breaks and both sides are contacted.
         """
-        geometry = self.geometry
         first = self.anchor(name)
         second = None
         strips = {}
@@ -306,8 +302,9 @@ class Builder:
                 rail = "low" if row == "n" else "high"
             if kind == "inner":
                 if abs(left_finger.w - right_finger.w) > EPSILON:
-                    raise LayoutError(f"{self.cell.name}: {left} and {following} share an uncontacted node, so "
-                                      f"they need equal widths")
+                    roles = (self.transistors[left].role, self.transistors[following].role)
+                    raise LayoutError(f"{self.cell.name}: {roles[0]} and {roles[1]} share an uncontacted node, "
+                                      f"so they need equal widths")
                 continue
             if place == "shared" and abs(left_finger.w - right_finger.w) < EPSILON:
                 terminal(first, left_finger, net, self.current(row), rail)
@@ -322,7 +319,7 @@ class Builder:
                 if place == "shared":
                     second = second or self.anchor(f"{name}.next")
                     target = second
-                key = self.new_segment(row, right_finger)
+                key = self.new_segment(row)
                 terminal(target, right_finger, net, key, rail)
                 pieces.append((target, right_finger))
             if place == "shared" and kind != "rail":
@@ -377,7 +374,6 @@ class Builder:
         anchor.add("li", -pad.li_half, pad.rows[0], pad.li_half, pad.rows[1], net)
         anchor.add("npc", -pad.npc_half, geometry.npc[0], pad.npc_half, geometry.npc[1], island, drawn=False)
         self.plan.band.append((island, anchor, pad.poly_half))
-        self.plan.pads.append(anchor)
         if up:
             y = geometry.lanes[up]
             anchor.add("li", column - LI_HALF, pad.rows[0], column + LI_HALF, y + LI_HALF, net)
@@ -386,7 +382,7 @@ class Builder:
         if tongue:
             # down over the uncontacted node beside the gate to the lane over the NMOS row
             x = pad.li_half - LI_HALF
-            low, first, second, high = geometry.blobs["LN"]
+            low, first, second, high = geometry.stacks["LN"]
             anchor.add("li", x - LI_HALF, snap(first - rule("li_licon_enclosure_end") / 2), x + LI_HALF,
                        pad.rows[1], net)
             for y in (first, second):
@@ -426,11 +422,10 @@ def build_plan(cell):
         "CLK": "CLK", "CKB1": "CKB", "CK1": "CK", "S1": "S1", "RB": "RESET_B", "MA": "MA", "MB": "MB",
         "CK2": "CK", "CKB2": "CKB", "CK3": "CK", "S2": "S2",
     })
+
     def through(anchor, strips, net):
         """li from the NMOS strip up to the PMOS strip of one terminal."""
-        n_anchor, n_finger = strips["n"][0]
-        p_anchor, p_finger = strips["p"][0]
-        anchor.add("li", -LI_HALF, n_finger.li[0], LI_HALF, p_finger.li[1], net)
+        anchor.add("li", -LI_HALF, strips["n"][0][1].li[0], LI_HALF, strips["p"][0][1].li[1], net)
 
     def junction(anchor, net, lane, shift=0.0):
         tab(anchor, geometry, net, lane, shift)
@@ -453,7 +448,7 @@ def build_plan(cell):
     # master's pass gate, then the slave's NAND and the master's NAND with one RESET_B pad
     t3, strips = builder.gap("t3", n=("start", "MA", "through"), p=("start", "MA", "through"), right="p")
     through(t3, strips, "MA")
-    blob(t3, geometry, "MA", "LP")
+    stack(t3, geometry, "MA", "LP")
     plan.junctions.append((t3, "LP", "MA", 0.0))
     builder.column("p", "CKB1", "CK1")
     builder.descent("CK1")
@@ -468,11 +463,11 @@ def build_plan(cell):
     builder.pad("RB")
     builder.landing("RESET_B", "RESET_B", geometry.pad.track_y, reach=geometry.pad.rows)
     t6, strips = builder.gap("t6", n=("VGND", "rail"), p=("end", "S2", "plain"), right="r2")
-    p_anchor, p_finger = strips["p"][0]
+    p_finger = strips["p"][0][1]
     t6.add("li", -LI_HALF, geometry.lanes["L3"], LI_HALF, p_finger.li[1], "S2")
     junction(t6, "S2", "L3")
     t6b, strips = builder.gap("t6b", p=("start", "MB", "plain"), right="r2")
-    p_anchor, p_finger = strips["p"][0]
+    p_finger = strips["p"][0][1]
     y = geometry.lanes["L1"]
     t6b.add("li", -LI_HALF, y - LI_HALF, LI_HALF, p_finger.li[1], "MB")
     plan.links["MB"] = [(t6b, 0.0)]
@@ -495,12 +490,12 @@ def build_plan(cell):
     t11, strips = builder.gap("t11", n=("MA", "through"), p=("MA", "through"), right="b2")
     through(t11, strips, "MA")
     junction(t11, "MA", "L0")
-    blob(t11, geometry, "MA", "LP")
+    stack(t11, geometry, "MA", "LP")
     plan.junctions.append((t11, "LP", "MA", 0.0))
     builder.column("b2", "CK2", "CKB2")
     t12, strips = builder.gap("t12", n=("S1", "through"), p=("S1", "through"), right="a")
     through(t12, strips, "S1")
-    blob(t12, geometry, "S1", "LN")
+    stack(t12, geometry, "S1", "LN")
     plan.junctions.append((t12, "LN", "S1", 0.0))
     builder.descent("CKB2")
     builder.column("a", "CKB2", "CK3")
@@ -569,8 +564,7 @@ def _clear_of_own_net(anchor, shapes, x):
                     continue
                 dx = max(other.left - box.right, box.left - other.right)
                 dy = max(other.bottom - box.top, box.bottom - other.top)
-                if (dx < space - EPSILON and dy < space - EPSILON and (dx > EPSILON or dy > EPSILON)
-                        and max(dx, dy) > -rule(f"{part.layer}_width") + EPSILON and not (dx < -EPSILON and dy < -EPSILON)):
+                if EPSILON < max(dx, dy) < space - EPSILON:
                     x = snap_up(other.right + space - part.box.left)
                     moved = True
                     break
@@ -603,7 +597,7 @@ def _span(entries, bottom, top):
 
 
 def shapes_of(plan):
-    """Every drawn box of the plan as (layer, box), with the pin labels."""
+    """Every drawn box of the placed plan as (layer, box, net), and the pin labels."""
     geometry = plan.geometry
     drawn = []
     npc = []
@@ -707,6 +701,8 @@ CHECKED = (
 
 def verify(cell, drawn):
     """Spacing and width of every drawn layer, so that a plan that cannot hold its rules is never written."""
+    if not drawn:
+        raise LayoutError(f"{cell.name}: no shape to check")
     by_layer = {}
     for layer, box in drawn:
         by_layer.setdefault(layer, []).append(box)
@@ -727,6 +723,7 @@ def verify(cell, drawn):
 
 
 def sites_needed(drawn):
+    """Sites up to half a spacing past the rightmost shape."""
     right = 0.0
     for layer, box, net in drawn:
         name = next((key for key, value in LAYERS.items() if value == layer), None)
