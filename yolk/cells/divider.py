@@ -130,8 +130,11 @@ class Geometry:
             "LP": (snap(high - 2 * end - MCON_PITCH - MCON), snap(high - end - MCON_PITCH - MCON),
                    snap(high - end - MCON), high),
         }
-        self.lanes["LN"] = snap((self.stacks["LN"][0] + self.stacks["LN"][3]) / 2)
+        self.lanes["LN"] = snap(self.stacks["LN"][0] + self.line)
         self.lanes["LP"] = snap((self.stacks["LP"][0] + self.stacks["LP"][3]) / 2)
+        high = snap(lane1 - self.line - rule("met1_space"))
+        self.stacks["L0"] = (snap(high - 2 * end - MCON_PITCH - MCON), snap(high - end - MCON_PITCH - MCON),
+                             snap(high - end - MCON), high)
 
         # li of any terminal that is not a rail keeps its spacing to the rails' li
         self.n_li_top = snap(pad.rows[0] - rule("li_space"))
@@ -439,11 +442,11 @@ def build_plan(cell):
     builder.landing("CLK", "CLK", geometry.pad.track_y, reach=geometry.pad.rows)
     builder.gap("t1", n=("VGND", "rail"), p=("VPWR", "rail"), right="c2")
     builder.column("c2", "CKB1", "CKB1")
-    ckb = builder.pad("CKB1", up="L1", column=-COLUMN_SHIFT, shift=TAB_SHIFT)
+    ckb = builder.pad("CKB1", up="L1", column=-COLUMN_SHIFT, shift=-TAB_SHIFT)
     plan.links["CKB"] = [(t0, 0.0), (ckb, -COLUMN_SHIFT)]
     t2, strips = builder.gap("t2", n=("end", "CK", "through"), p=("end", "CK", "through"))
     through(t2, strips, "CK")
-    junction(t2, "CK", "L2", TAB_SHIFT)
+    junction(t2, "CK", "L2", -TAB_SHIFT)
 
     # master's pass gate, then the slave's NAND and the master's NAND with one RESET_B pad
     t3, strips = builder.gap("t3", n=("start", "MA", "through"), p=("start", "MA", "through"), right="p")
@@ -452,10 +455,10 @@ def build_plan(cell):
     plan.junctions.append((t3, "LP", "MA", 0.0))
     builder.column("p", "CKB1", "CK1")
     builder.descent("CK1")
-    builder.pad("CK1", up="L2")
+    builder.pad("CK1", up="L2", column=-COLUMN_SHIFT)
     t4, strips = builder.gap("t4", n=("S2", "through"), p=("S2", "through"), right="s1")
     through(t4, strips, "S2")
-    junction(t4, "S2", "L3", TAB_SHIFT)
+    junction(t4, "S2", "L3")
     builder.column("s1", "S1", "S1")
     builder.pad("S1", tongue=True)
     builder.gap("t5", n=("N2", "inner"), p=("VPWR", "rail"), right="r1")
@@ -489,7 +492,8 @@ def build_plan(cell):
     builder.column("b1", "CK2", "CKB2")
     t11, strips = builder.gap("t11", n=("MA", "through"), p=("MA", "through"), right="b2")
     through(t11, strips, "MA")
-    junction(t11, "MA", "L0")
+    stack(t11, geometry, "MA", "L0")
+    plan.junctions.append((t11, "L0", "MA", 0.0))
     stack(t11, geometry, "MA", "LP")
     plan.junctions.append((t11, "LP", "MA", 0.0))
     builder.column("b2", "CK2", "CKB2")
@@ -535,7 +539,7 @@ def place(plan):
         if anchor.track:
             # the track nearest the shape that the landing joins, on the free side of every other net
             index = max(math.ceil((x - template.TRACK_X0) / template.TRACK_X_PITCH - EPSILON), 0)
-            nearest = round((previous - template.TRACK_X0) / template.TRACK_X_PITCH)
+            nearest = math.floor((previous - template.TRACK_X0) / template.TRACK_X_PITCH + EPSILON)
             x = template.track_x(max(index, nearest))
         anchor.x = x
         shapes += [(part.layer, part.box.moved(x, 0.0), part.net) for part in anchor.parts]
