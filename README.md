@@ -18,7 +18,7 @@ with our own ngspice benches against the specification in
 | yolk_conb_1 | HI = 1, LO = 0 | drawn in four sites with a pull-up that leaves the second state, and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic and Liberty clean; power-up and recovery met at tt and ss; area goal (three sites) open; in the routed block |
 | yolk_tap_1 | well and substrate taps | drawn; the drawn checks and its rail bench clean; area and pg_pins in Liberty; in the routed block |
 | yolk_fill_1 | rails and wells | drawn; the drawn checks and its rail bench clean; area and pg_pins in Liberty; in the routed block |
-| yolk_clkdiv2 | Q toggles on every rising CLK, RESET_B low clears Q | drawn in 34 sites against a goal of 23, with pin landings; DRC, abutment, LVS and LEF clean; not characterised yet |
+| yolk_clkdiv2 | Q toggles on every rising CLK, RESET_B low clears Q | drawn in 33 sites against a goal of 23, with pin landings; DRC, abutment, LVS and LEF clean; not characterised yet |
 
 The other cell of the plan (clkmux2_gf) is not drawn yet and stands in
 `signoff/pending`.
