@@ -293,9 +293,9 @@ Found while drawing
    * - The divider's slave first took the master's NAND output. A reset holds that node high, so with CLK high the slave passed it on and Q rose as soon as RESET_B was released, before any clock edge (found by working through the states of the schematic before it was committed, and shown since by the test in the next column).
      - The slave takes the master's storage node MA, which the clocked keeper holds low through a reset while CLK is high.
      - tests/test_divider_reset.py: on the extraction at tt and ss, a release with CLK high and one with CLK low leave Q low until the next rising edge, and the first topology (tests/cases/divider/slave_from_nand.spice) sets Q on the release with CLK high. signoff logic passes on yolk_clkdiv2 at tt and ss (``make check`` at 1f16c82).
-   * - The drawn divider is slower than its schematic, CLK to Q 400.9 / 397.9 ps against 220.7 / 228.9 ps at tt into 10 fF, from 22.5 fF of wiring, most of it on the two clock phases that run the width of the cell.
-     - Recorded. The toggle row still holds with margin (1600 MHz at tt, 1250 MHz at ss, against 800).
-     - Cells, yolk_clkdiv2 beside dfrbp_1. pex figure yolk_clkdiv2.wiring_fF 22.49 (``make check`` at 1f16c82).
+   * - The drawn divider is slower than its schematic. At tt into 10 fF its CLK to Q is 400.9 / 397.9 ps on the 28-site drawing (22.5 fF of wiring, most of it on the clock phases and the latch nodes that run the width of the cell) and 390.4 / 387.5 ps on the 23-site one (19.5 fF), against 220.7 / 228.9 ps on the schematic.
+     - Recorded. The toggle row holds with margin (2000 MHz at tt, 1250 MHz at ss, against 800), and the divider is still faster than the kit's dfrbp_1 on the same benches.
+     - Cells, yolk_clkdiv2 beside dfrbp_1 (``python -m yolk.compare_divider`` at f6ff522 and, for the 28-site drawing, at 886089a).
    * - The kit's dfrbp_1 wired as a divider fails at 1250 MHz at ss on our toggle bench (it divides by four there), so the plan's figure, divides at 1.25 GHz and fails at 1.43 GHz, does not hold on this bench, whose steps are 1000, 1250 and 1600 MHz.
      - Recorded beside our cell's figures.
      - Cells, yolk_clkdiv2 beside dfrbp_1.
