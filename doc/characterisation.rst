@@ -438,12 +438,11 @@ couples back through the gate into VPWR, and the rising output pays that
 charge again, so only the sum of the two is a physical energy. signoff's
 arcs check compares exactly that sum.
 
-yolk_clkdiv2's entries were written by ``python -m yolk.characterise --jobs 2
---commit`` at a745658, which is f25cb1d of this branch merged with
-divlayout's ab3a80d (the drawn cell, 28 sites), on the
-netlist of ``signoff extract signoff/yolk.toml yolk_clkdiv2``. The same run
-rewrote every other cell's entries exactly as they were. Read from the
-tables at 30 ps of input transition and 10 fF:
+yolk_clkdiv2's entries were written by ``python -m yolk.characterise
+--commit --jobs 6`` at 085211b (the 23-site drawing), on the netlist of
+``signoff extract signoff/yolk.toml yolk_clkdiv2``, and committed as
+f6ff522. The same run rewrote every other cell's entries exactly as they
+were. Read from the tables at 30 ps of input transition and 10 fF:
 
 .. list-table::
    :header-rows: 1
@@ -455,20 +454,24 @@ tables at 30 ps of input transition and 10 fF:
      - CLK / RESET_B capacitance (fF)
      - leakage, mean of six states (nW)
    * - tt
-     - 397.7 / 396.4
-     - 90.8 / 66.9
-     - 214.2
-     - 2.82 / 4.86
+     - 388.7 / 387.0
+     - 90.5 / 66.5
+     - 210.6
+     - 2.81 / 4.85
      - 2.24
    * - ss
-     - 608.1 / 599.4
-     - 126.0 / 99.8
-     - 298.0
-     - 2.78 / 4.79
+     - 594.1 / 585.6
+     - 125.3 / 99.3
+     - 294.3
+     - 2.76 / 4.78
      - 12.63
 
-The drawn cell is much slower than its schematic, which gave 219.4 /
-228.6 ps at tt and 324.8 / 337.4 ps at ss at the same point (``python -m
+The 28-site drawing characterised before it (``python -m
+yolk.characterise --jobs 2 --commit`` at a745658, the characteriser
+merged with that drawing's ab3a80d) gave 397.7 / 396.4 ps at tt and
+608.1 / 599.4 ps at ss at the same point. The drawn cell is much slower
+than its schematic, which gave 219.4 / 228.6 ps at tt and 324.8 / 337.4
+ps at ss (``python -m
 yolk.characterise yolk_clkdiv2 --jobs 1`` at 960fe68, with the schematic
 of ``yolk.views.schematic`` written into ``build/extracted``). The
 constraints with both pins at the same transition, in ps:
@@ -485,49 +488,51 @@ constraints with both pins at the same transition, in ps:
      - RESET_B low
    * - tt
      - 0.01
-     - -23.1
-     - 84.5
-     - 188.2
-     - 184.9
-     - 177.6
+     - -19.1
+     - 77.4
+     - 183.7
+     - 176.8
+     - 171.5
    * - tt
      - 0.1225
-     - -40.2
-     - 103.0
-     - 196.5
-     - 208.8
-     - 247.8
+     - -36.3
+     - 96.1
+     - 191.2
+     - 202.4
+     - 242.5
    * - tt
      - 1.5
-     - -29.0
-     - 225.6
-     - 398.2
-     - 556.8
-     - 749.4
+     - -16.1
+     - 209.5
+     - 384.1
+     - 539.8
+     - 732.4
    * - ss
      - 0.01
-     - -34.3
-     - 115.6
-     - 294.4
-     - 269.2
-     - 247.2
+     - -27.9
+     - 105.3
+     - 288.3
+     - 257.8
+     - 238.7
    * - ss
      - 0.1225
-     - -45.1
-     - 129.4
-     - 301.5
-     - 276.1
-     - 312.7
+     - -40.2
+     - 118.7
+     - 294.4
+     - 264.9
+     - 305.0
    * - ss
      - 1.5
-     - -132.1
-     - 296.5
-     - 718.3
-     - 622.0
-     - 891.0
+     - -116.0
+     - 277.1
+     - 701.3
+     - 596.5
+     - 871.2
 
 ``signoff run signoff/yolk.toml --only logic,liberty,arcs,rebuilt -v`` on
-that checkout passes every yolk_clkdiv2 item at both corners: logic (19
+the checkout of a745658 passed every yolk_clkdiv2 item at both corners,
+and the whole run of ``make check`` at 1f16c82 and on the 23-site
+drawing at FINALCOMMIT passes them again. At a745658 the items were: logic (19
 steps of Liberty and Verilog), liberty (pins, area, tables, senses,
 complete arcs, specify), and arcs (delays and transitions within 0.3 %,
 the clear arc against the slower of its two clock levels, leakage,
@@ -721,7 +726,10 @@ runs on the machine). Each corner has one leakage deck, seven timing decks
 (one per input transition) and three constraint decks, whose bisections
 take about two thirds of the time. In the run of every cell with two
 decks at a time that wrote the tables above, the divider's decks added up
-to 229.0 s at tt and 194.8 s at ss. The same single-deck command at
+to 229.0 s at tt and 194.8 s at ss. On the 23-site drawing, in the run
+of every cell with six decks at a time at 085211b, they added up to
+229.3 s at tt and 236.2 s at ss (465.5 s), on a machine that was running
+other work as well. The same single-deck command at
 cce9675, whose decks differ only in measuring the standing current, took
 196.0 and 183.9 s, so the load of the machine moves the sum by about as
 much as the 50 s left inside the budget.
