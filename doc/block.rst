@@ -227,9 +227,10 @@ both antenna repairs are off.
 The dividers set the core's size. ``tapcell -distance 14`` places tap
 columns 13.8 um apart, every other one in each inner row and all of them in
 the bottom and top rows. A segment between two taps of an inner row holds
-59 sites, room for two 28-site dividers, and most of the shorter
-segments, at the row ends and in the bottom and top rows, hold one. The
-core of 110 sites by 11 rows holds 20 dividers at 55.4 % utilisation. The first clean divider
+59 sites, room for two dividers, and most of the shorter segments, at
+the row ends and in the bottom and top rows, hold one. The core of 110
+sites by 11 rows was sized for the 28-site divider, at 55.4 %
+utilisation, and holds the 23-site divider at 47.1 %. The first clean divider
 (the divsafe branch at 5777188, 34 sites) fitted once in a segment, so the
 bottom and top rows held none, a core of 112 sites by 12 rows left five
 dividers without a place (DPL-0036 in detailed placement), and 150 sites by
@@ -374,10 +375,11 @@ stand-in views placed and routed the block identically.
 Results
 -------
 
-All figures below come from ``make block`` at 3825e2e, which holds the
-layout, LEF and schematic of ``yolk_clkdiv2`` from the divlayout branch
-(94733eb, 28 sites) and its Liberty from the divchar branch (0cbc372,
-characterised on divlayout's ab3a80d). They are read from
+All figures below come from ``make block`` within ``make check`` at
+897b949, with the 23-site ``yolk_clkdiv2`` and its Liberty of f6ff522.
+The first run with the divider, ``make block`` at 3825e2e on the 28-site
+drawing, gave the same tree, 55.4 % utilisation and latencies within
+0.01 ns of these. They are read from
 ``4_cts_tree.rpt``, ``4_cts_latency.rpt``, ``6_report.json``,
 ``6_finish.rpt``, ``5_2_route.log`` and ``6_final.def`` under
 ``build/block``.
@@ -392,12 +394,12 @@ characterised on divlayout's ab3a80d). They are read from
    * - core
      - 50.60 x 44.88 um, 11 rows of 110 sites (2270.93 um\ :sup:`2`)
    * - utilisation
-     - 55.4 % (1257.46 um\ :sup:`2` of logic and tap cells over the core)
+     - 47.1 % (1069.78 um\ :sup:`2` of logic and tap cells over the core)
    * - instances
      - 36 logic cells (4 of them CTS's), 19 ``yolk_tap_1``,
-       540 ``yolk_fill_1``
+       640 ``yolk_fill_1``
    * - signal wiring
-     - 807 um (met1 93 um, met2 467 um, met3 231 um, met4 14 um), 218 vias
+     - 816 um (met1 82 um, met2 434 um, met3 245 um, met4 55 um), 229 vias
    * - flow time
      - 34 s from ``synth`` to ``gds``, ``NUM_CORES = 2``, as the target
        prints it (28 s within ``make check`` at 6483aa0 on two cores)
@@ -425,21 +427,21 @@ from placement.
      - skew
    * - bank_4 to bank_19
      - CTS's tree below trunk_leaf
-     - 0.417 to 0.419 ns
-     - 0.002 ns
+     - 0.418 to 0.419 ns
+     - 0.001 ns
    * - bank_0 to bank_3
      - the hand-written leaves
-     - 0.854 to 0.858 ns
-     - 0.004 ns
+     - 0.846 to 0.848 ns
+     - 0.002 ns
    * - all 20
      -
-     - 0.417 to 0.858 ns
-     - 0.441 ns
+     - 0.418 to 0.848 ns
+     - 0.430 ns
 
 The insertion delay of CTS's tree is therefore about 0.42 ns, of which the
 input buffer, the trunk and trunk_leaf take about 0.20 ns and CTS's two
 levels of ``yolk_clkbuf_4`` the rest. The hand-written path holds the
-delay gate (0.61 ns), so its dividers are clocked 0.44 ns later. That is
+delay gate (0.61 ns), so its dividers are clocked 0.43 ns later. That is
 the design, not a fault of the tree. The flow's own skew report finds no
 launch and capture pair, because no divider feeds another.
 
@@ -453,17 +455,17 @@ OpenRCX extracts from the routed block with the kit's rules.
      - worst endpoint
      - slack
    * - setup
-     - div[1] (bank_1, clocked by a leaf)
-     - 0.37 ns
+     - div[0] (bank_0, clocked by a leaf)
+     - 0.38 ns
    * - hold
      - clk_4
      - 0.59 ns
    * - recovery
-     - bank_8/RESET_B
+     - bank_14/RESET_B
      - 2.04 ns
    * - removal
      - bank_1/RESET_B
-     - 1.47 ns
+     - 1.49 ns
 
 The worst negative slack and the total negative slack are 0, and no slew,
 capacitance or fanout limit is broken.

@@ -532,7 +532,7 @@ constraints with both pins at the same transition, in ps:
 ``signoff run signoff/yolk.toml --only logic,liberty,arcs,rebuilt -v`` on
 the checkout of a745658 passed every yolk_clkdiv2 item at both corners,
 and the whole run of ``make check`` at 1f16c82 and on the 23-site
-drawing at FINALCOMMIT passes them again. At a745658 the items were: logic (19
+drawing at 897b949 passes them again. At a745658 the items were: logic (19
 steps of Liberty and Verilog), liberty (pins, area, tables, senses,
 complete arcs, specify), and arcs (delays and transitions within 0.3 %,
 the clear arc against the slower of its two clock levels, leakage,

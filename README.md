@@ -16,7 +16,7 @@ with our own ngspice benches against the specification in
 | yolk_clkbuf_16 | X = A | sized by the loop, drawn in 14 sites with a folded eight-finger output stage and pin landings, and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; balance met at tt and ss, area goal met; in the routed block |
 | yolk_dlygate4 | X = A | drawn and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; delay (620.7 ps at tt, `make check` at 3929daf) and balance at tt and ss met; in the routed block |
 | yolk_conb_1 | HI = 1, LO = 0 | drawn in four sites with a pull-up that leaves the second state, and characterised; DRC, abutment, LVS, extraction, LEF, originality, logic and Liberty clean; power-up and recovery met at tt and ss; area goal (three sites) open; in the routed block |
-| yolk_clkdiv2 | Q toggles on CLK rising, RESET_B low clears Q | drawn in 23 sites (26 single-finger devices, a second row of poly contacts in local nsdm notches, pin landings) and characterised with CLK to Q, clear, recovery, removal and pulse widths; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; balance (1.015 at its worse corner) and toggle (1250 MHz at ss, against 800) met (`make check` at 1f16c82, on the 28-site drawing); area goal met; 20 in the routed block, 16 of them on a tree that CTS builds |
+| yolk_clkdiv2 | Q toggles on CLK rising, RESET_B low clears Q | drawn in 23 sites (26 single-finger devices, a second row of poly contacts in local nsdm notches, pin landings) and characterised with CLK to Q, clear, recovery, removal and pulse widths; DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs clean; balance (1.015 at its worse corner) and toggle (1250 MHz at ss, against 800) met (`make check` at 897b949); area goal met; 20 in the routed block, 16 of them on a tree that CTS builds |
 | yolk_tap_1 | well and substrate taps | drawn; the drawn checks and its rail bench clean; area and pg_pins in Liberty; in the routed block |
 | yolk_fill_1 | rails and wells | drawn; the drawn checks and its rail bench clean; area and pg_pins in Liberty; in the routed block |
 
