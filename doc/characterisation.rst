@@ -765,6 +765,10 @@ at 73d327c, with the balance and marks benches at 0.1 ps and no
 mismatch rows at ss.
 
 With yolk_clkdiv2 and the block's register bank added, ``taskset -c 6,7
-make check`` at 6483aa0 took 771 s on two cores. That run is make check
-alone, without .ci/run's set-up, and its clone had no lock beside it, so
-signoff's lock check was not applicable there.
+make check`` at 6483aa0 took 771 s on two cores. One whole ``bash
+.ci/run`` on a fresh clone of 1885de1 (the 23-site divider), pinned with
+``taskset -c 0,1`` and run the same way as above, passed in 968 s
+(16 min 8 s). In it pytest (1145 tests) took 129 s, the ORFS flow 30 s
+and signoff's spec check 175 s, and the divider's decks added up to
+222.0 s of ngspice at tt and 237.0 s at ss. The clones had no lock
+beside them, so signoff's lock check was not applicable there.
