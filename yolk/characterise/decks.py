@@ -88,6 +88,11 @@ def max_ramp():
     return SLEW_LAST / SLEW_SHARE
 
 
+def print_lines(names):
+    """print commands of at most 16 vectors each."""
+    return ["print " + " ".join(names[start:start + 16]) for start in range(0, len(names), 16)]
+
+
 def supply_node(port, k):
     """Node of a supply port of instance k; VPWR and VPB get their own sources to measure."""
     if port in ("VPWR", "VPB"):
@@ -173,8 +178,7 @@ def timing_deck(cell, family, netlist, corner, points, settle, models, title):
             names += [f"{stem}_i{source}" for source in (f"vpwr{k}", f"vpb{k}")]
             names.append(f"{stem}_end")
     lines.append(f"echo {MARKER}")
-    for start in range(0, len(names), 16):
-        lines.append("print " + " ".join(names[start:start + 16]))
+    lines += print_lines(names)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names, times
 
@@ -252,8 +256,7 @@ def leakage_deck(cell, family, netlist, corner, states, models, title, first=0):
     for k in range(first, first + len(states)):
         lines.append(f"let leak{k} = -{corner.vdd:g} * (i(vvpwr{k}) + i(vvpb{k}))")
     printed = names + [node for node, _ in levels]
-    for start in range(0, len(printed), 16):
-        lines.append("print " + " ".join(printed[start:start + 16]))
+    lines += print_lines(printed)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names, levels
 

@@ -10,7 +10,7 @@ import re
 from dataclasses import dataclass
 
 from yolk.characterise.decks import (MARKER, SETTLED, SLEW_SHARE, START, THRESHOLDS, DeckError, _header,
-                                     supply_node)
+                                     print_lines, supply_node)
 from yolk.spice import figures
 
 # an output is called high above this share of the supply and low below 1 minus it
@@ -154,10 +154,6 @@ def _instance(cell, family, names, k, vdd, clock, clear, load):
             f"x{k} {' '.join(_nodes(family, names, k))} {cell}", f"cl{k} q{k} 0 {load:.6g}p"]
 
 
-def _print(names):
-    return ["print " + " ".join(names[start:start + 16]) for start in range(0, len(names), 16)]
-
-
 def timing_deck(cell, family, netlist, corner, points, models, title, settle=TIMING_SETTLE):
     """The deck, the names of its figures and the window starts; points are decks.Point with arc None."""
     names = pins(family)
@@ -185,7 +181,7 @@ def timing_deck(cell, family, netlist, corner, points, models, title, settle=TIM
             lines.append(f"meas tran {stem}_end find v(q{k}) at={end - 0.001:.6g}n")
             printed += [f"{stem}_{short}" for short in ("qvpwr", "qvpb", "qin", "end")]
     lines.append(f"echo {MARKER}")
-    lines += _print(printed)
+    lines += print_lines(printed)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", printed, times
 
@@ -277,7 +273,7 @@ def leakage_deck(cell, family, netlist, corner, models, title):
                   f"meas tran leak{k}_q find v(q{k}) at={LEAKAGE_STOP:g}n"]
         printed += [f"leak{k}_ivpwr", f"leak{k}_ivpb", f"leak{k}_q"]
     lines.append(f"echo {MARKER}")
-    lines += _print(printed)
+    lines += print_lines(printed)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", printed
 
